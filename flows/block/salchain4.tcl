@@ -1,0 +1,90 @@
+# OpenROAD place-and-route of the salchain4 proof block on the orl12t 12-track site.
+# Run: openroad -exit -no_init -threads 2 salchain4.tcl, with the environment (set by `overrowlint block`):
+#   TECH_LEF  kit tech LEF (sky130_fd_sc_hd.tlef)       CELL_LEF  orl12t LEF (holds SITE unit12t)
+#   VERILOG   structural netlist                        TOP       top module name
+#   OUT_DIR   output directory (DEF, metrics)           FLOW_HOME OpenROAD-flow-scripts flow dir
+#   SITE TAP_CELL FILL_CELL TAP_PITCH ROWS CORE_SITES MARGIN_SITES MARGIN_ROWS RAIL_W
+# Writes $OUT_DIR/$TOP.def, $OUT_DIR/$TOP.odb and $OUT_DIR/or_metrics.txt (one "key value" per line).
+
+proc env_req {name} {
+    if {![info exists ::env($name)]} { error "environment variable $name is not set" }
+    return $::env($name)
+}
+foreach v {TECH_LEF CELL_LEF VERILOG TOP OUT_DIR FLOW_HOME SITE TAP_CELL FILL_CELL TAP_PITCH
+           ROWS CORE_SITES MARGIN_SITES MARGIN_ROWS RAIL_W} {
+    set $v [env_req $v]
+}
+
+read_lef $TECH_LEF
+read_lef $CELL_LEF
+read_verilog $VERILOG
+link_design $TOP
+
+# Floorplan: core of ROWS rows x CORE_SITES sites; die margins are whole sites/rows so that the
+# kit's track grid (make_tracks.tcl, offsets from the die origin) lands on the cells' own tracks.
+set site "NULL"
+foreach lib [[ord::get_db] getLibs] {
+    set s [$lib findSite $SITE]
+    if {$s != "NULL"} { set site $s }
+}
+if {$site == "NULL"} { error "SITE $SITE not found in $CELL_LEF" }
+set sw [ord::dbu_to_microns [$site getWidth]]
+set sh [ord::dbu_to_microns [$site getHeight]]
+set cx0 [expr {$MARGIN_SITES * $sw}]
+set cy0 [expr {$MARGIN_ROWS * $sh}]
+set cx1 [expr {$cx0 + $CORE_SITES * $sw}]
+set cy1 [expr {$cy0 + $ROWS * $sh}]
+set dx1 [expr {$cx1 + $MARGIN_SITES * $sw}]
+set dy1 [expr {$cy1 + $MARGIN_ROWS * $sh}]
+initialize_floorplan -site $SITE -die_area [list 0 0 $dx1 $dy1] -core_area [list $cx0 $cy0 $cx1 $cy1]
+source $FLOW_HOME/platforms/sky130hd/make_tracks.tcl
+
+place_pins -hor_layers met3 -ver_layers met2
+
+tapcell -distance $TAP_PITCH -tapcell_master $TAP_CELL
+
+# Supplies only: the power-clocks PC0..PC3 stay ordinary signal nets.
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name core_grid -voltage_domains CORE -pins met1
+add_pdn_stripe -grid core_grid -layer met1 -width $RAIL_W -followpins
+pdngen
+
+global_placement -skip_initial_place -density 0.6
+detailed_placement
+check_placement -verbose
+filler_placement $FILL_CELL
+check_placement -verbose
+
+set_routing_layers -signal met1-met4 -clock met1-met4
+global_route
+detailed_route -droute_end_iter 64 -verbose 0
+set drvs [detailed_route_num_drvs]
+
+write_def $OUT_DIR/$TOP.def
+write_db $OUT_DIR/$TOP.odb
+
+# Metrics for the block report.
+set block [ord::get_db_block]
+set counts [dict create]
+foreach inst [$block getInsts] {
+    dict incr counts [[$inst getMaster] getName]
+}
+set core [$block getCoreArea]
+set die [$block getDieArea]
+set f [open $OUT_DIR/or_metrics.txt w]
+puts $f "route__drt__drvs $drvs"
+puts $f "design__instance__count [llength [$block getInsts]]"
+dict for {m n} $counts { puts $f "design__instance__count__master:$m $n" }
+puts $f "design__core__area_um2 [expr {[ord::dbu_to_microns [$core dx]] * [ord::dbu_to_microns [$core dy]]}]"
+puts $f "design__core__width_um [ord::dbu_to_microns [$core dx]]"
+puts $f "design__core__height_um [ord::dbu_to_microns [$core dy]]"
+puts $f "design__die__area_um2 [expr {[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}]"
+puts $f "design__rows__count [llength [$block getRows]]"
+puts $f "design__net__count [llength [$block getNets]]"
+close $f
+puts "salchain4: detailed_route_num_drvs = $drvs"

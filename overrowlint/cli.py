@@ -1,0 +1,41 @@
+"""Console entry point: `overrowlint <command> ...`.
+
+Each command lives in its own module and registers itself in COMMANDS as
+name -> (module path, help). The module provides `add_arguments(parser)` and `run(args) -> int`.
+Bad input raises overrowlint.errors.InputError: printed on one line, exit status 2.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+
+from .errors import InputError
+
+COMMANDS: dict[str, tuple[str, str]] = {
+    "gds": ("overrowlint.gen.library", "generate the orl12t GDS from source"),
+
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="overrowlint", description=__doc__.splitlines()[0])
+    sub = parser.add_subparsers(dest="command", required=True)
+    modules = {}
+    for name, (modpath, help_) in COMMANDS.items():
+        p = sub.add_parser(name, help=help_)
+        mod = importlib.import_module(modpath)
+        mod.add_arguments(p)
+        modules[name] = mod
+    args = parser.parse_args(argv)
+    try:
+        return int(modules[args.command].run(args) or 0)
+    except InputError as exc:
+        print(f"overrowlint {args.command}: {exc}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+"""Magic DRC (style drc(full), Euclidean, 10 um halo) of the DRC arrangements of a cell.
+
+Errors are the boxes of `drc listall why` (not `drc count`, which counts merged tiles).
+`check_cell` is the pure step; `python -m overrowlint.signoff.magic_drc GDS [CELL...]` is a thin command.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from collections import Counter
+from pathlib import Path
+
+from .. import template as T
+from ..errors import InputError
+from .arrays import Arrangement, to_cell_coords
+from .common import flow_script, kit_file, rule_id, run_tool, tool
+
+HALO_UM = 10.0
+METRIC = "drc__magic__errors"
+
+
+def parse_result(path: Path) -> list[dict]:
+    """Markers of a drc.tcl result file; InputError if Magic did not finish it."""
+    if not path.is_file():
+        raise InputError(f"Magic wrote no DRC result ({path})")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[-1].startswith("END "):
+        raise InputError(f"Magic DRC result {path} is incomplete")
+    markers = []
+    for ln in lines[:-1]:
+        coords, msg = ln.split("\t", 1)
+        x1, y1, x2, y2 = (float(v) for v in coords.split())
+        markers.append({"rule": rule_id(msg), "message": msg, "box": [x1, y1, x2, y2]})
+    if len(markers) != int(lines[-1].split()[1]):
+        raise InputError(f"Magic DRC result {path} is inconsistent")
+    return markers
+
+
+def run_arrangement(arr: Arrangement, workdir: Path, halo: float = HALO_UM) -> list[dict]:
+    rc_file = kit_file(T.MAGICRC)
+    magic = tool("magic")
+    script = flow_script("magic", "drc.tcl")
+    wd = workdir / arr.top
+    wd.mkdir(parents=True, exist_ok=True)
+    out = wd / "magic_drc.txt"
+    out.unlink(missing_ok=True)
+    rc = run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), str(script)],
+                  cwd=wd, log=wd / "magic_drc.log",
+                  env={"ORL_GDS": str(arr.gds.resolve()), "ORL_TOP": arr.top,
+                       "ORL_HALO": str(halo), "ORL_OUT": str(out)})
+    if rc != 0 and not out.is_file():
+        raise InputError(f"magic failed (exit {rc}); see {wd / 'magic_drc.log'}")
+    markers = parse_result(out)
+    for m in markers:
+        m["arrangement"] = arr.name
+        x1, y1, x2, y2 = m["box"]
+        loc = to_cell_coords(arr, (x1 + x2) / 2, (y1 + y2) / 2)
+        if loc is not None:
+            m["in_cell"] = loc
+    return markers
+
+
+def check_cell(cell: str, arrangements: list[Arrangement], workdir: Path,
+               halo: float = HALO_UM) -> dict:
+    """Per-cell result {cell, drc__magic__errors, by_rule, markers} over its arrangements."""
+    markers: list[dict] = []
+    for arr in arrangements:
+        markers += run_arrangement(arr, workdir, halo)
+    by_rule = Counter(m["rule"] for m in markers)
+    return {"cell": cell, METRIC: len(markers), "by_rule": dict(sorted(by_rule.items())),
+            "markers": markers}
+
+
+def main(argv: list[str] | None = None) -> int:
+    from .drc import cli_run
+    p = argparse.ArgumentParser(prog="python -m overrowlint.signoff.magic_drc")
+    p.add_argument("gds")
+    p.add_argument("cells", nargs="*")
+    a = p.parse_args(argv)
+    return cli_run(a.gds, a.cells, engines=("magic",))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
