@@ -14,19 +14,21 @@ from .errors import InputError
 
 COMMANDS: dict[str, tuple[str, str]] = {
     "gds": ("overrowlint.gen.library", "generate the orl12t GDS from source"),
-
+    "grid": ("overrowlint.checks.grid", "grid check: boundary on sites, one row high, pins on track"),
 }
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="overrowlint", description=__doc__.splitlines()[0])
     sub = parser.add_subparsers(dest="command", required=True)
+    argv = list(sys.argv[1:] if argv is None else argv)
+    chosen = next((a for a in argv if not a.startswith("-")), None)
     modules = {}
     for name, (modpath, help_) in COMMANDS.items():
         p = sub.add_parser(name, help=help_)
-        mod = importlib.import_module(modpath)
-        mod.add_arguments(p)
-        modules[name] = mod
+        if name == chosen:   # import only the command that runs
+            modules[name] = importlib.import_module(modpath)
+            modules[name].add_arguments(p)
     args = parser.parse_args(argv)
     try:
         return int(modules[args.command].run(args) or 0)

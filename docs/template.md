@@ -1,0 +1,28 @@
+# The orl12t 12-track template
+
+All values live in `overrowlint/template.py`, each beside the SKY130 rule it comes from. This page
+states them; the module is the source.
+
+| item | value | rule / reason |
+|---|---|---|
+| row height | 4.08 um = 12 x 0.34 um met1 tracks | met1 pitch 0.34 (tech LEF) |
+| SITE | `unit12t`, 0.46 x 4.08, CLASS CORE, SYMMETRY Y | li1/met2 pitch 0.46 |
+| vertical tracks (li1, met2) | x = 0.23 + k*0.46 | `make_tracks.tcl` of sky130hd |
+| horizontal tracks (met1) | y = 0.17 + k*0.34 | same; identical in flipped rows |
+| rails | met1, 0.48 um wide, centred on the cell edges: VGND at y = 0, VPWR at y = 4.08, full width | issue #2 |
+| outline layer | prBoundary 235/4 (and areaid.standardc 81/4 over the same box) | kit cells use 236/0 |
+| n-well | y = 2.38 .. 4.08, flush with both sides (cells narrower than 0.84 um draw it 0.84 wide, centred) | nwell.1 0.84; ndiff (top 1.89) to nwell >= 0.34 (difftap.9); nwell encloses pdiff (bottom 3.24) by >= 0.18 (difftap.8) |
+| nsdm / psdm | nsdm y = 0 .. 2.38, psdm y = 2.38 .. 4.08, flush with both sides (logic cells) | nsd.5a/psd.5a: implant encloses diff by 0.125 |
+| NMOS diffusion band | y = 1.47 .. 1.89 (W = 0.42) | difftap.2 minimum transistor width |
+| PMOS diffusion band | y = 3.24 .. 3.66 (W = 0.42) | difftap.2; 0.235 from the channel poly contacts (licon.9 + psdm.5a) |
+| devices | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, W = 0.42 um, L = 0.15 um | difftap.2, poly.1a |
+| signal pins | li1 (A, AB), met1 where the cell needs the channel (OUT, OUTB); each holds an access point at a track crossing | |
+| power-clock PC | met2 pin on its own vertical track (x = 2.07 in salbuf), USE CLOCK, never on a rail | |
+| well/substrate bias | VPB label/pin on the n-well, VNB label on pwell (64/59) and pin 122/16 | as sky130_fd_sc_hd |
+| tap cell | `orl12t__tap_1`, one site: ptap to VGND, ntap (in the n-well) to VPWR | |
+| tap spacing | `tapcell -distance 14` (TAP_PITCH = 14 um) | LU.2 / LU.3: every diff within 15 um of a tap of the other type; a tap every 14 um in every row keeps the farthest diff under 14 um |
+| grid | 0.005 um | offgrid rule of the kit deck |
+
+Abutment: every cell has the same rails, n-well and implant heights and keeps its diffusion at least
+0.135 um (half of difftap.3) and its poly at least 0.105 um (half of poly.2) inside its outline, so
+any two cells abut plain or mirrored, and rows flipped about VPWR/VGND share rails and n-well.
