@@ -33,6 +33,7 @@ def write(path: str | Path, cells: list[str] | None = None) -> Path:
     tmp = path.with_suffix(path.suffix + ".tmp")
     opts = kdb.SaveLayoutOptions()
     opts.format = "GDS2"
+    opts.gds2_write_timestamps = False   # same source, same bytes
     build(cells).write(str(tmp), opts)
     os.replace(tmp, path)
     return path
