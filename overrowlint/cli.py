@@ -15,6 +15,11 @@ from .errors import InputError
 COMMANDS: dict[str, tuple[str, str]] = {
     "gds": ("overrowlint.gen.library", "generate the orl12t GDS from source"),
     "grid": ("overrowlint.checks.grid", "grid check: boundary on sites, one row high, pins on track"),
+    "drc": ("overrowlint.signoff.drc", "Magic + KLayout DRC of the cells between taps and in abutment arrays"),
+    "lvs": ("overrowlint.signoff.lvs", "Magic extraction + netgen LVS against cells/<cell>/<cell>.spice"),
+    "lef": ("overrowlint.lef", "write the orl12t LEF (abstract view) from the GDS"),
+    "xor": ("overrowlint.checks.xor", "XOR each orl12t cell against the kit cells: report copies"),
+    "block": ("overrowlint.block", "place, route and sign off the salchain4 proof block (DRVs, Magic DRC, LVS)"),
 }
 
 

@@ -131,10 +131,11 @@ PDIFF_Y = (3.24, 3.66)     # PMOS diffusion band (W = 0.42); its bottom keeps a 
                            #   channel (top 3.005) 0.235 away (licon.9 + psdm.5a)
 
 # Tap spacing: every point of diff must lie within LU_MAX_TAP_DIST of a tap of the other type.
-# With a tap column in every row at pitch TAP_PITCH, the farthest diff point from a tap lies
-# (TAP_PITCH - tap width) / 2 < TAP_PITCH / 2 away horizontally; we keep TAP_PITCH < LU limit
-# itself so that even a row whose nearest tap is one pitch away stays inside the rule.
-TAP_PITCH = 14.0           # um, OpenROAD `tapcell -distance` (< 15 um, LU.2/LU.3)
+# OpenROAD `tapcell -distance D` lays a checkerboard: taps every 2*D in a row, neighbouring rows
+# offset by D. A diff point then lies at most D from a tap in its own row (the midpoint between two
+# taps, or a row end D before the first tap), so D must stay below the LU limit: D = 14 um < 15 um.
+# A block must be at least 2*D + one tap wide so that every row holds a tap (checked by the block flow).
+TAP_PITCH = 14.0           # um, OpenROAD `tapcell -distance` D (< 15 um, LU.2/LU.3)
 
 # --------------------------------------------------------------------------------------------
 # Process kit

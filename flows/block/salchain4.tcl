@@ -85,6 +85,17 @@ puts $f "design__core__width_um [ord::dbu_to_microns [$core dx]]"
 puts $f "design__core__height_um [ord::dbu_to_microns [$core dy]]"
 puts $f "design__die__area_um2 [expr {[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}]"
 puts $f "design__rows__count [llength [$block getRows]]"
+# Rows with no tap cell: every row must carry its own tap (latch-up rules LU.2/LU.3).
+set no_tap 0
+foreach row [$block getRows] {
+    set ry [[$row getBBox] yMin]
+    set found 0
+    foreach inst [$block getInsts] {
+        if {[[$inst getMaster] getName] eq $TAP_CELL && [[$inst getBBox] yMin] == $ry} { set found 1 }
+    }
+    if {!$found} { incr no_tap }
+}
+puts $f "floorplan__rows_without_tap $no_tap"
 puts $f "design__net__count [llength [$block getNets]]"
 close $f
 puts "salchain4: detailed_route_num_drvs = $drvs"

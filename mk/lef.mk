@@ -1,0 +1,30 @@
+# Abstract view and kit checks on it: the LEF is written from the GDS (committed; the test
+# tests/lef/test_lef_committed.py regenerates it and requires it byte-equal), then the grid check
+# (boundary on sites, one row high, signal pins on track crossings) and the XOR against the kit
+# cells. Like signoff.mk, each report folder is written as <dir>.fail and renamed only when the
+# check passes (the command exits 1 on any finding), so a failing library is never taken as checked.
+LEF := $(LIBDIR)/orl12t.lef
+LEF_PY := overrowlint/lef.py overrowlint/template.py
+GRID_PY := overrowlint/checks/grid.py overrowlint/lefread.py overrowlint/template.py
+XOR_PY := overrowlint/checks/xor.py overrowlint/template.py
+
+.PHONY: lef grid xor
+
+lef: $(LEF)
+grid: $(BUILD)/reports/grid/grid.json
+xor: $(BUILD)/reports/xor/xor.json
+
+$(LEF): $(GDS) $(LEF_PY)
+	$(ORL) lef $(GDS) -o $@
+
+$(BUILD)/reports/grid/grid.json: $(LEF) $(GRID_PY)
+	rm -rf $(BUILD)/reports/grid $(BUILD)/reports/grid.fail
+	$(ORL) grid $(LEF) -o $(BUILD)/reports/grid.fail
+	mv $(BUILD)/reports/grid.fail $(BUILD)/reports/grid
+
+$(BUILD)/reports/xor/xor.json: $(GDS) $(XOR_PY)
+	rm -rf $(BUILD)/reports/xor $(BUILD)/reports/xor.fail
+	$(ORL) xor $(GDS) -o $(BUILD)/reports/xor.fail
+	mv $(BUILD)/reports/xor.fail $(BUILD)/reports/xor
+
+CHECK_TARGETS += $(BUILD)/reports/grid/grid.json $(BUILD)/reports/xor/xor.json

@@ -1,0 +1,371 @@
+"""`overrowlint block`: place, route, merge and sign off the salchain4 proof block.
+
+salchain4 is four orl12t__salbuf_1 stages in a dual-rail chain, one per power-clock phase
+(flows/block/salchain4.v). The flow, each step a separate tool run logged in the output folder:
+
+1. OpenROAD (flows/block/salchain4.tcl): floorplan on SITE unit12t, taps, met1 follow-pin rails,
+   placement, fillers, global and detailed routing -> salchain4.def, route__drt__drvs.
+2. KLayout def2stream ($FLOW_HOME/util/def2stream.py) with a .lyt made for our LEFs: the DEF and
+   the library GDS merged into salchain4.gds.
+3. Magic DRC, style drc(full), euclidean, over the block grown by a halo: every box of
+   `drc listall why` counts -> drc__magic__errors.
+4. Magic extraction (ext2spice lvs) and netgen LVS against flows/block/salchain4.spice plus the cell
+   schematics -> lvs__netgen__match ("Circuits match uniquely." and no property errors).
+
+Report: <out>/salchain4_report.txt and the JSON given by --json. Exit 0 only when DRVs are 0,
+Magic DRC is 0 and LVS matches; 1 otherwise; 2 (message 'nokit: ...') without the kit.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from . import template as T
+from .errors import InputError, NoKitError
+
+TOP = "salchain4"
+LOGIC = T.cell_name("salbuf")
+TAP = T.cell_name("tap")
+FILL = T.cell_name("fill")
+CELLS = (TAP, FILL, LOGIC)
+N_STAGES = 4
+
+REPO = Path(__file__).resolve().parent.parent
+FLOW_DIR = REPO / "flows" / "block"
+TECH_LEF_REL = ("platforms", "sky130hd", "lef", "sky130_fd_sc_hd.tlef")
+LYT_TEMPLATE_REL = ("platforms", "sky130hd", "sky130hd.lyt")
+TOOLS = ("openroad", "klayout", "magic", "netgen")
+
+DRC_HALO_UM = 10.0          # grow the DRC box beyond the die (signoff notes: markers outside are missed)
+TARGET_UTIL = 0.5           # logic-cell utilisation used to size the core
+MARGIN_SITES = 10           # die margin left/right, in sites (IO pins sit on the die edge)
+MARGIN_ROWS = 1             # die margin top/bottom, in rows
+STEP_TIMEOUT = 600          # seconds, each tool run
+
+
+def add_arguments(p):
+    p.add_argument("--gds", default="build/gds/orl12t.gds", help="library GDS (cells " + ", ".join(CELLS) + ")")
+    p.add_argument("--lef", default="lib/orl12t/orl12t.lef", help="library LEF holding SITE " + T.SITE)
+    p.add_argument("-o", "--out-dir", default="build/block", help="run folder (DEF, GDS, logs, reports)")
+    p.add_argument("--json", default=None, help="JSON report path (default <out-dir>/salchain4_report.json)")
+    p.add_argument("--rows", type=int, default=4, help="core rows (default 4)")
+    p.add_argument("--threads", type=int, default=2, help="OpenROAD threads (default 2)")
+
+
+# --------------------------------------------------------------------------------------------
+# Kit and inputs
+def kit() -> dict:
+    """Locate the process kit and the tools, or raise NoKitError."""
+    flow = os.environ.get("FLOW_HOME")
+    if not os.environ.get("PDK_ROOT"):
+        raise NoKitError("$PDK_ROOT is not set")
+    if not flow:
+        raise NoKitError("$FLOW_HOME is not set")
+    paths = {
+        "magicrc": T.kit_path(*T.MAGICRC),
+        "netgen_setup": T.kit_path(*T.NETGEN_SETUP),
+        "tech_lef": Path(flow, *TECH_LEF_REL),
+        "lyt_template": Path(flow, *LYT_TEMPLATE_REL),
+        "make_tracks": Path(flow, "platforms", "sky130hd", "make_tracks.tcl"),
+        "def2stream": Path(flow, "util", "def2stream.py"),
+        "gen_lyt": Path(flow, "util", "generate_klayout_tech.py"),
+    }
+    for name, path in paths.items():
+        if not path.is_file():
+            raise NoKitError(f"{name} not found at {path}")
+    for tool in TOOLS:
+        found = shutil.which(tool)
+        if not found:
+            raise NoKitError(f"{tool} not on PATH")
+        paths[tool] = Path(found)
+    paths["flow_home"] = Path(flow)
+    return paths
+
+
+def lef_macros(lef: Path) -> dict[str, tuple[float, float]]:
+    """MACRO name -> (width, height) from a LEF; checks that SITE unit12t is defined."""
+    text = lef.read_text()
+    if not re.search(rf"^\s*SITE\s+{T.SITE}\s*$", text, re.M):
+        raise InputError(f"{lef}: no SITE {T.SITE} definition")
+    sizes = {}
+    for m in re.finditer(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", text, re.M | re.S):
+        s = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
+        if s:
+            sizes[m.group(1)] = (float(s.group(1)), float(s.group(2)))
+    missing = [c for c in CELLS if c not in sizes]
+    if missing:
+        raise InputError(f"{lef}: no MACRO with SIZE for {', '.join(missing)}")
+    return sizes
+
+
+def core_sites(sizes: dict, rows: int) -> int:
+    """Core width in sites.
+
+    OpenROAD's tapcell puts taps at multiples of -distance from the row start (checkerboard, 2x
+    distance apart in inner rows, none at the row start), so a row shorter than 2 * TAP_PITCH + tap
+    can be left with no tap: the core is at least that wide. Otherwise it is sized for TARGET_UTIL.
+    """
+    tap_w = sizes[TAP][0]
+    min_w = 2 * T.TAP_PITCH + tap_w + T.SITE_W
+    logic_w = N_STAGES * sizes[LOGIC][0]
+    util_w = logic_w / (rows * TARGET_UTIL) + math.ceil(rows / 2) * tap_w
+    return math.ceil(max(min_w, util_w) / T.SITE_W - 1e-9)
+
+
+# --------------------------------------------------------------------------------------------
+# Running tools
+def run_tool(cmd: list[str], log: Path, cwd: Path, env: dict | None = None, stdin: str | None = None) -> tuple[int, float]:
+    t0 = time.monotonic()
+    with open(log, "w") as f:
+        try:
+            proc = subprocess.run(cmd, cwd=cwd, env=env, stdout=f, stderr=subprocess.STDOUT,
+                                  input=stdin, text=True, timeout=STEP_TIMEOUT,
+                                  stdin=None if stdin is not None else subprocess.DEVNULL)
+            rc = proc.returncode
+        except subprocess.TimeoutExpired:
+            f.write(f"\n[overrowlint] timeout after {STEP_TIMEOUT} s\n")
+            rc = 124
+    return rc, time.monotonic() - t0
+
+
+def step_openroad(k, lef: Path, out: Path, rows: int, sites: int, threads: int) -> dict:
+    env = dict(os.environ)
+    env.update({
+        "TECH_LEF": str(k["tech_lef"]), "CELL_LEF": str(lef),
+        "VERILOG": str(FLOW_DIR / f"{TOP}.v"), "TOP": TOP, "OUT_DIR": str(out),
+        "FLOW_HOME": str(k["flow_home"]), "SITE": T.SITE, "TAP_CELL": TAP, "FILL_CELL": FILL,
+        "TAP_PITCH": f"{T.TAP_PITCH:g}", "ROWS": str(rows), "CORE_SITES": str(sites),
+        "MARGIN_SITES": str(MARGIN_SITES), "MARGIN_ROWS": str(MARGIN_ROWS), "RAIL_W": f"{T.RAIL_W:g}",
+    })
+    metrics_file = out / "or_metrics.txt"
+    for f in (metrics_file, out / f"{TOP}.def"):
+        f.unlink(missing_ok=True)
+    rc, dt = run_tool([str(k["openroad"]), "-exit", "-no_init", "-threads", str(threads),
+                       str(FLOW_DIR / f"{TOP}.tcl")], out / "openroad.log", out, env)
+    res = {"rc": rc, "seconds": round(dt, 2), "log": str(out / "openroad.log")}
+    if metrics_file.is_file():
+        for line in metrics_file.read_text().splitlines():
+            key, _, val = line.partition(" ")
+            try:
+                res[key] = int(val)
+            except ValueError:
+                res[key] = round(float(val), 4)
+    res["messages"] = [l for l in (out / "openroad.log").read_text().splitlines()
+                       if re.match(r"\[(ERROR|WARNING) (DRT|DPL|TAP|PDN|GRT|PPL|ODB)-", l)
+                       and "LEF58_ENCLOSURE" not in l][:50]
+    return res
+
+
+def step_merge(k, lef: Path, gds: Path, out: Path) -> dict:
+    lyt = out / f"{TOP}.lyt"
+    rc1, dt1 = run_tool(["python3", str(k["gen_lyt"]), "--template", str(k["lyt_template"]),
+                         "--output", str(lyt), "--lef-files", str(k["tech_lef"]), str(lef),
+                         "--reference-dir", str(out)], out / "lyt.log", out)
+    merged = out / f"{TOP}.gds"
+    merged.unlink(missing_ok=True)
+    rc2, dt2 = (1, 0.0)
+    if rc1 == 0:
+        rc2, dt2 = run_tool([str(k["klayout"]), "-zz", "-rd", f"design_name={TOP}",
+                             "-rd", f"in_def={out / (TOP + '.def')}", "-rd", f"in_files={gds}",
+                             "-rd", "seal_file=", "-rd", f"out_file={merged}", "-rd", f"tech_file={lyt}",
+                             "-rd", "layer_map=", "-r", str(k["def2stream"])], out / "def2stream.log", out)
+    log = (out / "def2stream.log").read_text() if (out / "def2stream.log").exists() else ""
+    return {"rc": rc2 if rc1 == 0 else rc1, "seconds": round(dt1 + dt2, 2), "gds": str(merged),
+            "errors": [l for l in log.splitlines() if "[ERROR]" in l],
+            "ok": rc1 == 0 and rc2 == 0 and merged.is_file()}
+
+
+def magic_cmd(k) -> list[str]:
+    return [str(k["magic"]), "-dnull", "-noconsole", "-rcfile", str(k["magicrc"])]
+
+
+def step_drc(k, out: Path) -> dict:
+    result = out / "drc_magic.txt"
+    result.unlink(missing_ok=True)
+    script = out / "drc_magic.tcl"
+    script.write_text(f"""# Magic DRC of the merged {TOP} GDS, generated by overrowlint block
+gds read {out / (TOP + '.gds')}
+load {TOP}
+select top cell
+expand
+box grow c {DRC_HALO_UM:g}um
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+set f [open {result} w]
+set total 0
+foreach {{why boxes}} [drc listall why] {{
+    set n [llength $boxes]
+    incr total $n
+    puts $f "RULE\\t$n\\t$why"
+    foreach b $boxes {{ puts $f "BOX\\t$why\\t$b" }}
+}}
+puts $f "TOTAL\\t$total"
+close $f
+quit -noprompt
+""")
+    rc, dt = run_tool(magic_cmd(k) + [str(script)], out / "drc_magic.log", out)
+    res = {"rc": rc, "seconds": round(dt, 2), "report": str(result), "errors": None, "by_rule": {}}
+    if result.is_file():
+        for line in result.read_text().splitlines():
+            parts = line.split("\t")
+            if parts[0] == "RULE":
+                res["by_rule"][parts[2]] = res["by_rule"].get(parts[2], 0) + int(parts[1])
+            elif parts[0] == "TOTAL":
+                res["errors"] = int(parts[1])
+    return res
+
+
+def step_lvs(k, out: Path, block_spice: Path = FLOW_DIR / f"{TOP}.spice") -> dict:
+    """Extract the merged GDS with Magic and compare it with the block schematic in netgen.
+
+    The LVS schematic is the cell schematics followed by block_spice (the hand-written block).
+    """
+    ext_dir = out / "ext"
+    ext_dir.mkdir(exist_ok=True)
+    schematic = out / f"{TOP}_schematic.spice"
+    parts = [f"* {TOP} LVS schematic: cell schematics + flows/block/{TOP}.spice (generated)\n"]
+    for c in CELLS:
+        parts.append((REPO / "cells" / c / f"{c}.spice").read_text())
+    parts.append(Path(block_spice).read_text())
+    schematic.write_text("\n".join(parts))
+    layout = out / f"{TOP}_extracted.spice"
+    layout.unlink(missing_ok=True)
+    script = out / "ext_magic.tcl"
+    script.write_text(f"""# Magic extraction of the merged {TOP} GDS, generated by overrowlint block
+gds read {out / (TOP + '.gds')}
+load {TOP}
+select top cell
+readspice {schematic}
+extract path {ext_dir}
+extract no all
+extract all
+ext2spice lvs
+ext2spice -p {ext_dir} -o {layout}
+quit -noprompt
+""")
+    rc1, dt1 = run_tool(magic_cmd(k) + [str(script)], out / "ext_magic.log", out)
+    res = {"rc": rc1, "seconds": round(dt1, 2), "layout": str(layout), "schematic": str(schematic),
+           "match": False, "property_errors": None, "result": None}
+    if not layout.is_file():
+        res["result"] = "no extracted netlist"
+        return res
+    report = out / "lvs_netgen.txt"
+    report.unlink(missing_ok=True)
+    rc2, dt2 = run_tool([str(k["netgen"]), "-batch", "lvs", f"{layout} {TOP}", f"{schematic} {TOP}",
+                         str(k["netgen_setup"]), str(report), "-json"], out / "lvs_netgen.log", out)
+    res["seconds"] = round(dt1 + dt2, 2)
+    res["report"] = str(report)
+    res.update(parse_netgen(report))
+    return res
+
+
+def parse_netgen(report: Path) -> dict:
+    """Result of the top-level comparison: the last subcircuit compared in the report."""
+    if not report.is_file():
+        return {"match": False, "result": "no netgen report"}
+    text = report.read_text()
+    sections = re.split(r"^Subcircuit summary:", text, flags=re.M)
+    last = sections[-1]
+    match = "Circuits match uniquely." in last and "Netlists do not match" not in last
+    prop = "Property errors were found" in text
+    finals = re.findall(r"^Final result:(.*?)(?:\n\s*\n|\Z)", text, re.M | re.S)
+    result = " ".join(w for w in finals[-1].split() if w != ".") if finals else ("Circuits match uniquely." if match else "no match")
+    ports = "Top level cell failed pin matching" in text or "pin mismatch" in last.lower()
+    return {"match": bool(match and not prop and not ports), "property_errors": prop,
+            "pin_errors": ports, "result": result}
+
+
+# --------------------------------------------------------------------------------------------
+# Report
+def write_reports(rep: dict, txt: Path, js: Path) -> None:
+    js.parent.mkdir(parents=True, exist_ok=True)
+    js.write_text(json.dumps(rep, indent=2, sort_keys=True) + "\n")
+    m = rep["metrics"]
+    lines = [f"{TOP} proof block: {'PASS' if rep['pass'] else 'FAIL'}", ""]
+    for key in sorted(m):
+        lines.append(f"  {key:50s} {m[key]}")
+    for step, st in rep["steps"].items():
+        lines.append("")
+        lines.append(f"[{step}] rc={st.get('rc')} {st.get('seconds', '')} s")
+        msgs = st.get("messages", []) + (st["errors"] if isinstance(st.get("errors"), list) else [])
+        lines += [f"  {msg}" for msg in msgs]
+        if step == "drc":
+            for why, n in sorted(st.get("by_rule", {}).items()):
+                lines.append(f"  {n:5d}  {why}")
+        if step == "lvs" and st.get("result"):
+            lines.append(f"  {st['result']}")
+    if rep["problems"]:
+        lines += ["", "problems:"] + [f"  - {p}" for p in rep["problems"]]
+    txt.write_text("\n".join(lines) + "\n")
+
+
+def run(args) -> int:
+    k = kit()
+    gds, lef = Path(args.gds).resolve(), Path(args.lef).resolve()
+    for f in (gds, lef):
+        if not f.is_file():
+            raise InputError(f"{f}: not found")
+    if args.rows < 1:
+        raise InputError("--rows must be at least 1")
+    sizes = lef_macros(lef)
+    out = Path(args.out_dir).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    js = Path(args.json).resolve() if args.json else out / f"{TOP}_report.json"
+    sites = core_sites(sizes, args.rows)
+
+    steps, problems = {}, []
+    steps["openroad"] = o = step_openroad(k, lef, out, args.rows, sites, max(1, min(args.threads, 2)))
+    drvs = o.get("route__drt__drvs")
+    if o["rc"] != 0 or drvs is None:
+        problems.append(f"OpenROAD failed (rc {o['rc']}), see {o['log']}")
+    elif drvs != 0:
+        problems.append(f"{drvs} detailed-route DRVs, see {o['log']}")
+    if o.get("floorplan__rows_without_tap", 0):
+        problems.append(f"{o['floorplan__rows_without_tap']} rows without a tap cell (tapcell -distance {T.TAP_PITCH:g})")
+    drc_n, lvs = None, {"match": False}
+    if (out / f"{TOP}.def").is_file() and o["rc"] == 0:
+        steps["merge"] = mg = step_merge(k, lef, gds, out)
+        if mg["ok"] and not mg["errors"]:
+            steps["drc"] = d = step_drc(k, out)
+            drc_n = d["errors"]
+            if drc_n is None:
+                problems.append("Magic DRC produced no count, see drc_magic.log")
+            elif drc_n:
+                problems.append(f"{drc_n} Magic DRC errors, see {d['report']}")
+            steps["lvs"] = lvs = step_lvs(k, out)
+            if not lvs["match"]:
+                problems.append(f"LVS: {lvs.get('result')}, see {lvs.get('report', 'ext_magic.log')}")
+        else:
+            problems.append("def2stream merge failed: " + "; ".join(mg["errors"] or ["see def2stream.log"]))
+
+    metrics = {
+        "route__drt__drvs": drvs,
+        "drc__magic__errors": drc_n,
+        "lvs__netgen__match": bool(lvs.get("match")),
+        "lvs__netgen__property_errors": lvs.get("property_errors"),
+        "floorplan__rows": args.rows,
+        "floorplan__core_sites": sites,
+        "floorplan__tap_distance_um": T.TAP_PITCH,
+    }
+    metrics.update({key: val for key, val in o.items() if key.startswith(("design__", "floorplan__"))})
+    rep = {
+        "design": TOP,
+        "pass": drvs == 0 and drc_n == 0 and bool(lvs.get("match"))
+                and o.get("floorplan__rows_without_tap") == 0,
+        "inputs": {"gds": str(gds), "lef": str(lef), "verilog": str(FLOW_DIR / f"{TOP}.v"),
+                   "schematic": str(FLOW_DIR / f"{TOP}.spice")},
+        "metrics": metrics,
+        "steps": steps,
+        "problems": problems,
+    }
+    write_reports(rep, out / f"{TOP}_report.txt", js)
+    print((out / f"{TOP}_report.txt").read_text(), end="")
+    return 0 if rep["pass"] else 1

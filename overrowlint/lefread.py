@@ -1,0 +1,395 @@
+"""A small, strict LEF reader: sites, macros (class, size, site), pins (direction, use, shapes per layer), obstructions.
+
+Only what the kit needs is kept; every other statement is parsed far enough to be skipped
+(simple statements up to their `;`, named blocks up to their `END name`). Anything that does
+not fit the LEF grammar (a missing `;`, a number that is not a number, a block without its END,
+an END with the wrong name) raises overrowlint.errors.InputError with a one-line message
+`FILE:LINE: what is wrong`.
+
+Coordinates are kept in LEF microns as floats and, for exact geometry, as integer database
+units (template.DBU, 1 nm) via Rect.nm().
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import template
+from .errors import InputError
+
+_TOKEN = re.compile(r'"(?:[^"\\\n]|\\.)*"|#[^\n]*|[^\s]+|\n')
+
+
+def to_nm(v: float) -> int:
+    return int(round(v / template.DBU))
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def nm(self) -> tuple[int, int, int, int]:
+        return (to_nm(self.x1), to_nm(self.y1), to_nm(self.x2), to_nm(self.y2))
+
+
+@dataclass
+class Site:
+    name: str
+    cls: str = ""
+    symmetry: tuple[str, ...] = ()
+    width: float = 0.0
+    height: float = 0.0
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str = ""
+    use: str = "SIGNAL"
+    shape: str = ""
+    rects: dict[str, list[Rect]] = field(default_factory=dict)        # layer -> rects
+    polygons: dict[str, list[list[tuple[float, float]]]] = field(default_factory=dict)
+
+    def layers(self) -> list[str]:
+        return sorted(set(self.rects) | set(self.polygons))
+
+
+@dataclass
+class Macro:
+    name: str
+    cls: str = ""
+    foreign: str = ""
+    origin: tuple[float, float] = (0.0, 0.0)
+    width: float | None = None
+    height: float | None = None
+    symmetry: tuple[str, ...] = ()
+    site: str = ""
+    pins: dict[str, Pin] = field(default_factory=dict)
+    obs: dict[str, list[Rect]] = field(default_factory=dict)
+    source: str = ""
+
+
+@dataclass
+class Library:
+    sites: dict[str, Site] = field(default_factory=dict)
+    macros: dict[str, Macro] = field(default_factory=dict)
+    files: list[str] = field(default_factory=list)
+
+
+class _Tokens:
+    def __init__(self, text: str, path: str):
+        self.path = path
+        self.toks: list[tuple[str, int]] = []
+        line = 1
+        for m in _TOKEN.finditer(text):
+            t = m.group(0)
+            if t == "\n":
+                line += 1
+                continue
+            if t.startswith("#"):
+                continue
+            # tolerate a ';' glued to the previous word ("0.46;")
+            if t.endswith(";") and len(t) > 1 and not t.startswith('"'):
+                self.toks.append((t[:-1], line))
+                self.toks.append((";", line))
+            else:
+                self.toks.append((t, line))
+            line += t.count("\n")
+        self.i = 0
+
+    def line(self) -> int:
+        if self.i < len(self.toks):
+            return self.toks[self.i][1]
+        return self.toks[-1][1] if self.toks else 1
+
+    def fail(self, msg: str):
+        raise InputError(f"{self.path}:{self.line()}: malformed LEF: {msg}")
+
+    def eof(self) -> bool:
+        return self.i >= len(self.toks)
+
+    def peek(self) -> str | None:
+        return None if self.eof() else self.toks[self.i][0]
+
+    def next(self, what: str) -> str:
+        if self.eof():
+            self.fail(f"unexpected end of file, expected {what}")
+        t = self.toks[self.i][0]
+        self.i += 1
+        return t
+
+    def expect(self, word: str, ctx: str):
+        t = self.next(f"'{word}' {ctx}")
+        if t.upper() != word.upper():
+            self.i -= 1
+            self.fail(f"expected '{word}' {ctx}, found '{t}'")
+
+    def number(self, ctx: str) -> float:
+        t = self.next(f"a number {ctx}")
+        try:
+            v = float(t)
+        except ValueError:
+            self.i -= 1
+            self.fail(f"expected a number {ctx}, found '{t}'")
+        if v != v or v in (float("inf"), float("-inf")):
+            self.i -= 1
+            self.fail(f"expected a finite number {ctx}, found '{t}'")
+        return v
+
+    def statement(self, ctx: str) -> list[str]:
+        """Words up to the next ';' (consumed)."""
+        words = []
+        while True:
+            t = self.next(f"';' ending a statement {ctx}")
+            if t == ";":
+                return words
+            if t.upper() == "END" and not words:
+                self.i -= 1
+                self.fail(f"expected ';' before END {ctx}")
+            words.append(t)
+
+    def skip_block(self, name: str, ctx: str):
+        """Skip to `END name` (the name may be a keyword such as UNITS)."""
+        while True:
+            t = self.next(f"'END {name}' {ctx}")
+            if t.upper() == "END" and self.peek() is not None and self.peek() == name:
+                self.i += 1
+                return
+
+
+def _rect(tk: _Tokens, ctx: str) -> Rect:
+    if tk.peek() and tk.peek().upper() == "MASK":
+        tk.next("MASK")
+        tk.number("after MASK")
+    vals = [tk.number(f"in RECT {ctx}") for _ in range(4)]
+    tk.expect(";", f"after RECT {ctx}")
+    x1, y1, x2, y2 = vals
+    return Rect(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def _polygon(tk: _Tokens, ctx: str) -> list[tuple[float, float]]:
+    words = tk.statement(f"in POLYGON {ctx}")
+    if words and words[0].upper() == "MASK":
+        words = words[2:]
+    if len(words) < 6 or len(words) % 2:
+        tk.fail(f"POLYGON needs at least 3 x y pairs {ctx}")
+    try:
+        vals = [float(w) for w in words]
+    except ValueError:
+        tk.fail(f"non-numeric POLYGON coordinate {ctx}")
+    return [(vals[k], vals[k + 1]) for k in range(0, len(vals), 2)]
+
+
+def _geometry(tk: _Tokens, ctx: str, rects: dict, polys: dict | None):
+    """Body of PORT or OBS, up to (and including) its END."""
+    layer = None
+    while True:
+        t = tk.next(f"END of {ctx}")
+        u = t.upper()
+        if u == "END":
+            return
+        if u == "LAYER":
+            layer = tk.next(f"a layer name in {ctx}")
+            if layer == ";":
+                tk.i -= 1
+                tk.fail(f"LAYER without a name in {ctx}")
+            tk.statement(f"after LAYER {layer} in {ctx}")
+        elif u == "RECT":
+            if layer is None:
+                tk.fail(f"RECT before any LAYER in {ctx}")
+            rects.setdefault(layer, []).append(_rect(tk, ctx))
+        elif u == "POLYGON":
+            if layer is None:
+                tk.fail(f"POLYGON before any LAYER in {ctx}")
+            pts = _polygon(tk, ctx)
+            if polys is not None:
+                polys.setdefault(layer, []).append(pts)
+        elif u in ("PATH", "VIA", "CLASS", "WIDTH", "DESIGNRULEWIDTH", "SPACING"):
+            tk.statement(f"in {ctx}")
+        elif u == "ITERATE" or u.startswith("ITERATE"):
+            tk.fail(f"ITERATE is not supported in {ctx}")
+        else:
+            tk.i -= 1
+            tk.fail(f"unexpected '{t}' in {ctx}")
+
+
+def _pin(tk: _Tokens, name: str, macro: str) -> Pin:
+    pin = Pin(name)
+    ctx = f"PIN {name} of MACRO {macro}"
+    while True:
+        t = tk.next(f"'END {name}' closing {ctx}")
+        u = t.upper()
+        if u == "END":
+            end = tk.next(f"pin name after END in {ctx}")
+            if end != name:
+                tk.i -= 1
+                tk.fail(f"'END {end}' does not close {ctx}")
+            return pin
+        if u == "PORT":
+            _geometry(tk, f"PORT of {ctx}", pin.rects, pin.polygons)
+        elif u == "DIRECTION":
+            w = tk.statement(ctx)
+            pin.direction = " ".join(w).upper()
+        elif u == "USE":
+            w = tk.statement(ctx)
+            pin.use = " ".join(w).upper()
+        elif u == "SHAPE":
+            pin.shape = " ".join(tk.statement(ctx)).upper()
+        elif u == "MACRO":
+            tk.i -= 1
+            tk.fail(f"MACRO inside {ctx} (missing END {name})")
+        else:
+            tk.statement(ctx)
+
+
+def _macro(tk: _Tokens, name: str, path: str) -> Macro:
+    m = Macro(name, source=path)
+    ctx = f"MACRO {name}"
+    while True:
+        t = tk.next(f"'END {name}' closing {ctx}")
+        u = t.upper()
+        if u == "END":
+            end = tk.next(f"macro name after END in {ctx}")
+            if end != name:
+                tk.i -= 1
+                tk.fail(f"'END {end}' does not close {ctx}")
+            return m
+        if u == "CLASS":
+            m.cls = " ".join(tk.statement(ctx)).upper()
+        elif u == "FOREIGN":
+            w = tk.statement(ctx)
+            m.foreign = w[0] if w else ""
+        elif u == "ORIGIN":
+            m.origin = (tk.number(f"in ORIGIN of {ctx}"), tk.number(f"in ORIGIN of {ctx}"))
+            tk.expect(";", f"after ORIGIN of {ctx}")
+        elif u == "SIZE":
+            m.width = tk.number(f"in SIZE of {ctx}")
+            tk.expect("BY", f"in SIZE of {ctx}")
+            m.height = tk.number(f"in SIZE of {ctx}")
+            tk.expect(";", f"after SIZE of {ctx}")
+        elif u == "SYMMETRY":
+            m.symmetry = tuple(w.upper() for w in tk.statement(ctx))
+        elif u == "SITE":
+            w = tk.statement(ctx)
+            if not w:
+                tk.fail(f"SITE without a name in {ctx}")
+            m.site = w[0]
+        elif u == "PIN":
+            pname = tk.next(f"a pin name in {ctx}")
+            if pname == ";":
+                tk.i -= 1
+                tk.fail(f"PIN without a name in {ctx}")
+            if pname in m.pins:
+                tk.fail(f"PIN {pname} defined twice in {ctx}")
+            m.pins[pname] = _pin(tk, pname, name)
+        elif u == "OBS":
+            _geometry(tk, f"OBS of {ctx}", m.obs, None)
+        elif u == "MACRO":
+            tk.i -= 1
+            tk.fail(f"MACRO inside {ctx} (missing END {name})")
+        else:
+            tk.statement(ctx)
+
+
+def _site(tk: _Tokens, name: str) -> Site:
+    s = Site(name)
+    ctx = f"SITE {name}"
+    while True:
+        t = tk.next(f"'END {name}' closing {ctx}")
+        u = t.upper()
+        if u == "END":
+            end = tk.next(f"site name after END in {ctx}")
+            if end != name:
+                tk.i -= 1
+                tk.fail(f"'END {end}' does not close {ctx}")
+            if s.width <= 0 or s.height <= 0:
+                tk.fail(f"{ctx} has no positive SIZE")
+            return s
+        if u == "CLASS":
+            s.cls = " ".join(tk.statement(ctx)).upper()
+        elif u == "SYMMETRY":
+            s.symmetry = tuple(w.upper() for w in tk.statement(ctx))
+        elif u == "SIZE":
+            s.width = tk.number(f"in SIZE of {ctx}")
+            tk.expect("BY", f"in SIZE of {ctx}")
+            s.height = tk.number(f"in SIZE of {ctx}")
+            tk.expect(";", f"after SIZE of {ctx}")
+        else:
+            tk.statement(ctx)
+
+
+_NAMED_BLOCKS = {"LAYER", "VIA", "VIARULE", "NONDEFAULTRULE"}
+_KEYWORD_BLOCKS = {"UNITS", "PROPERTYDEFINITIONS", "SPACING", "ARRAY", "IRDROP", "NOISETABLE",
+                   "CORRECTIONTABLE", "MAXVIASTACK_BLOCK"}
+
+
+def parse_lef(text: str, path: str = "<lef>", lib: Library | None = None) -> Library:
+    lib = lib if lib is not None else Library()
+    lib.files.append(path)
+    tk = _Tokens(text, path)
+    if not tk.toks:
+        raise InputError(f"{path}: malformed LEF: file is empty")
+    seen_statement = False
+    while not tk.eof():
+        t = tk.next("a statement")
+        u = t.upper()
+        if u == "END":
+            w = tk.next("LIBRARY after END")
+            if w.upper() != "LIBRARY":
+                tk.i -= 1
+                tk.fail(f"unexpected 'END {w}' at top level")
+            break
+        if u == "MACRO":
+            name = tk.next("a macro name")
+            if name == ";":
+                tk.i -= 1
+                tk.fail("MACRO without a name")
+            if name in lib.macros:
+                tk.fail(f"MACRO {name} defined twice")
+            lib.macros[name] = _macro(tk, name, path)
+        elif u == "SITE":
+            name = tk.next("a site name")
+            s = _site(tk, name)
+            lib.sites[name] = s
+        elif u in _NAMED_BLOCKS:
+            name = tk.next(f"a name after {u}")
+            if u == "LAYER" or u == "VIA" or u == "VIARULE" or u == "NONDEFAULTRULE":
+                tk.skip_block(name, f"closing {u} {name}")
+        elif u in _KEYWORD_BLOCKS:
+            tk.skip_block(t, f"closing {u}")
+        elif u == "BEGINEXT":
+            while tk.next("ENDEXT").upper() != "ENDEXT":
+                pass
+        elif u in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE", "NOWIREEXTENSIONATPIN",
+                   "MANUFACTURINGGRID", "CLEARANCEMEASURE", "USEMINSPACING", "FIXEDMASK",
+                   "MAXVIASTACK", "ANTENNAINPUTGATEAREA", "ANTENNAINOUTDIFFAREA", "ANTENNAOUTPUTDIFFAREA",
+                   "INPUTPINANTENNASIZE", "OUTPUTPINANTENNASIZE", "INOUTPINANTENNASIZE", "PROPERTY"):
+            tk.statement(f"after {u}")
+        else:
+            tk.i -= 1
+            tk.fail(f"unknown top-level statement '{t}'")
+        seen_statement = True
+    if not seen_statement:
+        raise InputError(f"{path}: malformed LEF: no statements")
+    return lib
+
+
+def read_lef(*paths: str | Path) -> Library:
+    """Read one or more LEF files (tech LEF first) into one Library."""
+    lib = Library()
+    for p in paths:
+        p = Path(p)
+        if not p.is_file():
+            raise InputError(f"{p}: no such LEF file")
+        try:
+            text = p.read_text(encoding="utf-8")
+        except UnicodeDecodeError:
+            raise InputError(f"{p}: malformed LEF: not a text file") from None
+        except OSError as exc:
+            raise InputError(f"{p}: cannot read: {exc.strerror}") from None
+        parse_lef(text, str(p), lib)
+    return lib

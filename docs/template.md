@@ -20,7 +20,7 @@ states them; the module is the source.
 | power-clock PC | met2 pin on its own vertical track (x = 2.07 in salbuf), USE CLOCK, never on a rail | |
 | well/substrate bias | VPB label/pin on the n-well, VNB label on pwell (64/59) and pin 122/16 | as sky130_fd_sc_hd |
 | tap cell | `orl12t__tap_1`, one site: ptap to VGND, ntap (in the n-well) to VPWR | |
-| tap spacing | `tapcell -distance 14` (TAP_PITCH = 14 um) | LU.2 / LU.3: every diff within 15 um of a tap of the other type; a tap every 14 um in every row keeps the farthest diff under 14 um |
+| tap spacing | `tapcell -distance 14` (TAP_PITCH = 14 um): a checkerboard, a tap every 28 um in a row, neighbouring rows offset by 14 um | LU.2 / LU.3: every diff within 15 um of a tap of the other type; the farthest diff lies 14 um from a tap of its own row. A block is at least 2 x 14 um + a tap wide so every row holds a tap |
 | grid | 0.005 um | offgrid rule of the kit deck |
 
 Abutment: every cell has the same rails, n-well and implant heights and keeps its diffusion at least
