@@ -1,4 +1,4 @@
-# grid test case: synthetic orl12t-style library (tests/fixtures/lefgrid_synth.py)
+# grid test case: synthetic orl12t-style library (tests/cases/lefgrid_synth.py)
 VERSION 5.7 ;
 NOWIREEXTENSIONATPIN ON ;
 DIVIDERCHAR "/" ;
