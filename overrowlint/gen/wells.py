@@ -7,8 +7,9 @@ from .. import template as T
 from .draw import Canvas
 
 # Tap geometry, derived from template rules:
-#   tap rectangle width = licon + 2*licon.5a enclosure; the licon sits licon.7 (0.12) inside in y.
-TAP_W = T.LICON + 2 * T.LICON_DIFF_ENC
+#   tap rectangle as wide as its licon, so that two abutting taps keep difftap.3 (0.27) apart
+#   (0.46 - 0.17 = 0.29); the licon sits licon.7 (0.12) inside the tap in y.
+TAP_W = T.LICON
 TAP_H = T.LICON + 2 * T.TAP_LICON_ENC1 + 0.09  # a little taller than the minimum for the li pad
 
 

@@ -75,7 +75,7 @@ def _build(src: kdb.Layout, cell: str, name: str, rows: list[list[tuple[str, str
             t, box = _place(dst, top, src, cname, o, x, r * height)
             arr.placements.append({
                 "cell": cname, "orient": o, "row": r,
-                "trans": [t.rot(), t.is_mirror(), t.disp.x * src.dbu, t.disp.y * src.dbu],
+                "trans": [t.rot, t.is_mirror(), t.disp.x * src.dbu, t.disp.y * src.dbu],
                 "box": [v * src.dbu for v in (box.left, box.bottom, box.right, box.top)],
             })
             x = box.right

@@ -20,6 +20,11 @@ HALO_UM = 10.0
 METRIC = "drc__magic__errors"
 
 
+def require_kit() -> None:
+    kit_file(T.MAGICRC)
+    tool("magic")
+
+
 def parse_result(path: Path) -> list[dict]:
     """Markers of a drc.tcl result file; InputError if Magic did not finish it."""
     if not path.is_file():
@@ -48,7 +53,7 @@ def run_arrangement(arr: Arrangement, workdir: Path, halo: float = HALO_UM) -> l
     rc = run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), str(script)],
                   cwd=wd, log=wd / "magic_drc.log",
                   env={"ORL_GDS": str(arr.gds.resolve()), "ORL_TOP": arr.top,
-                       "ORL_HALO": str(halo), "ORL_OUT": str(out)})
+                       "ORL_HALO": str(halo), "ORL_OUT": str(out.resolve())})
     if rc != 0 and not out.is_file():
         raise InputError(f"magic failed (exit {rc}); see {wd / 'magic_drc.log'}")
     markers = parse_result(out)

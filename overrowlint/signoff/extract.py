@@ -1,0 +1,80 @@
+"""Magic extraction of one cell: LVS netlist <cell>.spice and parasitic netlist <cell>_pex.spice.
+
+`extract_cell` is the pure step (writes only its outputs and its scratch folder);
+`python -m overrowlint.signoff.extract GDS CELL... [-o build/extract]` is a thin command.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import template as T
+from ..errors import InputError
+from .common import flow_script, kit_file, load_gds, progress, resolve_cells, run_tool, tool
+
+
+def write_cell_gds(src: kdb.Layout, cell: str, path: Path) -> Path:
+    """The cell and its subcells alone in a small GDS (Magic reads it much faster)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    opts = kdb.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.select_cell(src.cell(cell).cell_index())
+    src.write(str(path), opts)
+    return path
+
+
+def extract_cell(cell_gds: Path, cell: str, schematic: Path | None, out_dir: Path,
+                 workdir: Path) -> tuple[Path, Path]:
+    """Run flows/magic/extract.tcl; returns (LVS netlist, parasitic netlist)."""
+    rc_file = kit_file(T.MAGICRC)
+    magic = tool("magic")
+    script = flow_script("magic", "extract.tcl")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    wd = workdir / cell
+    wd.mkdir(parents=True, exist_ok=True)
+    lvs = (out_dir / f"{cell}.spice").resolve()
+    pex = (out_dir / f"{cell}_pex.spice").resolve()
+    for p in (lvs, pex):
+        p.unlink(missing_ok=True)
+    if schematic is not None and not schematic.is_file():
+        raise InputError(f"schematic {schematic} not found")
+    log = wd / "magic_extract.log"
+    rc = run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), str(script)],
+                  cwd=wd, log=log,
+                  env={"ORL_GDS": str(Path(cell_gds).resolve()), "ORL_TOP": cell,
+                       "ORL_SCHEM": str(schematic.resolve()) if schematic else "",
+                       "ORL_LVS": str(lvs), "ORL_PEX": str(pex)})
+    for p in (lvs, pex):
+        if not p.is_file() or f".subckt {cell}" not in p.read_text():
+            raise InputError(f"magic extraction of {cell} wrote no netlist {p.name} (exit {rc}); see {log}")
+    return lvs, pex
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = argparse.ArgumentParser(prog="python -m overrowlint.signoff.extract")
+    p.add_argument("gds")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("-o", "--out", default="build/extract")
+    p.add_argument("--schematic-dir", default="cells")
+    p.add_argument("--workdir", default="build/signoff/extract")
+    a = p.parse_args(argv)
+    try:
+        src = load_gds(a.gds)
+        names = resolve_cells(src, a.cells)
+        for i, c in enumerate(names, 1):
+            progress(i, len(names), c, "extract")
+            sch = Path(a.schematic_dir) / c / f"{c}.spice"
+            g = write_cell_gds(src, c, Path(a.workdir) / c / f"{c}.gds")
+            for out in extract_cell(g, c, sch if sch.is_file() else None, Path(a.out), Path(a.workdir)):
+                print(out)
+    except InputError as exc:
+        print(f"extract: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

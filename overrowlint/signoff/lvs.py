@@ -1,0 +1,182 @@
+"""`overrowlint lvs`: Magic extraction + netgen LVS of each cell against its hand-written schematic.
+
+netgen exits 0 whatever the result: a cell passes only if its report says "Circuits match
+uniquely." and holds no "Property errors were found" (and no failed pin matching).
+The parasitic netlist is compared too (setup wrapper with `ignore class c`), so a PEX netlist
+that does not describe the same circuit is caught.
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+from pathlib import Path
+
+from .. import template as T
+from ..errors import InputError
+from .common import kit_file, load_gds, progress, resolve_cells, run_tool, tool
+from .extract import extract_cell, write_cell_gds
+
+METRIC = "lvs__netgen__match"
+METRIC_PEX = "lvs__netgen__pex_match"
+MATCH = "Circuits match uniquely."
+BAD = ("Property errors were found", "failed pin matching", "Netlists do not match")
+
+
+NOT_CHECKED = "has no elements and/or nodes"
+
+
+def parse_report(text: str) -> dict:
+    """Verdict of a netgen report: {match, summary}. A device-free cell is reported by netgen
+    as 'not checked': that is no match here (lvs_cell then compares it itself)."""
+    lines = [ln.strip() for ln in text.splitlines()]
+    final = []
+    for i, ln in enumerate(lines):
+        if ln.startswith("Final result"):
+            nxt = lines[i + 1] if i + 1 < len(lines) else ""
+            final.append(ln if ln != "Final result:" else f"Final result: {nxt}")
+    bad = [b for b in BAD if b in text]
+    match = MATCH in text and not bad
+    summary = final[-1] if final else "no final result (netgen did not finish)"
+    if bad:
+        summary += " | " + "; ".join(bad)
+    return {"match": match, "summary": summary}
+
+
+def netgen_lvs(layout: Path, schematic: Path, cell: str, workdir: Path, tag: str = "lvs",
+               ignore_caps: bool = False) -> dict:
+    """Run netgen on one cell; returns {match, summary, report}."""
+    setup = kit_file(T.NETGEN_SETUP)
+    netgen = tool("netgen")
+    workdir.mkdir(parents=True, exist_ok=True)
+    if ignore_caps:
+        wrapper = (workdir / "setup_ignore_c.tcl").resolve()
+        wrapper.write_text(f"source {{{setup}}}\nignore class c\n")
+        setup = wrapper
+    out = (workdir / f"{tag}.txt").resolve()
+    out.unlink(missing_ok=True)
+    rc = run_tool([netgen, "-batch", "lvs", f"{Path(layout).resolve()} {cell}",
+                   f"{Path(schematic).resolve()} {cell}", str(setup), str(out), "-json"],
+                  cwd=workdir, log=workdir / f"{tag}.log")
+    if not out.is_file():
+        raise InputError(f"netgen wrote no report for {cell} (exit {rc}); see {workdir / (tag + '.log')}")
+    text = out.read_text()
+    v = parse_report(text)
+    v["report"] = str(out)
+    v["not_checked"] = NOT_CHECKED in text
+    return v
+
+
+def read_subckt(path: Path, cell: str) -> tuple[list[str], list[list[str]]]:
+    """Ports and element lines (C elements left out) of `.subckt cell` in a SPICE file."""
+    lines, cur = [], None
+    for raw in Path(path).read_text().splitlines():
+        ln = raw.strip()
+        if not ln or ln.startswith("*"):
+            continue
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    ports, elems = None, []
+    for ln in lines:
+        tok = ln.split()
+        low = tok[0].lower()
+        if low == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            ports, cur = tok[2:], True
+        elif low == ".ends":
+            if cur:
+                break
+        elif cur and not low.startswith("c") and not low.startswith("."):
+            elems.append(tok)
+    if ports is None:
+        raise InputError(f"{path} has no .subckt {cell}")
+    return ports, elems
+
+
+def compare_device_free(layout: Path, schematic: Path, cell: str) -> dict:
+    """LVS of a cell netgen does not check (no devices): both sides without elements and with
+    the same ports. A 0-ohm resistor in the layout netlist is two ports shorted together."""
+    lp, le = read_subckt(layout, cell)
+    sp, se = read_subckt(schematic, cell)
+    problems = []
+    if le or se:
+        problems.append("elements layout: " + ("; ".join(" ".join(e) for e in le) or "none")
+                        + " / schematic: " + ("; ".join(" ".join(e) for e in se) or "none"))
+    if sorted(lp) != sorted(sp):
+        problems.append(f"ports layout {sorted(lp)} != schematic {sorted(sp)}")
+    if problems:
+        return {"match": False, "summary": "device-free cell differs: " + " | ".join(problems)}
+    return {"match": True, "summary": "device-free cell: same ports, no elements (checked by overrowlint)"}
+
+
+def schematic_for(cell: str, schematic_dir: Path, schematic: Path | None) -> Path:
+    p = schematic if schematic is not None else schematic_dir / cell / f"{cell}.spice"
+    if not p.is_file():
+        raise InputError(f"no schematic for {cell} ({p})")
+    if f".subckt {cell}".lower() not in p.read_text().lower():
+        raise InputError(f"schematic {p} has no .subckt {cell}")
+    return p
+
+
+def check_library(gds, cells, workdir: Path, extract_dir: Path, schematic_dir: Path = Path("cells"),
+                  schematic: Path | None = None) -> dict:
+    kit_file(T.MAGICRC)
+    kit_file(T.NETGEN_SETUP)
+    tool("magic")
+    tool("netgen")
+    src = load_gds(gds)
+    names = resolve_cells(src, cells)
+    schems = {c: schematic_for(c, schematic_dir, schematic) for c in names}
+    rows = []
+    for i, cell in enumerate(names, 1):
+        progress(i, len(names), cell, "lvs")
+        wd = workdir / cell
+        g = write_cell_gds(src, cell, wd / f"{cell}.gds")
+        lvs_net, pex_net = extract_cell(g, cell, schems[cell], extract_dir, workdir)
+        a = netgen_lvs(lvs_net, schems[cell], cell, wd, "lvs")
+        b = netgen_lvs(pex_net, schems[cell], cell, wd, "lvs_pex", ignore_caps=True)
+        if a["not_checked"]:
+            a.update(compare_device_free(lvs_net, schems[cell], cell))
+        if b["not_checked"]:
+            b.update(compare_device_free(pex_net, schems[cell], cell))
+        rows.append({"cell": cell, METRIC: a["match"], METRIC_PEX: b["match"],
+                     "summary": a["summary"], "pex_summary": b["summary"],
+                     "report": a["report"], "layout_netlist": str(lvs_net),
+                     "pex_netlist": str(pex_net), "schematic": str(schems[cell])})
+    return {"gds": str(gds), "cells": rows}
+
+
+def format_table(report: dict) -> str:
+    w = max([4] + [len(r["cell"]) for r in report["cells"]])
+    lines = ["  ".join(["cell".ljust(w), METRIC, METRIC_PEX, "summary"])]
+    for r in report["cells"]:
+        lines.append("  ".join([r["cell"].ljust(w), str(r[METRIC]).ljust(len(METRIC)),
+                                str(r[METRIC_PEX]).ljust(len(METRIC_PEX)), r["summary"]]))
+    return "\n".join(lines)
+
+
+def add_arguments(p):
+    p.add_argument("cells", nargs="*", help="cells to check (default: every top cell of the GDS)")
+    p.add_argument("--gds", default="build/gds/orl12t.gds")
+    p.add_argument("--schematic-dir", default="cells", help="holds <cell>/<cell>.spice")
+    p.add_argument("--schematic", default=None, help="one SPICE file holding every cell (overrides --schematic-dir)")
+    p.add_argument("--extract-dir", default="build/extract")
+    p.add_argument("--json", default="build/signoff/lvs/lvs.json",
+                   help="JSON report path (make writes build/reports/lvs.json only on a match)")
+    p.add_argument("--workdir", default="build/signoff/lvs")
+
+
+def run(args) -> int:
+    rep = check_library(args.gds, args.cells, Path(args.workdir), Path(args.extract_dir),
+                        Path(args.schematic_dir), Path(args.schematic) if args.schematic else None)
+    bad = [r["cell"] for r in rep["cells"] if not (r[METRIC] and r[METRIC_PEX])]
+    rep["failed"] = bad
+    rep["pass"] = not bad
+    print(format_table(rep))
+    if args.json:
+        p = Path(args.json)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(json.dumps(rep, indent=1))
+    print(f"lvs: {len(bad)} of {len(rep['cells'])} cell(s) fail", file=sys.stderr)
+    return 1 if bad else 0

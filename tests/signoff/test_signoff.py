@@ -1,0 +1,123 @@
+"""Sign-off on the orl12t library: DRC clean, LVS match; damaged copies must be caught."""
+from __future__ import annotations
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from overrowlint import template as T
+from overrowlint.errors import NoKitError
+from overrowlint.signoff import drc, lvs
+from overrowlint.signoff.common import TAP_CELL, load_gds
+
+from . import damage
+from .conftest import CASES, ROOT, drc_kit, lvs_kit
+
+
+def case(name: str) -> tuple[dict, dict]:
+    d = CASES / name
+    return json.loads((d / "damage.json").read_text()), json.loads((d / "expect.json").read_text())
+
+
+# ------------------------------------------------------------------ the library is clean
+def test_drc_library_clean(library_gds, library_cells, logic_cells, scratch):
+    drc_kit()
+    rep = drc.check_library(library_gds, library_cells, scratch / "drc", logic=logic_cells)
+    bad = [f"{f['engine']} {f['rule']} {f['cell']} {f.get('in_cell') or f['box']}" for f in rep["findings"]]
+    assert drc.total_errors(rep) == 0, "DRC errors:\n" + "\n".join(bad)
+    for row in rep["cells"]:
+        assert row["drc__magic__errors"] == 0 and row["drc__klayout__errors"] == 0
+        assert ("abut" in row["arrangements"]) == (row["cell"] in logic_cells)
+
+
+def test_lvs_library_match(library_gds, library_cells, scratch):
+    lvs_kit()
+    rep = lvs.check_library(library_gds, library_cells, scratch / "lvs", scratch / "extract")
+    bad = [f"{r['cell']}: {r['summary']} / pex: {r['pex_summary']}" for r in rep["cells"]
+           if not (r[lvs.METRIC] and r[lvs.METRIC_PEX])]
+    assert not bad, "LVS failures:\n" + "\n".join(bad)
+
+
+# ------------------------------------------------------------------ damaged copies are caught
+def test_drc_catches_li1_spacing(library_gds, logic_cells, scratch):
+    drc_kit()
+    dmg, exp = case("001-li1-spacing")
+    layout = load_gds(library_gds)
+    rule = {"li1": T.LI_SPACE, "met1": T.M1_SPACE}[dmg["layer"]]
+    ld = {"li1": T.L_LI, "met1": T.L_MET1}[dmg["layer"]]
+    for cell in logic_cells:
+        damage.move_toward_neighbour(layout, cell, ld, rule, dmg["gap_below_rule_um"])
+    gds = damage.write(layout, scratch / "damaged" / "li1_spacing.gds")
+    rep = drc.check_library(gds, logic_cells, scratch / "drc_li1", logic=logic_cells)
+    assert (drc.total_errors(rep) == 0) == exp["pass"]
+    for row in rep["cells"]:
+        assert exp["rules"]["magic"] in row["magic_by_rule"], row["magic_by_rule"]
+        assert exp["rules"]["klayout"] in row["klayout_by_rule"], row["klayout_by_rule"]
+
+
+def _lvs_damaged(name, fn, library_gds, logic_cells, scratch):
+    dmg, exp = case(name)
+    layout = load_gds(library_gds)
+    for cell in logic_cells:
+        fn(layout, cell, dmg)
+    gds = damage.write(layout, scratch / "damaged" / f"{name}.gds")
+    rep = lvs.check_library(gds, logic_cells, scratch / f"lvs_{name}", scratch / f"extract_{name}")
+    for r in rep["cells"]:
+        assert r[lvs.METRIC] == exp["pass"], f"{r['cell']}: {r['summary']}"
+
+
+def test_lvs_catches_removed_contact(library_gds, logic_cells, scratch):
+    lvs_kit()
+    _lvs_damaged("002-poly-contact-removed",
+                 lambda lay, c, d: damage.remove_only_poly_contact(lay, c), library_gds, logic_cells, scratch)
+
+
+def test_lvs_catches_swapped_inputs(library_gds, logic_cells, scratch):
+    lvs_kit()
+    dmg, _ = case("003-a-ab-swapped")
+    layout = load_gds(library_gds)
+
+    def labels(c):
+        return {s.text_string for li in layout.layer_indexes()
+                for s in layout.cell(c).shapes(li).each() if s.is_text()}
+    cells = [c for c in logic_cells if set(dmg["labels"]) <= labels(c)]
+    assert cells, f"no logic cell with both {dmg['labels']} pins"
+    _lvs_damaged("003-a-ab-swapped", lambda lay, c, d: damage.swap_labels(lay, c, *d["labels"]),
+                 library_gds, cells, scratch)
+
+
+# ------------------------------------------------------------------ bad input, missing kit
+@pytest.mark.parametrize("name", ["004-truncated-gds", "005-unknown-cell", "006-missing-gds"])
+def test_cli_bad_input(name, library_gds, scratch):
+    dmg, exp = case(name)
+    gds, cells = str(library_gds), []
+    if dmg["kind"] == "truncate":
+        data = library_gds.read_bytes()
+        p = scratch / "damaged" / "truncated.gds"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_bytes(data[: int(len(data) * dmg["keep_fraction"])])
+        gds = str(p)
+    elif dmg["kind"] == "cell_argument":
+        cells = [dmg["cell"]]
+    elif dmg["kind"] == "missing_gds":
+        gds = str(scratch / "no_such.gds")
+    for cmd in exp["commands"]:
+        r = subprocess.run([sys.executable, "-m", "overrowlint.cli", cmd, "--gds", gds,
+                            "--json", str(scratch / f"{name}.json"), "--workdir", str(scratch / name), *cells],
+                           cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode == exp["exit"], r.stderr
+        err = [ln for ln in r.stderr.splitlines() if not ln.startswith(f"{cmd}: cell ")]
+        assert len(err) == 1 and exp["stderr_contains"] in err[0], r.stderr
+        assert "Traceback" not in r.stderr
+
+
+def test_missing_kit_is_nokit(library_gds, scratch, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(scratch / "no_kit_here"))
+    for fn in (lambda: drc.check_library(library_gds, None, scratch / "nokit"),
+               lambda: lvs.check_library(library_gds, None, scratch / "nokit", scratch / "nokit")):
+        with pytest.raises(NoKitError) as ei:
+            fn()
+        assert str(ei.value).startswith("nokit")
