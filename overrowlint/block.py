@@ -7,10 +7,11 @@ salchain4 is four orl12t__salbuf_1 stages in a dual-rail chain, one per power-cl
    placement, fillers, global and detailed routing -> salchain4.def, route__drt__drvs.
 2. KLayout def2stream ($FLOW_HOME/util/def2stream.py) with a .lyt made for our LEFs: the DEF and
    the library GDS merged into salchain4.gds.
-3. Magic DRC, style drc(full), euclidean, over the block grown by a halo: every box of
-   `drc listall why` counts -> drc__magic__errors.
+3. Magic DRC (signoff.magic_drc.run_top, flows/magic/drc.tcl), style drc(full), euclidean, over
+   the block grown by a halo: every box of `drc listall why` counts -> drc__magic__errors.
 4. Magic extraction (ext2spice lvs) and netgen LVS against flows/block/salchain4.spice plus the cell
-   schematics -> lvs__netgen__match ("Circuits match uniquely." and no property errors).
+   schematics (signoff.lvs.netgen_lvs) -> lvs__netgen__match ("Circuits match uniquely." and no
+   property errors).
 
 Report: <out>/salchain4_report.txt and the JSON given by --json. Exit 0 only when DRVs are 0,
 Magic DRC is 0 and LVS matches; 1 otherwise; 2 (message 'nokit: ...') without the kit.
@@ -21,13 +22,15 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import time
+from collections import Counter
 from pathlib import Path
 
 from . import template as T
 from .errors import InputError, NoKitError
+from .signoff.common import kit_file, magic_cmd, run_tool, tool
+from .signoff.lvs import netgen_lvs
+from .signoff.magic_drc import run_top
 
 TOP = "salchain4"
 LOGIC = T.cell_name("salbuf")
@@ -68,8 +71,8 @@ def kit() -> dict:
     if not flow:
         raise NoKitError("$FLOW_HOME is not set")
     paths = {
-        "magicrc": T.kit_path(*T.MAGICRC),
-        "netgen_setup": T.kit_path(*T.NETGEN_SETUP),
+        "magicrc": kit_file(T.MAGICRC),
+        "netgen_setup": kit_file(T.NETGEN_SETUP),
         "tech_lef": Path(flow, *TECH_LEF_REL),
         "lyt_template": Path(flow, *LYT_TEMPLATE_REL),
         "make_tracks": Path(flow, "platforms", "sky130hd", "make_tracks.tcl"),
@@ -79,11 +82,8 @@ def kit() -> dict:
     for name, path in paths.items():
         if not path.is_file():
             raise NoKitError(f"{name} not found at {path}")
-    for tool in TOOLS:
-        found = shutil.which(tool)
-        if not found:
-            raise NoKitError(f"{tool} not on PATH")
-        paths[tool] = Path(found)
+    for name in TOOLS:
+        paths[name] = Path(tool(name))
     paths["flow_home"] = Path(flow)
     return paths
 
@@ -120,34 +120,27 @@ def core_sites(sizes: dict, rows: int) -> int:
 
 # --------------------------------------------------------------------------------------------
 # Running tools
-def run_tool(cmd: list[str], log: Path, cwd: Path, env: dict | None = None, stdin: str | None = None) -> tuple[int, float]:
+def timed_run(cmd: list[str], log: Path, cwd: Path, env: dict | None = None) -> tuple[int, float]:
+    """signoff's run_tool (env added to the environment), a timeout giving exit status 124;
+    returns (exit status, seconds)."""
     t0 = time.monotonic()
-    with open(log, "w") as f:
-        try:
-            proc = subprocess.run(cmd, cwd=cwd, env=env, stdout=f, stderr=subprocess.STDOUT,
-                                  input=stdin, text=True, timeout=STEP_TIMEOUT,
-                                  stdin=None if stdin is not None else subprocess.DEVNULL)
-            rc = proc.returncode
-        except subprocess.TimeoutExpired:
-            f.write(f"\n[overrowlint] timeout after {STEP_TIMEOUT} s\n")
-            rc = 124
+    rc = run_tool([str(c) for c in cmd], cwd, log, STEP_TIMEOUT, env, timeout_rc=124)
     return rc, time.monotonic() - t0
 
 
 def step_openroad(k, lef: Path, out: Path, rows: int, sites: int, threads: int) -> dict:
-    env = dict(os.environ)
-    env.update({
+    env = {
         "TECH_LEF": str(k["tech_lef"]), "CELL_LEF": str(lef),
         "VERILOG": str(FLOW_DIR / f"{TOP}.v"), "TOP": TOP, "OUT_DIR": str(out),
         "FLOW_HOME": str(k["flow_home"]), "SITE": T.SITE, "TAP_CELL": TAP, "FILL_CELL": FILL,
         "TAP_PITCH": f"{T.TAP_PITCH:g}", "ROWS": str(rows), "CORE_SITES": str(sites),
         "MARGIN_SITES": str(MARGIN_SITES), "MARGIN_ROWS": str(MARGIN_ROWS), "RAIL_W": f"{T.RAIL_W:g}",
-    })
+    }
     metrics_file = out / "or_metrics.txt"
     for f in (metrics_file, out / f"{TOP}.def"):
         f.unlink(missing_ok=True)
-    rc, dt = run_tool([str(k["openroad"]), "-exit", "-no_init", "-threads", str(threads),
-                       str(FLOW_DIR / f"{TOP}.tcl")], out / "openroad.log", out, env)
+    rc, dt = timed_run([str(k["openroad"]), "-exit", "-no_init", "-threads", str(threads),
+                        str(FLOW_DIR / f"{TOP}.tcl")], out / "openroad.log", out, env)
     res = {"rc": rc, "seconds": round(dt, 2), "log": str(out / "openroad.log")}
     if metrics_file.is_file():
         for line in metrics_file.read_text().splitlines():
@@ -164,62 +157,36 @@ def step_openroad(k, lef: Path, out: Path, rows: int, sites: int, threads: int) 
 
 def step_merge(k, lef: Path, gds: Path, out: Path) -> dict:
     lyt = out / f"{TOP}.lyt"
-    rc1, dt1 = run_tool(["python3", str(k["gen_lyt"]), "--template", str(k["lyt_template"]),
-                         "--output", str(lyt), "--lef-files", str(k["tech_lef"]), str(lef),
-                         "--reference-dir", str(out)], out / "lyt.log", out)
+    rc1, dt1 = timed_run(["python3", str(k["gen_lyt"]), "--template", str(k["lyt_template"]),
+                          "--output", str(lyt), "--lef-files", str(k["tech_lef"]), str(lef),
+                          "--reference-dir", str(out)], out / "lyt.log", out)
     merged = out / f"{TOP}.gds"
     merged.unlink(missing_ok=True)
     rc2, dt2 = (1, 0.0)
     if rc1 == 0:
-        rc2, dt2 = run_tool([str(k["klayout"]), "-zz", "-rd", f"design_name={TOP}",
-                             "-rd", f"in_def={out / (TOP + '.def')}", "-rd", f"in_files={gds}",
-                             "-rd", "seal_file=", "-rd", f"out_file={merged}", "-rd", f"tech_file={lyt}",
-                             "-rd", "layer_map=", "-r", str(k["def2stream"])], out / "def2stream.log", out)
+        rc2, dt2 = timed_run([str(k["klayout"]), "-zz", "-rd", f"design_name={TOP}",
+                              "-rd", f"in_def={out / (TOP + '.def')}", "-rd", f"in_files={gds}",
+                              "-rd", "seal_file=", "-rd", f"out_file={merged}", "-rd", f"tech_file={lyt}",
+                              "-rd", "layer_map=", "-r", str(k["def2stream"])], out / "def2stream.log", out)
     log = (out / "def2stream.log").read_text() if (out / "def2stream.log").exists() else ""
     return {"rc": rc2 if rc1 == 0 else rc1, "seconds": round(dt1 + dt2, 2), "gds": str(merged),
             "errors": [l for l in log.splitlines() if "[ERROR]" in l],
             "ok": rc1 == 0 and rc2 == 0 and merged.is_file()}
 
 
-def magic_cmd(k) -> list[str]:
-    return [str(k["magic"]), "-dnull", "-noconsole", "-rcfile", str(k["magicrc"])]
-
-
 def step_drc(k, out: Path) -> dict:
-    result = out / "drc_magic.txt"
-    result.unlink(missing_ok=True)
-    script = out / "drc_magic.tcl"
-    script.write_text(f"""# Magic DRC of the merged {TOP} GDS, generated by overrowlint block
-gds read {out / (TOP + '.gds')}
-load {TOP}
-select top cell
-expand
-box grow c {DRC_HALO_UM:g}um
-drc style drc(full)
-drc euclidean on
-drc check
-drc catchup
-set f [open {result} w]
-set total 0
-foreach {{why boxes}} [drc listall why] {{
-    set n [llength $boxes]
-    incr total $n
-    puts $f "RULE\\t$n\\t$why"
-    foreach b $boxes {{ puts $f "BOX\\t$why\\t$b" }}
-}}
-puts $f "TOTAL\\t$total"
-close $f
-quit -noprompt
-""")
-    rc, dt = run_tool(magic_cmd(k) + [str(script)], out / "drc_magic.log", out)
-    res = {"rc": rc, "seconds": round(dt, 2), "report": str(result), "errors": None, "by_rule": {}}
-    if result.is_file():
-        for line in result.read_text().splitlines():
-            parts = line.split("\t")
-            if parts[0] == "RULE":
-                res["by_rule"][parts[2]] = res["by_rule"].get(parts[2], 0) + int(parts[1])
-            elif parts[0] == "TOTAL":
-                res["errors"] = int(parts[1])
+    """signoff's Magic DRC (drc(full), Euclidean, every `drc listall why` box) of the merged GDS's
+    top cell grown by DRC_HALO_UM; errors is None when Magic gave no complete result."""
+    t0 = time.monotonic()
+    res = {"rc": None, "report": str(out / "magic_drc.txt"), "errors": None, "by_rule": {}}
+    try:
+        markers, res["rc"] = run_top(out / f"{TOP}.gds", TOP, out, DRC_HALO_UM, timeout_rc=124)
+    except InputError as exc:
+        res["messages"] = [str(exc)]
+    else:
+        res["errors"] = len(markers)
+        res["by_rule"] = dict(Counter(m["message"] for m in markers))
+    res["seconds"] = round(time.monotonic() - t0, 2)
     return res
 
 
@@ -251,36 +218,21 @@ ext2spice lvs
 ext2spice -p {ext_dir} -o {layout}
 quit -noprompt
 """)
-    rc1, dt1 = run_tool(magic_cmd(k) + [str(script)], out / "ext_magic.log", out)
+    rc1, dt1 = timed_run(magic_cmd(script), out / "ext_magic.log", out)
     res = {"rc": rc1, "seconds": round(dt1, 2), "layout": str(layout), "schematic": str(schematic),
            "match": False, "property_errors": None, "result": None}
     if not layout.is_file():
         res["result"] = "no extracted netlist"
         return res
-    report = out / "lvs_netgen.txt"
-    report.unlink(missing_ok=True)
-    rc2, dt2 = run_tool([str(k["netgen"]), "-batch", "lvs", f"{layout} {TOP}", f"{schematic} {TOP}",
-                         str(k["netgen_setup"]), str(report), "-json"], out / "lvs_netgen.log", out)
-    res["seconds"] = round(dt1 + dt2, 2)
-    res["report"] = str(report)
-    res.update(parse_netgen(report))
+    t0 = time.monotonic()
+    try:
+        v = netgen_lvs(layout, schematic, TOP, out, "lvs_netgen")
+    except InputError:
+        v = {"match": False, "result": "no netgen report"}
+    res["seconds"] = round(dt1 + time.monotonic() - t0, 2)
+    res["report"] = str(out / "lvs_netgen.txt")
+    res.update({key: v[key] for key in ("match", "property_errors", "pin_errors", "result") if key in v})
     return res
-
-
-def parse_netgen(report: Path) -> dict:
-    """Result of the top-level comparison: the last subcircuit compared in the report."""
-    if not report.is_file():
-        return {"match": False, "result": "no netgen report"}
-    text = report.read_text()
-    sections = re.split(r"^Subcircuit summary:", text, flags=re.M)
-    last = sections[-1]
-    match = "Circuits match uniquely." in last and "Netlists do not match" not in last
-    prop = "Property errors were found" in text
-    finals = re.findall(r"^Final result:(.*?)(?:\n\s*\n|\Z)", text, re.M | re.S)
-    result = " ".join(w for w in finals[-1].split() if w != ".") if finals else ("Circuits match uniquely." if match else "no match")
-    ports = "Top level cell failed pin matching" in text or "pin mismatch" in last.lower()
-    return {"match": bool(match and not prop and not ports), "property_errors": prop,
-            "pin_errors": ports, "result": result}
 
 
 # --------------------------------------------------------------------------------------------
@@ -337,7 +289,7 @@ def run(args) -> int:
             steps["drc"] = d = step_drc(k, out)
             drc_n = d["errors"]
             if drc_n is None:
-                problems.append("Magic DRC produced no count, see drc_magic.log")
+                problems.append("Magic DRC produced no count, see magic_drc.log")
             elif drc_n:
                 problems.append(f"{drc_n} Magic DRC errors, see {d['report']}")
             steps["lvs"] = lvs = step_lvs(k, out)

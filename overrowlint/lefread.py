@@ -122,6 +122,18 @@ class _Tokens:
         self.i += 1
         return t
 
+    def keyword(self, name: str, kind: str, ctx: str) -> str | None:
+        """Next keyword (upper case) inside the block `name` (kind: 'pin', 'macro', 'site'), or
+        None once 'END name' closed it; 'END' followed by another name is an error."""
+        u = self.next(f"'END {name}' closing {ctx}").upper()
+        if u != "END":
+            return u
+        end = self.next(f"{kind} name after END in {ctx}")
+        if end != name:
+            self.i -= 1
+            self.fail(f"'END {end}' does not close {ctx}")
+        return None
+
     def expect(self, word: str, ctx: str):
         t = self.next(f"'{word}' {ctx}")
         if t.upper() != word.upper():
@@ -220,15 +232,7 @@ def _geometry(tk: _Tokens, ctx: str, rects: dict, polys: dict | None):
 def _pin(tk: _Tokens, name: str, macro: str) -> Pin:
     pin = Pin(name)
     ctx = f"PIN {name} of MACRO {macro}"
-    while True:
-        t = tk.next(f"'END {name}' closing {ctx}")
-        u = t.upper()
-        if u == "END":
-            end = tk.next(f"pin name after END in {ctx}")
-            if end != name:
-                tk.i -= 1
-                tk.fail(f"'END {end}' does not close {ctx}")
-            return pin
+    while (u := tk.keyword(name, "pin", ctx)) is not None:
         if u == "PORT":
             _geometry(tk, f"PORT of {ctx}", pin.rects, pin.polygons)
         elif u == "DIRECTION":
@@ -244,20 +248,13 @@ def _pin(tk: _Tokens, name: str, macro: str) -> Pin:
             tk.fail(f"MACRO inside {ctx} (missing END {name})")
         else:
             tk.statement(ctx)
+    return pin
 
 
 def _macro(tk: _Tokens, name: str, path: str) -> Macro:
     m = Macro(name, source=path)
     ctx = f"MACRO {name}"
-    while True:
-        t = tk.next(f"'END {name}' closing {ctx}")
-        u = t.upper()
-        if u == "END":
-            end = tk.next(f"macro name after END in {ctx}")
-            if end != name:
-                tk.i -= 1
-                tk.fail(f"'END {end}' does not close {ctx}")
-            return m
+    while (u := tk.keyword(name, "macro", ctx)) is not None:
         if u == "CLASS":
             m.cls = " ".join(tk.statement(ctx)).upper()
         elif u == "FOREIGN":
@@ -293,22 +290,13 @@ def _macro(tk: _Tokens, name: str, path: str) -> Macro:
             tk.fail(f"MACRO inside {ctx} (missing END {name})")
         else:
             tk.statement(ctx)
+    return m
 
 
 def _site(tk: _Tokens, name: str) -> Site:
     s = Site(name)
     ctx = f"SITE {name}"
-    while True:
-        t = tk.next(f"'END {name}' closing {ctx}")
-        u = t.upper()
-        if u == "END":
-            end = tk.next(f"site name after END in {ctx}")
-            if end != name:
-                tk.i -= 1
-                tk.fail(f"'END {end}' does not close {ctx}")
-            if s.width <= 0 or s.height <= 0:
-                tk.fail(f"{ctx} has no positive SIZE")
-            return s
+    while (u := tk.keyword(name, "site", ctx)) is not None:
         if u == "CLASS":
             s.cls = " ".join(tk.statement(ctx)).upper()
         elif u == "SYMMETRY":
@@ -320,6 +308,9 @@ def _site(tk: _Tokens, name: str) -> Site:
             tk.expect(";", f"after SIZE of {ctx}")
         else:
             tk.statement(ctx)
+    if s.width <= 0 or s.height <= 0:
+        tk.fail(f"{ctx} has no positive SIZE")
+    return s
 
 
 _NAMED_BLOCKS = {"LAYER", "VIA", "VIARULE", "NONDEFAULTRULE"}

@@ -93,8 +93,12 @@ def outline(layout: kdb.Layout, cell: kdb.Cell) -> kdb.Box:
 
 
 def run_tool(cmd: list[str], cwd: Path, log: Path, timeout: float = 600,
-             env: dict[str, str] | None = None) -> int:
-    """Run a tool with stdin closed, stdout+stderr to `log`; returns the exit status."""
+             env: dict[str, str] | None = None, timeout_rc: int | None = None) -> int:
+    """Run a tool with stdin closed, stdout+stderr to `log`; returns the exit status.
+
+    `env` is added to the current environment. On a timeout: InputError, or, when `timeout_rc`
+    is given, a note at the end of the log and `timeout_rc` as the exit status.
+    """
     cwd.mkdir(parents=True, exist_ok=True)
     e = dict(os.environ)
     e.update(env or {})
@@ -103,8 +107,17 @@ def run_tool(cmd: list[str], cwd: Path, log: Path, timeout: float = 600,
             r = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, stdout=fh,
                                stderr=subprocess.STDOUT, env=e, timeout=timeout)
         except subprocess.TimeoutExpired:
-            raise InputError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s (log {log})") from None
+            if timeout_rc is None:
+                raise InputError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s (log {log})") from None
+            fh.write(f"\n[overrowlint] timeout after {timeout:.0f} s\n")
+            return timeout_rc
     return r.returncode
+
+
+def magic_cmd(script: Path) -> list[str]:
+    """Batch Magic (no display, no console) with the kit's rc file, running `script`."""
+    rc_file = kit_file(T.MAGICRC)
+    return [tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc_file), str(script)]
 
 
 def progress(i: int, n: int, cell: str, what: str) -> None:

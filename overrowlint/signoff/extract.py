@@ -11,9 +11,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import template as T
 from ..errors import InputError
-from .common import flow_script, kit_file, load_gds, progress, resolve_cells, run_tool, tool
+from .common import flow_script, load_gds, magic_cmd, progress, resolve_cells, run_tool
 
 
 def write_cell_gds(src: kdb.Layout, cell: str, path: Path) -> Path:
@@ -29,9 +28,7 @@ def write_cell_gds(src: kdb.Layout, cell: str, path: Path) -> Path:
 def extract_cell(cell_gds: Path, cell: str, schematic: Path | None, out_dir: Path,
                  workdir: Path) -> tuple[Path, Path]:
     """Run flows/magic/extract.tcl; returns (LVS netlist, parasitic netlist)."""
-    rc_file = kit_file(T.MAGICRC)
-    magic = tool("magic")
-    script = flow_script("magic", "extract.tcl")
+    cmd = magic_cmd(flow_script("magic", "extract.tcl"))
     out_dir.mkdir(parents=True, exist_ok=True)
     wd = workdir / cell
     wd.mkdir(parents=True, exist_ok=True)
@@ -42,8 +39,7 @@ def extract_cell(cell_gds: Path, cell: str, schematic: Path | None, out_dir: Pat
     if schematic is not None and not schematic.is_file():
         raise InputError(f"schematic {schematic} not found")
     log = wd / "magic_extract.log"
-    rc = run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), str(script)],
-                  cwd=wd, log=log,
+    rc = run_tool(cmd, cwd=wd, log=log,
                   env={"ORL_GDS": str(Path(cell_gds).resolve()), "ORL_TOP": cell,
                        "ORL_SCHEM": str(schematic.resolve()) if schematic else "",
                        "ORL_LVS": str(lvs), "ORL_PEX": str(pex)})

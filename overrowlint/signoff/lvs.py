@@ -27,25 +27,37 @@ NOT_CHECKED = "has no elements and/or nodes"
 
 
 def parse_report(text: str) -> dict:
-    """Verdict of a netgen report: {match, summary}. A device-free cell is reported by netgen
-    as 'not checked': that is no match here (lvs_cell then compares it itself)."""
+    """Verdict of a netgen report: {match, summary, result, property_errors, pin_errors}.
+
+    A match needs "Circuits match uniquely." in the top-level (last) comparison and none of BAD
+    anywhere in the report. A device-free cell is reported by netgen as 'not checked': that is
+    no match here (lvs_cell then compares it itself). `summary` is the last 'Final result' line
+    (with the problems found), `result` the words of the last 'Final result:' paragraph.
+    """
     lines = [ln.strip() for ln in text.splitlines()]
     final = []
     for i, ln in enumerate(lines):
         if ln.startswith("Final result"):
             nxt = lines[i + 1] if i + 1 < len(lines) else ""
             final.append(ln if ln != "Final result:" else f"Final result: {nxt}")
+    last = re.split(r"^Subcircuit summary:", text, flags=re.M)[-1]
     bad = [b for b in BAD if b in text]
-    match = MATCH in text and not bad
+    pin_errors = "failed pin matching" in text or "pin mismatch" in last.lower()
+    match = MATCH in last and not bad and not pin_errors
     summary = final[-1] if final else "no final result (netgen did not finish)"
     if bad:
         summary += " | " + "; ".join(bad)
-    return {"match": match, "summary": summary}
+    paragraphs = re.findall(r"^Final result:(.*?)(?:\n\s*\n|\Z)", text, re.M | re.S)
+    result = (" ".join(w for w in paragraphs[-1].split() if w != ".") if paragraphs
+              else (MATCH if match else "no match"))
+    return {"match": match, "summary": summary, "result": result,
+            "property_errors": "Property errors were found" in text, "pin_errors": pin_errors}
 
 
 def netgen_lvs(layout: Path, schematic: Path, cell: str, workdir: Path, tag: str = "lvs",
                ignore_caps: bool = False) -> dict:
-    """Run netgen on one cell; returns {match, summary, report}."""
+    """Run netgen on one cell (the top cell of a block too); returns parse_report's verdict plus
+    {report, not_checked}. Report <workdir>/<tag>.txt, log <workdir>/<tag>.log."""
     setup = kit_file(T.NETGEN_SETUP)
     netgen = tool("netgen")
     workdir.mkdir(parents=True, exist_ok=True)

@@ -1,4 +1,5 @@
-"""Magic DRC (style drc(full), Euclidean, 10 um halo) of the DRC arrangements of a cell.
+"""Magic DRC (style drc(full), Euclidean, 10 um halo) of the DRC arrangements of a cell, or of
+any top cell of a GDS (`run_top`, used for the merged proof block too).
 
 Errors are the boxes of `drc listall why` (not `drc count`, which counts merged tiles).
 `check_cell` is the pure step; `python -m overrowlint.signoff.magic_drc GDS [CELL...]` is a thin command.
@@ -14,7 +15,7 @@ from pathlib import Path
 from .. import template as T
 from ..errors import InputError
 from .arrays import Arrangement, to_cell_coords
-from .common import flow_script, kit_file, rule_id, run_tool, tool
+from .common import flow_script, kit_file, magic_cmd, rule_id, run_tool, tool
 
 HALO_UM = 10.0
 METRIC = "drc__magic__errors"
@@ -42,21 +43,25 @@ def parse_result(path: Path) -> list[dict]:
     return markers
 
 
-def run_arrangement(arr: Arrangement, workdir: Path, halo: float = HALO_UM) -> list[dict]:
-    rc_file = kit_file(T.MAGICRC)
-    magic = tool("magic")
-    script = flow_script("magic", "drc.tcl")
-    wd = workdir / arr.top
+def run_top(gds: Path, top: str, wd: Path, halo: float = HALO_UM,
+            timeout_rc: int | None = None) -> tuple[list[dict], int]:
+    """Magic DRC of cell `top` of `gds` (its whole hierarchy, grown by `halo` um), run in `wd`
+    (result wd/magic_drc.txt, log wd/magic_drc.log). Returns (markers, Magic's exit status);
+    InputError when Magic wrote no complete result."""
+    cmd = magic_cmd(flow_script("magic", "drc.tcl"))
     wd.mkdir(parents=True, exist_ok=True)
     out = wd / "magic_drc.txt"
     out.unlink(missing_ok=True)
-    rc = run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), str(script)],
-                  cwd=wd, log=wd / "magic_drc.log",
-                  env={"ORL_GDS": str(arr.gds.resolve()), "ORL_TOP": arr.top,
+    rc = run_tool(cmd, cwd=wd, log=wd / "magic_drc.log", timeout_rc=timeout_rc,
+                  env={"ORL_GDS": str(Path(gds).resolve()), "ORL_TOP": top,
                        "ORL_HALO": str(halo), "ORL_OUT": str(out.resolve())})
     if rc != 0 and not out.is_file():
         raise InputError(f"magic failed (exit {rc}); see {wd / 'magic_drc.log'}")
-    markers = parse_result(out)
+    return parse_result(out), rc
+
+
+def run_arrangement(arr: Arrangement, workdir: Path, halo: float = HALO_UM) -> list[dict]:
+    markers, _ = run_top(arr.gds, arr.top, workdir / arr.top, halo)
     for m in markers:
         m["arrangement"] = arr.name
         x1, y1, x2, y2 = m["box"]

@@ -1,4 +1,5 @@
-"""Fixtures of the grid / xor tests: the synthetic library and the kit (missing kit: FAIL with 'nokit')."""
+"""Fixtures shared by the grid / xor (tests/checks) and LEF (tests/lef) tests: the synthetic library
+and the kit files (a missing kit file FAILS the test with 'nokit')."""
 from __future__ import annotations
 
 import os
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 from overrowlint import template as T  # noqa: E402
