@@ -28,3 +28,10 @@ $(BUILD)/reports/xor/xor.json: $(GDS) $(XOR_PY)
 	mv $(BUILD)/reports/xor.fail $(BUILD)/reports/xor
 
 CHECK_TARGETS += $(BUILD)/reports/grid/grid.json $(BUILD)/reports/xor/xor.json
+
+# The grid check on the kit's own library, against its own site and tracks. Findings are expected
+# there (exit 1) and are the report; bad input or a crash (exit 2 or more) still fails the target.
+.PHONY: grid-hd
+grid-hd: $(BUILD)/reports/grid-hd/grid.json
+$(BUILD)/reports/grid-hd/grid.json: $(GRID_PY) $(VENV)/.stamp
+	$(ORL) grid --kit sky130_fd_sc_hd -o $(BUILD)/reports/grid-hd; rc=$$?; test $$rc -le 1
