@@ -1,12 +1,14 @@
-# Magic extraction of one cell: LVS netlist, then netlist with parasitic capacitance.
+# Magic extraction of one cell, one netlist per Magic process.
 # Inputs (environment): ORL_GDS, ORL_TOP, ORL_SCHEM (schematic, gives the port order; may be
-# empty), ORL_LVS (output LVS netlist), ORL_PEX (output parasitic netlist). Run in a scratch folder:
-# the .ext files land in the current directory.
+# empty), ORL_MODE (lvs: devices and connectivity; pex: with parasitic capacitance), ORL_OUT.
+# Run in a scratch folder: the .ext files land in the current directory.
+# Pitfall: a second `extract all` with capacitance in the same session as an LVS extraction wrote
+# couplings about 100x too large (tens of fF in a 15 um^2 cell); a fresh process gives sane values.
 set gds   $::env(ORL_GDS)
 set top   $::env(ORL_TOP)
 set schem $::env(ORL_SCHEM)
-set lvs   $::env(ORL_LVS)
-set pex   $::env(ORL_PEX)
+set mode  $::env(ORL_MODE)
+set out   $::env(ORL_OUT)
 
 gds read $gds
 load $top
@@ -14,22 +16,21 @@ select top cell
 expand
 if {$schem ne ""} { readspice $schem }
 
-# LVS netlist
-extract no all
+if {$mode eq "lvs"} {
+    extract no all
+} else {
+    extract do local
+    extract do capacitance
+    extract do coupling
+}
 extract all
 ext2spice lvs
 # ports shorted together in the layout come out as 0-ohm resistors (not one merged port)
 ext2spice short resistor
-ext2spice -o $lvs
-
-# parasitic netlist: ext2spice lvs resets cthresh, so set thresholds after it
-extract do local
-extract do capacitance
-extract do coupling
-extract all
-ext2spice lvs
-ext2spice short resistor
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice -o $pex
+if {$mode ne "lvs"} {
+    # ext2spice lvs resets the thresholds: set them after it
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+}
+ext2spice -o $out
 quit -noprompt

@@ -38,11 +38,12 @@ def extract_cell(cell_gds: Path, cell: str, schematic: Path | None, out_dir: Pat
         p.unlink(missing_ok=True)
     if schematic is not None and not schematic.is_file():
         raise InputError(f"schematic {schematic} not found")
-    log = wd / "magic_extract.log"
-    rc = run_tool(cmd, cwd=wd, log=log,
-                  env={"ORL_GDS": str(Path(cell_gds).resolve()), "ORL_TOP": cell,
-                       "ORL_SCHEM": str(schematic.resolve()) if schematic else "",
-                       "ORL_LVS": str(lvs), "ORL_PEX": str(pex)})
+    for mode, out in (("lvs", lvs), ("pex", pex)):   # one Magic process each (see extract.tcl)
+        log = wd / f"magic_extract_{mode}.log"
+        rc = run_tool(cmd, cwd=wd, log=log,
+                      env={"ORL_GDS": str(Path(cell_gds).resolve()), "ORL_TOP": cell,
+                           "ORL_SCHEM": str(schematic.resolve()) if schematic else "",
+                           "ORL_MODE": mode, "ORL_OUT": str(out)})
     for p in (lvs, pex):
         if not p.is_file() or f".subckt {cell}" not in p.read_text():
             raise InputError(f"magic extraction of {cell} wrote no netlist {p.name} (exit {rc}); see {log}")

@@ -39,6 +39,34 @@ def test_lvs_library_match(library_gds, library_cells, scratch):
     bad = [f"{r['cell']}: {r['summary']} / pex: {r['pex_summary']}" for r in rep["cells"]
            if not (r[lvs.METRIC] and r[lvs.METRIC_PEX])]
     assert not bad, "LVS failures:\n" + "\n".join(bad)
+    _pex_capacitance_is_physical(scratch / "extract", rep)
+
+
+def _farads(v: str) -> float:
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    return float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v)
+
+
+def _pex_capacitance_is_physical(extract_dir, rep):
+    """The parasitic netlist carries capacitance, and of a size a 15 um^2 cell can have.
+
+    Bound: a net of a cell 4.08 um high and a few um wide cannot gather 3 fF (all of li1/met1 over
+    the whole cell to the substrate is well under that). A Magic session that extracted twice once
+    wrote tens of fF per coupling; an extraction without capacitance writes none.
+    """
+    for row in rep["cells"]:
+        pex = extract_dir / f"{row['cell']}_pex.spice"
+        lines = pex.read_text().splitlines()
+        if not any(ln.startswith("X") for ln in lines):   # device-free cells (tap, fill)
+            continue
+        caps = [ln.split() for ln in lines if ln.startswith("C")]
+        assert caps, f"{pex} holds no capacitance"
+        per_net: dict[str, float] = {}
+        for _, a, b, v, *_ in caps:
+            for n in (a, b):
+                per_net[n] = per_net.get(n, 0.0) + _farads(v)
+        big = {n: round(c * 1e15, 3) for n, c in per_net.items() if c > 3e-15}
+        assert not big, f"{pex}: implausible net capacitance (fF): {big}"
 
 
 # ------------------------------------------------------------------ damaged copies are caught
