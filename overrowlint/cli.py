@@ -15,6 +15,9 @@ from .errors import InputError
 COMMANDS: dict[str, tuple[str, str]] = {
     "gds": ("overrowlint.gen.library", "generate the orl12t GDS from source"),
     "grid": ("overrowlint.checks.grid", "grid check: boundary on sites, one row high, pins on track"),
+    "char": ("overrowlint.char.cmd", "characterise salbuf (ngspice): report, Liberty, Verilog model, STA"),
+    "libcompare": ("overrowlint.char.compare_cmd", "compare two Liberty files (1%% or 0.5 ps)"),
+    "arccheck": ("overrowlint.char.arccheck", "re-simulate one Liberty arc (5%% or 2 ps)"),
     "drc": ("overrowlint.signoff.drc", "Magic + KLayout DRC of the cells between taps and in abutment arrays"),
     "lvs": ("overrowlint.signoff.lvs", "Magic extraction + netgen LVS against cells/<cell>/<cell>.spice"),
     "lef": ("overrowlint.lef", "write the orl12t LEF (abstract view) from the GDS"),

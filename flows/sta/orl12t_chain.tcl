@@ -1,0 +1,29 @@
+# OpenSTA: time a dual-rail chain of orl12t SAL stages, one power-clock phase per stage.
+# Environment: ORL_LIB (Liberty), ORL_NETLIST (structural Verilog), ORL_TOP (module),
+#   ORL_PERIOD (ns), ORL_PC_TRAN (PC 10-90 % transition, ns), ORL_LOAD (pF on the chain outputs),
+#   ORL_NPHASE (number of power-clock ports PC0..PC<n-1>, default 4).
+# Stage i is clocked by PC<i>; clock i is shifted by i quarter periods. The clock edge (50 % of the
+# PC evaluate ramp) lies half a ramp after the start of evaluate: t_i = i*T/4 + T/8 (ramp = T/4).
+# Primary inputs A/AB come from the stage before PC0, i.e. the phase PC<n-1> of the previous cycle.
+read_liberty $env(ORL_LIB)
+read_verilog $env(ORL_NETLIST)
+link_design $env(ORL_TOP)
+set T $env(ORL_PERIOD)
+set Q [expr {$T / 4.0}]
+set n [expr {[info exists env(ORL_NPHASE)] ? $env(ORL_NPHASE) : 4}]
+for {set i 0} {$i < $n} {incr i} {
+  set t0 [expr {$i * $Q + $Q / 2.0}]
+  create_clock -name pc$i -period $T -waveform [list $t0 [expr {$t0 + $T / 2.0}]] [get_ports PC$i]
+}
+set_clock_transition $env(ORL_PC_TRAN) [all_clocks]
+set last pc[expr {$n - 1}]
+# the primary input pair is launched by the phase before PC0 (its previous-cycle edge), with the
+# delay of one of our stages at the nominal point (ORL_IN_DELAY, ns)
+set_input_delay -clock $last $env(ORL_IN_DELAY) [get_ports {A AB}]
+set_input_transition $env(ORL_PC_TRAN) [get_ports {A AB}]
+set_load $env(ORL_LOAD) [get_ports {OUT OUTB}]
+report_checks -path_delay max -group_path_count 8 -format full -digits 4
+report_checks -path_delay min -group_path_count 8 -format full -digits 4
+puts "ORL_WNS_SETUP [worst_slack -max]"
+puts "ORL_WNS_HOLD [worst_slack -min]"
+puts "ORL_CHECKED_ENDPOINTS [llength [get_pins -hierarchical */A]]"

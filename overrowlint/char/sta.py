@@ -1,0 +1,67 @@
+"""OpenSTA on a dual-rail chain of salbuf stages, one power-clock phase per stage."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import template as T
+from ..errors import InputError, NoKitError
+from . import bench as B
+from . import libfile
+
+CELL = T.cell_name("salbuf", 1)
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "flows" / "sta" / "orl12t_chain.tcl"
+
+
+def chain_netlist(path: Path, n: int = 4, top: str = "orl12t_chain4") -> Path:
+    """Structural Verilog: n salbuf stages, stage i on PC<i>, dual rail (OUT->A, OUTB->AB)."""
+    L = [f"// {top}: {n} {CELL} stages in a dual-rail chain, stage i on power-clock PC<i>.",
+         f"module {top} (A, AB, " + ", ".join(f"PC{i}" for i in range(n)) + ", OUT, OUTB);",
+         "  input A, AB;", "  input " + ", ".join(f"PC{i}" for i in range(n)) + ";", "  output OUT, OUTB;"]
+    L.append("  wire " + ", ".join(f"x{i}, xb{i}" for i in range(n - 1)) + ";")
+    for i in range(n):
+        a, ab = ("A", "AB") if i == 0 else (f"x{i - 1}", f"xb{i - 1}")
+        o, ob = ("OUT", "OUTB") if i == n - 1 else (f"x{i}", f"xb{i}")
+        L.append(f"  {CELL} s{i} (.A({a}), .AB({ab}), .PC(PC{i}), .OUT({o}), .OUTB({ob}));")
+    L.append("endmodule")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def run(lib: Path, netlist: Path, top: str, work: Path, quarter_ns: float = B.NOM_RAMP_NS,
+        load_pf: float = B.NOM_LOAD_FF / 1000) -> dict:
+    exe = shutil.which("sta")
+    if not exe:
+        raise NoKitError("sta (OpenSTA) not found on PATH")
+    for p in (lib, netlist):
+        if not Path(p).is_file():
+            raise InputError(f"{p}: not found")
+    period = 4 * quarter_ns
+    tran = (B.SLEW_HI - B.SLEW_LO) * quarter_ns
+    i1, i2, vals = libfile.table(lib, "OUT", "cell_rise")
+    i = min(range(len(i1)), key=lambda k: abs(i1[k] - tran))
+    j = min(range(len(i2)), key=lambda k: abs(i2[k] - load_pf))
+    env = dict(os.environ, ORL_LIB=str(Path(lib).resolve()), ORL_NETLIST=str(Path(netlist).resolve()),
+               ORL_TOP=top, ORL_PERIOD=f"{period}", ORL_PC_TRAN=f"{tran}", ORL_LOAD=f"{load_pf}",
+               ORL_IN_DELAY=f"{vals[i][j]}")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    r = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(SCRIPT)], capture_output=True,
+                       text=True, env=env, cwd=work, stdin=subprocess.DEVNULL)
+    out = r.stdout + r.stderr
+    (work / "sta.log").write_text(out)
+    m1 = re.search(r"ORL_WNS_SETUP (\S+)", out)
+    m2 = re.search(r"ORL_WNS_HOLD (\S+)", out)
+    errs = [ln for ln in out.splitlines() if ln.startswith(("Error", "Warning"))]
+    if r.returncode or not (m1 and m2):
+        raise InputError(f"sta failed: {(errs or out.strip().splitlines() or ['no output'])[0]}")
+    checks = re.findall(r"library (setup|hold) time", out)
+    return {"period_ns": period, "pc_transition_ns": tran, "wns_setup_ns": float(m1.group(1)),
+            "wns_hold_ns": float(m2.group(1)), "checks_reported": len(checks), "warnings": errs,
+            "log": str(work / "sta.log")}

@@ -1,0 +1,3 @@
+library (broken) {
+  cell (orl12t__salbuf_1) {
+    pin (A) { direction : input;
