@@ -2,7 +2,7 @@
 # Environment: ORL_LIB (Liberty), ORL_NETLIST (structural Verilog), ORL_TOP (module),
 #   ORL_PERIOD (ns), ORL_PC_TRAN (PC 10-90 % transition, ns), ORL_LOAD (pF on the chain outputs),
 #   ORL_NPHASE (number of power-clock ports PC0..PC<n-1>, default 4).
-# Stage i is clocked by PC<i>; clock i is shifted by i quarter periods. The clock edge (50 % of the
+# Stage i is clocked by PC<i> (the block flows/block/salchain4.v); clock i is shifted by i quarter periods. The clock edge (50 % of the
 # PC evaluate ramp) lies half a ramp after the start of evaluate: t_i = i*T/4 + T/8 (ramp = T/4).
 # Primary inputs A/AB come from the stage before PC0, i.e. the phase PC<n-1> of the previous cycle.
 read_liberty $env(ORL_LIB)
@@ -17,10 +17,15 @@ for {set i 0} {$i < $n} {incr i} {
 }
 set_clock_transition $env(ORL_PC_TRAN) [all_clocks]
 set last pc[expr {$n - 1}]
+# the data inputs: every input port that is not a power-clock
+set data_in [list]
+foreach p [get_ports -filter "direction == input" *] {
+  if {![string match {PC[0-9]*} [get_full_name $p]]} { lappend data_in $p }
+}
 # the primary input pair is launched by the phase before PC0 (its previous-cycle edge), with the
 # delay of one of our stages at the nominal point (ORL_IN_DELAY, ns)
-set_input_delay -clock $last $env(ORL_IN_DELAY) [get_ports {A AB}]
-set_input_transition $env(ORL_PC_TRAN) [get_ports {A AB}]
+set_input_delay -clock $last $env(ORL_IN_DELAY) $data_in
+set_input_transition $env(ORL_PC_TRAN) $data_in
 set_load $env(ORL_LOAD) [get_ports {OUT OUTB}]
 report_checks -path_delay max -group_path_count 8 -format full -digits 4
 report_checks -path_delay min -group_path_count 8 -format full -digits 4

@@ -80,10 +80,9 @@ def characterise(args) -> dict:
                                       "detail": [f"fails at nominal input timing: {res[kind + '_fails_at_nominal']}"],
                                       "what": "nominal input timing meets the swing criteria"})
     if not args.function_only:
-        chain = sta.chain_netlist(work / "sta" / "orl12t_chain4.v")
-        out["files"]["sta_chain"] = str(chain)
+        out["files"]["sta_chain"] = str(sta.BLOCK)
         for c in allres:
-            r = sta.run(libfile.lib_path(args.libdir, c), chain, "orl12t_chain4", work / "sta" / c)
+            r = sta.run(libfile.lib_path(args.libdir, c), sta.BLOCK, sta.BLOCK_TOP, work / "sta" / c)
             allres[c]["sta"] = r
             for kind in ("setup", "hold"):
                 fig = f"char__{c}__sta_wns_{kind}_ns"

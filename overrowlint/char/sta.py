@@ -17,21 +17,9 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "flows" / "sta" / "orl12t_chain.tcl"
 
 
-def chain_netlist(path: Path, n: int = 4, top: str = "orl12t_chain4") -> Path:
-    """Structural Verilog: n salbuf stages, stage i on PC<i>, dual rail (OUT->A, OUTB->AB)."""
-    L = [f"// {top}: {n} {CELL} stages in a dual-rail chain, stage i on power-clock PC<i>.",
-         f"module {top} (A, AB, " + ", ".join(f"PC{i}" for i in range(n)) + ", OUT, OUTB);",
-         "  input A, AB;", "  input " + ", ".join(f"PC{i}" for i in range(n)) + ";", "  output OUT, OUTB;"]
-    L.append("  wire " + ", ".join(f"x{i}, xb{i}" for i in range(n - 1)) + ";")
-    for i in range(n):
-        a, ab = ("A", "AB") if i == 0 else (f"x{i - 1}", f"xb{i - 1}")
-        o, ob = ("OUT", "OUTB") if i == n - 1 else (f"x{i}", f"xb{i}")
-        L.append(f"  {CELL} s{i} (.A({a}), .AB({ab}), .PC(PC{i}), .OUT({o}), .OUTB({ob}));")
-    L.append("endmodule")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L) + "\n")
-    return path
+# The routed proof block is the netlist STA times: the same Verilog OpenROAD places and routes.
+BLOCK = ROOT / "flows" / "block" / "salchain4.v"
+BLOCK_TOP = "salchain4"
 
 
 def run(lib: Path, netlist: Path, top: str, work: Path, quarter_ns: float = B.NOM_RAMP_NS,
