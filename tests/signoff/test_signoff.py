@@ -120,6 +120,8 @@ def test_lvs_catches_swapped_inputs(library_gds, logic_cells, scratch):
 # ------------------------------------------------------------------ bad input, missing kit
 @pytest.mark.parametrize("name", ["004-truncated-gds", "005-unknown-cell", "006-missing-gds"])
 def test_cli_bad_input(name, library_gds, scratch):
+    drc_kit()   # the commands look for the kit before they read their input
+    lvs_kit()
     dmg, exp = case(name)
     gds, cells = str(library_gds), []
     if dmg["kind"] == "truncate":
