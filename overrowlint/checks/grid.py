@@ -273,74 +273,49 @@ def table(results: dict[str, dict]) -> str:
 def draw_png(m: Macro, result: dict, tracks: TrackGrid, path: Path, size: int = 800) -> None:
     """Pin shapes (by layer), obstructions, tracks, the cell outline and each missing access point."""
     import klayout.db as db
-    import klayout.lay as lay
-    ly = db.Layout()
-    ly.dbu = T.DBU
-    top = ly.create_cell(m.name)
+    from ..plot import Canvas, Style
+    cv = Canvas(m.name, [  # drawing order, bottom first
+        ("obs", Style("#808080", "#c0c0c0", 2)),
+        ("li1 pin", Style("#a000a0", "#d080d0")),
+        ("met1 pin", Style("#0050ff", "#80a8ff")),
+        ("met2 pin", Style("#00a000", "#80d080")),
+        ("vertical track", Style("#ff8000", "#ff8000")),
+        ("met1 track", Style("#00b0b0", "#00b0b0")),
+        ("outline", Style("#000000", "#000000", 1, 2)),
+        ("missing access", Style("#ff0000", "#ff0000", 5, 3)),
+        ("label", Style("#000000", "#000000", 1)),
+    ], T.DBU)
     w, h = to_nm(m.width or 0), to_nm(m.height or 0)
     ox, oy = to_nm(m.origin[0]), to_nm(m.origin[1])
-    names = ["outline", "obs", "li1 pin", "met1 pin", "met2 pin", "vertical track", "met1 track", "missing access", "label"]
-    L = {k: ly.layer(i + 1, 0) for i, k in enumerate(names)}
-    top.shapes(L["outline"]).insert(db.Box(0, 0, w, h))
+    cv.add("outline", db.Box(0, 0, w, h))
     for ln, rects in m.obs.items():
         for r in rects:
             x1, y1, x2, y2 = r.nm()
-            top.shapes(L["obs"]).insert(db.Box(x1 + ox, y1 + oy, x2 + ox, y2 + oy))
+            cv.add("obs", db.Box(x1 + ox, y1 + oy, x2 + ox, y2 + oy))
     for pname, pin in sorted(m.pins.items()):
         for ln in pin.layers():
             if ln not in FOOTPRINT:
                 continue
             reg = _pin_region(pin, ln, (ox, oy))
-            top.shapes(L[f"{ln} pin"]).insert(reg)
+            cv.add(f"{ln} pin", reg)
             if not reg.is_empty():
                 c = reg.bbox().center()
-                top.shapes(L["label"]).insert(db.Text(f"{pname} ({ln})", db.Trans(c.x, c.y)))
+                cv.add("label", db.Text(f"{pname} ({ln})", db.Trans(c.x, c.y)))
     xo, xp = tracks.xgrid("li1")
     for x in _tracks(xo, xp, 0, w):
-        top.shapes(L["vertical track"]).insert(db.Box(x - 5, 0, x + 5, h))
+        cv.add("vertical track", db.Box(x - 5, 0, x + 5, h))
     yo, yp = tracks.horizontal
     for y in _tracks(yo, yp, 0, h):
-        top.shapes(L["met1 track"]).insert(db.Box(0, y - 5, w, y + 5))
+        cv.add("met1 track", db.Box(0, y - 5, w, y + 5))
     for f in result["findings"]:
         if "nearest" in f:
             n = f["nearest"]
             x, y, s = to_nm(n["x"]), to_nm(n["y"]), to_nm(n["footprint"])
-            top.shapes(L["missing access"]).insert(db.Box(x - s // 2, y - s // 2, x - s // 2 + s, y - s // 2 + s))
-            top.shapes(L["label"]).insert(db.Text(f"no access: {f['pin']}", db.Trans(x, y + s)))
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "0.1")
-    idx = view.show_layout(ly, False)
-    view.clear_layers()
-    style = {  # name: (frame, fill, dither, width)
-        "outline": ("#000000", "#000000", 1, 2),
-        "obs": ("#808080", "#c0c0c0", 2, 1),
-        "li1 pin": ("#a000a0", "#d080d0", 0, 1),
-        "met1 pin": ("#0050ff", "#80a8ff", 0, 1),
-        "met2 pin": ("#00a000", "#80d080", 0, 1),
-        "vertical track": ("#ff8000", "#ff8000", 0, 1),
-        "met1 track": ("#00b0b0", "#00b0b0", 0, 1),
-        "missing access": ("#ff0000", "#ff0000", 5, 3),
-        "label": ("#000000", "#000000", 1, 1),
-    }
-    order = ["obs", "li1 pin", "met1 pin", "met2 pin", "vertical track", "met1 track", "outline", "missing access", "label"]
-    for i, name in enumerate(order):
-        lp = lay.LayerPropertiesNode()
-        lp.source = f"{names.index(name) + 1}/0@{idx + 1}"
-        lp.name = name
-        frame, fill, dither, width = style[name]
-        lp.frame_color = int(frame[1:], 16)
-        lp.fill_color = int(fill[1:], 16)
-        lp.dither_pattern = dither
-        lp.width = width
-        view.insert_layer(view.end_layers(), lp)
-    view.max_hier()
-    view.zoom_box(db.DBox(-0.3, -0.4, (w / 1000) + 0.3, (h / 1000) + 0.4))
+            cv.add("missing access", db.Box(x - s // 2, y - s // 2, x - s // 2 + s, y - s // 2 + s))
+            cv.add("label", db.Text(f"no access: {f['pin']}", db.Trans(x, y + s)))
     aspect = ((w / 1000) + 0.6) / ((h / 1000) + 0.8)
     pw = max(200, int(size * min(aspect, 3.0)))
-    view.save_image(str(path), pw, size)
+    cv.save(path, db.DBox(-0.3, -0.4, (w / 1000) + 0.3, (h / 1000) + 0.4), pw, size)
 
 
 # ------------------------------------------------------------------------------------------- command

@@ -1,6 +1,7 @@
 """`overrowlint drc`: Magic and KLayout DRC of every library cell, placed between tap cells
 and (logic cells) in abutment arrays. Prints a per-cell table, writes a JSON report, exits 1
-on any DRC error.
+on any DRC error. Each arrangement with DRC markers is drawn to <workdir>/png/<cell>__<arrangement>.png
+(layout and the red, rule-labelled markers; listed per cell as "png" and printed).
 """
 from __future__ import annotations
 
@@ -9,7 +10,7 @@ import sys
 from pathlib import Path
 
 from ..errors import InputError
-from . import klayout_drc, magic_drc
+from . import drc_plot, klayout_drc, magic_drc
 from .arrays import build_arrangements
 from .common import FILL_CELL, TAP_CELL, load_gds, progress, resolve_cells
 
@@ -33,11 +34,13 @@ def check_library(gds: str | Path, cells: list[str] | None, workdir: Path,
         progress(i, len(names), cell, "drc")
         arrs = build_arrangements(src, cell, tap, cell in logic, workdir / "arrays")
         row: dict = {"cell": cell, "arrangements": [a.name for a in arrs]}
+        marks: list[dict] = []
         for eng in engines:
             mod = ENGINES[eng]
             r = mod.check_cell(cell, arrs, workdir / eng)
             row[mod.METRIC] = r[mod.METRIC]
             row[f"{eng}_by_rule"] = r["by_rule"]
+            marks += [{"engine": eng, **m} for m in r["markers"]]
             seen = set()
             for m in r["markers"]:
                 loc = m.get("in_cell")
@@ -47,9 +50,23 @@ def check_library(gds: str | Path, cells: list[str] | None, workdir: Path,
                     continue
                 seen.add(key)
                 findings.append({"engine": eng, "cell": cell, **m})
+        row["png"] = draw_pngs(arrs, marks, workdir / "png")
         rows.append(row)
     return {"gds": str(gds), "tap": tap, "engines": list(engines), "cells": rows,
             "findings": findings}
+
+
+def draw_pngs(arrs, markers: list[dict], out_dir: Path) -> list[str]:
+    """A PNG <out_dir>/<cell>__<arrangement>.png per arrangement with markers (an old one of a
+    now clean arrangement is removed). Returns their paths."""
+    paths = []
+    for a in arrs:
+        png = out_dir / f"{a.top}.png"
+        png.unlink(missing_ok=True)
+        mine = [m for m in markers if m["arrangement"] == a.name]
+        if mine and drc_plot.draw(a, mine, png):
+            paths.append(str(png))
+    return paths
 
 
 def total_errors(report: dict) -> int:
@@ -67,6 +84,8 @@ def format_table(report: dict) -> str:
         where = (f"{f['cell']} ({loc.get('orient', 'R0')}) x={loc['x']} y={loc['y']}" if loc else
                  f"{f.get('layout_cell') or f['arrangement']} box={f['box']}")
         lines.append(f"  {f['engine']:7s} {f['rule']:12s} {where}  [{f['arrangement']}] {f['message']}")
+    for r in report["cells"]:
+        lines += [f"  png {p}" for p in r.get("png", [])]
     return "\n".join(lines)
 
 

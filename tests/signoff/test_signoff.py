@@ -31,6 +31,8 @@ def test_drc_library_clean(library_gds, library_cells, logic_cells, scratch):
     for row in rep["cells"]:
         assert row["drc__magic__errors"] == 0 and row["drc__klayout__errors"] == 0
         assert ("abut" in row["arrangements"]) == (row["cell"] in logic_cells)
+        assert row["png"] == []
+    assert not list((scratch / "drc").glob("png/*.png"))    # no picture of a clean cell
 
 
 def test_lvs_library_match(library_gds, library_cells, scratch):
@@ -84,6 +86,13 @@ def test_drc_catches_li1_spacing(library_gds, logic_cells, scratch):
     for row in rep["cells"]:
         assert exp["rules"]["magic"] in row["magic_by_rule"], row["magic_by_rule"]
         assert exp["rules"]["klayout"] in row["klayout_by_rule"], row["klayout_by_rule"]
+        # a picture of each arrangement with markers, beside the report
+        assert row["png"] and {Path(p).name for p in row["png"]} <= \
+            {f"{row['cell']}__{a}.png" for a in row["arrangements"]}
+        for p in row["png"]:
+            assert Path(p).parent == scratch / "drc_li1" / "png"
+            assert Path(p).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and Path(p).stat().st_size > 10000
+    assert "png " + rep["cells"][0]["png"][0] in drc.format_table(rep)
 
 
 def _lvs_damaged(name, fn, library_gds, logic_cells, scratch):
