@@ -130,3 +130,11 @@ def rule_id(message: str) -> str:
     if m.endswith(")") and "(" in m:
         return m[m.rindex("(") + 1:-1].strip()
     return m
+
+
+def summarise(cell: str, metric: str, markers: list[dict]) -> dict:
+    """Per-cell DRC result of one engine: {cell, <metric>: count, by_rule, markers}."""
+    by_rule: dict[str, int] = {}
+    for m in markers:
+        by_rule[m["rule"]] = by_rule.get(m["rule"], 0) + 1
+    return {"cell": cell, metric: len(markers), "by_rule": dict(sorted(by_rule.items())), "markers": markers}

@@ -2,13 +2,10 @@
 
 Errors are the items of the report database (klayout.rdb), per category.
 Without `-rd feol=1 -rd beol=1` the deck runs no rule, so both are always passed.
-`check_cell` is the pure step; `python -m overrowlint.signoff.klayout_drc GDS [CELL...]` is a thin command.
+`check_cell` is the pure step; `overrowlint drc --engine ...` is its command.
 """
 from __future__ import annotations
 
-import argparse
-import sys
-from collections import Counter
 from pathlib import Path
 
 import klayout.rdb as krdb
@@ -16,7 +13,7 @@ import klayout.rdb as krdb
 from .. import template as T
 from ..errors import InputError
 from .arrays import Arrangement, to_cell_coords
-from .common import kit_file, run_tool, tool
+from .common import kit_file, run_tool, tool, summarise
 
 METRIC = "drc__klayout__errors"
 DECK_OPTIONS = {"feol": "1", "beol": "1", "offgrid": "1", "thr": "1"}
@@ -105,19 +102,4 @@ def check_cell(cell: str, arrangements: list[Arrangement], workdir: Path) -> dic
     markers: list[dict] = []
     for arr in arrangements:
         markers += run_arrangement(arr, workdir)
-    by_rule = Counter(m["rule"] for m in markers)
-    return {"cell": cell, METRIC: len(markers), "by_rule": dict(sorted(by_rule.items())),
-            "markers": markers}
-
-
-def main(argv: list[str] | None = None) -> int:
-    from .drc import cli_run
-    p = argparse.ArgumentParser(prog="python -m overrowlint.signoff.klayout_drc")
-    p.add_argument("gds")
-    p.add_argument("cells", nargs="*")
-    a = p.parse_args(argv)
-    return cli_run(a.gds, a.cells, engines=("klayout",))
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return summarise(cell, METRIC, markers)

@@ -2,20 +2,17 @@
 any top cell of a GDS (`run_top`, used for the merged proof block too).
 
 Errors are the boxes of `drc listall why` (not `drc count`, which counts merged tiles).
-`check_cell` is the pure step; `python -m overrowlint.signoff.magic_drc GDS [CELL...]` is a thin command.
+`check_cell` is the pure step; `overrowlint drc --engine ...` is its command.
 """
 from __future__ import annotations
 
-import argparse
 import json
-import sys
-from collections import Counter
 from pathlib import Path
 
 from .. import template as T
 from ..errors import InputError
 from .arrays import Arrangement, to_cell_coords
-from .common import flow_script, kit_file, magic_cmd, rule_id, run_tool, tool
+from .common import flow_script, kit_file, magic_cmd, rule_id, run_tool, tool, summarise
 
 HALO_UM = 10.0
 METRIC = "drc__magic__errors"
@@ -77,19 +74,4 @@ def check_cell(cell: str, arrangements: list[Arrangement], workdir: Path,
     markers: list[dict] = []
     for arr in arrangements:
         markers += run_arrangement(arr, workdir, halo)
-    by_rule = Counter(m["rule"] for m in markers)
-    return {"cell": cell, METRIC: len(markers), "by_rule": dict(sorted(by_rule.items())),
-            "markers": markers}
-
-
-def main(argv: list[str] | None = None) -> int:
-    from .drc import cli_run
-    p = argparse.ArgumentParser(prog="python -m overrowlint.signoff.magic_drc")
-    p.add_argument("gds")
-    p.add_argument("cells", nargs="*")
-    a = p.parse_args(argv)
-    return cli_run(a.gds, a.cells, engines=("magic",))
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return summarise(cell, METRIC, markers)
