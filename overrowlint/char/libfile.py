@@ -106,8 +106,11 @@ def write(res: dict, path: Path, cell: str = T.cell_name("salbuf", 1)) -> Path:
             L += ["      }"]
         L += ["    }"]
     tmpl_d = f"orl12t_delay_{len(tr)}x{len(loads)}"
+    # The setup/hold tables hold for the load they were characterised at (B.NOM_LOAD_FF): the cell is
+    # specified up to that load and no further, although the delay tables reach beyond it.
+    cmax = B.NOM_LOAD_FF * B.FF / 1e-12
     for pin, own, other in (("OUT", "out", "outb"), ("OUTB", "outb", "out")):
-        L += [f"    pin ({pin}) {{", "      direction : output;", f"      max_capacitance : {max(loads):.6f};",
+        L += [f"    pin ({pin}) {{", "      direction : output;", f"      max_capacitance : {cmax:.6f};",
               '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
               "      timing () {", '        related_pin : "PC";', "        timing_type : rising_edge;"]
         L += _table("cell_rise", tmpl_d, tr, d[f"{own}_delay_ns"], loads, ind)
