@@ -96,7 +96,7 @@ MACRO orl12t__salbuf_1
     USE CLOCK ;
     PORT
       LAYER met2 ;
-        RECT 1.940 1.940 2.200 3.370 ;
+        RECT 1.940 1.975 2.200 3.370 ;
     END
   END PC
   PIN VGND
@@ -146,7 +146,7 @@ MACRO orl12t__salbuf_1
       RECT 3.135 1.515 3.305 3.615 ;
     LAYER met1 ;
       RECT 0.805 0.240 1.035 1.825 ;
-      RECT 1.725 1.940 2.200 2.260 ;
+      RECT 1.725 1.975 2.200 2.295 ;
       RECT 2.645 0.240 2.875 1.825 ;
   END
 END orl12t__salbuf_1

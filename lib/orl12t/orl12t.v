@@ -27,8 +27,8 @@ module orl12t__salbuf_1 (A, AB, PC, OUT, OUTB
   buf (OUT, out_q);
   buf (OUTB, outb_q);
   specify
-    specparam t_out_rise = 0.26366, t_out_fall = 0.26400;
-    specparam t_outb_rise = 0.26400, t_outb_fall = 0.26366;
+    specparam t_out_rise = 0.26361, t_out_fall = 0.26403;
+    specparam t_outb_rise = 0.26403, t_outb_fall = 0.26361;
     specparam t_setup = 1.57745, t_hold = 0.12500;
     (posedge PC => (OUT +: A)) = (t_out_rise, t_out_fall);
     (posedge PC => (OUTB +: AB)) = (t_outb_rise, t_outb_fall);

@@ -43,10 +43,13 @@ def salbuf(layout: kdb.Layout, name: str = T.cell_name("salbuf", 1), sites: int 
     c.rect(T.L_DIFF, dx1, py1, dx2, py2)
 
     # channel levels (met1 tracks) and input contact levels
-    y_out, y_outb = T.track_y(7), T.snap(T.track_y(7) + 0.37)   # 2.55, 2.92 (OUT, OUTB lines)
+    m1h = T.MCON / 2 + T.M1_MCON_ENC          # half width of a met1 line over mcon (m1.4)
+    y_out = T.track_y(7)                                           # 2.55: OUT line
+    y_outb = T.snap(y_out + 2 * m1h + T.M1_SPACE)                  # 2.92: OUTB line, m1.2 above OUT
     y_ab = T.track_y(3)                                            # 1.19: AB poly contacts
     y_a = T.track_y(1)                                             # 0.51: A bridge contact
-    y_pc = T.snap(y_out - 0.45)                                    # 2.10: PC lift to met2
+    y_pc = T.snap(y_out - m1h - T.M1_SPACE - T.VIA / 2 - T.M1_VIA_ENC1)   # 2.135: PC lift to met2,
+                                                                   # its via pad m1.2 below OUT
 
     # ------------------------------------------------------------- poly
     top_p = py2 + T.POLY_ENDCAP
@@ -92,7 +95,6 @@ def salbuf(layout: kdb.Layout, name: str = T.cell_name("salbuf", 1), sites: int 
 
     # ------------------------------------------------------------- met1
     # VGND diffusions (x1, x5) drop to the rail
-    m1h = T.MCON / 2 + T.M1_MCON_ENC
     for x in (d[1], d[5]):
         c.mcon(x, ny)
         c.rect(T.L_MET1, x - m1h, 0, x + m1h, ny + T.MCON / 2 + T.M1_MCON_ENC1)
