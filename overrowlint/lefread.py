@@ -124,8 +124,12 @@ class _Tokens:
 
     def keyword(self, name: str, kind: str, ctx: str) -> str | None:
         """Next keyword (upper case) inside the block `name` (kind: 'pin', 'macro', 'site'), or
-        None once 'END name' closed it; 'END' followed by another name is an error."""
+        None once 'END name' closed it; 'END' followed by another name, or a MACRO opening inside
+        the block (its END is missing), is an error."""
         u = self.next(f"'END {name}' closing {ctx}").upper()
+        if u == "MACRO":
+            self.i -= 1
+            self.fail(f"MACRO inside {ctx} (missing END {name})")
         if u != "END":
             return u
         end = self.next(f"{kind} name after END in {ctx}")
@@ -243,9 +247,6 @@ def _pin(tk: _Tokens, name: str, macro: str) -> Pin:
             pin.use = " ".join(w).upper()
         elif u == "SHAPE":
             pin.shape = " ".join(tk.statement(ctx)).upper()
-        elif u == "MACRO":
-            tk.i -= 1
-            tk.fail(f"MACRO inside {ctx} (missing END {name})")
         else:
             tk.statement(ctx)
     return pin
@@ -285,9 +286,6 @@ def _macro(tk: _Tokens, name: str, path: str) -> Macro:
             m.pins[pname] = _pin(tk, pname, name)
         elif u == "OBS":
             _geometry(tk, f"OBS of {ctx}", m.obs, None)
-        elif u == "MACRO":
-            tk.i -= 1
-            tk.fail(f"MACRO inside {ctx} (missing END {name})")
         else:
             tk.statement(ctx)
     return m

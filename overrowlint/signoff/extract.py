@@ -1,18 +1,16 @@
 """Magic extraction of one cell: LVS netlist <cell>.spice and parasitic netlist <cell>_pex.spice.
 
 `extract_cell` is the pure step (writes only its outputs and its scratch folder);
-`python -m overrowlint.signoff.extract GDS CELL... [-o build/extract]` is a thin command.
+its command is `overrowlint lvs`, which extracts every cell before comparing.
 """
 from __future__ import annotations
 
-import argparse
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
 from ..errors import InputError
-from .common import flow_script, load_gds, magic_cmd, progress, resolve_cells, run_tool
+from .common import flow_script, magic_cmd, run_tool
 
 
 def write_cell_gds(src: kdb.Layout, cell: str, path: Path) -> Path:
@@ -48,30 +46,3 @@ def extract_cell(cell_gds: Path, cell: str, schematic: Path | None, out_dir: Pat
         if not p.is_file() or f".subckt {cell}" not in p.read_text():
             raise InputError(f"magic extraction of {cell} wrote no netlist {p.name} (exit {rc}); see {log}")
     return lvs, pex
-
-
-def main(argv: list[str] | None = None) -> int:
-    p = argparse.ArgumentParser(prog="python -m overrowlint.signoff.extract")
-    p.add_argument("gds")
-    p.add_argument("cells", nargs="*")
-    p.add_argument("-o", "--out", default="build/extract")
-    p.add_argument("--schematic-dir", default="cells")
-    p.add_argument("--workdir", default="build/signoff/extract")
-    a = p.parse_args(argv)
-    try:
-        src = load_gds(a.gds)
-        names = resolve_cells(src, a.cells)
-        for i, c in enumerate(names, 1):
-            progress(i, len(names), c, "extract")
-            sch = Path(a.schematic_dir) / c / f"{c}.spice"
-            g = write_cell_gds(src, c, Path(a.workdir) / c / f"{c}.gds")
-            for out in extract_cell(g, c, sch if sch.is_file() else None, Path(a.out), Path(a.workdir)):
-                print(out)
-    except InputError as exc:
-        print(f"extract: {exc}", file=sys.stderr)
-        return 2
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
