@@ -1,0 +1,41 @@
+* orl12t__saland2_1 -- secure adiabatic logic (SAL) AND/NAND, hand-written schematic (LVS truth).
+* OUT = A AND B, OUTB = NOT (A AND B). Section III / Fig. 5(a) of "A Novel Power Analysis Attack
+* Resilient Adiabatic Logic without Charge Sharing" (../shared/refs/000_*): a dual evaluation network
+* (one tree from the power-clock PC to the outputs, one from the outputs to ground) with the
+* cross-coupled PMOS pair on PC and the cross-coupled NMOS pair to ground, as in salbuf.
+*
+* Topology: a two-level tree of 12 NMOS on each side of the outputs, plus N13/N14 and P1/P2.
+*   PC side:      PC-[B]-n1, PC-[BB]-n2;  n1-[A]-OUT, n1-[AB]-OUTB;  n2-[A]-OUTB, n2-[AB]-OUTB
+*   ground side (outputs swapped):
+*                 VGND-[B]-g1, VGND-[BB]-g2;  g1-[A]-OUTB, g1-[AB]-OUT;  g2-[A]-OUT, g2-[AB]-OUT
+* The rule behind it (why not the 10/12-device series-parallel networks): in every input case no
+* internal node floats, and the internal nodes charged are electrically alike -- exactly one path
+* node from PC (n1 or n2, through the B/BB device) and exactly one node hanging off the high output
+* through an A/AB leaf:
+*     A B | high  | PC path node      | node hanging off the high output | nodes held low
+*     1 1 | OUT   | n1 (B, then A)    | g2 (its A leaf to OUT)           | g1 (B on), n2 (A leaf to OUTB)
+*     0 1 | OUTB  | n1 (B, then AB)   | n2 (its AB leaf to OUTB)         | g1 (B on), g2 (AB leaf to OUT)
+*     1 0 | OUTB  | n2 (BB, then A)   | g1 (its A leaf to OUTB)          | g2 (BB on), n1 (A leaf to OUT)
+*     0 0 | OUTB  | n2 (BB, then AB)  | n1 (its AB leaf to OUTB)         | g2 (BB on), g1 (AB leaf to OUT)
+* A schematic study on SKY130 tt (issue 5) found the series-parallel network leaves nodes floating
+* for A=B=0 (4.5-8.8 %NED) and the "fully connected" network charges a path node for B=1 but a
+* hanging node for B=0 (1.5-7 %NED); this tree charges alike in all four cases.
+* Devices at the kit minimum: W = 0.42 um (difftap.2), L = 0.15 um (poly.1a).
+.subckt orl12t__saland2_1 A AB B BB PC OUT OUTB VGND VNB VPB VPWR
+XP1 OUT OUTB PC VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 OUTB OUT PC VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1 n1 B PC VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 n2 BB PC VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 OUT A n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN4 OUTB AB n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN5 OUTB A n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 OUTB AB n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 g1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 g2 BB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN9 OUTB A g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN10 OUT AB g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN11 OUT A g2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN12 OUT AB g2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN13 OUT OUTB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN14 OUTB OUT VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends orl12t__saland2_1
