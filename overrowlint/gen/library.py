@@ -15,6 +15,8 @@ GENERATORS: dict[str, Callable[[kdb.Layout], kdb.Cell]] = {
     T.cell_name("tap", 1): wells.tap,
     T.cell_name("fill", 1): wells.fill,
     T.cell_name("salbuf", 1): sal.salbuf,
+    T.cell_name("saland2", 1): sal.saland2,
+    T.cell_name("salxor2", 1): sal.salxor2,
 }
 
 

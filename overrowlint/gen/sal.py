@@ -113,3 +113,205 @@ def salbuf(layout: kdb.Layout, name: str = T.cell_name("salbuf", 1), sites: int 
     m2h = T.VIA / 2 + T.M2_VIA_ENC
     c.pin("met2", "PC", x_pc2 - m2h, y_pc - T.VIA / 2 - T.M2_VIA_ENC1, x_pc2 + m2h, T.track_y(9) + T.M2_W)
     return c.cell
+
+
+# =============================================================================================
+# Two-input SAL gates (AND/NAND, XOR/XNOR): one generator, one plan per function.
+#
+# The network (cells/<cell>/<cell>.spice): a two-level NMOS tree from PC to the outputs, its mirror
+# from the outputs to VGND, the cross-coupled NMOS pair N13/N14 and the PMOS pair on PC. Its 14 NMOS
+# sit in ONE diffusion strip as four runs (Euler trails; the tree's four internal nodes n1 n2 g1 g2
+# have three devices each, so each appears in two runs and is linked in metal):
+#     L  = OUT |N13| VGND |B| g. |.| M |.| n. |B| PC        (N13 and VGND at the left cell edge)
+#     S1, S2 = two 2-device runs on the nodes left over
+#     R  = PC |BB| ... |BB| VGND |N14| OUTB                 (N14 and VGND at the right cell edge)
+# The PMOS share the outer gate columns with N13/N14 (as salbuf): one PMOS strip OUT |P1| PC |P2| OUTB.
+#
+# Floor plan (y): input buses in met1 below the strip (A on track 1, AB on track 2, B/BB on track 3,
+# B and BB never overlap in x), the strip with its link track S (met1 straight on the diffusion
+# contacts), the channel with link track C1, OUT (track 7) and OUTB lines (as salbuf), the PC line over
+# the PMOS contacts lifted to the met2 PC pin. VGND drops to the rail in met1 at the cell edges only,
+# so that no input bus crosses it.
+#
+# Gate pitch: 1.5 sites (0.69 um). At one site, the contact pads of neighbouring gate columns on
+# neighbouring bus tracks would stand 0.19 apart in poly (poly.2: 0.21) and a poly contact's li1 pad
+# 0.06 from the strap of the diffusion contact beside it (li.3: 0.17); at 0.69 both hold (see
+# SAL2_PITCH below), and every other gate column sits on a vertical routing track.
+
+# gate pitch: li1 pad of a gate column and li1 strap of the contact column beside it (li.3), and
+# poly pads of neighbouring columns (licon.8 pad + poly.2); the smallest multiple of half a site above
+SAL2_PITCH = T.snap(T.SITE_W / 2 * -(-max(2 * (T.LI_W + T.LI_SPACE),
+                                          T.LICON + 2 * T.LICON_POLY_ENC + T.POLY_SPACE)
+                                      // (T.SITE_W / 2)))
+
+# One plan per function: the strip, contact by contact (None = a break between diffusion runs), and
+# the gate between contact k and contact k+1 (key k). Net names as in the schematic.
+SAL2_PLANS: dict[str, tuple[list, dict[int, str]]] = {
+    # AND/NAND: L = (g1, n1) meeting on OUTB, S1 = n1 A OUT AB g1, R1 = n2 AB OUTB A n2 BB PC,
+    # R2 = g2 AB OUT A g2 BB VGND N14 OUTB (n2 and g2 have both leaves on one output).
+    "and": (["OUT", "VGND", "g1", "OUTB", "n1", "PC", "n1", "OUT", "g1",
+             "n2", "OUTB", "n2", "PC", "g2", "OUT", "g2", "VGND", "OUTB"],
+            {1: "OUTB", 2: "B", 3: "A", 4: "AB", 5: "B", 7: "A", 8: "AB",
+             10: "AB", 11: "A", 12: "BB", 14: "AB", 15: "A", 16: "BB", 17: "OUT"}),
+    # XOR/XNOR: mirror symmetric (OUT<->OUTB, A<->AB, B<->BB, n<->g about the centre):
+    # L = (g1, n1) meeting on OUT, S1 = n1 A OUTB AB g1, S2 = g2 AB OUT A n2, R = (n2, g2) on OUTB.
+    "xor": (["OUT", "VGND", "g1", "OUT", "n1", "PC", "n1", "OUTB", "g1",
+             "g2", "OUT", "n2", "PC", "n2", "OUTB", "g2", "VGND", "OUTB"],
+            {1: "OUTB", 2: "B", 3: "A", 4: "AB", 5: "B", 7: "A", 8: "AB",
+             10: "AB", 11: "A", 13: "BB", 14: "AB", 15: "A", 16: "BB", 17: "OUT"}),
+}
+BUS_TRACK = {"A": 1, "AB": 2, "B": 3, "BB": 3}          # met1 track (k of template.track_y) per input
+INTERNAL = ("n1", "n2", "g1", "g2")
+
+
+def sal2_devices(function: str) -> list[tuple[str, frozenset]]:
+    """The NMOS of a plan as (gate, {source, drain}): what the strip draws (tests compare it with the
+    hand-written schematic)."""
+    nodes, gates = SAL2_PLANS[function]
+    return [(g, frozenset((nodes[k - 1], nodes[k]))) for k, g in sorted(gates.items())]
+
+
+def _link_tracks(nodes: list) -> dict[str, int]:
+    """Internal node -> link track (0 = S over the strip, 1 = C1 in the channel): first fit of the
+    nodes' contact spans, longest first; two tracks at most."""
+    spans = {}
+    for k, n in enumerate(nodes, 1):
+        if n in INTERNAL:
+            lo, hi = spans.get(n, (k, k))
+            spans[n] = (min(lo, k), max(hi, k))
+    used: list[list[tuple[int, int]]] = [[], []]
+    out = {}
+    for n, (lo, hi) in sorted(spans.items(), key=lambda kv: (kv[1][1] - kv[1][0], kv[0])):
+        for t in (0, 1):
+            if all(hi < a or lo > b for a, b in used[t]):
+                used[t].append((lo, hi))
+                out[n] = t
+                break
+        else:
+            raise ValueError(f"link of {n} fits on no track")
+    return out
+
+
+def sal2(layout: kdb.Layout, name: str, function: str) -> kdb.Cell:
+    nodes, gates = SAL2_PLANS[function]
+    n = len(nodes)
+    p = SAL2_PITCH
+    half = T.LICON / 2
+    # contacts at x = p*k - p/2 (k = 1..n), gate k at x = p*k; width: whole sites, the outer
+    # diffusion at least half of difftap.3 inside the outline
+    span = p * (n - 1)
+    margin = p / 2
+    sites = int(-(-(span + 2 * margin) // T.SITE_W))
+    c = Canvas(layout, name, sites * T.SITE_W)
+    x0 = T.snap((c.w - span) / 2)
+    xc = {k: T.snap(x0 + p * (k - 1)) for k in range(1, n + 1)}
+    xg = {k: T.snap(xc[k] + p / 2) for k in gates}
+    assert xc[1] - half - T.LICON_DIFF_ENC >= T.DIFF_SPACE / 2
+    c.frame()
+    ny1, ny2 = T.NDIFF_Y
+    py1, py2 = T.PDIFF_Y
+    ny = T.snap((ny1 + ny2) / 2)
+    py = T.snap((py1 + py2) / 2)
+    gl = T.GATE_L / 2
+    m1h = T.MCON / 2 + T.M1_MCON_ENC          # half width of a met1 line over mcon (m1.4)
+    e = T.MCON / 2 + T.M1_MCON_ENC1           # met1 end extension over mcon (m1.5)
+    y_out = T.track_y(7)
+    y_outb = T.snap(y_out + 2 * m1h + T.M1_SPACE)
+    y_c1 = T.snap(y_out - 2 * m1h - T.M1_SPACE)
+    lines = {"OUT": y_out, "OUTB": y_outb}
+    bus_w = max(T.M1_W, T.LI_W)              # bus lines: hold a via/mcon-size access square
+
+    # ------------------------------------------------------------- diffusion strips
+    runs, cur = [], [1]
+    for k in range(1, n):
+        if k in gates:
+            cur.append(k + 1)
+        else:
+            runs.append(cur)
+            cur = [k + 1]
+    runs.append(cur)
+    for r in runs:
+        c.rect(T.L_DIFF, xc[r[0]] - half - T.LICON_DIFF_ENC, ny1, xc[r[-1]] + half + T.LICON_DIFF_ENC, ny2)
+    c.rect(T.L_DIFF, xc[1] - half - T.LICON_DIFF_ENC, py1, xc[n] + half + T.LICON_DIFF_ENC, py2)
+    for k in range(1, n + 1):
+        c.diff_contact(xc[k], ny)
+    pmos = [1, n] + [k for k in range(1, n + 1) if nodes[k - 1] == "PC"]
+    for k in pmos:
+        c.diff_contact(xc[k], py)
+
+    # ------------------------------------------------------------- gates and their contacts
+    bot_n, top_n, top_p = ny1 - T.POLY_ENDCAP, ny2 + T.POLY_ENDCAP, py2 + T.POLY_ENDCAP
+    buses: dict[str, list[float]] = {}
+    for k, g in gates.items():
+        x = xg[k]
+        if g in ("OUT", "OUTB"):            # cross-coupled pair: through both strips, contact on its line
+            c.rect(T.L_POLY, x - gl, bot_n, x + gl, top_p)
+            c.poly_contact(x, lines[g])
+            c.mcon(x, lines[g], m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
+            continue
+        y = T.track_y(BUS_TRACK[g])
+        c.rect(T.L_POLY, x - gl, y, x + gl, top_n)
+        c.poly_contact(x, y)
+        beside_vgnd = "VGND" in (nodes[k - 1], nodes[k])
+        if beside_vgnd:   # the pad turned along y keeps m1.2 to the VGND drop half a pitch away
+            c.mcon(x, y, m1_w=2 * m1h, m1_h=T.MCON + 2 * T.M1_MCON_ENC1)
+        else:
+            c.mcon(x, y, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
+        buses.setdefault(g, []).append(x)
+    for g, xs in buses.items():
+        y = T.track_y(BUS_TRACK[g])
+        c.pin("met1", g, min(xs) - bus_w / 2, y - bus_w / 2, max(xs) + bus_w / 2, y + bus_w / 2)
+
+    # ------------------------------------------------------------- diffusion nodes
+    tracks = _link_tracks(nodes)
+    links: dict[str, list[float]] = {}
+    li_lo = ny - T.LICON / 2 - T.LI_ENC1
+    for k, net in enumerate(nodes, 1):
+        x = xc[k]
+        if net == "VGND":                    # met1 drop to the rail
+            c.mcon(x, ny, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
+            c.rect(T.L_MET1, x - T.LI_W / 2, 0, x + T.LI_W / 2, ny)
+        elif net == "PC":                    # li1 up to the PMOS contact, mcon onto the PC line
+            c.rect(T.L_LI, x - T.LI_W / 2, li_lo, x + T.LI_W / 2, py + T.LICON / 2 + T.LI_ENC1)
+            c.mcon(x, py, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
+            links.setdefault("PC", []).append(x)
+        elif net in lines:                   # li1 up to its line (the outer ones on to the PMOS)
+            y = lines[net]
+            top = py + T.LICON / 2 + T.LI_ENC1 if k in (1, n) else y + m1h
+            c.rect(T.L_LI, x - T.LI_W / 2, li_lo, x + T.LI_W / 2, top)
+            c.mcon(x, y, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
+        else:                                # internal node: link track S (on the strip) or C1
+            y = ny if tracks[net] == 0 else y_c1
+            if y != ny:
+                c.rect(T.L_LI, x - T.LI_W / 2, li_lo, x + T.LI_W / 2, y + m1h)
+            c.mcon(x, y, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
+            links.setdefault(net, []).append(x)
+    for net, xs in links.items():
+        if net == "PC":
+            continue
+        y = ny if tracks[net] == 0 else y_c1
+        c.rect(T.L_MET1, min(xs) - e, y - m1h, max(xs) + e, y + m1h)
+    # OUT / OUTB lines (pins): every contact and the cross-coupled gate contact of that net
+    for net, y in lines.items():
+        xs = [xc[k] for k in range(1, n + 1) if nodes[k - 1] == net]
+        xs += [xg[k] for k, g in gates.items() if g == net]
+        c.pin("met1", net, min(xs) - e, y - m1h, max(xs) + e, y + m1h)
+    # PC: line over the PMOS contacts, via to the met2 pin on the track nearest the middle
+    xs = links["PC"]
+    c.rect(T.L_MET1, min(xs) - e, py - m1h, max(xs) + e, py + m1h)
+    mid = (min(xs) + max(xs)) / 2
+    x_pc = T.track_x(int(round((mid - T.TRACK_X0) / T.SITE_W)))
+    c.via(x_pc, py)
+    m2h = T.VIA / 2 + T.M2_VIA_ENC
+    c.pin("met2", "PC", x_pc - m2h, T.track_y(9) - T.M2_W, x_pc + m2h, py + T.VIA / 2 + T.M2_VIA_ENC1)
+    return c.cell
+
+
+def saland2(layout: kdb.Layout, name: str = T.cell_name("saland2", 1)) -> kdb.Cell:
+    """SAL AND/NAND: OUT = A and B, OUTB = nand."""
+    return sal2(layout, name, "and")
+
+
+def salxor2(layout: kdb.Layout, name: str = T.cell_name("salxor2", 1)) -> kdb.Cell:
+    """SAL XOR/XNOR: OUT = A xor B, OUTB = xnor."""
+    return sal2(layout, name, "xor")

@@ -41,3 +41,36 @@ def test_every_cell_on_template(tmp_path):
             for s in cell.shapes(li).each():
                 b = s.bbox()
                 assert all(v % g == 0 for v in (b.left, b.bottom, b.right, b.top)), (cell.name, s)
+
+
+def _schematic_nmos(cell):
+    from collections import Counter
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[2] / "cells" / cell / f"{cell}.spice").read_text()
+    devs = Counter()
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0].upper().startswith("X") and T.NFET in f:
+            d, g, s = f[1:4]
+            devs[(g, frozenset((d, s)))] += 1
+    return devs
+
+
+def test_sal2_plans_draw_the_schematic():
+    """The strip of each two-input plan holds exactly the NMOS of the hand-written schematic."""
+    from collections import Counter
+    from overrowlint import cells
+    from overrowlint.gen import sal
+    for name, cell in cells.CELLS.items():
+        if cell.kind != "sal" or len(cell.inputs) != 2:
+            continue
+        assert Counter(sal.sal2_devices(cell.function)) == _schematic_nmos(name), name
+
+
+def test_schematic_ports_match_cell_table():
+    from pathlib import Path
+    from overrowlint import cells
+    for name, cell in cells.CELLS.items():
+        text = (Path(__file__).resolve().parents[2] / "cells" / name / f"{name}.spice").read_text()
+        sub = next(ln.split() for ln in text.splitlines() if ln.lower().startswith(".subckt"))
+        assert sub[1] == name and tuple(sub[2:]) == cell.ports, (name, sub[2:], cell.ports)
