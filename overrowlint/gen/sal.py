@@ -217,7 +217,7 @@ def sal2(layout: kdb.Layout, name: str, function: str) -> kdb.Cell:
     e = T.MCON / 2 + T.M1_MCON_ENC1           # met1 end extension over mcon (m1.5)
     y_out = T.track_y(7)
     y_outb = T.snap(y_out + 2 * m1h + T.M1_SPACE)
-    y_c1 = T.snap(y_out - 2 * m1h - T.M1_SPACE)
+    y_c1 = T.snap(ny + 2 * m1h + T.M1_SPACE)   # link track C1: m1.2 above the strip's link track S
     lines = {"OUT": y_out, "OUTB": y_outb}
     bus_w = max(T.M1_W, T.LI_W)              # bus lines: hold a via/mcon-size access square
 
