@@ -26,3 +26,20 @@ states them; the module is the source.
 Abutment: every cell has the same rails, n-well and implant heights and keeps its diffusion at least
 0.135 um (half of difftap.3) and its poly at least 0.105 um (half of poly.2) inside its outline, so
 any two cells abut plain or mirrored, and rows flipped about VPWR/VGND share rails and n-well.
+
+## Two-input SAL cells (saland2, salxor2)
+
+One generator (`overrowlint/gen/sal.py`, `sal2`) draws both from a plan per function; the plan is
+checked against the hand-written schematic by `tests/gen/test_library.py`.
+
+| item | value | why |
+|---|---|---|
+| width | 27 sites (12.42 um) | 18 diffusion contacts at the gate pitch |
+| gate pitch | 0.69 um (1.5 sites) | at one site, the poly pads of neighbouring gate columns on neighbouring bus tracks stand 0.19 apart (poly.2 0.21) and a gate column's li1 pad 0.06 from the strap beside it (li.3 0.17) |
+| NMOS strip | four runs: L = OUT, N13, VGND, B-device, g, leaf, M, leaf, n, B-device, PC; two 2-device runs; R mirrored | the tree's internal nodes n1 n2 g1 g2 have three devices each, so each appears in two runs and is linked in met1 |
+| PMOS | one strip OUT, P1, PC, P2, OUTB sharing the outer gate columns with N13/N14 | as salbuf |
+| input buses | met1 below the strip: A on track 1 (y 0.51), AB on track 2 (0.85), B and BB on track 3 (1.19; never overlapping in x) | the pins are the buses |
+| links | met1 track S straight on the strip's contacts (y 1.68), track C1 above it (y 2.05) | C1 is kept away from the OUT line |
+| outputs | OUT line on track 7 (2.55), OUTB line at 2.92, as salbuf | pins |
+| PC | met1 line over the PMOS PC contacts, via to the met2 pin on the track nearest the middle | USE CLOCK |
+| VGND | met1 drops at the two cell-edge VGND contacts only | no input bus crosses a drop |
