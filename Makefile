@@ -9,8 +9,11 @@ ORL := $(VENV)/bin/overrowlint
 BUILD := build
 LIBDIR := lib/orl12t
 GDS := $(BUILD)/gds/orl12t.gds
-CELLS := orl12t__tap_1 orl12t__fill_1 orl12t__salbuf_1
-LOGIC_CELLS := orl12t__salbuf_1
+# The library cells, as overrowlint/cells.py lists them (tests/test_makefile.py compares):
+# SAL_CELLS the secure adiabatic logic cells, LOGIC_CELLS the cells with devices, CELLS all of them.
+SAL_CELLS := orl12t__salbuf_1 orl12t__saland2_1 orl12t__salxor2_1
+LOGIC_CELLS := $(SAL_CELLS)
+CELLS := orl12t__tap_1 orl12t__fill_1 $(SAL_CELLS)
 export PYTHONDONTWRITEBYTECODE := 1
 
 .PHONY: all venv gds check test clean
@@ -29,7 +32,12 @@ $(GDS): $(VENV)/.stamp $(wildcard overrowlint/*.py overrowlint/gen/*.py)
 
 include $(sort $(wildcard mk/*.mk))
 
-check: venv gds $(CHECK_TARGETS)
+# `make check`: overrowlint/checkall.py makes venv, gds and each of CHECK_TARGETS alone, in order,
+# with progress (step n of N), then one summary line per check and a verdict (build/check/summary.*).
+# A failing check does not stop the others; the exit status is non-zero when any failed.
+check:
+	@$(PY_BOOT) -m overrowlint.checkall --make '$(MAKE)' --log-dir $(BUILD)/check --stop-on venv --stop-on gds \
+	  venv=$(VENV)/.stamp gds=$(GDS) $(CHECK_TARGETS)
 
 test: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests

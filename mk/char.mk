@@ -20,6 +20,7 @@ char: $(VENV)/.stamp $(GDS) $(CHAR_DUT)
 
 # fresh run into build/ (exit 1 = a char check failed: the files are written, charchecks.txt fails)
 $(CHAR_REGEN)/char_report.json: $(VENV)/.stamp $(CHAR_SRC) $(GDS) $(CHAR_DUT) UNMET.md
+	mkdir -p $(CHAR_REGEN)
 	$(ORL) char --dut $(CHAR_DUT) --libdir $(CHAR_REGEN) --report-dir $(CHAR_REGEN) --gds $(GDS) > $(CHAR_REGEN).log || test $$? -eq 1
 
 # function vs Icarus, swing, STA slack of the four-phase chain: every check of the fresh run passes
@@ -35,6 +36,7 @@ $(BUILD)/char/libcompare.txt: $(CHAR_REGEN)/char_report.json $(CHAR_LIBS)
 	mv $@.tmp $@
 
 $(BUILD)/char/arccheck.txt: $(VENV)/.stamp $(CHAR_SRC) $(CHAR_LIBS) $(CHAR_DUT)
+	mkdir -p $(@D)
 	$(ORL) arccheck $(LIBDIR)/orl12t__tt_025C_1v80.lib --corner tt --dut $(CHAR_DUT) --work $(BUILD)/char/arccheck > $@.tmp
 	mv $@.tmp $@
 

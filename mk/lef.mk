@@ -4,7 +4,7 @@
 # cells. Like signoff.mk, each report folder is written as <dir>.fail and renamed only when the
 # check passes (the command exits 1 on any finding), so a failing library is never taken as checked.
 LEF := $(LIBDIR)/orl12t.lef
-LEF_PY := overrowlint/lef.py overrowlint/template.py
+LEF_PY := overrowlint/lef.py overrowlint/cells.py overrowlint/template.py
 GRID_PY := overrowlint/checks/grid.py overrowlint/lefread.py overrowlint/template.py
 XOR_PY := overrowlint/checks/xor.py overrowlint/template.py
 

@@ -22,7 +22,8 @@ COMMANDS: dict[str, tuple[str, str]] = {
     "lvs": ("overrowlint.signoff.lvs", "Magic extraction + netgen LVS against cells/<cell>/<cell>.spice"),
     "lef": ("overrowlint.lef", "write the orl12t LEF (abstract view) from the GDS"),
     "xor": ("overrowlint.checks.xor", "XOR each orl12t cell against the kit cells: report copies"),
-    "block": ("overrowlint.block", "place, route and sign off the salchain4 proof block (DRVs, Magic DRC, LVS)"),
+    "checkall": ("overrowlint.checkall", "make each check target alone, with progress; one summary line per check (make check)"),
+    "block": ("overrowlint.block", "place, route and sign off a proof block (default salha4: every logic cell; DRVs, Magic DRC, LVS)"),
 }
 
 

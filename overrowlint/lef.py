@@ -5,9 +5,15 @@ Per top cell of the GDS (sorted by name):
   * CLASS CORE (tap cells CORE WELLTAP, fill cells CORE SPACER), SYMMETRY X Y, SITE template.SITE;
   * one PIN per label: the pin shapes (pin datatype of li1/met1/met2/nwell/pwell) whose merged
     polygon holds the label's text point (label datatype of the same layer). A pin polygon without
-    a label, or with two different labels, is bad input. DIRECTION/USE from PIN_TYPES
-    (VPWR/VGND SHAPE ABUTMENT; VPB on nwell and VNB on pwell as sky130_fd_sc_hd does: INOUT POWER/GROUND);
-  * OBS: the drawing shapes of li1/met1/met2 minus the pin shapes of that layer.
+    a label, or with two different labels, is bad input. A signal pin (not INOUT) also takes the
+    drawing polygons of its layer that touch its pin shapes (landing pads on the strip are its own
+    metal, not obstructions); one drawing polygon touching two pins is bad input (a short).
+    DIRECTION/USE from pin_types(cell): for a cell of overrowlint.cells, its ports -- every input
+    rail (A, AB, B, BB) INPUT SIGNAL, PC INPUT CLOCK, OUT/OUTB OUTPUT SIGNAL, the supplies as
+    SUPPLY_TYPES (VPWR/VGND SHAPE ABUTMENT; VPB on nwell and VNB on pwell as sky130_fd_sc_hd does:
+    INOUT POWER/GROUND); a label that is not a port of the cell is bad input. Any other cell: the
+    generic table PIN_TYPES;
+  * OBS: the drawing shapes of li1/met1/met2 minus the pins of that layer.
 The SITE definition is written before the macros (the file is read after the kit's tech LEF).
 
 Deterministic output: geometry in integer nm, merged, cut into horizontal slabs, rectangles sorted,
@@ -18,21 +24,54 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+from . import cells as C
 from . import template as T
 from .errors import InputError
 
-# pin name -> (DIRECTION, USE, SHAPE or "")
-PIN_TYPES: dict[str, tuple[str, str, str]] = {
-    "A": ("INPUT", "SIGNAL", ""),
-    "AB": ("INPUT", "SIGNAL", ""),
-    "OUT": ("OUTPUT", "SIGNAL", ""),
-    "OUTB": ("OUTPUT", "SIGNAL", ""),
-    "PC": ("INPUT", "CLOCK", ""),
+INPUT_TYPE = ("INPUT", "SIGNAL", "")          # every rail of a dual-rail input (A, AB, B, BB)
+CLOCK_TYPE = ("INPUT", "CLOCK", "")           # the power-clock PC
+OUTPUT_TYPE = ("OUTPUT", "SIGNAL", "")        # OUT, OUTB
+CLOCK_PIN = "PC"
+OUTPUT_PINS = ("OUT", "OUTB")
+# supply pin -> (DIRECTION, USE, SHAPE or "")
+SUPPLY_TYPES: dict[str, tuple[str, str, str]] = {
     "VPWR": ("INOUT", "POWER", "ABUTMENT"),
     "VGND": ("INOUT", "GROUND", "ABUTMENT"),
     "VPB": ("INOUT", "POWER", ""),
     "VNB": ("INOUT", "GROUND", ""),
 }
+# generic table, for a cell that overrowlint.cells does not know: pin name -> (DIRECTION, USE, SHAPE)
+PIN_TYPES: dict[str, tuple[str, str, str]] = {
+    **{p: INPUT_TYPE for p in ("A", "AB", "B", "BB")},
+    **{p: OUTPUT_TYPE for p in OUTPUT_PINS},
+    CLOCK_PIN: CLOCK_TYPE,
+    **SUPPLY_TYPES,
+}
+
+
+def pin_types(cell: str) -> dict[str, tuple[str, str, str]]:
+    """Pin -> (DIRECTION, USE, SHAPE or "") of a cell.
+
+    A cell of overrowlint.cells: its ports, the rails of its dual-rail inputs INPUT SIGNAL, PC INPUT
+    CLOCK, OUT/OUTB OUTPUT SIGNAL, supplies SUPPLY_TYPES. Any other cell: the generic PIN_TYPES.
+    """
+    c = C.CELLS.get(cell)
+    if c is None:
+        return dict(PIN_TYPES)
+    rails = {p for pair in c.pairs for p in pair}
+    out = {}
+    for p in c.ports:
+        if p in SUPPLY_TYPES:
+            out[p] = SUPPLY_TYPES[p]
+        elif p in rails:
+            out[p] = INPUT_TYPE
+        elif p == CLOCK_PIN:
+            out[p] = CLOCK_TYPE
+        elif p in OUTPUT_PINS:
+            out[p] = OUTPUT_TYPE
+        else:   # a port kind this writer does not know: a new cell kind needs a rule here first
+            raise InputError(f"cell {cell}: port {p} has no LEF DIRECTION/USE rule in overrowlint.lef.pin_types")
+    return out
 
 # LEF layer name -> (drawing, label, pin) GDS layers; drawing None: no OBS written for it
 PIN_LAYERS: dict[str, tuple[tuple[int, int] | None, tuple[int, int], tuple[int, int]]] = {
@@ -149,20 +188,44 @@ def extract_cell(ly, cell) -> dict:
                 print(f"overrowlint lef: warning: cell {name}: {lname} label {s} at ({fmt(x)}, {fmt(y)}) "
                       "is on no pin shape", file=sys.stderr)
     import klayout.db as db
-    pin_geo = {}
-    for pname, per_layer in pins.items():
-        if pname not in PIN_TYPES:
-            raise InputError(f"cell {name}: pin {pname} has no DIRECTION/USE in overrowlint.lef.PIN_TYPES")
-        pin_geo[pname] = {ln: _pieces(db.Region(polys)) for ln, polys in per_layer.items()}
+    types = pin_types(name)
+    for pname in pins:
+        if pname not in types:
+            where = "a port of the cell in overrowlint.cells" if name in C.CELLS else "in overrowlint.lef.PIN_TYPES"
+            raise InputError(f"cell {name}: pin {pname} is not {where}: no DIRECTION/USE")
+    # A signal pin is the whole drawing of its layer that touches its pin shapes (a contact landing
+    # pad on the pin strip is the pin's own metal: as OBS it would wall the pin off from the router).
+    # Supply pins stay their pin shapes (the rails); metal hanging off a rail is OBS.
+    pin_reg: dict[str, dict[str, object]] = {}
+    for lname in LAYER_ORDER:
+        draw, _lab, _pin = PIN_LAYERS[lname]
+        drawing = _region(ly, cell, draw) if draw is not None else db.Region()
+        owner: dict[str, str] = {}
+        for pname, per_layer in pins.items():
+            if lname not in per_layer:
+                continue
+            reg = db.Region(per_layer[lname]).merged()
+            if types[pname][0] != "INOUT" and not drawing.is_empty():
+                reg = (reg + drawing.interacting(reg)).merged()
+                for poly in drawing.interacting(reg).each():
+                    key = str(poly)
+                    if owner.setdefault(key, pname) != pname:
+                        raise InputError(f"cell {name}: pins {owner[key]} and {pname} share one {lname} shape")
+            pin_reg.setdefault(pname, {})[lname] = reg
+    pin_geo = {pname: {ln: _pieces(reg) for ln, reg in per_layer.items()} for pname, per_layer in pin_reg.items()}
     obs = {}
     for lname in LAYER_ORDER:
         draw, _lab, pin = PIN_LAYERS[lname]
         if draw is None:
             continue
-        rest = _region(ly, cell, draw) - _region(ly, cell, pin)
+        taken = _region(ly, cell, pin)
+        for per_layer in pin_reg.values():
+            if lname in per_layer:
+                taken += per_layer[lname]
+        rest = _region(ly, cell, draw) - taken
         if not rest.is_empty():
             obs[lname] = _pieces(rest)
-    return {"name": name, "width": b.right, "height": b.top, "pins": pin_geo, "obs": obs}
+    return {"name": name, "width": b.right, "height": b.top, "pins": pin_geo, "obs": obs, "types": types}
 
 
 def _pt(x, y):
@@ -198,7 +261,7 @@ def write_lef(cells: list[dict], gds_name: str) -> str:
             f"  SITE {T.SITE} ;",
         ]
         for pname in sorted(c["pins"]):
-            d, u, s = PIN_TYPES[pname]
+            d, u, s = c.get("types", PIN_TYPES)[pname]
             out += [f"  PIN {pname}", f"    DIRECTION {d} ;", f"    USE {u} ;"]
             if s:
                 out.append(f"    SHAPE {s} ;")

@@ -52,6 +52,172 @@ MACRO orl12t__fill_1
   END VPWR
 END orl12t__fill_1
 
+MACRO orl12t__saland2_1
+  CLASS CORE ;
+  FOREIGN orl12t__saland2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 12.420 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE unit12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 1.925 0.395 2.215 0.425 ;
+        RECT 1.925 0.425 10.205 0.595 ;
+        RECT 1.925 0.595 2.215 0.625 ;
+        RECT 4.685 0.395 4.975 0.425 ;
+        RECT 4.685 0.595 4.975 0.625 ;
+        RECT 7.445 0.395 7.735 0.425 ;
+        RECT 7.445 0.595 7.735 0.625 ;
+        RECT 10.205 0.395 10.495 0.625 ;
+    END
+  END A
+  PIN AB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 2.615 0.735 2.905 0.765 ;
+        RECT 2.615 0.765 9.515 0.935 ;
+        RECT 2.615 0.935 2.905 0.965 ;
+        RECT 5.375 0.735 5.665 0.765 ;
+        RECT 5.375 0.935 5.665 0.965 ;
+        RECT 6.755 0.735 7.045 0.765 ;
+        RECT 6.755 0.935 7.045 0.965 ;
+        RECT 9.515 0.735 9.805 0.965 ;
+    END
+  END AB
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 1.265 1.045 1.495 1.105 ;
+        RECT 1.265 1.105 3.305 1.275 ;
+        RECT 1.265 1.275 1.495 1.335 ;
+        RECT 3.305 1.075 3.595 1.305 ;
+    END
+  END B
+  PIN BB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 8.135 1.075 8.425 1.105 ;
+        RECT 8.135 1.105 10.925 1.275 ;
+        RECT 8.135 1.275 8.425 1.305 ;
+        RECT 10.925 1.045 11.155 1.335 ;
+    END
+  END BB
+  PIN OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.200 2.435 11.875 2.665 ;
+    END
+  END OUT
+  PIN OUTB
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.545 2.805 12.220 3.035 ;
+    END
+  END OUTB
+  PIN PC
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER met2 ;
+        RECT 6.080 3.090 6.340 3.610 ;
+    END
+  END PC
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 12.420 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 12.420 2.380 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.380 12.420 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 12.420 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.260 1.515 0.430 3.615 ;
+      RECT 0.605 2.755 0.775 3.085 ;
+      RECT 0.950 1.515 1.120 1.845 ;
+      RECT 1.295 1.025 1.465 1.355 ;
+      RECT 1.640 1.515 1.810 2.165 ;
+      RECT 1.985 0.345 2.155 0.675 ;
+      RECT 2.330 1.515 2.500 3.035 ;
+      RECT 2.675 0.685 2.845 1.015 ;
+      RECT 3.020 1.515 3.190 1.845 ;
+      RECT 3.365 1.025 3.535 1.355 ;
+      RECT 3.710 1.515 3.880 3.615 ;
+      RECT 4.400 1.515 4.570 1.845 ;
+      RECT 4.745 0.345 4.915 0.675 ;
+      RECT 5.090 1.515 5.260 2.665 ;
+      RECT 5.435 0.685 5.605 1.015 ;
+      RECT 5.780 1.515 5.950 2.165 ;
+      RECT 6.470 1.515 6.640 1.845 ;
+      RECT 6.815 0.685 6.985 1.015 ;
+      RECT 7.160 1.515 7.330 3.035 ;
+      RECT 7.505 0.345 7.675 0.675 ;
+      RECT 7.850 1.515 8.020 1.845 ;
+      RECT 8.195 1.025 8.365 1.355 ;
+      RECT 8.540 1.515 8.710 3.615 ;
+      RECT 9.230 1.515 9.400 1.845 ;
+      RECT 9.575 0.685 9.745 1.015 ;
+      RECT 9.920 1.515 10.090 2.665 ;
+      RECT 10.265 0.345 10.435 0.675 ;
+      RECT 10.610 1.515 10.780 1.845 ;
+      RECT 10.955 1.025 11.125 1.355 ;
+      RECT 11.300 1.515 11.470 1.845 ;
+      RECT 11.645 2.385 11.815 2.715 ;
+      RECT 11.990 1.515 12.160 3.615 ;
+    LAYER met1 ;
+      RECT 0.890 1.565 1.180 1.795 ;
+      RECT 0.950 0.240 1.120 1.565 ;
+      RECT 1.580 1.935 6.010 2.165 ;
+      RECT 2.960 1.565 4.630 1.795 ;
+      RECT 3.650 3.335 6.080 3.565 ;
+      RECT 6.080 3.290 6.340 3.610 ;
+      RECT 6.340 3.335 8.770 3.565 ;
+      RECT 6.410 1.565 8.080 1.795 ;
+      RECT 9.170 1.565 10.840 1.795 ;
+      RECT 11.240 1.565 11.530 1.795 ;
+      RECT 11.300 0.240 11.470 1.565 ;
+  END
+END orl12t__saland2_1
+
 MACRO orl12t__salbuf_1
   CLASS CORE ;
   FOREIGN orl12t__salbuf_1 ;
@@ -150,6 +316,172 @@ MACRO orl12t__salbuf_1
       RECT 2.645 0.240 2.875 1.825 ;
   END
 END orl12t__salbuf_1
+
+MACRO orl12t__salxor2_1
+  CLASS CORE ;
+  FOREIGN orl12t__salxor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 12.420 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE unit12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 1.925 0.395 2.215 0.425 ;
+        RECT 1.925 0.425 10.205 0.595 ;
+        RECT 1.925 0.595 2.215 0.625 ;
+        RECT 4.685 0.395 4.975 0.425 ;
+        RECT 4.685 0.595 4.975 0.625 ;
+        RECT 7.445 0.395 7.735 0.425 ;
+        RECT 7.445 0.595 7.735 0.625 ;
+        RECT 10.205 0.395 10.495 0.625 ;
+    END
+  END A
+  PIN AB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 2.615 0.735 2.905 0.765 ;
+        RECT 2.615 0.765 9.515 0.935 ;
+        RECT 2.615 0.935 2.905 0.965 ;
+        RECT 5.375 0.735 5.665 0.765 ;
+        RECT 5.375 0.935 5.665 0.965 ;
+        RECT 6.755 0.735 7.045 0.765 ;
+        RECT 6.755 0.935 7.045 0.965 ;
+        RECT 9.515 0.735 9.805 0.965 ;
+    END
+  END AB
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 1.265 1.045 1.495 1.105 ;
+        RECT 1.265 1.105 3.305 1.275 ;
+        RECT 1.265 1.275 1.495 1.335 ;
+        RECT 3.305 1.075 3.595 1.305 ;
+    END
+  END B
+  PIN BB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 8.825 1.075 9.115 1.105 ;
+        RECT 8.825 1.105 10.925 1.275 ;
+        RECT 8.825 1.275 9.115 1.305 ;
+        RECT 10.925 1.045 11.155 1.335 ;
+    END
+  END BB
+  PIN OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.200 2.435 11.875 2.665 ;
+    END
+  END OUT
+  PIN OUTB
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.545 2.805 12.220 3.035 ;
+    END
+  END OUTB
+  PIN PC
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER met2 ;
+        RECT 6.080 3.090 6.340 3.610 ;
+    END
+  END PC
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 12.420 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 12.420 2.380 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.380 12.420 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 12.420 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.260 1.515 0.430 3.615 ;
+      RECT 0.605 2.755 0.775 3.085 ;
+      RECT 0.950 1.515 1.120 1.845 ;
+      RECT 1.295 1.025 1.465 1.355 ;
+      RECT 1.640 1.515 1.810 2.165 ;
+      RECT 1.985 0.345 2.155 0.675 ;
+      RECT 2.330 1.515 2.500 2.665 ;
+      RECT 2.675 0.685 2.845 1.015 ;
+      RECT 3.020 1.515 3.190 1.845 ;
+      RECT 3.365 1.025 3.535 1.355 ;
+      RECT 3.710 1.515 3.880 3.615 ;
+      RECT 4.400 1.515 4.570 1.845 ;
+      RECT 4.745 0.345 4.915 0.675 ;
+      RECT 5.090 1.515 5.260 3.035 ;
+      RECT 5.435 0.685 5.605 1.015 ;
+      RECT 5.780 1.515 5.950 2.165 ;
+      RECT 6.470 1.515 6.640 2.165 ;
+      RECT 6.815 0.685 6.985 1.015 ;
+      RECT 7.160 1.515 7.330 2.665 ;
+      RECT 7.505 0.345 7.675 0.675 ;
+      RECT 7.850 1.515 8.020 1.845 ;
+      RECT 8.540 1.515 8.710 3.615 ;
+      RECT 8.885 1.025 9.055 1.355 ;
+      RECT 9.230 1.515 9.400 1.845 ;
+      RECT 9.575 0.685 9.745 1.015 ;
+      RECT 9.920 1.515 10.090 3.035 ;
+      RECT 10.265 0.345 10.435 0.675 ;
+      RECT 10.610 1.515 10.780 2.165 ;
+      RECT 10.955 1.025 11.125 1.355 ;
+      RECT 11.300 1.515 11.470 1.845 ;
+      RECT 11.645 2.385 11.815 2.715 ;
+      RECT 11.990 1.515 12.160 3.615 ;
+    LAYER met1 ;
+      RECT 0.890 1.565 1.180 1.795 ;
+      RECT 0.950 0.240 1.120 1.565 ;
+      RECT 1.580 1.935 6.010 2.165 ;
+      RECT 2.960 1.565 4.630 1.795 ;
+      RECT 3.650 3.335 6.080 3.565 ;
+      RECT 6.080 3.290 6.340 3.610 ;
+      RECT 6.340 3.335 8.770 3.565 ;
+      RECT 6.410 1.935 10.840 2.165 ;
+      RECT 7.790 1.565 9.460 1.795 ;
+      RECT 11.240 1.565 11.530 1.795 ;
+      RECT 11.300 0.240 11.470 1.565 ;
+  END
+END orl12t__salxor2_1
 
 MACRO orl12t__tap_1
   CLASS CORE WELLTAP ;

@@ -1,5 +1,6 @@
 """Fixtures of the proof-block tests: the kit (a missing kit FAILS the test, 'nokit: ...'), the
-library GDS and LEF regenerated from the current sources, and one run of `overrowlint block`."""
+library GDS and LEF regenerated from the current sources, and one run of `overrowlint block` on the
+default proof block (block.DEFAULT_TOP, salha4: every logic cell of the library)."""
 from __future__ import annotations
 
 import json
@@ -15,6 +16,7 @@ from overrowlint.errors import NoKitError
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRATCH = ROOT / "build" / "block" / "tests"
+TOP = block.DEFAULT_TOP
 
 
 def cli(*args, env=None):
@@ -50,11 +52,11 @@ def library(scratch) -> tuple[Path, Path]:
 
 @pytest.fixture(scope="session")
 def block_run(block_kit, library, scratch) -> dict:
-    """One full run of the flow: {'rc', 'report', 'out', 'stdout', 'stderr'}."""
+    """One full run of the flow: {'rc', 'report', 'out', 'stdout', 'stderr', 'design'}."""
     gds, lef = library
     out = scratch / "run"
     js = scratch / "block.json"
-    r = cli("block", "--gds", gds, "--lef", lef, "-o", out, "--json", js)
+    r = cli("block", "--top", TOP, "--gds", gds, "--lef", lef, "-o", out, "--json", js)
     assert js.is_file(), f"no block report: {r.stderr.strip()}"
     return {"rc": r.returncode, "report": json.loads(js.read_text()), "out": out,
-            "stdout": r.stdout, "stderr": r.stderr}
+            "stdout": r.stdout, "stderr": r.stderr, "design": block.design(TOP)}

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from overrowlint.checks import grid
+from overrowlint.gen.library import GENERATORS
 from overrowlint.lefread import read_lef
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -29,6 +30,6 @@ def test_regenerated_lef_equals_committed(tmp_path):
 def test_committed_lef_passes_grid():
     lib = read_lef(COMMITTED)
     res = grid.check(lib)
-    assert sorted(res) == ["orl12t__fill_1", "orl12t__salbuf_1", "orl12t__tap_1"]
+    assert sorted(res) == sorted(GENERATORS)        # every cell the library generator draws
     bad = {c: r["findings"] for c, r in res.items() if r["findings"]}
     assert not bad, bad

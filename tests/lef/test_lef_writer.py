@@ -83,3 +83,83 @@ def test_bad_gds_exit_2(tmp_path, capsys, content):
     err = capsys.readouterr().err
     assert rc == 2 and len(err.strip().splitlines()) == 1 and "Traceback" not in err
     assert not (tmp_path / "x.lef").exists()
+
+
+# ---- pin types from overrowlint.cells -------------------------------------------------------
+def test_pin_types_follow_the_cell_table():
+    from overrowlint import cells as C
+    from overrowlint.lef import PIN_TYPES, pin_types
+    inp, clk, outp = ("INPUT", "SIGNAL", ""), ("INPUT", "CLOCK", ""), ("OUTPUT", "SIGNAL", "")
+    supplies = {"VPWR": ("INOUT", "POWER", "ABUTMENT"), "VGND": ("INOUT", "GROUND", "ABUTMENT"),
+                "VPB": ("INOUT", "POWER", ""), "VNB": ("INOUT", "GROUND", "")}
+    assert pin_types("orl12t__salbuf_1") == {"A": inp, "AB": inp, "PC": clk, "OUT": outp, "OUTB": outp, **supplies}
+    for two in ("orl12t__saland2_1", "orl12t__salxor2_1"):
+        assert pin_types(two) == {"A": inp, "AB": inp, "B": inp, "BB": inp, "PC": clk,
+                                  "OUT": outp, "OUTB": outp, **supplies}
+    assert pin_types("orl12t__tap_1") == supplies == pin_types("orl12t__fill_1")
+    for name, cell in C.CELLS.items():          # every port of every cell gets a type
+        assert set(pin_types(name)) == set(cell.ports)
+    assert pin_types("not_in_the_table") == PIN_TYPES and PIN_TYPES["BB"] == inp
+
+
+def _as_two_input(ly):
+    """A copy of the synthetic salbuf named orl12t__saland2_1, with B (li1, track 4) and BB (track 5)."""
+    src = ly.cell("orl12t__salbuf_1")
+    c = ly.create_cell("orl12t__saland2_1")
+    c.copy_tree(src)
+    for name, k in (("B", 4), ("BB", 5)):
+        x = int(round(T.track_x(k) * 1000))
+        for layer in (T.L_LI, T.L_LI_PIN):
+            c.shapes(ly.layer(*layer)).insert(db.Box(x - 85, 900, x + 85, 1900))
+        c.shapes(ly.layer(*T.L_LI_LABEL)).insert(db.Text(name, db.Trans(x, 1400)))
+
+
+def test_two_input_cell_gets_b_and_bb_as_inputs(synth_gds):
+    _edit(synth_gds, _as_two_input)
+    lib = parse_lef(gds_to_lef(synth_gds), "synth.lef")
+    m = lib.macros["orl12t__saland2_1"]
+    got = {n: (p.direction, p.use) for n, p in m.pins.items()}
+    assert got["B"] == got["BB"] == got["A"] == got["AB"] == ("INPUT", "SIGNAL")
+    assert got["PC"] == ("INPUT", "CLOCK") and got["OUT"] == got["OUTB"] == ("OUTPUT", "SIGNAL")
+
+
+def test_pin_that_is_not_a_port_of_the_cell_is_bad_input(synth_gds):
+    """B is a known pin name, but salbuf has no port B: bad input, not a silent INPUT."""
+    def f(ly):
+        c = ly.cell("orl12t__salbuf_1")
+        c.shapes(ly.layer(*T.L_LI_PIN)).insert(db.Box(2000, 500, 2170, 700))
+        c.shapes(ly.layer(*T.L_LI_LABEL)).insert(db.Text("B", db.Trans(2085, 600)))
+    _edit(synth_gds, f)
+    with pytest.raises(InputError, match="pin B is not a port"):
+        gds_to_lef(synth_gds)
+
+
+# ---- pin geometry: a signal pin takes the drawing that touches it -----------------------------
+def test_landing_pad_on_a_signal_pin_is_the_pin(synth_gds):
+    """A li1 pad drawn on pin A's strip (not on the pin layer) is written in PIN A, not in OBS."""
+    x = int(round(T.track_x(0) * 1000))
+    _edit(synth_gds, lambda ly: ly.cell("orl12t__salbuf_1").shapes(ly.layer(*T.L_LI)).insert(
+        db.Box(x - 145, 1300, x + 145, 1500)))
+    b = parse_lef(gds_to_lef(synth_gds), "synth.lef").macros["orl12t__salbuf_1"]
+    a = {r.nm() for r in b.pins["A"].rects["li1"]}
+    assert (x - 145, 1300, x + 145, 1500) in a
+    assert not any(r.nm()[1] >= 1300 and r.nm()[3] <= 1500 and r.nm()[0] < x < r.nm()[2]
+                   for r in b.obs.get("li1", []))
+
+
+def test_drawing_joining_two_pins_is_bad_input(synth_gds):
+    """One li1 polygon touching the A and AB strips shorts them: bad input, named."""
+    x0, x1 = (int(round(T.track_x(k) * 1000)) for k in (0, 1))
+    _edit(synth_gds, lambda ly: ly.cell("orl12t__salbuf_1").shapes(ly.layer(*T.L_LI)).insert(
+        db.Box(x0, 1000, x1, 1170)))
+    with pytest.raises(InputError, match="pins A and AB share one li1 shape"):
+        gds_to_lef(synth_gds)
+
+
+def test_supply_pin_stays_the_rail(synth_gds):
+    """met1 hanging off the VGND rail is OBS; the VGND pin is the rail alone."""
+    _edit(synth_gds, lambda ly: ly.cell("orl12t__salbuf_1").shapes(ly.layer(*T.L_MET1)).insert(
+        db.Box(1000, 0, 1170, 800)))
+    b = parse_lef(gds_to_lef(synth_gds), "synth.lef").macros["orl12t__salbuf_1"]
+    assert [r.nm() for r in b.pins["VGND"].rects["met1"]] == [(0, -240, 2760, 240)]
+    assert (1000, 240, 1170, 800) in {r.nm() for r in b.obs["met1"]}

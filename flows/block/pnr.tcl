@@ -1,9 +1,13 @@
-# OpenROAD place-and-route of the salchain4 proof block on the orl12t 12-track site.
-# Run: openroad -exit -no_init -threads 2 salchain4.tcl, with the environment (set by `overrowlint block`):
+# OpenROAD place-and-route of an orl12t proof block (flows/block/<TOP>.v) on the 12-track site.
+# Generic: the design, its top module and the cell masters come from the environment; the netlist
+# may use any orl12t logic cell (the LEF must hold each of its masters, `overrowlint block` checks).
+# Run: openroad -exit -no_init -threads 2 pnr.tcl, with the environment (set by `overrowlint block`):
 #   TECH_LEF  kit tech LEF (sky130_fd_sc_hd.tlef)       CELL_LEF  orl12t LEF (holds SITE unit12t)
-#   VERILOG   structural netlist                        TOP       top module name
+#   VERILOG   structural netlist (flows/block/TOP.v)    TOP       top module name
 #   OUT_DIR   output directory (DEF, metrics)           FLOW_HOME OpenROAD-flow-scripts flow dir
+#   LOGIC_CELLS  the logic masters the netlist instantiates (space separated, read from the Verilog)
 #   SITE TAP_CELL FILL_CELL TAP_PITCH ROWS CORE_SITES MARGIN_SITES MARGIN_ROWS RAIL_W
+#   STRAP_LAYER STRAP_W STRAP_PITCH STRAP_OFFSET   vertical supply straps joining the rails
 # Writes $OUT_DIR/$TOP.def, $OUT_DIR/$TOP.odb and $OUT_DIR/or_metrics.txt (one "key value" per line).
 
 proc env_req {name} {
@@ -11,12 +15,17 @@ proc env_req {name} {
     return $::env($name)
 }
 foreach v {TECH_LEF CELL_LEF VERILOG TOP OUT_DIR FLOW_HOME SITE TAP_CELL FILL_CELL TAP_PITCH
-           ROWS CORE_SITES MARGIN_SITES MARGIN_ROWS RAIL_W} {
+           ROWS CORE_SITES MARGIN_SITES MARGIN_ROWS RAIL_W LOGIC_CELLS
+           STRAP_LAYER STRAP_W STRAP_PITCH STRAP_OFFSET} {
     set $v [env_req $v]
 }
 
 read_lef $TECH_LEF
 read_lef $CELL_LEF
+# Every master the flow places must be a macro of the cell LEF.
+foreach m [concat $TAP_CELL $FILL_CELL $LOGIC_CELLS] {
+    if {[[ord::get_db] findMaster $m] == "NULL"} { error "master $m not found in $CELL_LEF" }
+}
 read_verilog $VERILOG
 link_design $TOP
 
@@ -52,6 +61,11 @@ global_connect
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name core_grid -voltage_domains CORE -pins met1
 add_pdn_stripe -grid core_grid -layer met1 -width $RAIL_W -followpins
+# Vertical met4 straps join the rails of one supply across rows (flipped rows share a rail, but the
+# VPWR rails of rows 0/1 and 2/3 and the VGND rails between them are otherwise apart: only the
+# substrate or nothing would join them). Width, pitch and offset as the kit platform's pdn.tcl.
+add_pdn_stripe -grid core_grid -layer $STRAP_LAYER -width $STRAP_W -pitch $STRAP_PITCH -offset $STRAP_OFFSET
+add_pdn_connect -grid core_grid -layers [list met1 $STRAP_LAYER]
 pdngen
 
 global_placement -skip_initial_place -density 0.6
@@ -59,6 +73,8 @@ detailed_placement
 check_placement -verbose
 filler_placement $FILL_CELL
 check_placement -verbose
+# Every rail and every placed cell hang on one metal grid per supply (an error stops the flow).
+foreach n {VPWR VGND} { check_power_grid -net $n }
 
 set_routing_layers -signal met1-met4 -clock met1-met4
 global_route
@@ -71,6 +87,7 @@ write_db $OUT_DIR/$TOP.odb
 # Metrics for the block report.
 set block [ord::get_db_block]
 set counts [dict create]
+foreach m [concat $TAP_CELL $FILL_CELL $LOGIC_CELLS] { dict set counts $m 0 }
 foreach inst [$block getInsts] {
     dict incr counts [[$inst getMaster] getName]
 }
@@ -98,4 +115,4 @@ foreach row [$block getRows] {
 puts $f "floorplan__rows_without_tap $no_tap"
 puts $f "design__net__count [llength [$block getNets]]"
 close $f
-puts "salchain4: detailed_route_num_drvs = $drvs"
+puts "$TOP: detailed_route_num_drvs = $drvs"

@@ -9,4 +9,12 @@ ngspice, OpenROAD, Icarus):
     make check    # sets up .venv, builds the library, runs the kit on orl12t
     make test     # sets up .venv and runs every test
 
+`make check` makes each check alone and shows its progress (`==> [n/N] name`); it ends with one line
+per check (name, PASS or FAIL, its report file) and a verdict line, also kept in build/check/summary.txt
+and summary.json. A failing check does not stop the others; the exit status is non-zero if any failed.
+The routed proof block is salha4 (flows/block/salha4.v: every logic cell on four power-clock phases).
+
+CI (`.ci/run`, on a clean clone) installs what it needs besides the kit (make, a Python with `venv`),
+then runs both commands above, `make test` then `make check`, and prints UNMET.md before and after.
+
 Figures the project does not meet yet are listed in [UNMET.md](UNMET.md), and nowhere else.
