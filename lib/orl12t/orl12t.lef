@@ -67,8 +67,8 @@ MACRO orl12t__saland2_1
         RECT 1.925 0.395 2.215 0.425 ;
         RECT 1.925 0.425 10.205 0.595 ;
         RECT 1.925 0.595 2.215 0.625 ;
-        RECT 4.685 0.395 4.975 0.425 ;
-        RECT 4.685 0.595 4.975 0.625 ;
+        RECT 5.375 0.395 5.665 0.425 ;
+        RECT 5.375 0.595 5.665 0.625 ;
         RECT 7.445 0.395 7.735 0.425 ;
         RECT 7.445 0.595 7.735 0.625 ;
         RECT 10.205 0.395 10.495 0.625 ;
@@ -82,8 +82,8 @@ MACRO orl12t__saland2_1
         RECT 2.615 0.735 2.905 0.765 ;
         RECT 2.615 0.765 9.515 0.935 ;
         RECT 2.615 0.935 2.905 0.965 ;
-        RECT 5.375 0.735 5.665 0.765 ;
-        RECT 5.375 0.935 5.665 0.965 ;
+        RECT 4.685 0.735 4.975 0.765 ;
+        RECT 4.685 0.935 4.975 0.965 ;
         RECT 6.755 0.735 7.045 0.765 ;
         RECT 6.755 0.935 7.045 0.965 ;
         RECT 9.515 0.735 9.805 0.965 ;
@@ -179,26 +179,26 @@ MACRO orl12t__saland2_1
       RECT 1.985 0.345 2.155 0.675 ;
       RECT 2.330 1.515 2.500 3.035 ;
       RECT 2.675 0.685 2.845 1.015 ;
-      RECT 3.020 1.515 3.190 1.845 ;
+      RECT 3.020 1.515 3.190 2.165 ;
       RECT 3.365 1.025 3.535 1.355 ;
       RECT 3.710 1.515 3.880 3.615 ;
-      RECT 4.400 1.515 4.570 1.845 ;
-      RECT 4.745 0.345 4.915 0.675 ;
+      RECT 4.400 1.515 4.570 2.165 ;
+      RECT 4.745 0.685 4.915 1.015 ;
       RECT 5.090 1.515 5.260 2.665 ;
-      RECT 5.435 0.685 5.605 1.015 ;
+      RECT 5.435 0.345 5.605 0.675 ;
       RECT 5.780 1.515 5.950 2.165 ;
-      RECT 6.470 1.515 6.640 1.845 ;
+      RECT 6.470 1.515 6.640 2.165 ;
       RECT 6.815 0.685 6.985 1.015 ;
       RECT 7.160 1.515 7.330 3.035 ;
       RECT 7.505 0.345 7.675 0.675 ;
-      RECT 7.850 1.515 8.020 1.845 ;
+      RECT 7.850 1.515 8.020 2.165 ;
       RECT 8.195 1.025 8.365 1.355 ;
       RECT 8.540 1.515 8.710 3.615 ;
-      RECT 9.230 1.515 9.400 1.845 ;
+      RECT 9.230 1.515 9.400 2.165 ;
       RECT 9.575 0.685 9.745 1.015 ;
       RECT 9.920 1.515 10.090 2.665 ;
       RECT 10.265 0.345 10.435 0.675 ;
-      RECT 10.610 1.515 10.780 1.845 ;
+      RECT 10.610 1.515 10.780 2.165 ;
       RECT 10.955 1.025 11.125 1.355 ;
       RECT 11.300 1.515 11.470 1.845 ;
       RECT 11.645 2.385 11.815 2.715 ;
@@ -206,8 +206,8 @@ MACRO orl12t__saland2_1
     LAYER met1 ;
       RECT 0.890 1.565 1.180 1.795 ;
       RECT 0.950 0.240 1.120 1.565 ;
-      RECT 1.580 1.935 6.010 2.165 ;
-      RECT 2.960 1.565 4.630 1.795 ;
+      RECT 1.580 1.565 4.630 1.795 ;
+      RECT 2.960 1.935 6.010 2.165 ;
       RECT 3.650 3.335 6.080 3.565 ;
       RECT 6.080 3.290 6.340 3.610 ;
       RECT 6.340 3.335 8.770 3.565 ;
@@ -444,10 +444,10 @@ MACRO orl12t__salxor2_1
       RECT 1.985 0.345 2.155 0.675 ;
       RECT 2.330 1.515 2.500 2.665 ;
       RECT 2.675 0.685 2.845 1.015 ;
-      RECT 3.020 1.515 3.190 1.845 ;
+      RECT 3.020 1.515 3.190 2.165 ;
       RECT 3.365 1.025 3.535 1.355 ;
       RECT 3.710 1.515 3.880 3.615 ;
-      RECT 4.400 1.515 4.570 1.845 ;
+      RECT 4.400 1.515 4.570 2.165 ;
       RECT 4.745 0.345 4.915 0.675 ;
       RECT 5.090 1.515 5.260 3.035 ;
       RECT 5.435 0.685 5.605 1.015 ;
@@ -456,10 +456,10 @@ MACRO orl12t__salxor2_1
       RECT 6.815 0.685 6.985 1.015 ;
       RECT 7.160 1.515 7.330 2.665 ;
       RECT 7.505 0.345 7.675 0.675 ;
-      RECT 7.850 1.515 8.020 1.845 ;
+      RECT 7.850 1.515 8.020 2.165 ;
       RECT 8.540 1.515 8.710 3.615 ;
       RECT 8.885 1.025 9.055 1.355 ;
-      RECT 9.230 1.515 9.400 1.845 ;
+      RECT 9.230 1.515 9.400 2.165 ;
       RECT 9.575 0.685 9.745 1.015 ;
       RECT 9.920 1.515 10.090 3.035 ;
       RECT 10.265 0.345 10.435 0.675 ;

@@ -147,12 +147,14 @@ SAL2_PITCH = T.snap(T.SITE_W / 2 * -(-max(2 * (T.LI_W + T.LI_SPACE),
 # One plan per function: the strip, contact by contact (None = a break between diffusion runs), and
 # the gate between contact k and contact k+1 (key k). Net names as in the schematic.
 SAL2_PLANS: dict[str, tuple[list, dict[int, str]]] = {
-    # AND/NAND: L = (g1, n1) meeting on OUTB, S1 = n1 A OUT AB g1, R1 = n2 AB OUTB A n2 BB PC,
+    # AND/NAND: L = (g1, n1) meeting on OUTB, S1 = g1 AB OUT A n1, R1 = n2 AB OUTB A n2 BB PC,
     # R2 = g2 AB OUT A g2 BB VGND N14 OUTB (n2 and g2 have both leaves on one output).
-    "and": (["OUT", "VGND", "g1", "OUTB", "n1", "PC", "n1", "OUT", "g1",
+    "and": (["OUT", "VGND", "g1", "OUTB", "n1", "PC", "g1", "OUT", "n1",
              "n2", "OUTB", "n2", "PC", "g2", "OUT", "g2", "VGND", "OUTB"],
-            {1: "OUTB", 2: "B", 3: "A", 4: "AB", 5: "B", 7: "A", 8: "AB",
+            {1: "OUTB", 2: "B", 3: "A", 4: "AB", 5: "B", 7: "AB", 8: "A",
              10: "AB", 11: "A", 12: "BB", 14: "AB", 15: "A", 16: "BB", 17: "OUT"}),
+    # (S1 runs g1 .. n1 so that the links of n1 and g1 are equally long: the four internal nodes are
+    # charged in pairs n1+g2, n1+n2, n2+g1, n2+n1, equal only when n1 = g1 and n2 = g2 in capacitance.)
     # XOR/XNOR: mirror symmetric (OUT<->OUTB, A<->AB, B<->BB, n<->g about the centre):
     # L = (g1, n1) meeting on OUT, S1 = n1 A OUTB AB g1, S2 = g2 AB OUT A n2, R = (n2, g2) on OUTB.
     "xor": (["OUT", "VGND", "g1", "OUT", "n1", "PC", "n1", "OUTB", "g1",
@@ -280,10 +282,9 @@ def sal2(layout: kdb.Layout, name: str, function: str) -> kdb.Cell:
             top = py + T.LICON / 2 + T.LI_ENC1 if k in (1, n) else y + m1h
             c.rect(T.L_LI, x - T.LI_W / 2, li_lo, x + T.LI_W / 2, top)
             c.mcon(x, y, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
-        else:                                # internal node: link track S (on the strip) or C1
-            y = ny if tracks[net] == 0 else y_c1
-            if y != ny:
-                c.rect(T.L_LI, x - T.LI_W / 2, li_lo, x + T.LI_W / 2, y + m1h)
+        else:                                # internal node: link track S (on the strip) or C1;
+            y = ny if tracks[net] == 0 else y_c1   # every internal contact gets the li1 strap up
+            c.rect(T.L_LI, x - T.LI_W / 2, li_lo, x + T.LI_W / 2, y_c1 + m1h)   # to C1 (balance)
             c.mcon(x, y, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
             links.setdefault(net, []).append(x)
     for net, xs in links.items():
