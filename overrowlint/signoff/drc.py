@@ -1,7 +1,9 @@
 """`overrowlint drc`: Magic and KLayout DRC of every library cell, placed between tap cells
-and (logic cells) in abutment arrays. Prints a per-cell table, writes a JSON report, exits 1
-on any DRC error. Each arrangement with DRC markers is drawn to <workdir>/png/<cell>__<arrangement>.png
-(layout and the red, rule-labelled markers; listed per cell as "png" and printed).
+and (logic cells) beside every logic cell and the fill cell in all orientations, in rows flipped
+about the shared rails (arrays.py: arrangements ``tapped`` and ``pairs``). Prints a per-cell
+table, writes a JSON report, exits 1 on any DRC error. Each arrangement with DRC markers is
+drawn to <workdir>/png/<cell>__<arrangement>.png (layout and the red, rule-labelled markers;
+listed per cell as "png" and printed).
 """
 from __future__ import annotations
 
@@ -20,7 +22,10 @@ ENGINES = {"magic": magic_drc, "klayout": klayout_drc}
 def check_library(gds: str | Path, cells: list[str] | None, workdir: Path,
                   engines=("magic", "klayout"), tap: str = TAP_CELL,
                   logic: list[str] | None = None) -> dict:
-    """DRC of the cells of a library GDS. Returns {gds, tap, cells: [row...], findings: [...]}."""
+    """DRC of the cells of a library GDS. Returns {gds, tap, cells: [row...], findings: [...]};
+    a row holds each engine's count and by_rule, and by_arrangement {arrangement: {engine: n}}.
+    `logic`: the cells that get the ``pairs`` arrangement and are each other's partners (with
+    the fill cell); default every requested cell but the tap and fill cells."""
     for eng in engines:
         ENGINES[eng].require_kit()
     src = load_gds(gds)
@@ -29,22 +34,28 @@ def check_library(gds: str | Path, cells: list[str] | None, workdir: Path,
         raise InputError(f"tap cell {tap} not in {gds}")
     if logic is None:
         logic = [c for c in names if c not in (tap, FILL_CELL)]
+    logic = resolve_cells(src, logic) if logic else []
+    partners = logic + ([FILL_CELL] if src.has_cell(FILL_CELL) and FILL_CELL not in logic else [])
     rows, findings = [], []
     for i, cell in enumerate(names, 1):
         progress(i, len(names), cell, "drc")
-        arrs = build_arrangements(src, cell, tap, cell in logic, workdir / "arrays")
-        row: dict = {"cell": cell, "arrangements": [a.name for a in arrs]}
+        arrs = build_arrangements(src, cell, tap, cell in logic, workdir / "arrays", partners)
+        row: dict = {"cell": cell, "arrangements": [a.name for a in arrs],
+                     "by_arrangement": {a.name: {} for a in arrs}}
         marks: list[dict] = []
         for eng in engines:
             mod = ENGINES[eng]
             r = mod.check_cell(cell, arrs, workdir / eng)
             row[mod.METRIC] = r[mod.METRIC]
             row[f"{eng}_by_rule"] = r["by_rule"]
+            for a in arrs:
+                row["by_arrangement"][a.name][eng] = sum(m["arrangement"] == a.name for m in r["markers"])
             marks += [{"engine": eng, **m} for m in r["markers"]]
             seen = set()
             for m in r["markers"]:
                 loc = m.get("in_cell")
-                key = (m["rule"], m.get("layout_cell"), loc and (loc["x"], loc["y"]),
+                key = (m["rule"], m.get("layout_cell"),
+                       loc and (loc.get("cell"), loc.get("pair"), loc["x"], loc["y"]),
                        None if loc else (m["arrangement"], tuple(m["box"] or ())))
                 if key in seen:
                     continue
@@ -81,7 +92,8 @@ def format_table(report: dict) -> str:
         lines.append("  ".join([r["cell"].ljust(w)] + [str(r[m]).rjust(len(m)) for m in metrics]))
     for f in report["findings"]:
         loc = f.get("in_cell")
-        where = (f"{f['cell']} ({loc.get('orient', 'R0')}) x={loc['x']} y={loc['y']}" if loc else
+        where = (f"{loc.get('cell', f['cell'])} ({loc.get('orient', 'R0')}) x={loc['x']} y={loc['y']}"
+                 + (f" in pair {loc['pair']}" if loc.get("pair") else "") if loc else
                  f"{f.get('layout_cell') or f['arrangement']} box={f['box']}")
         lines.append(f"  {f['engine']:7s} {f['rule']:12s} {where}  [{f['arrangement']}] {f['message']}")
     for r in report["cells"]:
@@ -110,7 +122,8 @@ def add_arguments(p):
     p.add_argument("--engine", choices=["both", "magic", "klayout"], default="both")
     p.add_argument("--tap", default=TAP_CELL, help=f"tap cell for the arrangements (default {TAP_CELL})")
     p.add_argument("--logic", nargs="*", default=None,
-                   help="cells that get abutment arrays (default: all but the tap and fill cells)")
+                   help="cells paired with each other and the fill cell in the 'pairs' array "
+                        "(default: all requested cells but the tap and fill cells)")
     p.add_argument("--json", default="build/signoff/drc/drc.json",
                    help="JSON report path (make writes build/reports/drc.json only when clean)")
     p.add_argument("--workdir", default="build/signoff/drc", help="scratch run folder")

@@ -84,10 +84,13 @@ def run_arrangement(arr: Arrangement, workdir: Path) -> list[dict]:
     if rc != 0:
         raise InputError(f"klayout DRC failed (exit {rc}); see {wd / 'klayout_drc.log'}")
     markers = read_report(report)
+    placed = {p["cell"] for p in arr.placements}
     for m in markers:
         m["arrangement"] = arr.name
-        if m["layout_cell"] == arr.cell and m["box"] is not None:
-            m["in_cell"] = {"x": round((m["box"][0] + m["box"][2]) / 2, 3),
+        if m["layout_cell"] in placed and m["box"] is not None:
+            # reported in a placed cell's own coordinates (it stands at every instance)
+            m["in_cell"] = {"cell": m["layout_cell"],
+                            "x": round((m["box"][0] + m["box"][2]) / 2, 3),
                             "y": round((m["box"][1] + m["box"][3]) / 2, 3)}
         elif m["layout_cell"] == arr.top and m["box"] is not None:
             x1, y1, x2, y2 = m["box"]

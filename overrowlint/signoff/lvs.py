@@ -54,10 +54,47 @@ def parse_report(text: str) -> dict:
             "property_errors": "Property errors were found" in text, "pin_errors": pin_errors}
 
 
+def parse_json(path: Path) -> dict:
+    """The mismatched nets, devices and pins of netgen's -json report, top-level comparison
+    (last entry): {"nets": {"layout": [...], "schematic": [...]}, "devices": {...}, "pins": {...}}
+    -- the names in netgen's mismatch fragments, and the pins paired with another name or with
+    none ("(no matching ...)" left out). Empty lists on a match or when the file is missing or
+    unreadable (the text report stays the verdict)."""
+    out = {k: {"layout": [], "schematic": []} for k in ("nets", "devices", "pins")}
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return out
+    if not isinstance(data, list):
+        return out
+    tops = [d for d in data if isinstance(d, dict) and "name" in d]
+    if not tops:
+        return out
+    top = tops[-1]
+    for key, field in (("nets", "badnets"), ("devices", "badelements")):
+        for group in top.get(field) or []:
+            if not (isinstance(group, list) and len(group) == 2):
+                continue
+            for side, frags in zip(("layout", "schematic"), group):
+                for frag in frags or []:
+                    name = frag[0] if isinstance(frag, list) and frag and isinstance(frag[0], str) else None
+                    if name and not name.startswith("(no matching") and name not in out[key][side]:
+                        out[key][side].append(name)
+    pins = top.get("pins")
+    if isinstance(pins, list) and len(pins) == 2 and all(isinstance(x, list) for x in pins):
+        for a, b in zip(*pins):
+            if a != b:
+                for side, name in (("layout", a), ("schematic", b)):
+                    if isinstance(name, str) and not name.startswith("(no matching"):
+                        out["pins"][side].append(name)
+    return out
+
+
 def netgen_lvs(layout: Path, schematic: Path, cell: str, workdir: Path, tag: str = "lvs",
                ignore_caps: bool = False) -> dict:
     """Run netgen on one cell (the top cell of a block too); returns parse_report's verdict plus
-    {report, not_checked}. Report <workdir>/<tag>.txt, log <workdir>/<tag>.log."""
+    {report, not_checked, mismatched} (parse_json). Report <workdir>/<tag>.txt and .json,
+    log <workdir>/<tag>.log."""
     setup = kit_file(T.NETGEN_SETUP)
     netgen = tool("netgen")
     workdir.mkdir(parents=True, exist_ok=True)
@@ -67,6 +104,7 @@ def netgen_lvs(layout: Path, schematic: Path, cell: str, workdir: Path, tag: str
         setup = wrapper
     out = (workdir / f"{tag}.txt").resolve()
     out.unlink(missing_ok=True)
+    out.with_suffix(".json").unlink(missing_ok=True)
     rc = run_tool([netgen, "-batch", "lvs", f"{Path(layout).resolve()} {cell}",
                    f"{Path(schematic).resolve()} {cell}", str(setup), str(out), "-json"],
                   cwd=workdir, log=workdir / f"{tag}.log")
@@ -76,6 +114,7 @@ def netgen_lvs(layout: Path, schematic: Path, cell: str, workdir: Path, tag: str
     v = parse_report(text)
     v["report"] = str(out)
     v["not_checked"] = NOT_CHECKED in text
+    v["mismatched"] = parse_json(out.with_suffix(".json"))
     return v
 
 
@@ -154,6 +193,7 @@ def check_library(gds, cells, workdir: Path, extract_dir: Path, schematic_dir: P
             b.update(compare_device_free(pex_net, schems[cell], cell))
         rows.append({"cell": cell, METRIC: a["match"], METRIC_PEX: b["match"],
                      "summary": a["summary"], "pex_summary": b["summary"],
+                     "mismatched": a["mismatched"],
                      "report": a["report"], "layout_netlist": str(lvs_net),
                      "pex_netlist": str(pex_net), "schematic": str(schems[cell])})
     return {"gds": str(gds), "cells": rows}
@@ -165,6 +205,13 @@ def format_table(report: dict) -> str:
     for r in report["cells"]:
         lines.append("  ".join([r["cell"].ljust(w), str(r[METRIC]).ljust(len(METRIC)),
                                 str(r[METRIC_PEX]).ljust(len(METRIC_PEX)), r["summary"]]))
+        mm = r.get("mismatched") or {}
+        for kind in ("nets", "devices", "pins"):
+            sides = mm.get(kind) or {}
+            if any(sides.values()):
+                lines.append(f"  {r['cell']}: mismatched {kind}: schematic "
+                             f"{', '.join(sides.get('schematic') or ['-'])}; layout "
+                             f"{', '.join(sides.get('layout') or ['-'])}")
     return "\n".join(lines)
 
 

@@ -1,5 +1,6 @@
 """Fixtures of the sign-off tests: the kit (a missing kit FAILS the test, 'nokit: ...'),
-the library GDS (generated when absent) and a scratch folder under build/signoff/tests."""
+the library GDS (generated afresh into the scratch folder) and a scratch folder under
+build/signoff/tests."""
 from __future__ import annotations
 
 import shutil
@@ -14,7 +15,6 @@ from overrowlint.errors import NoKitError
 from overrowlint.signoff.common import FILL_CELL, TAP_CELL, kit_file, load_gds, tool
 
 ROOT = Path(__file__).resolve().parents[2]
-GDS = ROOT / "build" / "gds" / "orl12t.gds"
 CASES = ROOT / "tests" / "cases" / "signoff"
 
 
@@ -29,12 +29,13 @@ def require_kit(*parts, tools=()):
 
 
 @pytest.fixture(scope="session")
-def library_gds() -> Path:
-    if not GDS.is_file():
-        r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "gds", "-o", str(GDS)],
-                           cwd=ROOT, capture_output=True, text=True)
-        assert r.returncode == 0 and GDS.is_file(), f"library GDS not generated: {r.stderr.strip()}"
-    return GDS
+def library_gds(scratch) -> Path:
+    """The library GDS generated now from the working tree (never a stale build/gds copy)."""
+    gds = scratch / "orl12t.gds"
+    r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "gds", "-o", str(gds)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0 and gds.is_file(), f"library GDS not generated: {r.stderr.strip()}"
+    return gds
 
 
 @pytest.fixture(scope="session")

@@ -11,7 +11,7 @@ import pytest
 from overrowlint import template as T
 from overrowlint.errors import NoKitError
 from overrowlint.signoff import drc, lvs
-from overrowlint.signoff.common import TAP_CELL, load_gds
+from overrowlint.signoff.common import TAP_CELL, load_gds, outline
 
 from . import damage
 from .conftest import CASES, ROOT, drc_kit, lvs_kit
@@ -30,7 +30,7 @@ def test_drc_library_clean(library_gds, library_cells, logic_cells, scratch):
     assert drc.total_errors(rep) == 0, "DRC errors:\n" + "\n".join(bad)
     for row in rep["cells"]:
         assert row["drc__magic__errors"] == 0 and row["drc__klayout__errors"] == 0
-        assert ("abut" in row["arrangements"]) == (row["cell"] in logic_cells)
+        assert ("pairs" in row["arrangements"]) == (row["cell"] in logic_cells)
         assert row["png"] == []
     assert not list((scratch / "drc").glob("png/*.png"))    # no picture of a clean cell
 
@@ -41,7 +41,7 @@ def test_lvs_library_match(library_gds, library_cells, scratch):
     bad = [f"{r['cell']}: {r['summary']} / pex: {r['pex_summary']}" for r in rep["cells"]
            if not (r[lvs.METRIC] and r[lvs.METRIC_PEX])]
     assert not bad, "LVS failures:\n" + "\n".join(bad)
-    _pex_capacitance_is_physical(scratch / "extract", rep)
+    _pex_capacitance_is_physical(scratch / "extract", rep, load_gds(library_gds))
 
 
 def _farads(v: str) -> float:
@@ -49,12 +49,17 @@ def _farads(v: str) -> float:
     return float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v)
 
 
-def _pex_capacitance_is_physical(extract_dir, rep):
-    """The parasitic netlist carries capacitance, and of a size a 15 um^2 cell can have.
+PEX_FF_PER_UM2 = 0.2   # bound on one net's capacitance per um^2 of cell outline (3 fF for 15 um^2)
 
-    Bound: a net of a cell 4.08 um high and a few um wide cannot gather 3 fF (all of li1/met1 over
-    the whole cell to the substrate is well under that). A Magic session that extracted twice once
-    wrote tens of fF per coupling; an extraction without capacitance writes none.
+
+def _pex_capacitance_is_physical(extract_dir, rep, layout):
+    """The parasitic netlist carries capacitance, and of a size the cell's area allows.
+
+    Bound: no net gathers more than 0.2 fF per um^2 of the cell outline (3 fF in the 15 um^2
+    salbuf). All of li1 and met1 over the whole cell to the substrate is 0.063 fF/um^2 (Magic
+    sky130A.tech: 36.99 + 25.78 aF/um^2), about a third of that. A Magic session that extracted
+    twice once wrote tens of fF per coupling in the 15 um^2 cell (~100x); an extraction without
+    capacitance writes none.
     """
     for row in rep["cells"]:
         pex = extract_dir / f"{row['cell']}_pex.spice"
@@ -67,8 +72,11 @@ def _pex_capacitance_is_physical(extract_dir, rep):
         for _, a, b, v, *_ in caps:
             for n in (a, b):
                 per_net[n] = per_net.get(n, 0.0) + _farads(v)
-        big = {n: round(c * 1e15, 3) for n, c in per_net.items() if c > 3e-15}
-        assert not big, f"{pex}: implausible net capacitance (fF): {big}"
+        area = outline(layout, layout.cell(row["cell"])).to_dtype(layout.dbu).area()
+        bound = PEX_FF_PER_UM2 * area * 1e-15
+        big = {n: round(c * 1e15, 3) for n, c in per_net.items() if c > bound}
+        assert not big, f"{pex}: implausible net capacitance (fF, bound {bound * 1e15:.2f} fF " \
+                        f"for {area:.2f} um^2): {big}"
 
 
 # ------------------------------------------------------------------ damaged copies are caught
@@ -95,6 +103,34 @@ def test_drc_catches_li1_spacing(library_gds, logic_cells, scratch):
     assert "png " + rep["cells"][0]["png"][0] in drc.format_table(rep)
 
 
+def test_drc_pairs_catch_right_edge(library_gds, logic_cells, scratch):
+    """A shape a rule-distance from the right edge is clean between taps; only a neighbour
+    (here its own mirror image) shows it: the pairs array must, the tapped arrangement must not."""
+    drc_kit()
+    dmg, exp = case("007-right-edge-li1")
+    layout = load_gds(library_gds)
+    rule = {"li1": T.LI_SPACE, "met1": T.M1_SPACE}[dmg["layer"]]
+    ld = {"li1": T.L_LI, "met1": T.L_MET1}[dmg["layer"]]
+    done = {c: damage.stretch_to_right_edge(layout, c, ld, rule, dmg["gap_below_rule_um"])
+            for c in logic_cells}
+    gds = damage.write(layout, scratch / "damaged" / "right_edge.gds")
+    rep = drc.check_library(gds, logic_cells, scratch / "drc_edge", logic=logic_cells)
+    assert (drc.total_errors(rep) == 0) == exp["pass"]
+    for row in rep["cells"]:
+        cell = row["cell"]
+        for a in exp["clean_arrangements"]:
+            assert row["by_arrangement"][a] == {"magic": 0, "klayout": 0}, (cell, row["by_arrangement"])
+        for a in exp["failing_arrangements"]:
+            for eng, rule_id in exp["rules"].items():
+                right = layout.cell(cell).dbbox_per_layer(layout.find_layer(*T.L_PRBOUNDARY)).right
+                hits = [f for f in rep["findings"] if f["cell"] == cell and f["engine"] == eng
+                        and f["arrangement"] == a and f["rule"] == rule_id and f.get("in_cell")
+                        and f["in_cell"].get("cell") == cell
+                        and abs(f["in_cell"]["x"] - right) <= rule]
+                assert hits, f"{cell}: {eng} shows no {rule_id} at the right edge in {a} " \
+                             f"({done[cell]}; {row[eng + '_by_rule']})"
+
+
 def _lvs_damaged(name, fn, library_gds, logic_cells, scratch):
     dmg, exp = case(name)
     layout = load_gds(library_gds)
@@ -104,6 +140,7 @@ def _lvs_damaged(name, fn, library_gds, logic_cells, scratch):
     rep = lvs.check_library(gds, logic_cells, scratch / f"lvs_{name}", scratch / f"extract_{name}")
     for r in rep["cells"]:
         assert r[lvs.METRIC] == exp["pass"], f"{r['cell']}: {r['summary']}"
+    return rep
 
 
 def test_lvs_catches_removed_contact(library_gds, logic_cells, scratch):
@@ -124,6 +161,55 @@ def test_lvs_catches_swapped_inputs(library_gds, logic_cells, scratch):
     assert cells, f"no logic cell with both {dmg['labels']} pins"
     _lvs_damaged("003-a-ab-swapped", lambda lay, c, d: damage.swap_labels(lay, c, *d["labels"]),
                  library_gds, cells, scratch)
+
+
+def _named_cells(dmg: dict, library_cells: list[str]) -> list[str]:
+    missing = [c for c in dmg["cells"] if c not in library_cells]
+    assert not missing, f"{', '.join(missing)} not among the top cells of the library GDS"
+    return dmg["cells"]
+
+
+def test_lvs_catches_swapped_inputs_and2(library_gds, library_cells, scratch):
+    lvs_kit()
+    dmg, _ = case("008-saland2-a-ab-swapped")
+    cells = _named_cells(dmg, library_cells)
+    rep = _lvs_damaged("008-saland2-a-ab-swapped",
+                       lambda lay, c, d: damage.swap_labels(lay, c, *d["labels"]),
+                       library_gds, cells, scratch)
+    for r in rep["cells"]:      # the report names the swapped pins (or the nets they drive)
+        mm = r["mismatched"]
+        named = set(mm["pins"]["layout"] + mm["pins"]["schematic"] + mm["nets"]["layout"]
+                    + mm["nets"]["schematic"])
+        assert set(dmg["labels"]) & named, f"{r['cell']}: the report names {sorted(named)}"
+
+
+def test_lvs_catches_cut_inner_node(library_gds, library_cells, scratch):
+    """Each inner node of the AND/NAND tree opened, one copy per node and method: no match,
+    and netgen's mismatch fragments name the node (schematic side)."""
+    lvs_kit()
+    name = "009-saland2-inner-node-cut"
+    dmg, exp = case(name)
+    for cell in _named_cells(dmg, library_cells):
+        schem = ROOT / "cells" / cell / f"{cell}.spice"
+        used = {}
+        for node in dmg["nodes"]:
+            for method in dmg["methods"]:
+                layout = load_gds(library_gds)
+                done = damage.cut_inner_node(layout, cell, node, schem, method)
+                if done is None:
+                    continue
+                used.setdefault(node, []).append(method)
+                tag = f"{name}-{cell}-{node}-{method}"
+                gds = damage.write(layout, scratch / "damaged" / f"{tag}.gds")
+                rep = lvs.check_library(gds, [cell], scratch / f"lvs_{tag}", scratch / f"extract_{tag}")
+                r = rep["cells"][0]
+                assert r[lvs.METRIC] == exp["pass"], f"{cell} {node} cut ({done}): {r['summary']}"
+                if exp["report_names_node"]:
+                    named = r["mismatched"]["nets"]["schematic"]
+                    assert node in named, f"{cell} {node} cut ({done}): netgen names {named}, not {node}"
+                    assert f"mismatched nets: schematic" in lvs.format_table(rep)
+        assert set(used) == set(dmg["nodes"]), f"{cell}: no cut found for {set(dmg['nodes']) - set(used)}"
+        assert {m for ms in used.values() for m in ms} == set(dmg["methods"]), f"{cell}: methods used {used}"
 
 
 # ------------------------------------------------------------------ bad input, missing kit
