@@ -79,36 +79,30 @@ MACRO orl12t__saland2_1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.615 0.735 2.905 0.765 ;
-        RECT 2.615 0.765 9.515 0.935 ;
-        RECT 2.615 0.935 2.905 0.965 ;
-        RECT 4.685 0.735 4.975 0.765 ;
-        RECT 4.685 0.935 4.975 0.965 ;
-        RECT 6.755 0.735 7.045 0.765 ;
-        RECT 6.755 0.935 7.045 0.965 ;
-        RECT 9.515 0.735 9.805 0.965 ;
+        RECT 2.615 1.075 2.905 1.105 ;
+        RECT 2.615 1.105 9.515 1.275 ;
+        RECT 2.615 1.275 2.905 1.305 ;
+        RECT 4.685 1.075 4.975 1.105 ;
+        RECT 4.685 1.275 4.975 1.305 ;
+        RECT 6.755 1.075 7.045 1.105 ;
+        RECT 6.755 1.275 7.045 1.305 ;
+        RECT 9.515 1.075 9.805 1.305 ;
     END
   END AB
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 1.265 1.045 1.495 1.105 ;
-        RECT 1.265 1.105 3.305 1.275 ;
-        RECT 1.265 1.275 1.495 1.335 ;
-        RECT 3.305 1.075 3.595 1.305 ;
+      LAYER li1 ;
+        RECT 1.215 0.765 3.615 0.935 ;
     END
   END B
   PIN BB
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 8.135 1.075 8.425 1.105 ;
-        RECT 8.135 1.105 10.925 1.275 ;
-        RECT 8.135 1.275 8.425 1.305 ;
-        RECT 10.925 1.045 11.155 1.335 ;
+      LAYER li1 ;
+        RECT 8.115 0.765 11.205 0.935 ;
     END
   END BB
   PIN OUT
@@ -174,32 +168,28 @@ MACRO orl12t__saland2_1
       RECT 0.260 1.515 0.430 3.615 ;
       RECT 0.605 2.755 0.775 3.085 ;
       RECT 0.950 1.515 1.120 1.845 ;
-      RECT 1.295 1.025 1.465 1.355 ;
       RECT 1.640 1.515 1.810 2.165 ;
-      RECT 1.985 0.345 2.155 0.675 ;
+      RECT 1.905 0.425 2.235 0.595 ;
       RECT 2.330 1.515 2.500 3.035 ;
-      RECT 2.675 0.685 2.845 1.015 ;
+      RECT 2.595 1.105 2.925 1.275 ;
       RECT 3.020 1.515 3.190 2.165 ;
-      RECT 3.365 1.025 3.535 1.355 ;
       RECT 3.710 1.515 3.880 3.615 ;
       RECT 4.400 1.515 4.570 2.165 ;
-      RECT 4.745 0.685 4.915 1.015 ;
+      RECT 4.665 1.105 4.995 1.275 ;
       RECT 5.090 1.515 5.260 2.665 ;
-      RECT 5.435 0.345 5.605 0.675 ;
+      RECT 5.355 0.425 5.685 0.595 ;
       RECT 5.780 1.515 5.950 2.165 ;
       RECT 6.470 1.515 6.640 2.165 ;
-      RECT 6.815 0.685 6.985 1.015 ;
+      RECT 6.735 1.105 7.065 1.275 ;
       RECT 7.160 1.515 7.330 3.035 ;
-      RECT 7.505 0.345 7.675 0.675 ;
+      RECT 7.425 0.425 7.755 0.595 ;
       RECT 7.850 1.515 8.020 2.165 ;
-      RECT 8.195 1.025 8.365 1.355 ;
       RECT 8.540 1.515 8.710 3.615 ;
       RECT 9.230 1.515 9.400 2.165 ;
-      RECT 9.575 0.685 9.745 1.015 ;
+      RECT 9.495 1.105 9.825 1.275 ;
       RECT 9.920 1.515 10.090 2.665 ;
-      RECT 10.265 0.345 10.435 0.675 ;
+      RECT 10.185 0.425 10.515 0.595 ;
       RECT 10.610 1.515 10.780 2.165 ;
-      RECT 10.955 1.025 11.125 1.355 ;
       RECT 11.300 1.515 11.470 1.845 ;
       RECT 11.645 2.385 11.815 2.715 ;
       RECT 11.990 1.515 12.160 3.615 ;
@@ -344,36 +334,30 @@ MACRO orl12t__salxor2_1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.615 0.735 2.905 0.765 ;
-        RECT 2.615 0.765 9.515 0.935 ;
-        RECT 2.615 0.935 2.905 0.965 ;
-        RECT 5.375 0.735 5.665 0.765 ;
-        RECT 5.375 0.935 5.665 0.965 ;
-        RECT 6.755 0.735 7.045 0.765 ;
-        RECT 6.755 0.935 7.045 0.965 ;
-        RECT 9.515 0.735 9.805 0.965 ;
+        RECT 2.615 1.075 2.905 1.105 ;
+        RECT 2.615 1.105 9.515 1.275 ;
+        RECT 2.615 1.275 2.905 1.305 ;
+        RECT 5.375 1.075 5.665 1.105 ;
+        RECT 5.375 1.275 5.665 1.305 ;
+        RECT 6.755 1.075 7.045 1.105 ;
+        RECT 6.755 1.275 7.045 1.305 ;
+        RECT 9.515 1.075 9.805 1.305 ;
     END
   END AB
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 1.265 1.045 1.495 1.105 ;
-        RECT 1.265 1.105 3.305 1.275 ;
-        RECT 1.265 1.275 1.495 1.335 ;
-        RECT 3.305 1.075 3.595 1.305 ;
+      LAYER li1 ;
+        RECT 1.215 0.765 3.615 0.935 ;
     END
   END B
   PIN BB
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 8.825 1.075 9.115 1.105 ;
-        RECT 8.825 1.105 10.925 1.275 ;
-        RECT 8.825 1.275 9.115 1.305 ;
-        RECT 10.925 1.045 11.155 1.335 ;
+      LAYER li1 ;
+        RECT 8.805 0.765 11.205 0.935 ;
     END
   END BB
   PIN OUT
@@ -439,32 +423,28 @@ MACRO orl12t__salxor2_1
       RECT 0.260 1.515 0.430 3.615 ;
       RECT 0.605 2.755 0.775 3.085 ;
       RECT 0.950 1.515 1.120 1.845 ;
-      RECT 1.295 1.025 1.465 1.355 ;
       RECT 1.640 1.515 1.810 2.165 ;
-      RECT 1.985 0.345 2.155 0.675 ;
+      RECT 1.905 0.425 2.235 0.595 ;
       RECT 2.330 1.515 2.500 2.665 ;
-      RECT 2.675 0.685 2.845 1.015 ;
+      RECT 2.595 1.105 2.925 1.275 ;
       RECT 3.020 1.515 3.190 2.165 ;
-      RECT 3.365 1.025 3.535 1.355 ;
       RECT 3.710 1.515 3.880 3.615 ;
       RECT 4.400 1.515 4.570 2.165 ;
-      RECT 4.745 0.345 4.915 0.675 ;
+      RECT 4.665 0.425 4.995 0.595 ;
       RECT 5.090 1.515 5.260 3.035 ;
-      RECT 5.435 0.685 5.605 1.015 ;
+      RECT 5.355 1.105 5.685 1.275 ;
       RECT 5.780 1.515 5.950 2.165 ;
       RECT 6.470 1.515 6.640 2.165 ;
-      RECT 6.815 0.685 6.985 1.015 ;
+      RECT 6.735 1.105 7.065 1.275 ;
       RECT 7.160 1.515 7.330 2.665 ;
-      RECT 7.505 0.345 7.675 0.675 ;
+      RECT 7.425 0.425 7.755 0.595 ;
       RECT 7.850 1.515 8.020 2.165 ;
       RECT 8.540 1.515 8.710 3.615 ;
-      RECT 8.885 1.025 9.055 1.355 ;
       RECT 9.230 1.515 9.400 2.165 ;
-      RECT 9.575 0.685 9.745 1.015 ;
+      RECT 9.495 1.105 9.825 1.275 ;
       RECT 9.920 1.515 10.090 3.035 ;
-      RECT 10.265 0.345 10.435 0.675 ;
+      RECT 10.185 0.425 10.515 0.595 ;
       RECT 10.610 1.515 10.780 2.165 ;
-      RECT 10.955 1.025 11.125 1.355 ;
       RECT 11.300 1.515 11.470 1.845 ;
       RECT 11.645 2.385 11.815 2.715 ;
       RECT 11.990 1.515 12.160 3.615 ;

@@ -127,8 +127,8 @@ def salbuf(layout: kdb.Layout, name: str = T.cell_name("salbuf", 1), sites: int 
 #     R  = PC |BB| ... |BB| VGND |N14| OUTB                 (N14 and VGND at the right cell edge)
 # The PMOS share the outer gate columns with N13/N14 (as salbuf): one PMOS strip OUT |P1| PC |P2| OUTB.
 #
-# Floor plan (y): input buses in met1 below the strip (A on track 1, AB on track 2, B/BB on track 3,
-# B and BB never overlap in x), the strip with its link track S (met1 straight on the diffusion
+# Floor plan (y): input buses below the strip (A on met1 track 1, AB on met1 track 3, B and BB on li1
+# between them, never overlapping in x; see BUS), the strip with its link track S (met1 straight on the diffusion
 # contacts), the channel with link track C1, OUT (track 7) and OUTB lines (as salbuf), the PC line over
 # the PMOS contacts lifted to the met2 PC pin. VGND drops to the rail in met1 at the cell edges only,
 # so that no input bus crosses it.
@@ -162,7 +162,11 @@ SAL2_PLANS: dict[str, tuple[list, dict[int, str]]] = {
             {1: "OUTB", 2: "B", 3: "A", 4: "AB", 5: "B", 7: "A", 8: "AB",
              10: "AB", 11: "A", 13: "BB", 14: "AB", 15: "A", 16: "BB", 17: "OUT"}),
 }
-BUS_TRACK = {"A": 1, "AB": 2, "B": 3, "BB": 3}          # met1 track (k of template.track_y) per input
+# input buses below the strip: layer and met1 track (k of template.track_y). A and AB on met1 two tracks
+# apart, so that a via (its met1 pad 0.26 across the line, via.5a) lands anywhere on either with m1.2
+# to the other; B and BB (two gates each, never overlapping in x) on li1 on the track between, reached
+# through an mcon whose met1 pad keeps m1.2 to both (0.23 across, m1.4).
+BUS = {"A": ("met1", 1), "AB": ("met1", 3), "B": ("li1", 2), "BB": ("li1", 2)}
 INTERNAL = ("n1", "n2", "g1", "g2")
 
 
@@ -251,18 +255,18 @@ def sal2(layout: kdb.Layout, name: str, function: str) -> kdb.Cell:
             c.poly_contact(x, lines[g])
             c.mcon(x, lines[g], m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
             continue
-        y = T.track_y(BUS_TRACK[g])
+        layer, track = BUS[g]
+        y = T.track_y(track)
         c.rect(T.L_POLY, x - gl, y, x + gl, top_n)
-        c.poly_contact(x, y)
-        beside_vgnd = "VGND" in (nodes[k - 1], nodes[k])
-        if beside_vgnd:   # the pad turned along y keeps m1.2 to the VGND drop half a pitch away
-            c.mcon(x, y, m1_w=2 * m1h, m1_h=T.MCON + 2 * T.M1_MCON_ENC1)
-        else:
+        c.poly_contact(x, y, horizontal_li=True)   # li1 pad along the bus: li.3 to the li1 bus beside
+        if layer == "met1":
             c.mcon(x, y, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
         buses.setdefault(g, []).append(x)
     for g, xs in buses.items():
-        y = T.track_y(BUS_TRACK[g])
-        c.pin("met1", g, min(xs) - bus_w / 2, y - bus_w / 2, max(xs) + bus_w / 2, y + bus_w / 2)
+        layer, track = BUS[g]
+        y = T.track_y(track)
+        w = bus_w if layer == "met1" else T.LI_W
+        c.pin(layer, g, min(xs) - w / 2, y - w / 2, max(xs) + w / 2, y + w / 2)
 
     # ------------------------------------------------------------- diffusion nodes
     tracks = _link_tracks(nodes)
