@@ -17,9 +17,14 @@
 *     0 1 | OUTB  | n1 (B, then AB)   | n2 (its AB leaf to OUTB)         | g1 (B on), g2 (AB leaf to OUT)
 *     1 0 | OUTB  | n2 (BB, then A)   | g1 (its A leaf to OUTB)          | g2 (BB on), n1 (A leaf to OUT)
 *     0 0 | OUTB  | n2 (BB, then AB)  | n1 (its AB leaf to OUTB)         | g2 (BB on), g1 (AB leaf to OUT)
-* A schematic study on SKY130 tt (issue 5) found the series-parallel network leaves nodes floating
-* for A=B=0 (4.5-8.8 %NED) and the "fully connected" network charges a path node for B=1 but a
-* hanging node for B=0 (1.5-7 %NED); this tree charges alike in all four cases.
+* Schematic study (issue 5; reports/topology.md, `make topology`): SKY130 tt 1.8 V 25 C, 10 fF per
+* output rail, four-phase trapezoidal PC, all 16 transitions 4 times each, energy per cycle in the
+* window that starts at the idle phase before evaluate. This tree: 0.007-0.042 %NED at 1, 10 and
+* 100 MHz, total (PC + VPWR) and PC-only alike (Eav 5.25, 6.69, 11.88 fJ); the simulated node
+* voltages follow the table above (path node 1.19 V, hanging node 1.17 V at the end of evaluate).
+* The 12-device series-parallel network leaves its inner nodes floating for A=B=0 and charges 0, 1
+* or 2 nodes by vector (15.5-32.4 %NED); the 12-device "fully connected" one charges a path node
+* for B=1 but a hanging node for B=0 (1.5-7.0 %NED). This tree charges alike in all four cases.
 * Devices at the kit minimum: W = 0.42 um (difftap.2), L = 0.15 um (poly.1a).
 .subckt orl12t__saland2_1 A AB B BB PC OUT OUTB VGND VNB VPB VPWR
 XP1 OUT OUTB PC VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -18,9 +18,13 @@
 *     1 0 | OUT   | n2 (BB, then A)   | g1 (its A leaf to OUT)           | g2 (BB on), n1 (A leaf to OUTB)
 *     0 0 | OUTB  | n2 (BB, then AB)  | g1 (its AB leaf to OUTB)         | g2 (BB on), n1 (AB leaf to OUT)
 * The network maps onto itself when OUT<->OUTB and A<->AB are exchanged: XOR/XNOR is symmetric.
-* A schematic study on SKY130 tt (issue 5) found the series-parallel network leaves nodes floating
-* for A=B=0 (4.5-8.8 %NED) and the "fully connected" network charges a path node for B=1 but a
-* hanging node for B=0 (1.5-7 %NED); this tree charges alike in all four cases.
+* Schematic study (issue 5; reports/topology.md, `make topology`): SKY130 tt 1.8 V 25 C, 10 fF per
+* output rail, four-phase trapezoidal PC, all 16 transitions 4 times each, energy per cycle in the
+* window that starts at the idle phase before evaluate. This tree: 0.000-0.039 %NED at 1, 10 and
+* 100 MHz, total (PC + VPWR) and PC-only alike (Eav 5.25, 6.69, 11.87 fJ); the simulated node
+* voltages follow the table above. For comparison the 12-device AND/NAND networks of that study:
+* series-parallel (inner nodes floating for A=B=0) 15.5-32.4 %NED, "fully connected" (a path node
+* for B=1, a hanging node for B=0) 1.5-7.0 %NED. This tree charges alike in all four cases.
 * Devices at the kit minimum: W = 0.42 um (difftap.2), L = 0.15 um (poly.1a).
 .subckt orl12t__salxor2_1 A AB B BB PC OUT OUTB VGND VNB VPB VPWR
 XP1 OUT OUTB PC VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
