@@ -63,15 +63,21 @@ MACRO orl12t__saland2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
+      LAYER li1 ;
+        RECT 4.055 0.425 4.225 0.935 ;
+        RECT 4.225 0.765 6.125 0.935 ;
+        RECT 6.125 0.765 6.295 1.275 ;
       LAYER met1 ;
         RECT 1.925 0.395 2.215 0.425 ;
-        RECT 1.925 0.425 10.205 0.595 ;
+        RECT 1.925 0.425 3.995 0.595 ;
         RECT 1.925 0.595 2.215 0.625 ;
-        RECT 5.375 0.395 5.665 0.425 ;
-        RECT 5.375 0.595 5.665 0.625 ;
-        RECT 7.445 0.395 7.735 0.425 ;
-        RECT 7.445 0.595 7.735 0.625 ;
-        RECT 10.205 0.395 10.495 0.625 ;
+        RECT 3.995 0.395 4.285 0.625 ;
+        RECT 6.065 1.075 6.355 1.105 ;
+        RECT 6.065 1.105 10.205 1.275 ;
+        RECT 6.065 1.275 6.355 1.305 ;
+        RECT 7.445 1.075 7.735 1.105 ;
+        RECT 7.445 1.275 7.735 1.305 ;
+        RECT 10.205 1.075 10.495 1.305 ;
     END
   END A
   PIN AB
@@ -80,13 +86,14 @@ MACRO orl12t__saland2_1
     PORT
       LAYER met1 ;
         RECT 2.615 1.075 2.905 1.105 ;
-        RECT 2.615 1.105 9.515 1.275 ;
+        RECT 2.615 1.105 4.685 1.275 ;
         RECT 2.615 1.275 2.905 1.305 ;
-        RECT 4.685 1.075 4.975 1.105 ;
-        RECT 4.685 1.275 4.975 1.305 ;
-        RECT 6.755 1.075 7.045 1.105 ;
-        RECT 6.755 1.275 7.045 1.305 ;
-        RECT 9.515 1.075 9.805 1.305 ;
+        RECT 4.685 1.075 4.975 1.305 ;
+        RECT 4.745 0.425 9.515 0.595 ;
+        RECT 4.745 0.595 4.915 1.075 ;
+        RECT 6.755 0.395 7.045 0.425 ;
+        RECT 6.755 0.595 7.045 0.625 ;
+        RECT 9.515 0.395 9.805 0.625 ;
     END
   END AB
   PIN B
@@ -177,18 +184,17 @@ MACRO orl12t__saland2_1
       RECT 4.400 1.515 4.570 2.165 ;
       RECT 4.665 1.105 4.995 1.275 ;
       RECT 5.090 1.515 5.260 2.665 ;
-      RECT 5.355 0.425 5.685 0.595 ;
       RECT 5.780 1.515 5.950 2.165 ;
       RECT 6.470 1.515 6.640 2.165 ;
-      RECT 6.735 1.105 7.065 1.275 ;
+      RECT 6.735 0.425 7.065 0.595 ;
       RECT 7.160 1.515 7.330 3.035 ;
-      RECT 7.425 0.425 7.755 0.595 ;
+      RECT 7.425 1.105 7.755 1.275 ;
       RECT 7.850 1.515 8.020 2.165 ;
       RECT 8.540 1.515 8.710 3.615 ;
       RECT 9.230 1.515 9.400 2.165 ;
-      RECT 9.495 1.105 9.825 1.275 ;
+      RECT 9.495 0.425 9.825 0.595 ;
       RECT 9.920 1.515 10.090 2.665 ;
-      RECT 10.185 0.425 10.515 0.595 ;
+      RECT 10.185 1.105 10.515 1.275 ;
       RECT 10.610 1.515 10.780 2.165 ;
       RECT 11.300 1.515 11.470 1.845 ;
       RECT 11.645 2.385 11.815 2.715 ;
@@ -318,15 +324,19 @@ MACRO orl12t__salxor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
+      LAYER li1 ;
+        RECT 4.055 0.425 4.225 0.935 ;
+        RECT 4.225 0.765 8.195 0.935 ;
+        RECT 8.195 0.765 8.365 1.275 ;
       LAYER met1 ;
         RECT 1.925 0.395 2.215 0.425 ;
-        RECT 1.925 0.425 10.205 0.595 ;
+        RECT 1.925 0.425 3.995 0.595 ;
         RECT 1.925 0.595 2.215 0.625 ;
-        RECT 4.685 0.395 4.975 0.425 ;
-        RECT 4.685 0.595 4.975 0.625 ;
-        RECT 7.445 0.395 7.735 0.425 ;
-        RECT 7.445 0.595 7.735 0.625 ;
-        RECT 10.205 0.395 10.495 0.625 ;
+        RECT 3.995 0.395 4.285 0.625 ;
+        RECT 8.135 1.075 8.425 1.105 ;
+        RECT 8.135 1.105 10.205 1.275 ;
+        RECT 8.135 1.275 8.425 1.305 ;
+        RECT 10.205 1.075 10.495 1.305 ;
     END
   END A
   PIN AB
@@ -335,13 +345,15 @@ MACRO orl12t__salxor2_1
     PORT
       LAYER met1 ;
         RECT 2.615 1.075 2.905 1.105 ;
-        RECT 2.615 1.105 9.515 1.275 ;
+        RECT 2.615 1.105 6.125 1.275 ;
         RECT 2.615 1.275 2.905 1.305 ;
         RECT 5.375 1.075 5.665 1.105 ;
         RECT 5.375 1.275 5.665 1.305 ;
-        RECT 6.755 1.075 7.045 1.105 ;
-        RECT 6.755 1.275 7.045 1.305 ;
-        RECT 9.515 1.075 9.805 1.305 ;
+        RECT 6.125 0.425 9.515 0.595 ;
+        RECT 6.125 0.595 6.295 1.275 ;
+        RECT 6.755 0.395 7.045 0.425 ;
+        RECT 6.755 0.595 7.045 0.625 ;
+        RECT 9.515 0.395 9.805 0.625 ;
     END
   END AB
   PIN B
@@ -430,20 +442,18 @@ MACRO orl12t__salxor2_1
       RECT 3.020 1.515 3.190 2.165 ;
       RECT 3.710 1.515 3.880 3.615 ;
       RECT 4.400 1.515 4.570 2.165 ;
-      RECT 4.665 0.425 4.995 0.595 ;
       RECT 5.090 1.515 5.260 3.035 ;
       RECT 5.355 1.105 5.685 1.275 ;
       RECT 5.780 1.515 5.950 2.165 ;
       RECT 6.470 1.515 6.640 2.165 ;
-      RECT 6.735 1.105 7.065 1.275 ;
+      RECT 6.735 0.425 7.065 0.595 ;
       RECT 7.160 1.515 7.330 2.665 ;
-      RECT 7.425 0.425 7.755 0.595 ;
       RECT 7.850 1.515 8.020 2.165 ;
       RECT 8.540 1.515 8.710 3.615 ;
       RECT 9.230 1.515 9.400 2.165 ;
-      RECT 9.495 1.105 9.825 1.275 ;
+      RECT 9.495 0.425 9.825 0.595 ;
       RECT 9.920 1.515 10.090 3.035 ;
-      RECT 10.185 0.425 10.515 0.595 ;
+      RECT 10.185 1.105 10.515 1.275 ;
       RECT 10.610 1.515 10.780 2.165 ;
       RECT 11.300 1.515 11.470 1.845 ;
       RECT 11.645 2.385 11.815 2.715 ;

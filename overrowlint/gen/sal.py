@@ -127,8 +127,8 @@ def salbuf(layout: kdb.Layout, name: str = T.cell_name("salbuf", 1), sites: int 
 #     R  = PC |BB| ... |BB| VGND |N14| OUTB                 (N14 and VGND at the right cell edge)
 # The PMOS share the outer gate columns with N13/N14 (as salbuf): one PMOS strip OUT |P1| PC |P2| OUTB.
 #
-# Floor plan (y): input buses below the strip (A on met1 track 1, AB on met1 track 3, B and BB on li1
-# between them, never overlapping in x; see BUS), the strip with its link track S (met1 straight on the diffusion
+# Floor plan (y): input buses below the strip (A and AB on met1 tracks 1 and 3, swapping in the middle,
+# B and BB on li1 between them, never overlapping in x; see SAL2_CROSS), the strip with its link track S (met1 straight on the diffusion
 # contacts), the channel with link track C1, OUT (track 7) and OUTB lines (as salbuf), the PC line over
 # the PMOS contacts lifted to the met2 PC pin. VGND drops to the rail in met1 at the cell edges only,
 # so that no input bus crosses it.
@@ -162,11 +162,20 @@ SAL2_PLANS: dict[str, tuple[list, dict[int, str]]] = {
             {1: "OUTB", 2: "B", 3: "A", 4: "AB", 5: "B", 7: "A", 8: "AB",
              10: "AB", 11: "A", 13: "BB", 14: "AB", 15: "A", 16: "BB", 17: "OUT"}),
 }
-# input buses below the strip: layer and met1 track (k of template.track_y). A and AB on met1 two tracks
-# apart, so that a via (its met1 pad 0.26 across the line, via.5a) lands anywhere on either with m1.2
-# to the other; B and BB (two gates each, never overlapping in x) on li1 on the track between, reached
-# through an mcon whose met1 pad keeps m1.2 to both (0.23 across, m1.4).
-BUS = {"A": ("met1", 1), "AB": ("met1", 3), "B": ("li1", 2), "BB": ("li1", 2)}
+# input buses below the strip (met1 track k of template.track_y). A and AB on met1 two tracks apart,
+# so that a via (its met1 pad 0.26 across the line, via.5a) lands anywhere on either with m1.2 to the
+# other; B and BB (two gates each, never overlapping in x) on li1 on the track between, reached through
+# an mcon whose met1 pad keeps m1.2 to both (0.23 across, m1.4). Track 3 lies next to the strip and its
+# links: a rail there couples into the tree's internal nodes, and the input falls in the hold phase,
+# so PC pays for the rail that carries the bit (measured: ~0.2 fJ per cycle, 2 %NED). A and AB
+# therefore swap tracks in the middle of the cell (SAL2_CROSS) and each spends about half its length
+# next to the strip.
+BUS_TRACK = {"lo": 1, "mid": 2, "hi": 3}
+LI_BUSES = ("B", "BB")
+# per function: gate slots (ka, kb, kc) of the swap. A: track 1 left of slot ka, li1 on the middle
+# track from ka to kc (tapping the A gates there), track 3 right of kc. AB: track 3 up to slot kb, a
+# met1 drop at kb, track 1 right of it. Slots ka, kc hold no gate (breaks); no B/BB gate lies between.
+SAL2_CROSS = {"and": (6, 7, 9), "xor": (6, 9, 12)}
 INTERNAL = ("n1", "n2", "g1", "g2")
 
 
@@ -175,6 +184,18 @@ def sal2_devices(function: str) -> list[tuple[str, frozenset]]:
     hand-written schematic)."""
     nodes, gates = SAL2_PLANS[function]
     return [(g, frozenset((nodes[k - 1], nodes[k]))) for k, g in sorted(gates.items())]
+
+
+def _bus_level(function: str, g: str, k: int) -> tuple[str, int]:
+    """(layer, met1 track) of the bus that input g's gate at slot k taps."""
+    ka, kb, kc = SAL2_CROSS[function]
+    if g in LI_BUSES:
+        assert not ka < k < kc, f"{g} gate {k} inside the A/AB swap"
+        return "li1", BUS_TRACK["mid"]
+    if g == "A":
+        return ("met1", BUS_TRACK["lo"]) if k < ka else \
+            ("li1", BUS_TRACK["mid"]) if k < kc else ("met1", BUS_TRACK["hi"])
+    return ("met1", BUS_TRACK["hi"]) if k <= kb else ("met1", BUS_TRACK["lo"])
 
 
 def _link_tracks(nodes: list) -> dict[str, int]:
@@ -255,15 +276,28 @@ def sal2(layout: kdb.Layout, name: str, function: str) -> kdb.Cell:
             c.poly_contact(x, lines[g])
             c.mcon(x, lines[g], m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
             continue
-        layer, track = BUS[g]
+        layer, track = _bus_level(function, g, k)
         y = T.track_y(track)
         c.rect(T.L_POLY, x - gl, y, x + gl, top_n)
         c.poly_contact(x, y, horizontal_li=True)   # li1 pad along the bus: li.3 to the li1 bus beside
         if layer == "met1":
             c.mcon(x, y, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
-        buses.setdefault(g, []).append(x)
-    for g, xs in buses.items():
-        layer, track = BUS[g]
+        buses.setdefault((g, layer, track), []).append(x)
+    # the A/AB swap: A climbs in li1 at slot ka (track 1 -> 2) and kc (2 -> 3), AB drops in met1 at kb
+    ka, kb, kc = SAL2_CROSS[function]
+    slot = {k: T.snap(x0 + p * (k - 0.5)) for k in (ka, kb, kc)}
+    for k, lo, hi in ((ka, "lo", "mid"), (kc, "mid", "hi")):
+        x, y1, y2 = slot[k], T.track_y(BUS_TRACK[lo]), T.track_y(BUS_TRACK[hi])
+        c.rect(T.L_LI, x - T.LI_W / 2, y1 - T.LI_W / 2, x + T.LI_W / 2, y2 + T.LI_W / 2)
+        ymet = y1 if lo == "lo" else y2
+        c.mcon(x, ymet, m1_w=T.MCON + 2 * T.M1_MCON_ENC1, m1_h=2 * m1h)
+        buses.setdefault(("A", "met1", BUS_TRACK[lo if lo == "lo" else hi]), []).append(x)
+        buses.setdefault(("A", "li1", BUS_TRACK["mid"]), []).append(x)
+    x, y1, y2 = slot[kb], T.track_y(BUS_TRACK["lo"]), T.track_y(BUS_TRACK["hi"])
+    c.rect(T.L_MET1, x - T.LI_W / 2, y1, x + T.LI_W / 2, y2)
+    for tr in ("lo", "hi"):
+        buses.setdefault(("AB", "met1", BUS_TRACK[tr]), []).append(x)
+    for (g, layer, track), xs in buses.items():
         y = T.track_y(track)
         w = bus_w if layer == "met1" else T.LI_W
         c.pin(layer, g, min(xs) - w / 2, y - w / 2, max(xs) + w / 2, y + w / 2)

@@ -38,7 +38,7 @@ checked against the hand-written schematic by `tests/gen/test_library.py`.
 | gate pitch | 0.69 um (1.5 sites) | at one site, the poly pads of neighbouring gate columns on neighbouring bus tracks stand 0.19 apart (poly.2 0.21) and a gate column's li1 pad 0.06 from the strap beside it (li.3 0.17) |
 | NMOS strip | four runs: L = OUT, N13, VGND, B-device, g, leaf, M, leaf, n, B-device, PC; two 2-device runs; R mirrored | the tree's internal nodes n1 n2 g1 g2 have three devices each, so each appears in two runs and is linked in met1 |
 | PMOS | one strip OUT, P1, PC, P2, OUTB sharing the outer gate columns with N13/N14 | as salbuf |
-| input buses | below the strip: A on met1 track 1 (y 0.51), AB on met1 track 3 (1.19), B and BB on li1 track 2 (0.85; never overlapping in x) | the pins are the buses; a via (met1 pad 0.26 across, via.5a) lands anywhere on A or AB with m1.2 to the other |
+| input buses | below the strip: A and AB on met1 tracks 1 (y 0.51) and 3 (1.19), swapping tracks in the middle of the cell (A through li1 on track 2), B and BB on li1 track 2 (0.85; never overlapping in x) | the pins are the buses; a via (met1 pad 0.26 across, via.5a) lands anywhere on A or AB with m1.2 to the other. Track 3 couples into the tree's internal nodes: with A always on it, A=0 cost PC 0.2 fJ more per cycle (post-layout, 10 MHz); swapped, PC-only %NED fell from 2.3-2.7 to 0.9-1.4 |
 | links | met1 track S straight on the strip's contacts (y 1.68), track C1 above it (y 2.05) | C1 is kept away from the OUT line |
 | outputs | OUT line on track 7 (2.55), OUTB line at 2.92, as salbuf | pins |
 | PC | met1 line over the PMOS PC contacts, via to the met2 pin on the track nearest the middle | USE CLOCK |
