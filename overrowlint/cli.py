@@ -15,7 +15,8 @@ from .errors import InputError
 COMMANDS: dict[str, tuple[str, str]] = {
     "gds": ("overrowlint.gen.library", "generate the orl12t GDS from source"),
     "grid": ("overrowlint.checks.grid", "grid check: boundary on sites, one row high, pins on track"),
-    "char": ("overrowlint.char.cmd", "characterise salbuf (ngspice): report, Liberty, Verilog model, STA"),
+    "char": ("overrowlint.char.cmd", "characterise the SAL cells (ngspice): report, Liberty, Verilog models, STA"),
+    "charcompare": ("overrowlint.char.charcompare", "compare a regenerated char report with the committed one"),
     "libcompare": ("overrowlint.char.compare_cmd", "compare two Liberty files (1%% or 0.5 ps)"),
     "arccheck": ("overrowlint.char.arccheck", "re-simulate one Liberty arc (5%% or 2 ps)"),
     "drc": ("overrowlint.signoff.drc", "Magic + KLayout DRC of the cells between taps and in abutment arrays"),

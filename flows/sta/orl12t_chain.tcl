@@ -1,10 +1,11 @@
-# OpenSTA: time a dual-rail chain of orl12t SAL stages, one power-clock phase per stage.
+# OpenSTA: time a block of orl12t SAL stages, one power-clock phase per gate level.
 # Environment: ORL_LIB (Liberty), ORL_NETLIST (structural Verilog), ORL_TOP (module),
-#   ORL_PERIOD (ns), ORL_PC_TRAN (PC 10-90 % transition, ns), ORL_LOAD (pF on the chain outputs),
-#   ORL_NPHASE (number of power-clock ports PC0..PC<n-1>, default 4).
-# Stage i is clocked by PC<i> (the block flows/block/salchain4.v); clock i is shifted by i quarter periods. The clock edge (50 % of the
-# PC evaluate ramp) lies half a ramp after the start of evaluate: t_i = i*T/4 + T/8 (ramp = T/4).
-# Primary inputs A/AB come from the stage before PC0, i.e. the phase PC<n-1> of the previous cycle.
+#   ORL_PERIOD (ns), ORL_PC_TRAN (PC 10-90 % transition, ns), ORL_LOAD (pF on every output port),
+#   ORL_IN_DELAY (ns), ORL_NPHASE (number of power-clock ports PC0..PC<n-1>, default 4).
+# Level i is clocked by PC<i> (e.g. flows/block/salha4.v); clock i is shifted by i quarter periods. The
+# clock edge (50 % of the PC evaluate ramp) lies half a ramp after the start of evaluate:
+# t_i = i*T/4 + T/8 (ramp = T/4). The data input ports (every input that is not a PC<i>) come from the
+# stage before PC0, i.e. the phase PC<n-1> of the previous cycle; the output ports are found likewise.
 read_liberty $env(ORL_LIB)
 read_verilog $env(ORL_NETLIST)
 link_design $env(ORL_TOP)
@@ -26,9 +27,10 @@ foreach p [get_ports -filter "direction == input" *] {
 # delay of one of our stages at the nominal point (ORL_IN_DELAY, ns)
 set_input_delay -clock $last $env(ORL_IN_DELAY) $data_in
 set_input_transition $env(ORL_PC_TRAN) $data_in
-set_load $env(ORL_LOAD) [get_ports {OUT OUTB}]
+set data_out [get_ports -filter "direction == output" *]
+set_load $env(ORL_LOAD) $data_out
 report_checks -path_delay max -group_path_count 8 -format full -digits 4
 report_checks -path_delay min -group_path_count 8 -format full -digits 4
 puts "ORL_WNS_SETUP [worst_slack -max]"
 puts "ORL_WNS_HOLD [worst_slack -min]"
-puts "ORL_CHECKED_ENDPOINTS [llength [get_pins -hierarchical */A]]"
+puts "ORL_OUTPUTS [lsort [lmap p $data_out {get_full_name $p}]]"

@@ -1,86 +1,155 @@
-"""`overrowlint char`: simulate orl12t__salbuf_1 at the corners; write report, Liberty and Verilog model.
+"""`overrowlint char`: simulate every orl12t SAL cell at the corners; write the report (reports/char.md,
+reports/char.json), the Liberty files (one per corner, every SAL cell) and the Verilog models.
 
-Exit status 0 when every check passes (function vs the Icarus model, output swing, STA slack of the
-four-phase chain), 1 when one fails, 2 on bad input (nokit: ... when the kit or a tool is missing).
+Exit status 0 when every check passes (function vs the Icarus model, output swing, nominal input
+timing, STA slack of the proof block, the energy figures to reach -- a figure not met passes as OWED
+when UNMET.md lists it with the value measured now), 1 when one fails, 2 on bad input (nokit: ... when
+the kit or a tool is missing).
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
+from .. import cells as CL
 from .. import template as T
 from .. import unmet
+from ..errors import InputError
 from . import bench as B
-from . import libfile, measure, png, sta, verilog
+from . import libfile, measure, report, sta, verilog
 from . import run as charrun
 
-PAPER_NOT_BUF = {  # Table I, proposed logic, NOT/BUF, 180 nm, 10 fF: compared, never a pass mark
-    "10m": {"eav_fj": 2.479, "ned_pct": 0.523, "nsd_pct": 0.281},
-    "100m": {"eav_fj": 5.685, "ned_pct": 0.351, "nsd_pct": 0.176},
-}
+# Figures to reach (issue 5): post-layout, tt, 10 MHz, every SAL cell, total and PC-only energy.
+TARGET_FREQ = 10e6
+TARGET_NED_PCT = 0.5
+TARGET_NSD_PCT = 0.1          # printed form (3)
+TARGET_VARIANTS = ("total", "pc")
 
 
 def add_arguments(p) -> None:
+    p.add_argument("--cells", nargs="+", default=list(CL.SAL_CELLS), help="SAL cells (default: all)")
     p.add_argument("--corners", nargs="+", default=list(T.CORNERS), help="corners (default: all)")
-    p.add_argument("--dut", type=Path, default=None,
-                   help="DUT netlist (default: build/extract/<cell>_pex.spice if present, else the schematic)")
+    p.add_argument("--extract-dir", type=Path, default=charrun.EXTRACT_DIR,
+                   help="post-layout DUTs: DIR/<cell>_pex.spice (default build/extract, written by `overrowlint lvs`)")
+    p.add_argument("--schematic", action="store_true",
+                   help="pre-layout: the hand-written schematics cells/<cell>/<cell>.spice as DUTs")
+    p.add_argument("--dut", action="append", default=[], metavar="CELL=NETLIST",
+                   help="explicit DUT netlist of one cell (repeatable; overrides the two above)")
     p.add_argument("--libdir", type=Path, default=Path("lib/orl12t"), help="where Liberty and Verilog go")
-    p.add_argument("--report-dir", type=Path, default=Path("build/char"), help="report, JSON and PNG")
-    p.add_argument("--work", type=Path, default=None, help="scratch folder (default: REPORT_DIR/run)")
-    p.add_argument("--gds", type=Path, default=None, help="GDS for the cell area (default: the generator)")
+    p.add_argument("--report-dir", type=Path, default=Path("reports"), help="char.md and char.json")
+    p.add_argument("--work", type=Path, default=Path("build/char/run"),
+                   help="scratch: decks, raw data, char_detail.json, char_energy.png")
+    p.add_argument("--gds", type=Path, default=None, help="GDS for the cell areas (default: the generator)")
     p.add_argument("--function-only", action="store_true",
-                   help="energy/function benches only: no Liberty, Verilog or STA written")
+                   help="function/swing benches only (coarse step): no energy, Liberty, Verilog or STA")
     p.add_argument("--model", type=Path, default=None,
                    help="Verilog model for --function-only (default: LIBDIR/orl12t.v)")
+    p.add_argument("--jobs", type=int, default=2, help="ngspice processes side by side (default 2)")
 
 
-def check_swing(res: dict) -> list[str]:
-    s = res["swing"]
-    bad = []
-    if s["hi_min_frac"] < measure.HI_FRAC:
-        bad.append(f"{res['corner']}: high rail {s['hi_min_v']:.3f} V = {s['hi_min_frac']:.3f} VPC "
-                   f"< {measure.HI_FRAC} VPC in the hold phase")
-    if s["lo_max_frac"] > measure.LO_FRAC:
-        bad.append(f"{res['corner']}: low rail {s['lo_max_v']:.3f} V = {s['lo_max_frac']:.3f} VPC "
-                   f"> {measure.LO_FRAC} VPC in the hold phase")
-    return bad
+def parse_duts(items: list[str]) -> dict[str, Path]:
+    out = {}
+    for it in items:
+        cell, sep, path = it.partition("=")
+        if not sep or not path:
+            raise InputError(f"--dut {it}: expected CELL=NETLIST")
+        out[charrun.sal_cell(cell)] = Path(path)
+    return out
+
+
+def swing_worst(r: dict, fig: str) -> list[str]:
+    """Where the swing figure is set: the bench instance and cycle of the worst hold-phase sample."""
+    f = r["functional"]
+    if fig == "swing_hi_frac":
+        s = min(f, key=lambda x: x["hi_rail_min"])
+        return [f"worst: {s['inst']} cycle {s['k']} (inputs {s['in']}), high rail min {s['hi_rail_min']:.3f} V"]
+    s = max(f, key=lambda x: x["lo_rail_max"])
+    return [f"worst: {s['inst']} cycle {s['k']} (inputs {s['in']}), low rail max {s['lo_rail_max']:.3f} V"]
+
+
+def _check(name, ok, what, detail=(), status=None) -> dict:
+    return {"name": name, "ok": ok, "status": status or ("PASS" if ok else "FAIL"), "what": what,
+            "detail": list(detail)}
 
 
 def characterise(args) -> dict:
-    dut = args.dut or charrun.default_dut()
-    work = args.work or args.report_dir / "run"
-    insts = B.instances()
-    if args.function_only:
-        insts = [i for i in insts if i.kind == "energy"]
-    sims = charrun.simulate(args.corners, dut, work, insts)
-    area = None if args.function_only else charrun.cell_area(args.gds)
-    allres = {c: charrun.results(c, sims[c], dut, area) for c in args.corners}
-    out = {"cell": charrun.CELL, "dut": str(dut), "corners": allres, "checks": [], "files": {}}
-    if not args.function_only:
-        for c, res in allres.items():
-            out["files"][f"liberty_{c}"] = str(libfile.write(res, libfile.lib_path(args.libdir, c)))
-        ref = "tt" if "tt" in allres else args.corners[0]
-        model = verilog.write_model(libfile.lib_path(args.libdir, ref), args.libdir / f"{T.LIBRARY}.v")
-        out["files"]["verilog"] = str(model)
-    else:
-        model = args.model or args.libdir / f"{T.LIBRARY}.v"
-    ener = [i for i in insts if i.kind == "energy"]
-    samples = verilog.simulate(model, ener, work / "icarus")
+    cells = [charrun.sal_cell(c) for c in args.cells]
+    explicit = parse_duts(args.dut)
+    for c in explicit:
+        if c not in cells:
+            raise InputError(f"--dut {c}: not among the characterised cells")
+    lib = not args.function_only
+    chain = not args.function_only
+    duts = charrun.dut_paths(cells, args.extract_dir, args.schematic, explicit, chain)
+    mode = "explicit" if explicit else "schematic" if args.schematic else "post-layout"
+    work = Path(args.work)
+    for c in args.corners:
+        if c not in T.CORNERS:
+            raise InputError(f"unknown corner {c!r} (known: {', '.join(T.CORNERS)})")
+    groups = B.groups(cells, args.corners, lib=lib, chain=chain, energy=not args.function_only)
+    areas = {c: (None if args.function_only else charrun.cell_area(args.gds, c)) for c in cells}
+    parts = charrun.simulate(groups, duts, work, args.jobs)
+    allres = {c: charrun.results(c, parts[c], cells, duts, areas) for c in args.corners}
+    out = {"cells": cells, "mode": mode, "duts": {c: str(p) for c, p in duts.items()},
+           "corners": allres, "checks": [], "files": {}, "function_only": bool(args.function_only)}
     for c, res in allres.items():
-        mism = charrun.functional_mismatches(res, samples)
-        out["checks"].append({"name": f"char__{c}__function", "ok": not mism, "detail": mism[:8],
-                              "what": f"OUT/OUTB hold samples of {len(res['functional'])} cycles vs Icarus model"})
-        sw = check_swing(res)
-        out["checks"].append({"name": f"char__{c}__swing", "ok": not sw, "detail": sw,
-                              "what": f"high rail >= {measure.HI_FRAC} VPC, low rail <= {measure.LO_FRAC} VPC "
-                                      "over the whole hold phase"})
-        for kind in ("setup", "hold"):
-            if res.get(kind + "_fails_at_nominal"):
-                out["checks"].append({"name": f"char__{c}__{kind}_nominal", "ok": False,
-                                      "detail": [f"fails at nominal input timing: {res[kind + '_fails_at_nominal']}"],
-                                      "what": "nominal input timing meets the swing criteria"})
-    if not args.function_only:
-        out["files"]["sta_chain"] = str(sta.BLOCK)
+        for cell, r in res["cells"].items():
+            if r.get("delay_failures"):
+                out["checks"].append(_check(f"char__{c}__{B.short(cell)}__delay_table", False,
+                                            "every delay table point has a 10-90 % rising rail in evaluate+hold",
+                                            r["delay_failures"][:8]))
+    if lib and any(not ch["ok"] for ch in out["checks"]):
+        lib = False   # no Liberty, Verilog or STA from a table with holes: the check above fails the run
+    if lib:
+        for c, res in allres.items():
+            out["files"][f"liberty_{c}"] = str(libfile.write(res, libfile.lib_path(args.libdir, c), cells))
+        ref = "tt" if "tt" in allres else args.corners[0]
+        model = verilog.write_model(libfile.lib_path(args.libdir, ref), Path(args.libdir) / f"{T.LIBRARY}.v", cells)
+        out["files"]["verilog"] = str(model)
+    elif args.function_only:
+        model = args.model or Path(args.libdir) / f"{T.LIBRARY}.v"
+    else:
+        return out
+    func_insts = [it for g in groups for it in g.insts if it.kind in ("seq", "chain")]
+    seen, uniq = set(), []
+    for it in func_insts:   # the same stimulus at every corner: simulate the model once
+        if it.name not in seen:
+            seen.add(it.name)
+            uniq.append(it)
+    samples = verilog.simulate(model, uniq, work / "icarus")
+    for c, res in allres.items():
+        for cell in cells:
+            s = B.short(cell)
+            r = res["cells"][cell]
+            mism = charrun.functional_mismatches(c, r, samples)
+            n = len(r["functional"])
+            trans = {(a["in"], b["in"]) for a, b in zip(r["functional"], r["functional"][1:])
+                     if a["inst"] == b["inst"]}
+            out["checks"].append(_check(f"char__{c}__{s}__function", not mism,
+                                        f"OUT/OUTB hold samples of {n} cycles ({len(trans)} input transitions) "
+                                        "vs the Icarus model", mism[:8]))
+            sw = r["swing"]
+            for fig, met, val, what in (
+                    ("swing_hi_frac", sw["hi_min_frac"] >= measure.HI_FRAC, sw["hi_min_frac"],
+                     f"high rail >= {measure.HI_FRAC} VPC over the whole hold phase, every cycle"),
+                    ("swing_lo_frac", sw["lo_max_frac"] <= measure.LO_FRAC, sw["lo_max_frac"],
+                     f"low rail <= {measure.LO_FRAC} VPC over the whole hold phase, every cycle")):
+                name = f"char__{c}__{s}__{fig}"
+                status, msg = unmet.judge(name, met, round(val, 6))
+                worst = swing_worst(r, fig)
+                out["checks"].append(_check(name, status != "FAIL", what, [msg] + worst, status))
+            if "nominal_margin_v" in r:
+                name = f"char__{c}__{s}__nominal_margin_v"
+                val = r["nominal_margin_v"]
+                status, msg = unmet.judge(name, val >= 0, round(val, 6))
+                fails = r.get("fails_at_nominal", [])
+                out["checks"].append(_check(
+                    name, status != "FAIL",
+                    "nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in "
+                    "every cycle of the setup/hold sweeps (margin >= 0 V)",
+                    [msg] + ([f"fails at nominal (sweep, input, quarter period ns, bit): {fails[:6]}"] if fails else []),
+                    status))
+    if lib:
+        out["files"]["sta_block"] = str(sta.BLOCK)
         for c in allres:
             r = sta.run(libfile.lib_path(args.libdir, c), sta.BLOCK, sta.BLOCK_TOP, work / "sta" / c)
             allres[c]["sta"] = r
@@ -88,79 +157,39 @@ def characterise(args) -> dict:
                 fig = f"char__{c}__sta_wns_{kind}_ns"
                 wns = r[f"wns_{kind}_ns"]
                 status, msg = unmet.judge(fig, wns >= 0 and r["checks_reported"] > 0, wns)
-                out["checks"].append({"name": f"char__{c}__sta_chain4_{kind}", "ok": status != "FAIL",
-                                      "status": status,
-                                      "detail": [msg, f"{r['checks_reported']} checks reported"],
-                                      "what": f"4-stage chain, 4 phases, T = {r['period_ns']} ns: {kind} slack >= 0"})
+                out["checks"].append(_check(f"char__{c}__sta_{kind}", status != "FAIL",
+                                            f"{r['top']} ({r['block']}), 4 phases, T = {r['period_ns']} ns: "
+                                            f"{kind} slack >= 0", [msg, f"{r['checks_reported']} checks reported"],
+                                            status))
+    if mode == "post-layout" and B.E_CORNER in allres and not args.function_only:
+        out["checks"] += energy_checks(allres[B.E_CORNER], cells)
     return out
 
 
-def metrics(out: dict) -> dict[str, float]:
-    m = {}
-    for res in out["corners"].values():
-        m.update(dict(charrun.stats_table(res)))
-        if "sta" in res:
-            c = res["corner"]
-            m[f"char__{c}__sta_wns_setup_ns"] = res["sta"]["wns_setup_ns"]
-            m[f"char__{c}__sta_wns_hold_ns"] = res["sta"]["wns_hold_ns"]
-    return m
-
-
-def report_text(out: dict) -> str:
-    L = [f"# overrowlint char: {out['cell']}", f"DUT netlist: {out['dut']}",
-         f"Bench: trapezoidal four-phase power-clock (evaluate/hold/recover/idle, T/4 each); dual-rail inputs",
-         f"from the previous phase (held while the cell evaluates); load {B.E_LOAD / B.FF:g} fF on OUT and on OUTB.",
-         "Energy: drawn from PC and the VPWR/VPB bias over one cycle (input ramp to next input ramp),",
-         "mean over the occurrences of each input transition; NSD with sigma as printed in the paper (3)",
-         "[sqrt(sum(Ei-Eav)^2)/n]; nsd_pop uses the population sigma. noise = largest spread between",
-         "repeats of one transition (numerical floor of NED).", ""]
-    L.append(f"{'metric':44s} {'value':>14s}")
-    for k, v in metrics(out).items():
-        L.append(f"{k:44s} {v:14.6g}")
-    L.append("")
-    L.append("Paper (180 nm, Table I, proposed NOT/BUF, 10 fF), compared only:")
-    for tag, ref in PAPER_NOT_BUF.items():
-        for c, res in out["corners"].items():
-            e = res["energy"].get(f"e{tag}")
-            if e:
-                L.append(f"  {tag[:-1]} MHz {c}: Eav {e['eav_fj']:.4f} fJ (paper {ref['eav_fj']}), %NED {e['ned_pct']:.5f} "
-                         f"(paper {ref['ned_pct']}), %NSD {e['nsd_pct']:.5f} (paper {ref['nsd_pct']}), "
-                         f"%NSD(pop) {e['nsd_pop_pct']:.5f}")
-    L.append("")
-    for c, res in out["corners"].items():
-        for name, e in res["energy"].items():
-            L.append(f"  {c} {name}: " + ", ".join(f"{k} {v:.5f} fJ" for k, v in e["per_transition_fj"].items()))
-    L.append("")
-    for ch in out["checks"]:
-        L.append(f"{ch.get('status') or ('PASS' if ch['ok'] else 'FAIL')} {ch['name']}: {ch['what']}")
-        for d in ch["detail"]:
-            L.append(f"     {d}")
-    return "\n".join(L) + "\n"
-
-
-def write_report(out: dict, folder: Path) -> dict[str, Path]:
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    js = {"cell": out["cell"], "dut": out["dut"], "metrics": metrics(out), "checks": out["checks"],
-          "files": out["files"], "corners": out["corners"]}
-    pj = folder / "char_report.json"
-    pj.write_text(json.dumps(js, indent=1, default=str) + "\n")
-    pt = folder / "char_report.txt"
-    pt.write_text(report_text(out))
-    panels = []
-    for c, res in out["corners"].items():
-        for name, e in res["energy"].items():
-            panels.append((f"{c.upper()} {name[1:].upper()}HZ", e["per_transition_fj"],
-                           f"EAV {e['eav_fj']:.5f} FJ  NED {e['ned_pct']:.5f}%  NSD {e['nsd_pct']:.5f}%"))
-    pp = png.energy_chart(panels, folder / "char_energy.png")
-    return {"json": pj, "text": pt, "png": pp}
+def energy_checks(res: dict, cells: list[str]) -> list[dict]:
+    """The figures to reach: %NED and %NSD (printed form) at TARGET_FREQ, total and PC-only energy of
+    the ideal-source bench (idle-start window), each judged by unmet.judge."""
+    out = []
+    tag = B.ftag(TARGET_FREQ)
+    for cell in cells:
+        e = res["cells"][cell].get("energy", {}).get(tag)
+        if e is None:
+            continue
+        for var in TARGET_VARIANTS:
+            for fig, target in (("ned_pct", TARGET_NED_PCT), ("nsd_pct", TARGET_NSD_PCT)):
+                name = report.metric(res["corner"], cell, tag, var, fig)
+                val = e[var][fig]
+                status, msg = unmet.judge(name, val <= target, round(val, 6))
+                out.append(_check(name, status != "FAIL",
+                                  f"{report.VARIANT_TEXT[var]}: %{fig[:3].upper()} <= {target}", [msg], status))
+    return out
 
 
 def run_cmd(args) -> int:
     out = characterise(args)
-    files = write_report(out, args.report_dir)
-    print(report_text(out), end="")
-    print(f"report: {files['text']} {files['json']} {files['png']}")
+    files = report.write(out, args.report_dir, args.work)
+    print(report.text_summary(out), end="")
+    print("report: " + " ".join(str(p) for p in files.values()))
     return 0 if all(c["ok"] for c in out["checks"]) else 1
 
 

@@ -1,11 +1,26 @@
-"""Measurements on one corner's raw data: functional samples, swing, energy, delays, constraints, pins.
+"""Measurements on one bench group's raw data: functional samples, swing, energy, delays, constraints, pins.
 
-Stated criteria (fractions of the power-clock peak VPC, chosen after measuring, see docs in the report):
+Stated criteria (fractions of the power-clock peak VPC):
   logic 1 in the hold phase: the rail stays >= HI_FRAC * VPC over the whole hold phase
   logic 0 in the hold phase: the rail stays <= LO_FRAC * VPC over the whole hold phase
-Setup / hold: the latest input arrival (earliest input release) for which, in that cycle, the winning rail
-still meets the logic-1 level over the hold phase and the losing rail never exceeds LO_FRAC * VPC in
-evaluate + hold. The crossing is linearly interpolated between the two sweep points around it.
+Setup / hold: the latest input arrival (earliest input release) for which, in every cycle where the
+shifted input carries that bit (whatever the other inputs), the winning output rail still meets the
+logic-1 level over the hold phase and the losing rail never exceeds LO_FRAC * VPC in evaluate + hold.
+The crossing is linearly interpolated between the two sweep points around it.
+Delays of a multi-input cell: per table point, the worst (largest) delay and transition over the input
+vectors in which that rail carries the bit.
+
+Energy per cycle k (cycle 0 warms up, the last cycle is a tail), two windows of one period each:
+  idle-start window [te - Q, te + 3Q]: from the idle phase in which the inputs of cycle k arrive
+                                       (input ramp to next input ramp);
+  evaluate-start    [te, te + 4Q]:     from the evaluate phase of cycle k.
+  total = energy drawn from every power-clock of the bench (PC; for a chain also the drivers' PC0) and
+  from the VPWR/VPB bias source; pc = the power-clocks alone. The ideal input sources are not counted.
+VPWR biases the n-well: it exchanges reversible charge with the junctions within a cycle, so the
+total depends on where the window starts; PC alone hardly does.
+A chain bench is measured in the idle-start window of its DUT only: that window is the evaluate-start
+window of its drivers (both stages work on the data of cycle k); the DUT's evaluate-start window would
+hold the drivers' evaluation of the NEXT data.
 """
 from __future__ import annotations
 
@@ -16,6 +31,9 @@ from . import bench as B
 
 HI_FRAC = 0.9
 LO_FRAC = 0.1
+# energy variants: name -> (window, sources)
+VARIANTS = {"total": ("idle", True), "eval": ("evaluate", True), "pc": ("idle", False),
+            "pc_eval": ("evaluate", False)}
 
 
 def _trapz(y, x):
@@ -44,12 +62,14 @@ def _pwl_eval(pts, t):
     return np.interp(t, xs, ys)
 
 
-class Corner:
+class Part:
+    """The raw data of one bench group (one transient) and its instances."""
+
     def __init__(self, corner: str, vdd: float, raw: dict, insts: list[B.Inst]):
         self.corner, self.v, self.raw = corner, vdd, raw
         self.t = raw["time"]
         self.insts = {i.name: i for i in insts}
-        self.byk = {}
+        self.byk: dict[str, list[B.Inst]] = {}
         for i in insts:
             self.byk.setdefault(i.kind, []).append(i)
 
@@ -57,10 +77,13 @@ class Corner:
         try:
             return self.raw[name]
         except KeyError:
-            raise KeyError(f"vector {name} missing from raw data") from None
+            raise InputError(f"vector {name} missing from raw data") from None
 
     def rails(self, it):
         return self.vec(f"v(out_{it.name})"), self.vec(f"v(outb_{it.name})")
+
+    def of(self, kind: str, cell: str) -> list[B.Inst]:
+        return [i for i in self.byk.get(kind, []) if i.cell == cell]
 
     # ---- per cycle ---------------------------------------------------------------------------
     def cycle(self, it: B.Inst, k: int) -> dict:
@@ -68,7 +91,7 @@ class Corner:
         t, v = self.t, self.v
         out, outb = self.rails(it)
         te, q = it.te(k), it.q
-        b = it.bits[k]
+        b = it.out_bit(k)
         win, lose = (out, outb) if b else (outb, out)
         _, wh = _window(t, win, te + q, te + 2 * q)
         _, lh = _window(t, lose, te + q, te + 2 * q)
@@ -81,7 +104,7 @@ class Corner:
 
         def logic(x):
             return "1" if x >= HI_FRAC * v else "0" if x <= LO_FRAC * v else "x"
-        return {"k": k, "bit": b, "t_sample": mid,
+        return {"k": k, "in": B.label(it.seq[k]), "bit": b, "t_sample": mid,
                 "out": logic(float(np.interp(mid, t, out))), "outb": logic(float(np.interp(mid, t, outb))),
                 "win_min": float(wh.min()), "lose_max_hold": float(lh.max()),
                 "lose_max_eval_hold": float(le.max()),
@@ -92,95 +115,128 @@ class Corner:
         return min(c["win_min"] - HI_FRAC * self.v, LO_FRAC * self.v - c["lose_max_eval_hold"])
 
     # ---- function and energy -----------------------------------------------------------------
-    def energy(self, it: B.Inst) -> dict:
-        t, v = self.t, self.v
+    def power(self, it: B.Inst) -> tuple[np.ndarray, np.ndarray]:
+        """(power-clock power, bias power) drawn by instance it, W."""
         n = it.name
-        ppc = -self.vec(f"v(pc_{n})") * self.vec(f"i(vpc_{n})") - v * self.vec(f"i(vpwr_{n})")
-        pin = -(_pwl_eval(it.rail_pwl(v, 1), t) * self.vec(f"i(va_{n})")
-                + _pwl_eval(it.rail_pwl(v, 0), t) * self.vec(f"i(vab_{n})"))
+        ppc = -self.vec(f"v(pc_{n})") * self.vec(f"i(vpc_{n})")
+        if it.kind == "chain":
+            ppc = ppc - self.vec(f"v(pc0_{n})") * self.vec(f"i(vpc0_{n})")
+        psup = -self.v * self.vec(f"i(vpwr_{n})")
+        return ppc, psup
+
+    def energy(self, it: B.Inst) -> dict:
+        t = self.t
+        ppc, psup = self.power(it)
+        ptot = ppc + psup
         rows = []
-        for k in range(1, len(it.bits)):
+        variants = {k: v for k, v in VARIANTS.items() if it.kind != "chain" or v[0] == "idle"}
+        for k in range(1, len(it.seq) - 1):   # cycle 0 warms up, the last one is the tail
             te, q = it.te(k), it.q
-            tt, pp = _window(t, ppc, te - q, te + 3 * q)
-            ti, pi = _window(t, pin, te - q, te + 3 * q)
-            rows.append({"k": k, "transition": f"{it.bits[k - 1]}->{it.bits[k]}",
-                         "e_fj": _trapz(pp, tt) / 1e-15, "e_in_fj": _trapz(pi, ti) / 1e-15})
-        return {"freq": it.meta["freq"], "cycles": rows, **stats(rows)}
+            row = {"k": k, "transition": f"{B.label(it.seq[k - 1])}->{B.label(it.seq[k])}"}
+            for name, (win, total) in variants.items():
+                t0 = te - q if win == "idle" else te
+                tt, pp = _window(t, ptot if total else ppc, t0, t0 + 4 * q)
+                row[name] = _trapz(pp, tt) / 1e-15
+            rows.append(row)
+        return {"freq": it.meta["freq"], "cycles": rows,
+                **{name: stats(rows, name) for name in variants}}
 
     def functional(self) -> list[dict]:
-        """Hold samples of every cycle of the energy benches (all four transitions, both frequencies)."""
+        """Hold samples of every cycle of the sequence and chain benches."""
         out = []
-        for it in self.byk["energy"]:
-            for k in range(len(it.bits)):
-                out.append({"inst": it.name, **self.cycle(it, k)})
+        for kind in ("seq", "chain"):
+            for it in self.byk.get(kind, []):
+                for k in range(len(it.seq)):
+                    out.append({"inst": it.name, "cell": it.cell, **self.cycle(it, k)})
         return out
 
     # ---- delays ------------------------------------------------------------------------------
-    def delays(self) -> dict:
-        """Per (ramp, load): delay and 10-90 % transition of the rising rail, last cycle of each bit."""
+    def delays(self, cell: str) -> dict:
+        """Per (ramp, load): delay and 10-90 % transition of each rail, worst over the cycles in which
+        it carries the bit (k >= 1). A cycle whose rail has no 10-90 % rise in evaluate+hold is listed
+        under "fail" (the cell misses that table point)."""
         t, v = self.t, self.v
         res = {}
-        for it in self.byk["delay"]:
+        for it in self.of("delay", cell):
             out, outb = self.rails(it)
             d = {}
             for b, rail in ((1, out), (0, outb)):
-                k = max(k for k, x in enumerate(it.bits) if x == b)
-                te, q = it.te(k), it.q
-                t50 = cross_up(t, rail, 0.5 * v, te, te + 2 * q)
-                tlo = cross_up(t, rail, B.SLEW_LO * v, te, te + 2 * q)
-                thi = cross_up(t, rail, B.SLEW_HI * v, te, te + 2 * q)
-                if None in (t50, tlo, thi):
-                    raise InputError(f"{self.corner} {it.name}: rail of bit {b} never reaches "
-                                     f"{B.SLEW_HI:.0%} of VPC in evaluate+hold")
-                d[b] = {"delay": t50 - (te + q / 2), "slew": thi - tlo}
+                ks = [k for k in range(1, len(it.seq)) if it.out_bit(k) == b]
+                if not ks:
+                    raise InputError(f"{it.name}: no cycle with output {b}")
+                worst = {"delay": -np.inf, "slew": -np.inf, "in_delay": "", "in_slew": "", "fail": []}
+                for k in ks:
+                    te, q = it.te(k), it.q
+                    t50 = cross_up(t, rail, 0.5 * v, te, te + 2 * q)
+                    tlo = cross_up(t, rail, B.SLEW_LO * v, te, te + 2 * q)
+                    thi = cross_up(t, rail, B.SLEW_HI * v, te, te + 2 * q)
+                    if None in (t50, tlo, thi):
+                        worst["fail"].append(f"{self.corner} {it.name}: the {'OUT' if b else 'OUTB'} rail does not "
+                                             f"rise from below {B.SLEW_LO:.0%} to {B.SLEW_HI:.0%} of VPC in "
+                                             f"evaluate+hold (inputs {B.label(it.seq[k])})")
+                        continue
+                    if t50 - (te + q / 2) > worst["delay"]:
+                        worst["delay"], worst["in_delay"] = t50 - (te + q / 2), B.label(it.seq[k])
+                    if thi - tlo > worst["slew"]:
+                        worst["slew"], worst["in_slew"] = thi - tlo, B.label(it.seq[k])
+                d[b] = worst
             res[(it.meta["ri"], it.meta["li"])] = d
         return res
 
-    def constraints(self, kind: str) -> dict:
-        """setup or hold per ramp index and bit: (value in s, status)."""
+    def constraints(self, kind: str, cell: str) -> dict:
+        """setup or hold per (input index, ramp index, input bit): (value in s, status, sweep).
+        The sweep instance of (input, ramp) steps through the shifts, a block of cycles each; the
+        margin of a shift is the worst over its cycles in which the input carries the bit."""
         res = {}
-        groups = {}
-        for it in self.byk[kind]:
-            groups.setdefault(it.meta["ri"], []).append(it)
-        for ri, its in groups.items():
-            its.sort(key=lambda i: i.meta["shift"])
-            q = its[0].q
+        for it in self.of(kind, cell):
+            p, ri, q = it.meta["input"], it.meta["ri"], it.q
             for b in (1, 0):
-                pts = []
-                for it in its:
-                    ks = [k for k in range(1, len(it.bits)) if it.bits[k] == b]
-                    pts.append((it.meta["shift"], min(self.margin(it, k) for k in ks)))
+                by: dict[float, float] = {}
+                for k in range(1, len(it.seq)):
+                    if it.seq[k][p] == b:
+                        m = self.margin(it, k)
+                        by[it.shifts[k]] = min(by.get(it.shifts[k], np.inf), m)
+                pts = sorted(by.items())
                 if pts[0][1] < 0:
-                    res[(ri, b)] = (q - pts[0][0], "fails-at-nominal", pts)
+                    res[(p, ri, b)] = (q - pts[0][0], "fails-at-nominal", pts)
                     continue
                 crit, status = pts[-1][0], "bound"   # never failed inside the sweep
                 for (s0, m0), (s1, m1) in zip(pts, pts[1:]):
                     if m1 < 0:
                         crit, status = s0 + (s1 - s0) * m0 / (m0 - m1), "measured"
                         break
-                res[(ri, b)] = (q - crit, status, pts)
+                res[(p, ri, b)] = (q - crit, status, pts)
         return res
 
-    def pins(self) -> dict:
-        it = self.byk["cap"][0]
+    def pins(self, cell: str) -> dict:
+        """Input pin capacitance: charge from each rail's source over its rising ramps / VPC (mean over
+        the cycles k >= 1 in which it rises); PC: charge over the evaluate ramp / VPC (mean)."""
+        it = self.of("cap", cell)[0]
         t, v, n, q = self.t, self.v, it.name, it.q
-        ca, cab, cpc = [], [], []
-        for k in range(1, len(it.bits)):
+        c = it.c
+        caps: dict[str, list[float]] = {p: [] for pair in c.pairs for p in pair}
+        cpc = []
+        for k in range(1, len(it.seq)):
             te = it.te(k)
-            src = f"i(va_{n})" if it.bits[k] else f"i(vab_{n})"
-            tt, ii = _window(t, -self.vec(src), te - q, te)
-            (ca if it.bits[k] else cab).append(_trapz(ii, tt) / v)
+            for i, (x, xb) in enumerate(c.pairs):
+                pin = x if it.seq[k][i] else xb
+                tt, ii = _window(t, -self.vec(f"i(v{pin.lower()}_{n})"), te - q, te)
+                caps[pin].append(_trapz(ii, tt) / v)
             tt, ii = _window(t, -self.vec(f"i(vpc_{n})"), te, te + q)
             cpc.append(_trapz(ii, tt) / v)
-        return {"A": float(np.mean(ca)), "AB": float(np.mean(cab)), "PC": float(np.mean(cpc))}
+        out = {p: float(np.mean(vals)) for p, vals in caps.items()}
+        out["PC"] = float(np.mean(cpc))
+        return out
 
 
-def stats(rows: list[dict]) -> dict:
+def stats(rows: list[dict], key: str = "total") -> dict:
     """Paper (1)-(3) over the input transitions. Each transition type's energy is the mean of its
-    occurrences; sigma as printed in (3), sqrt(sum (Ei-Eav)^2)/n, and the usual population sigma."""
-    by = {}
+    occurrences; sigma as printed in (3), sqrt(sum (Ei-Eav)^2)/n, and the usual population sigma
+    sqrt(sum (Ei-Eav)^2 / n). repeat_spread: the largest spread between occurrences of one
+    transition (the numerical noise floor)."""
+    by: dict[str, list[float]] = {}
     for r in rows:
-        by.setdefault(r["transition"], []).append(r["e_fj"])
+        by.setdefault(r["transition"], []).append(r[key])
     e = np.array([np.mean(by[k]) for k in sorted(by)])
     n = len(e)
     eav = float(e.mean())
@@ -188,6 +244,7 @@ def stats(rows: list[dict]) -> dict:
     s_pop = float(np.sqrt(np.sum((e - eav) ** 2) / n))
     spread = max((max(v) - min(v)) for v in by.values())
     return {"per_transition_fj": {k: float(np.mean(by[k])) for k in sorted(by)},
+            "n_transitions": n, "repeats": min(len(v) for v in by.values()),
             "eav_fj": eav, "emax_fj": float(e.max()), "emin_fj": float(e.min()),
             "ned_pct": float(100 * (e.max() - e.min()) / e.max()),
             "nsd_pct": float(100 * s_printed / eav), "nsd_pop_pct": float(100 * s_pop / eav),

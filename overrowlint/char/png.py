@@ -52,28 +52,35 @@ def write_png(img: np.ndarray, path: Path) -> Path:
     return path
 
 
-def energy_chart(panels: list[tuple[str, dict[str, float], str]], path: Path) -> Path:
-    """panels: (title, {transition: energy fJ}, footer). One panel per corner and frequency."""
-    pw, ph, pad = 420, 330, 20
-    W = pad + len(panels) * (pw + pad)
-    H = ph + 2 * pad
+def energy_chart(panels: list[tuple[str, dict[str, float], str]], path: Path, ncols: int = 4) -> Path:
+    """panels: (title, {transition: energy fJ}, footer), laid out ncols per row. Bars start at the
+    panel's smallest value minus 10 % of its range (so that small deviations show); the axis floor is
+    written under the title."""
+    nbar = max(len(v) for _, v, _ in panels)
+    bw = 56
+    pw, ph, pad = max(420, 60 + nbar * bw), 330, 20
+    ncols = max(1, min(ncols, len(panels)))
+    nrows = (len(panels) + ncols - 1) // ncols
+    W = pad + ncols * (pw + pad)
+    H = pad + nrows * (ph + pad)
     img = np.full((H, W, 3), 255, dtype=np.uint8)
     colors = [(31, 119, 180), (255, 127, 14), (44, 160, 44), (214, 39, 40)]
     for p, (title, vals, foot) in enumerate(panels):
-        x0, y0 = pad + p * (pw + pad), pad
+        x0, y0 = pad + (p % ncols) * (pw + pad), pad + (p // ncols) * (ph + pad)
         _text(img, x0, y0, title, (0, 0, 0))
         base = y0 + ph - 60
         top = y0 + 70
         img[top:base + 1, x0 + 30] = (0, 0, 0)
         img[base, x0 + 30:x0 + pw - 10] = (0, 0, 0)
-        vmax = max(vals.values()) or 1.0
-        bw = (pw - 60) // max(1, len(vals))
+        vmax, vmin = max(vals.values()), min(vals.values())
+        floor = vmin - 0.1 * (vmax - vmin) if vmax > vmin else 0.0
+        span = (vmax - floor) or 1.0
         for i, (lab, v) in enumerate(vals.items()):
             bx = x0 + 40 + i * bw
-            bh = int((base - top) * v / vmax)
-            img[base - bh:base, bx:bx + bw - 16] = colors[i % len(colors)]
-            _text(img, bx, base + 8, lab, (0, 0, 0))
-            _text(img, bx, base - bh - 12, f"{v:.5f}", (0, 0, 0), scale=1)
-        _text(img, x0, y0 + 24, "ENERGY PER CYCLE (FJ)", (80, 80, 80), scale=1)
+            bh = max(1, int((base - top) * (v - floor) / span))
+            img[base - bh:base, bx:bx + bw - 10] = colors[i % len(colors)]
+            _text(img, bx, base + 8, lab, (0, 0, 0), scale=1)
+            _text(img, bx, base - bh - 12, f"{v:.4f}", (0, 0, 0), scale=1)
+        _text(img, x0, y0 + 24, f"ENERGY PER CYCLE (FJ), AXIS FROM {floor:.4f}", (80, 80, 80), scale=1)
         _text(img, x0, base + 30, foot, (0, 0, 0), scale=1)
     return write_png(img, path)

@@ -1,36 +1,101 @@
-"""Characterise one orl12t SAL cell at the corners: ngspice runs -> measured results (JSON-able)."""
+"""Characterise the orl12t SAL cells at the corners: ngspice runs -> measured results (JSON-able).
+
+Device under test (DUT) per cell: the post-layout netlist <extract-dir>/<cell>_pex.spice (Magic's
+extraction with parasitic capacitance, written by `overrowlint lvs`), or, in schematic mode, the
+hand-written schematic cells/<cell>/<cell>.spice (pre-layout figures). A missing DUT is an input
+error, never a silent fall-back to the schematic.
+"""
 from __future__ import annotations
 
 from pathlib import Path
 
+from .. import cells as CL
 from .. import template as T
 from ..errors import InputError
 from . import bench as B
 from . import measure as M
 from . import spice
 
-CELL = T.cell_name("salbuf", 1)
 ROOT = Path(__file__).resolve().parents[2]
-SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.spice"
-PEX = Path("build/extract") / f"{CELL}_pex.spice"
+EXTRACT_DIR = Path("build/extract")
 
 
-def default_dut() -> Path:
-    """The parasitic extraction when another helper has produced it, else the schematic."""
-    pex = ROOT / PEX
-    return pex if pex.is_file() else SCHEMATIC
+def schematic(cell: str) -> Path:
+    return ROOT / "cells" / cell / f"{cell}.spice"
 
 
-def check_dut(dut: Path, cell: str = CELL) -> None:
+def sal_cell(name: str) -> str:
+    c = CL.get(name)
+    if c.kind != "sal":
+        raise InputError(f"{name} is not a SAL cell (SAL cells: {', '.join(CL.SAL_CELLS)})")
+    return c.name
+
+
+def check_dut(dut: Path, cell: str) -> None:
     dut = Path(dut)
     if not dut.is_file():
-        raise InputError(f"{dut}: netlist not found")
+        raise InputError(f"{dut}: netlist of {cell} not found")
     text = dut.read_text(errors="replace").lower()
     if f".subckt {cell.lower()}" not in text:
         raise InputError(f"{dut}: no .subckt {cell}")
 
 
-def cell_area(gds: Path | None, cell: str = CELL) -> float:
+def dut_paths(cells: list[str], extract_dir: Path | None = None, use_schematic: bool = False,
+              duts: dict[str, Path] | None = None, chain: bool = True) -> dict[str, Path]:
+    """DUT netlist of every cell (and of the chain driver when chain benches run): explicit `duts`
+    first, else the schematic (schematic mode), else <extract_dir>/<cell>_pex.spice."""
+    need = list(cells) + ([B.DRIVER] if chain and B.DRIVER not in cells else [])
+    out = {}
+    for cell in need:
+        if duts and cell in duts:
+            p = Path(duts[cell])
+        elif use_schematic:
+            p = schematic(cell)
+        else:
+            p = Path(extract_dir or EXTRACT_DIR) / f"{cell}_pex.spice"
+        check_dut(p, cell)
+        out[cell] = p
+    return out
+
+
+def canonical(dut: Path, cell: str, out: Path) -> Path:
+    """A copy of the DUT netlist with its capacitors and devices in a canonical order. Magic writes the
+    elements of one extraction in a different order from run to run, and the element order changes the
+    solver's arithmetic (about 1e-6 relative): sorted, the same layout always gives the same figures.
+    Capacitors: node pair sorted, lines sorted by (nodes, value), renamed C0.. ; devices (X lines):
+    sorted by their text after the name, renamed X0.. (names are not referred to anywhere else)."""
+    lines = Path(dut).read_text(errors="replace").splitlines()
+    if any(ln.startswith("+") for ln in lines):
+        return Path(dut)   # continuation lines: leave the netlist as it is
+    out.parent.mkdir(parents=True, exist_ok=True)
+    res, inside, caps, devs = [], False, [], []
+    for ln in lines:
+        low = ln.strip().lower()
+        if low.startswith(".subckt") and len(low.split()) > 1 and low.split()[1] == cell.lower():
+            inside = True
+            res.append(ln)
+            continue
+        if inside and low.startswith(".ends"):
+            for i, (n1, n2, v) in enumerate(sorted(caps)):
+                res.append(f"C{i} {n1} {n2} {v}")
+            for i, rest in enumerate(sorted(devs)):
+                res.append(f"X{i} {rest}")
+            inside = False
+            res.append(ln)
+            continue
+        f = ln.split()
+        if inside and f and f[0][0] in "cC" and len(f) == 4:
+            a, b = sorted(f[1:3])
+            caps.append((a, b, f[3]))
+        elif inside and f and f[0][0] in "xX":
+            devs.append(" ".join(f[1:]))
+        else:
+            res.append(ln)
+    out.write_text("\n".join(res) + "\n")
+    return out
+
+
+def cell_area(gds: Path | None, cell: str) -> float:
     """Cell area (um^2) from its prBoundary; from the GDS file if given, else from the generator."""
     import klayout.db as kdb
     if gds is not None:
@@ -41,6 +106,8 @@ def cell_area(gds: Path | None, cell: str = CELL) -> float:
         layout.read(str(gds))
     else:
         from ..gen import library
+        if cell not in library.GENERATORS:
+            raise InputError(f"{cell}: no layout generator (area unknown)")
         layout = library.build([cell])
     c = layout.cell(cell)
     if c is None:
@@ -52,110 +119,102 @@ def cell_area(gds: Path | None, cell: str = CELL) -> float:
     return box.width() * layout.dbu * box.height() * layout.dbu
 
 
-def simulate(corners, dut: Path, work: Path, insts=None) -> dict[str, M.Corner]:
-    """One ngspice session per corner, the corners side by side (one thread each)."""
-    check_dut(dut)
-    insts = insts if insts is not None else B.instances()
-    decks, raws = [], []
-    for corner in corners:
-        if corner not in T.CORNERS:
-            raise InputError(f"unknown corner {corner!r} (known: {', '.join(T.CORNERS)})")
-        d, r = B.write_decks(Path(work) / corner, corner, dut, insts)
-        decks.append(d)
-        raws.append(r)
-    spice.run(decks, [r[-1] for r in raws])
-    return {corner: _Multi(corner, [spice.read_raw(f) for f in r], insts) for corner, r in zip(corners, raws)}
+def _cost(g: B.Group) -> float:
+    """Rough run-time estimate of a group (devices x minimum steps), to start the longest first."""
+    dev = sum((2 if it.kind == "chain" else 1) * (6 + 8 * len(it.c.inputs)) for it in g.insts)
+    return dev * max(it.tstop for it in g.insts) / g.tmax
 
 
-class _Multi:
-    """Measurements on the transients of a corner (Liberty benches, energy benches)."""
-
-    def __init__(self, corner, raws, insts):
-        self.corner = corner
-        self.v = T.CORNERS[corner]["vdd"]
-        self.parts = []
-        for raw in raws:
-            sub = [i for i in insts if f"v(out_{i.name})" in raw]
-            self.parts.append(M.Corner(corner, self.v, raw, sub))
-
-    def part(self, kind) -> M.Corner:
-        for p in self.parts:
-            if kind in p.byk:
-                return p
-        raise InputError(f"{self.corner}: no {kind} bench in the run")
+def simulate(groups: list[B.Group], duts: dict[str, Path], work: Path, jobs: int = spice.JOBS) -> dict:
+    """Write one deck per group, run them (at most `jobs` at once), read the raw data:
+    {corner: [measure.Part, ...]}."""
+    for g in groups:
+        if g.corner not in T.CORNERS:
+            raise InputError(f"unknown corner {g.corner!r} (known: {', '.join(T.CORNERS)})")
+    order = sorted(groups, key=_cost, reverse=True)
+    duts = {c: canonical(p, c, Path(work) / "dut" / f"{c}.spice") for c, p in duts.items()}
+    written = [B.write_deck(Path(work) / g.corner, g, duts) for g in order]
+    spice.run([d for d, _ in written], [r for _, r in written], jobs)
+    out: dict[str, list[M.Part]] = {}
+    for g, (_, raw) in zip(order, written):
+        out.setdefault(g.corner, []).append(M.Part(g.corner, T.CORNERS[g.corner]["vdd"], spice.read_raw(raw), g.insts))
+    return out
 
 
-def results(corner: str, mc: _Multi, dut: Path, area: float | None) -> dict:
-    """Measured results of one corner, in Liberty units (ns, pF) and report units (fJ, V)."""
-    v = mc.v
-    ep = mc.part("energy")
-    energy = {it.name: ep.energy(it) for it in ep.byk["energy"]}
-    func = ep.functional()
-    hi = min(c["hi_rail_min"] for c in func)
-    lo = max(max(c["lo_rail_max"], 0.0) for c in func)
-    res = {"corner": corner, "vdd": v, "temp": T.CORNERS[corner]["temp"], "lib": T.CORNERS[corner]["lib"],
-           "dut": str(dut), "dut_name": Path(dut).name, "area_um2": area,
-           "energy": energy, "functional": func,
-           "swing": {"hi_min_v": hi, "lo_max_v": lo, "hi_min_frac": hi / v, "lo_max_frac": lo / v,
-                     "hi_req_frac": M.HI_FRAC, "lo_req_frac": M.LO_FRAC}}
-    try:
-        lp = mc.part("delay")
-    except InputError:
+def _parts(parts, kind, cell):
+    return [p for p in parts if p.of(kind, cell)]
+
+
+def cell_results(corner: str, parts: list[M.Part], cell: str, dut: Path, area: float | None) -> dict:
+    """Measured results of one cell at one corner, in Liberty units (ns, pF) and report units (fJ, V)."""
+    v = T.CORNERS[corner]["vdd"]
+    c = CL.get(cell)
+    res = {"cell": cell, "dut": str(dut), "dut_name": Path(dut).name, "area_um2": area}
+    for kind, key in (("seq", "energy"), ("chain", "chain")):
+        e = {}
+        for p in _parts(parts, kind, cell):
+            for it in p.of(kind, cell):
+                e[B.ftag(it.meta["freq"])] = p.energy(it)
+        if e:
+            res[key] = dict(sorted(e.items(), key=lambda kv: float(kv[0][:-3])))
+    func = [s for p in parts for s in p.functional() if s["cell"] == cell]
+    if func:
+        hi = min(s["hi_rail_min"] for s in func)
+        lo = max(max(s["lo_rail_max"], 0.0) for s in func)
+        res["functional"] = func
+        res["swing"] = {"hi_min_v": hi, "lo_max_v": lo, "hi_min_frac": hi / v, "lo_max_frac": lo / v,
+                        "hi_req_frac": M.HI_FRAC, "lo_req_frac": M.LO_FRAC}
+    if not _parts(parts, "delay", cell):
         return res
-    dl = lp.delays()
+    dl = {}
+    for p in _parts(parts, "delay", cell):
+        dl.update(p.delays(cell))
     nr, nl = len(B.RAMPS_NS), len(B.LOADS_FF)
+    if set(dl) != {(i, j) for i in range(nr) for j in range(nl)}:
+        raise InputError(f"{corner} {cell}: incomplete delay table")
     d = {"pc_transition_ns": [round((B.SLEW_HI - B.SLEW_LO) * r, 6) for r in B.RAMPS_NS],
-         "pc_quarter_ns": list(B.RAMPS_NS), "load_pf": [c / 1000 for c in B.LOADS_FF]}
+         "pc_quarter_ns": list(B.RAMPS_NS), "load_pf": [x / 1000 for x in B.LOADS_FF]}
     for rail, bit in (("out", 1), ("outb", 0)):
         d[f"{rail}_delay_ns"] = [[dl[(i, j)][bit]["delay"] / B.NS for j in range(nl)] for i in range(nr)]
         d[f"{rail}_transition_ns"] = [[dl[(i, j)][bit]["slew"] / B.NS for j in range(nl)] for i in range(nr)]
+        d[f"{rail}_worst_inputs"] = [[dl[(i, j)][bit]["in_delay"] for j in range(nl)] for i in range(nr)]
     res["delay"] = d
+    fails = [f for x in dl.values() for b in (1, 0) for f in x[b]["fail"]]
+    if fails:
+        res["delay_failures"] = fails
     for kind in ("setup", "hold"):
-        con = lp.constraints(kind)
-        res[kind] = {str(b): [con[(i, b)][0] / B.NS for i in range(nr)] for b in (1, 0)}
-        res[kind + "_status"] = {str(b): [con[(i, b)][1] for i in range(nr)] for b in (1, 0)}
-        bad = [k for k, v in con.items() if v[1] == "fails-at-nominal"]
-        if bad:
-            res[kind + "_fails_at_nominal"] = [list(k) for k in bad]
-    pins = lp.pins()
+        con = {}
+        for p in _parts(parts, kind, cell):
+            con.update(p.constraints(kind, cell))
+        res[kind] = {x: {str(b): [con[(pi, i, b)][0] / B.NS for i in range(nr)] for b in (1, 0)}
+                     for pi, x in enumerate(c.inputs)}
+        res[kind + "_status"] = {x: {str(b): [con[(pi, i, b)][1] for i in range(nr)] for b in (1, 0)}
+                                 for pi, x in enumerate(c.inputs)}
+        bad = [[kind, c.inputs[k[0]], B.RAMPS_NS[k[1]], k[2]] for k, val in con.items() if val[1] == "fails-at-nominal"]
+        res.setdefault("fails_at_nominal", []).extend(bad)
+        nom = min(val[2][0][1] for val in con.values())    # margin of the unshifted sweep point
+        res["nominal_margin_v"] = min(res.get("nominal_margin_v", nom), nom)
+    pins = [p.pins(cell) for p in _parts(parts, "cap", cell)][0]
     res["pins"] = {k + "_pf": pins[k] / 1e-12 for k in pins}
     return res
 
 
-def functional_mismatches(res: dict, model_samples: list[dict]) -> list[str]:
+def results(corner: str, parts: list[M.Part], cells: list[str], duts: dict[str, Path],
+            areas: dict[str, float | None]) -> dict:
+    c = T.CORNERS[corner]
+    return {"corner": corner, "vdd": c["vdd"], "temp": c["temp"], "lib": c["lib"],
+            "cells": {cell: cell_results(corner, parts, cell, duts[cell], areas.get(cell)) for cell in cells}}
+
+
+def functional_mismatches(corner: str, res_cell: dict, model_samples: list[dict]) -> list[str]:
     """Compare ngspice hold samples with the Verilog model's samples, cycle by cycle."""
     bad = []
-    spice_s = [(c["inst"], c["k"], c["out"], c["outb"]) for c in res["functional"]]
     model = {(m["inst"], m["k"]): (m["out"], m["outb"]) for m in model_samples}
-    for inst, k, o, ob in spice_s:
-        mo = model.get((inst, k))
+    for s in res_cell.get("functional", []):
+        mo = model.get((s["inst"], s["k"]))
         if mo is None:
-            bad.append(f"{inst} cycle {k}: no model sample")
-        elif (o, ob) != mo:
-            bad.append(f"{res['corner']} {inst} cycle {k}: ngspice OUT/OUTB={o}{ob}, model {mo[0]}{mo[1]}")
+            bad.append(f"{s['inst']} cycle {s['k']}: no model sample")
+        elif (s["out"], s["outb"]) != mo:
+            bad.append(f"{corner} {s['inst']} cycle {s['k']} inputs {s['in']}: ngspice OUT/OUTB="
+                       f"{s['out']}{s['outb']}, model {mo[0]}{mo[1]}")
     return bad
-
-
-def stats_table(res: dict) -> list[tuple[str, float]]:
-    """Flat metric rows of a corner: char__<corner>__<name>."""
-    c = res["corner"]
-    rows = []
-    for name, e in res["energy"].items():
-        tag = name[1:]  # e10m -> 10m
-        rows += [(f"char__{c}__eav_fj__{tag}hz", e["eav_fj"]), (f"char__{c}__ned_pct__{tag}hz", e["ned_pct"]),
-                 (f"char__{c}__nsd_pct__{tag}hz", e["nsd_pct"]),
-                 (f"char__{c}__energy_noise_fj__{tag}hz", e["repeat_spread_fj"])]
-    rows += [(f"char__{c}__swing_hi_frac", res["swing"]["hi_min_frac"]),
-             (f"char__{c}__swing_lo_frac", res["swing"]["lo_max_frac"])]
-    if "delay" in res:
-        d = res["delay"]
-        i = B.RAMPS_NS.index(B.NOM_RAMP_NS)
-        j = B.LOADS_FF.index(B.NOM_LOAD_FF)
-        rows += [(f"char__{c}__out_rise_delay_ps", d["out_delay_ns"][i][j] * 1000),
-                 (f"char__{c}__outb_rise_delay_ps", d["outb_delay_ns"][i][j] * 1000),
-                 (f"char__{c}__out_transition_ps", d["out_transition_ns"][i][j] * 1000),
-                 (f"char__{c}__setup_ps", max(res["setup"]["1"][i], res["setup"]["0"][i]) * 1000),
-                 (f"char__{c}__hold_ps", max(res["hold"]["1"][i], res["hold"]["0"][i]) * 1000),
-                 (f"char__{c}__cap_a_ff", res["pins"]["A_pf"] * 1000),
-                 (f"char__{c}__cap_pc_ff", res["pins"]["PC_pf"] * 1000)]
-    return rows

@@ -1,6 +1,6 @@
 """ngspice plumbing for characterisation: kit look-up, deck run, binary raw-file reader.
 
-One ngspice process per corner, one thread each (`.spiceinit`: num_threads=1), as the signoff notes say.
+One ngspice process per deck, one thread each (`.spiceinit`: num_threads=1), as the signoff notes say.
 """
 from __future__ import annotations
 
@@ -54,15 +54,23 @@ def finish(proc: subprocess.Popen, deck: Path, raw: Path) -> None:
         raise InputError(f"ngspice failed on {deck}: {first.strip()} (log {log})")
 
 
-def run(decks: list[Path], raws: list[Path]) -> None:
-    """Run decks side by side (one process, one thread each) and wait for all of them."""
-    procs = [start(d) for d in decks]
-    errors = []
-    for p, d, r in zip(procs, decks, raws):
+JOBS = 2   # ngspice processes side by side (one thread each): the CI machine has 2 cores
+
+
+def run(decks: list[Path], raws: list[Path], jobs: int = JOBS) -> None:
+    """Run decks, at most `jobs` ngspice processes at once (one thread each), started in the order
+    given (put the longest first); wait for all of them. The first failure is raised at the end."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(dr):
+        d, r = dr
         try:
-            finish(p, d, r)
+            finish(start(d), d, r)
         except InputError as exc:
-            errors.append(exc)
+            return exc
+        return None
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        errors = [e for e in pool.map(one, zip(decks, raws)) if e is not None]
     if errors:
         raise errors[0]
 

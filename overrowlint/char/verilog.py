@@ -1,16 +1,18 @@
-"""Dual-rail Verilog model of orl12t SAL cells, generated from the Liberty file, and its Icarus run.
+"""Dual-rail Verilog models of the orl12t SAL cells, generated from overrowlint/cells.py (function,
+ports) and the Liberty file (delays), and their Icarus run on the characterisation stimulus.
 
-Model of orl12t__salbuf_1 (OUT = A, OUTB = AB = not A):
-  * on the PC rising edge (evaluate) the dual-rail input is sampled:
-      A AB = 1 0 -> OUT OUTB = 1 0;  0 1 -> 0 1;
-      0 0 (no data: both rails low) -> X X;  1 1 (both rails high, not a dual-rail code) -> X X;
-      any X/Z on A or AB -> X X.
+Model of a SAL cell with logical inputs X1..Xn (pairs (X, XB)) and OUT = f(X1..Xn), OUTB = not f:
+  * on the PC rising edge (evaluate) every dual-rail input pair is sampled:
+      a pair is valid when it is 10 (= 1) or 01 (= 0); when every pair is valid, OUT OUTB = f, not f;
+      when any pair is 00 (no data: both rails low), 11 (both rails high, not a dual-rail code) or holds
+      an X/Z -> OUT OUTB = X X.
   * on the PC falling edge (recover) both rails return to zero (the spacer 0 0).
     The analog cell only brings the winning rail to about half of VPC in recover and to 0 in the
     next idle phase; the model abstracts this: its outputs are meaningful in the hold phase.
-  * specify: PC rising -> OUT/OUTB delays = Liberty cell_rise / cell_fall at the nominal table point
-    (PC quarter period NOM_RAMP_NS, load NOM_LOAD_FF) of the typical corner; setup / hold checks from
-    the Liberty setup_rising / hold_rising tables (Icarus ignores timing checks; other simulators use them).
+  * specify: PC rising -> OUT/OUTB delays = Liberty cell_rise / cell_fall of that cell at the nominal
+    table point (PC quarter period NOM_RAMP_NS, load NOM_LOAD_FF) of the typical corner; setup / hold
+    checks per input rail from its setup_rising / hold_rising tables (the worse of rise and fall;
+    Icarus ignores timing checks; other simulators use them).
 """
 from __future__ import annotations
 
@@ -18,16 +20,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .. import template as T
+from .. import cells as CL
 from ..errors import InputError, NoKitError
 from . import bench as B
 from . import libfile
 
-CELL = T.cell_name("salbuf", 1)
 
-
-def _nominal(libpath, pin, group, timing_type="rising_edge"):
-    i1, i2, vals = libfile.table(libpath, pin, group, timing_type)
+def _nominal(libpath, pin, group, timing_type="rising_edge", cell=None):
+    i1, i2, vals = libfile.table(libpath, pin, group, timing_type, cell)
     tr = (B.SLEW_HI - B.SLEW_LO) * B.NOM_RAMP_NS
     i = min(range(len(i1)), key=lambda k: abs(i1[k] - tr))
     if i2 is None:
@@ -36,77 +36,106 @@ def _nominal(libpath, pin, group, timing_type="rising_edge"):
     return vals[i][j]
 
 
-def write_model(libpath: Path, path: Path) -> Path:
+def module(libpath: Path, cell: str) -> str:
+    """The Verilog module of one SAL cell."""
+    c = CL.get(cell)
+    sig = [p for p in c.ports if p not in CL.SUPPLY_PORTS]
+    ins = [p for pair in c.pairs for p in pair]
+    d = {p: (_nominal(libpath, p, "cell_rise", cell=cell), _nominal(libpath, p, "cell_fall", cell=cell))
+         for p in ("OUT", "OUTB")}
+    ok = [f"{x.lower()}_ok" for x in c.inputs]
+    L = ["`celldefine", f"module {cell} ({', '.join(sig)}", "`ifdef USE_POWER_PINS",
+         f"  , {', '.join(CL.SUPPLY_PORTS)}", "`endif", ");",
+         f"  input {', '.join(ins)}, PC;", "  output OUT, OUTB;",
+         "`ifdef USE_POWER_PINS", f"  inout {', '.join(CL.SUPPLY_PORTS)};", "`endif",
+         f"  // {c.what}",
+         "  reg out_q, outb_q;", "  initial begin out_q = 1'b0; outb_q = 1'b0; end",
+         "  // a pair is a dual-rail code when it is 10 (= 1) or 01 (= 0); 00, 11, X, Z are not"]
+    for (x, xb), w in zip(c.pairs, ok):
+        L.append(f"  wire {w} = ({{{x}, {xb}}} === 2'b10) || ({{{x}, {xb}}} === 2'b01);")
+    f = c.expression
+    L += ["  always @(posedge PC)",
+          f"    if ({' && '.join(ok)}) begin out_q = {f}; outb_q = !({f}); end",
+          "    else begin out_q = 1'bx; outb_q = 1'bx; end",
+          "  always @(negedge PC) begin out_q = 1'b0; outb_q = 1'b0; end",
+          "  buf (OUT, out_q);", "  buf (OUTB, outb_q);", "  specify",
+          f"    specparam t_out_rise = {d['OUT'][0]:.5f}, t_out_fall = {d['OUT'][1]:.5f};",
+          f"    specparam t_outb_rise = {d['OUTB'][0]:.5f}, t_outb_fall = {d['OUTB'][1]:.5f};"]
+    for p in ins:
+        su = max(_nominal(libpath, p, g, "setup_rising", cell) for g in ("rise_constraint", "fall_constraint"))
+        ho = max(_nominal(libpath, p, g, "hold_rising", cell) for g in ("rise_constraint", "fall_constraint"))
+        L.append(f"    specparam t_setup_{p} = {su:.5f}, t_hold_{p} = {ho:.5f};")
+    L += [f"    (posedge PC => (OUT +: {f})) = (t_out_rise, t_out_fall);",
+          f"    (posedge PC => (OUTB -: {f})) = (t_outb_rise, t_outb_fall);",
+          "    (negedge PC => (OUT +: 1'b0)) = (0, 0);",
+          "    (negedge PC => (OUTB +: 1'b0)) = (0, 0);"]
+    L += [f"    $setuphold(posedge PC, {p}, t_setup_{p}, t_hold_{p});" for p in ins]
+    L += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(L)
+
+
+def write_model(libpath: Path, path: Path, cells: list[str] | None = None) -> Path:
+    """orl12t.v: one module per SAL cell (default: every SAL cell of the Liberty file)."""
     libpath = Path(libpath)
-    d = {p: (_nominal(libpath, p, "cell_rise"), _nominal(libpath, p, "cell_fall")) for p in ("OUT", "OUTB")}
-    su = max(_nominal(libpath, "A", g, "setup_rising") for g in ("rise_constraint", "fall_constraint"))
-    ho = max(_nominal(libpath, "A", g, "hold_rising") for g in ("rise_constraint", "fall_constraint"))
-    txt = f"""// {Path(path).name}: dual-rail models of the orl12t secure adiabatic cells.
-// Generated by `overrowlint char` from {libpath.name} (delays at PC quarter period {B.NOM_RAMP_NS} ns,
-// load {B.NOM_LOAD_FF} fF). Do not edit: regenerate.
-// Dual-rail code of an input pair (A, AB): 10 = 1, 01 = 0; 00 (no data) and 11 (invalid) give X X.
-// Outputs are sampled on the PC rising edge and return to zero (00) on the PC falling edge.
-`timescale 1ns/1ps
-`celldefine
-module {CELL} (A, AB, PC, OUT, OUTB
-`ifdef USE_POWER_PINS
-  , VGND, VNB, VPB, VPWR
-`endif
-);
-  input A, AB, PC;
-  output OUT, OUTB;
-`ifdef USE_POWER_PINS
-  inout VGND, VNB, VPB, VPWR;
-`endif
-  reg out_q, outb_q;
-  initial begin out_q = 1'b0; outb_q = 1'b0; end
-  always @(posedge PC)
-    case ({{A, AB}})
-      2'b10: begin out_q = 1'b1; outb_q = 1'b0; end
-      2'b01: begin out_q = 1'b0; outb_q = 1'b1; end
-      default: begin out_q = 1'bx; outb_q = 1'bx; end  // 00, 11, X, Z
-    endcase
-  always @(negedge PC) begin out_q = 1'b0; outb_q = 1'b0; end
-  buf (OUT, out_q);
-  buf (OUTB, outb_q);
-  specify
-    specparam t_out_rise = {d['OUT'][0]:.5f}, t_out_fall = {d['OUT'][1]:.5f};
-    specparam t_outb_rise = {d['OUTB'][0]:.5f}, t_outb_fall = {d['OUTB'][1]:.5f};
-    specparam t_setup = {su:.5f}, t_hold = {ho:.5f};
-    (posedge PC => (OUT +: A)) = (t_out_rise, t_out_fall);
-    (posedge PC => (OUTB +: AB)) = (t_outb_rise, t_outb_fall);
-    (negedge PC => (OUT +: 1'b0)) = (0, 0);
-    (negedge PC => (OUTB +: 1'b0)) = (0, 0);
-    $setuphold(posedge PC, A, t_setup, t_hold);
-    $setuphold(posedge PC, AB, t_setup, t_hold);
-  endspecify
-endmodule
-`endcelldefine
-"""
+    cells = cells or [c for c in libfile.cell_names(libpath) if c in CL.SAL_CELLS]
+    txt = [f"// {Path(path).name}: dual-rail models of the orl12t secure adiabatic cells.",
+           f"// Generated by `overrowlint char` from overrowlint/cells.py (function) and {libpath.name}",
+           f"// (delays at PC quarter period {B.NOM_RAMP_NS} ns, load {B.NOM_LOAD_FF} fF). Do not edit: regenerate.",
+           "// Dual-rail code of an input pair (X, XB): 10 = 1, 01 = 0; 00 (no data), 11 (invalid) or X/Z on",
+           "// any pair give X X. Outputs are sampled on the PC rising edge and return to zero (00) on the",
+           "// PC falling edge.",
+           "`timescale 1ns/1ps", ""]
+    txt += [module(libpath, c) for c in cells]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(txt)
+    path.write_text("\n".join(txt))
     return path
 
 
-def _events(insts) -> list[tuple[float, str]]:
-    """Logic events of the bench stimulus: each ideal source crosses VPC/2 at its ramp midpoint."""
-    ev = []
+def _crossings(pts) -> list[tuple[float, int]]:
+    out = []
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if (v0 - 0.5) * (v1 - 0.5) < 0:
+            out.append((t0 + (0.5 - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else 0))
+    return out
+
+
+def _bench(insts) -> tuple[list[str], list[tuple[float, str]]]:
+    """Declarations and logic events of the bench stimulus: each ideal source crosses VPC/2 at its
+    ramp midpoint. A chain bench instantiates its salbuf drivers (on PC0, one phase earlier)."""
+    decl, ev = [], []
+    drv = CL.get(B.DRIVER)
     for n, it in enumerate(insts):
-        for sig, pts in ((f"pc{n}", it.pc_pwl(1.0)), (f"a{n}", it.rail_pwl(1.0, 1)), (f"ab{n}", it.rail_pwl(1.0, 0))):
-            for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
-                if (v0 - 0.5) * (v1 - 0.5) < 0:
-                    tm = t0 + (0.5 - v0) * (t1 - t0) / (v1 - v0)
-                    ev.append((tm / B.NS, f"{sig} = 1'b{1 if v1 > v0 else 0};"))
-        for k in range(len(it.bits)):
+        c = it.c
+        lead = 1 if it.kind == "chain" else 0
+        srcs = [(f"pc{n}", it.pc_pwl(1.0))]
+        if lead:
+            srcs.append((f"pcd{n}", it.pc_pwl(1.0, lead=1)))
+        for i, (x, xb) in enumerate(c.pairs):
+            srcs += [(f"{x.lower()}{n}", it.rail_pwl(1.0, i, 1, lead)), (f"{xb.lower()}{n}", it.rail_pwl(1.0, i, 0, lead))]
+        decl.append("  reg " + ", ".join(f"{s} = 1'b0" for s, _ in srcs) + ";")
+        decl.append(f"  wire out{n}, outb{n};")
+        conn = []
+        for x, xb in c.pairs:
+            if lead:
+                decl.append(f"  wire d{x.lower()}{n}, d{xb.lower()}{n};")
+                decl.append(f"  {drv.name} ud{x.lower()}{n} (.A({x.lower()}{n}), .AB({xb.lower()}{n}), .PC(pcd{n}), "
+                            f".OUT(d{x.lower()}{n}), .OUTB(d{xb.lower()}{n}));")
+                conn += [f".{x}(d{x.lower()}{n})", f".{xb}(d{xb.lower()}{n})"]
+            else:
+                conn += [f".{x}({x.lower()}{n})", f".{xb}({xb.lower()}{n})"]
+        decl.append(f"  {c.name} u{n} ({', '.join(conn)}, .PC(pc{n}), .OUT(out{n}), .OUTB(outb{n}));")
+        for s, pts in srcs:
+            ev += [(t / B.NS, f"{s} = 1'b{b};") for t, b in _crossings(pts)]
+        for k in range(len(it.seq)):
             tm = it.te(k) + 1.5 * it.q
             ev.append((tm / B.NS, f'$display("S {it.name} {k} %b %b", out{n}, outb{n});'))
     ev.sort(key=lambda e: e[0])
-    return ev
+    return decl, ev
 
 
 def simulate(model: Path, insts, work: Path) -> list[dict]:
-    """Run the model on the bench's stimulus with Icarus; hold-phase samples per instance and cycle."""
+    """Run the model on the benches' stimulus with Icarus; hold-phase samples per instance and cycle."""
     for exe in ("iverilog", "vvp"):
         if not shutil.which(exe):
             raise NoKitError(f"{exe} not found on PATH")
@@ -115,13 +144,10 @@ def simulate(model: Path, insts, work: Path) -> list[dict]:
         raise InputError(f"{model}: Verilog model not found")
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    L = ["`timescale 1ns/1ps", "module tb;"]
-    for n, _ in enumerate(insts):
-        L += [f"  reg pc{n} = 1'b0, a{n} = 1'b0, ab{n} = 1'b0;", f"  wire out{n}, outb{n};",
-              f"  {CELL} u{n} (.A(a{n}), .AB(ab{n}), .PC(pc{n}), .OUT(out{n}), .OUTB(outb{n}));"]
-    L.append("  initial begin")
+    decl, ev = _bench(insts)
+    L = ["`timescale 1ns/1ps", "module tb;"] + decl + ["  initial begin"]
     now = 0.0
-    for t, stmt in _events(insts):
+    for t, stmt in ev:
         if t > now:
             L.append(f"    #{t - now:.6f};")
             now = t

@@ -1,6 +1,8 @@
-"""Characterisation of orl12t__salbuf_1: function vs Icarus, swing, Liberty regeneration, one arc
-re-simulated, damaged inputs caught. Kit-dependent tests FAIL with 'nokit' when the kit is missing.
-Run time: one full char run (both corners side by side, ~1 min), one arc, one damaged function run."""
+"""Characterisation of every orl12t SAL cell: function vs Icarus, swing, nominal timing, Liberty and
+report regeneration, energy figures, STA of the proof block, one arc re-simulated per cell, damaged
+inputs caught. Kit-dependent tests FAIL with 'nokit' when the kit is missing.
+Run time (2 cores): one extraction of the SAL cells (~10 s), one full char run (29 ngspice decks, two
+processes side by side, ~5 min), one arc per cell (~10 s), two function-only runs of one cell (~10 s each)."""
 from __future__ import annotations
 
 import json
@@ -13,17 +15,20 @@ from pathlib import Path
 
 import pytest
 
+from overrowlint import cells as CL
 from overrowlint import template as T
 from overrowlint.errors import InputError, NoKitError
 from overrowlint.char import bench as B
-from overrowlint.char import cmd, compare_cmd, libfile, measure, verilog
+from overrowlint.char import cmd, compare_cmd, libfile, report, verilog
+from overrowlint.char import run as charrun
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "char"
 LIBDIR = ROOT / "lib" / "orl12t"
-SCHEM = ROOT / "cells" / "orl12t__salbuf_1" / "orl12t__salbuf_1.spice"
+REPORT = ROOT / "reports" / "char.json"
 WORK = ROOT / "build" / "char" / "test"
 LIBS = {c: libfile.lib_path(LIBDIR, c) for c in T.CORNERS}
+SAL = list(CL.SAL_CELLS)
 
 
 def _kit():
@@ -31,41 +36,50 @@ def _kit():
         from overrowlint.char import spice
         spice.kit_lib()
         spice.ngspice_exe()
-        for exe in ("iverilog", "vvp", "sta"):
+        for exe in ("iverilog", "vvp", "sta", "magic"):
             if not shutil.which(exe):
                 raise NoKitError(f"{exe} not found on PATH")
     except NoKitError as exc:
         pytest.fail(str(exc), pytrace=False)
 
 
-def extracted() -> Path:
-    """The device under test: Magic's extraction with parasitic capacitance of the cell generated
-    from the current sources (the post-layout netlist, as `make check` characterises it)."""
-    pex = WORK / "extract" / "orl12t__salbuf_1_pex.spice"
-    if not pex.is_file():
+_EXTRACTED: dict[str, Path] = {}
+
+
+def extracted() -> dict[str, Path]:
+    """The devices under test: Magic's extraction with parasitic capacitance of every SAL cell as the
+    generator draws it from the current sources (the post-layout netlists, as `make check` uses them)."""
+    if not _EXTRACTED:
         from overrowlint.gen import library
         from overrowlint.signoff import extract
-        gds = library.write(WORK / "extract" / "orl12t.gds")
-        extract.extract_cell(gds, "orl12t__salbuf_1", SCHEM, WORK / "extract", WORK / "extract" / "run")
-    return pex
+        missing = [c for c in SAL if c not in library.GENERATORS]
+        assert not missing, f"no layout generator for {missing}"
+        d = WORK / "extract"
+        shutil.rmtree(d, ignore_errors=True)   # extract from the current sources
+        src = library.build(SAL)
+        for c in SAL:   # as `overrowlint lvs` does: the cell alone in its GDS, then Magic
+            g = extract.write_cell_gds(src, c, d / "run" / c / f"{c}.gds")
+            _, pex = extract.extract_cell(g, c, charrun.schematic(c), d, d / "run")
+            _EXTRACTED[c] = pex
+    return dict(_EXTRACTED)
 
 
 def _args(**kw):
-    a = dict(corners=list(T.CORNERS), dut=None, libdir=WORK / "regen", report_dir=WORK / "regen",
-             work=None, gds=None, function_only=False, model=None)
+    a = dict(cells=SAL, corners=list(T.CORNERS), extract_dir=None, schematic=False, dut=[],
+             libdir=WORK / "regen", report_dir=WORK / "regen", work=WORK / "regen" / "run", gds=None,
+             function_only=False, model=None, jobs=2)
     a.update(kw)
-    if a["dut"] is None:
-        a["dut"] = extracted()
+    if a["extract_dir"] is None:
+        a["extract_dir"] = extracted()[SAL[0]].parent
     return Namespace(**a)
 
 
 @pytest.fixture(scope="module")
 def regen():
-    """One full characterisation of the extracted cell into build/char/test/regen (never into lib/)."""
+    """One full characterisation of the extracted cells into build/char/test/regen (never into lib/)."""
     _kit()
-    shutil.rmtree(WORK / "extract", ignore_errors=True)   # extract from the current sources
     out = cmd.characterise(_args())
-    cmd.write_report(out, WORK / "regen")
+    report.write(out, WORK / "regen", WORK / "regen" / "run")
     return out
 
 
@@ -73,84 +87,133 @@ def _check(out, name):
     for c in out["checks"]:
         if c["name"] == name:
             return c
-    raise AssertionError(f"no check {name}")
+    raise AssertionError(f"no check {name} (checks: {[c['name'] for c in out['checks']]})")
 
 
+@pytest.mark.parametrize("cell", SAL)
 @pytest.mark.parametrize("corner", list(T.CORNERS))
-def test_function_matches_icarus_model(regen, corner):
-    c = _check(regen, f"char__{corner}__function")
+def test_function_matches_icarus_model(regen, corner, cell):
+    c = _check(regen, f"char__{corner}__{B.short(cell)}__function")
     assert c["ok"], c["detail"]
-    res = regen["corners"][corner]
-    # every input transition was simulated and sampled
-    trans = {f"{a}->{b}" for a, b in zip(B.E_BITS, B.E_BITS[1:])}
-    assert trans == {"0->0", "0->1", "1->0", "1->1"}
-    assert len(res["functional"]) == len(B.E_BITS) * len(B.E_FREQS)
+    res = regen["corners"][corner]["cells"][cell]
+    n = len(CL.get(cell).inputs)
+    # every input transition was simulated and sampled, at every frequency
+    for inst in {s["inst"] for s in res["functional"] if "_e" in s["inst"]}:
+        ins = [s["in"] for s in res["functional"] if s["inst"] == inst]
+        assert len(set(zip(ins, ins[1:]))) == 4 ** n, inst
     assert all(s["out"] in "01" and s["outb"] in "01" for s in res["functional"])
+    assert all(s["out"] != s["outb"] for s in res["functional"])
 
 
+@pytest.mark.parametrize("cell", SAL)
 @pytest.mark.parametrize("corner", list(T.CORNERS))
-def test_swing(regen, corner):
-    s = regen["corners"][corner]["swing"]
-    assert s["hi_min_frac"] >= measure.HI_FRAC == 0.9
-    assert s["lo_max_frac"] <= measure.LO_FRAC == 0.1
+def test_swing_and_nominal_timing(regen, corner, cell):
+    """Swing (>= 0.9 VPC high, <= 0.1 VPC low over the hold phase) and the nominal timing margin: met,
+    or owed in UNMET.md with the value measured now."""
+    s = B.short(cell)
+    for fig in ("swing_hi_frac", "swing_lo_frac", "nominal_margin_v"):
+        c = _check(regen, f"char__{corner}__{s}__{fig}")
+        assert c["status"] in ("PASS", "OWED"), c["detail"]
+    sw = regen["corners"][corner]["cells"][cell]["swing"]
+    assert sw["hi_req_frac"] == 0.9 and sw["lo_req_frac"] == 0.1
 
 
 @pytest.mark.parametrize("corner", list(T.CORNERS))
 def test_regenerated_liberty_equals_committed(regen, corner):
     assert LIBS[corner].is_file(), f"committed {LIBS[corner]} missing"
     new = libfile.lib_path(WORK / "regen", corner)
+    assert libfile.cell_names(new) == SAL
     bad = libfile.compare(LIBS[corner], new)
     assert not bad, bad[:10]
 
 
+def test_regenerated_report_equals_committed(regen):
+    assert REPORT.is_file(), f"committed {REPORT} missing"
+    bad = report.compare(REPORT, WORK / "regen" / "char.json")
+    assert not bad, bad[:10]
+    r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "charcompare", str(REPORT),
+                        str(WORK / "regen" / "char.json")], capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 0, r.stdout[-2000:]
+
+
 def test_energy_figures_reported(regen):
-    for corner, res in regen["corners"].items():
-        for name, e in res["energy"].items():
-            assert set(e["per_transition_fj"]) == {"0->0", "0->1", "1->0", "1->1"}
-            assert 0 < e["eav_fj"] < 1000
-            assert 0 <= e["ned_pct"] < 100 and 0 <= e["nsd_pct"] < 100
-    js = json.loads((WORK / "regen" / "char_report.json").read_text())
-    assert "char__tt__eav_fj__100mhz" in js["metrics"]
-    png = (WORK / "regen" / "char_energy.png").read_bytes()
+    """Table I: per-transition energy of all 16 transitions (4 for NOT/BUF) at 1, 10 and 100 MHz, total
+    and PC-only, both windows; chain bench; noise floor at least 10x below the %NED target; the figures
+    to reach judged (PASS or OWED)."""
+    res = regen["corners"][B.E_CORNER]["cells"]
+    js = json.loads((WORK / "regen" / "char.json").read_text())
+    for cell in SAL:
+        n = len(CL.get(cell).inputs)
+        s = B.short(cell)
+        assert set(res[cell]["energy"]) == {B.ftag(f) for f in B.E_FREQS}
+        assert set(res[cell]["chain"]) == {B.ftag(f) for f in B.CHAIN_FREQS}
+        for ftag, e in res[cell]["energy"].items():
+            for var in ("total", "eval", "pc", "pc_eval"):
+                x = e[var]
+                assert len(x["per_transition_fj"]) == 4 ** n and x["repeats"] >= 1
+                assert 0 < x["eav_fj"] < 1000 and 0 <= x["ned_pct"] < 100
+                assert x["nsd_pop_pct"] == pytest.approx(x["nsd_pct"] * (4 ** n) ** 0.5, rel=1e-9)
+                assert x["repeat_spread_fj"] <= 0.1 * cmd.TARGET_NED_PCT / 100 * x["eav_fj"], (cell, ftag, var)
+            for var in ("total", "pc"):
+                for fig in ("eav_fj", "ned_pct", "nsd_pct", "nsd_pop_pct", "noise_fj"):
+                    assert report.metric(B.E_CORNER, cell, ftag, var, fig) in js["metrics"]
+                    assert report.metric(B.E_CORNER, cell, ftag, var, fig, "chain") in js["metrics"]
+        for var in cmd.TARGET_VARIANTS:
+            for fig in ("ned_pct", "nsd_pct"):
+                name = f"char__tt__{s}__10MHz__{'pc_' if var == 'pc' else ''}{fig}"
+                assert _check(regen, name)["status"] in ("PASS", "OWED")
+    md = (WORK / "regen" / "char.md").read_text()
+    assert "paper %NED" in md and "evaluate-start" in md and "%NSD pop" in md
+    png = (WORK / "regen" / "run" / "char_energy.png").read_bytes()
     assert png.startswith(b"\x89PNG\r\n\x1a\n")
 
 
 @pytest.mark.parametrize("corner", list(T.CORNERS))
-def test_sta_chain(regen, corner):
-    """Setup and hold slack of the four-phase chain >= 0, or owed in UNMET.md with today's value."""
+def test_sta_block(regen, corner):
+    """Setup and hold slack of the proof block salha4 >= 0, or owed in UNMET.md with today's value."""
     r = regen["corners"][corner]["sta"]
-    assert r["checks_reported"] >= 8   # setup + hold per stage input, 4 stages
+    assert r["top"] == "salha4" and r["outputs"] == ["C", "CB", "Y", "YB"]
+    assert r["checks_reported"] >= 44   # setup + hold of each of the 22 input rails of the 8 gates
     for kind in ("setup", "hold"):
-        c = _check(regen, f"char__{corner}__sta_chain4_{kind}")
+        c = _check(regen, f"char__{corner}__sta_{kind}")
         assert c["status"] in ("PASS", "OWED"), c["detail"]
 
 
 def test_verilog_model_from_liberty(regen):
     txt = (WORK / "regen" / "orl12t.v").read_text()
-    _, _, vals = libfile.table(libfile.lib_path(WORK / "regen", "tt"), "OUT", "cell_rise")
     i, j = B.RAMPS_NS.index(B.NOM_RAMP_NS), B.LOADS_FF.index(B.NOM_LOAD_FF)
-    m = re.search(r"t_out_rise = ([0-9.]+)", txt)
-    assert m and abs(float(m.group(1)) - vals[i][j]) < 1e-5
+    for cell in SAL:
+        body = txt[txt.index(f"module {cell} "):]
+        body = body[:body.index("endmodule")]
+        _, _, vals = libfile.table(libfile.lib_path(WORK / "regen", "tt"), "OUT", "cell_rise", cell=cell)
+        m = re.search(r"t_out_rise = ([0-9.]+)", body)
+        assert m and abs(float(m.group(1)) - vals[i][j]) < 1e-5
+        assert CL.get(cell).expression in body
 
 
-def test_one_arc_resimulated():
+def test_one_arc_resimulated_per_cell():
     _kit()
-    r = compare_cmd.resim_arc(LIBS["tt"], "tt", B.NOM_RAMP_NS, B.NOM_LOAD_FF, extracted(), WORK / "arc")
-    for row in r["rows"]:
-        assert row["ok"], row
-        assert row["tol_ns"] == max(0.05 * abs(row["table_ns"]), 0.002)
+    rs = compare_cmd.resim_arcs(LIBS["tt"], "tt", B.NOM_RAMP_NS, B.NOM_LOAD_FF, extracted(), WORK / "arc")
+    assert [r["cell"] for r in rs] == SAL
+    for r in rs:
+        for row in r["rows"]:
+            assert row["ok"], (r["cell"], row)
+            assert row["tol_ns"] == max(0.05 * abs(row["table_ns"]), 0.002)
 
 
 def _damage_lib(case: Path, dest: Path) -> Path:
     d = json.loads((case / "damage.json").read_text())
     src = ROOT / d["source"]
     lines = src.read_text().splitlines()
-    out, pin, in_table = [], None, False
+    out, cell, pin, in_table, done = [], None, None, False, 0
     for ln in lines:
+        m = re.match(r"\s*cell \((\w+)\)", ln)
+        if m:
+            cell = m.group(1)
         m = re.match(r"\s*pin \((\w+)\)", ln)
         if m:
             pin = m.group(1)
-        if pin == d["pin"] and re.match(rf"\s*{d['table']} \(", ln):
+        if cell == d["cell"] and pin == d["pin"] and re.match(rf"\s*{d['table']} \(", ln) and not done:
             in_table = True
         if in_table and "values (" in ln:
             rows = re.findall(r'"([^"]*)"', ln)
@@ -158,8 +221,9 @@ def _damage_lib(case: Path, dest: Path) -> Path:
             vals[d["row"]][d["col"]] *= d["factor"]
             ln = ln[:ln.index("values (")] + "values (" + ", ".join(
                 '"' + ", ".join(f"{v:.5f}" for v in r) + '"' for r in vals) + ");"
-            in_table = False
+            in_table, done = False, done + 1
         out.append(ln)
+    assert done == 1
     dest.parent.mkdir(parents=True, exist_ok=True)
     dest.write_text("\n".join(out) + "\n")
     return dest
@@ -179,6 +243,24 @@ def test_damaged_liberty_caught():
     assert libfile.compare(LIBS["tt"], LIBS["tt"]) == []
 
 
+def test_damaged_report_caught(tmp_path):
+    """A committed-report figure moved beyond its tolerance, or a check status changed, is a difference."""
+    js = json.loads(REPORT.read_text())
+    name = f"char__tt__{B.short(SAL[1])}__10MHz__ned_pct"
+    js["metrics"][name] *= 1.05
+    js["checks"][0]["status"] = "FAIL" if js["checks"][0]["status"] != "FAIL" else "PASS"
+    bad = tmp_path / "char.json"
+    bad.write_text(json.dumps(js))
+    diffs = report.compare(REPORT, bad)
+    assert len(diffs) == 2 and name in diffs[0] and diffs[1].startswith("check ")
+    assert report.compare(REPORT, REPORT) == []
+    (tmp_path / "broken.json").write_text("{\"metrics\": ")
+    r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "charcompare", str(REPORT),
+                        str(tmp_path / "broken.json")], capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 2 and "malformed report JSON" in r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1
+
+
 def test_malformed_liberty_is_input_error():
     case = CASES / "003-malformed-liberty"
     exp = json.loads((case / "expect.json").read_text())
@@ -192,48 +274,111 @@ def test_malformed_liberty_is_input_error():
         libfile.parse(WORK / "no-such.lib")
 
 
-def test_swapped_schematic_fails_function():
-    _kit()
-    case = CASES / "001-a-ab-swapped"
+def _swapped(case: Path) -> tuple[dict, dict, Path]:
     d = json.loads((case / "damage.json").read_text())
     exp = json.loads((case / "expect.json").read_text())
-    text = (ROOT / d["source"]).read_text()
+    src = extracted()[d["cell"]] if d["source"] == "extract" else ROOT / d["source"]
+    text = src.read_text()
     a, b = d["swap_ports"]
-    damaged = re.sub(rf"^(\.subckt\s+\S+\s+){a}\s+{b}\s", rf"\g<1>{b} {a} ", text, flags=re.M)
+    damaged = re.sub(rf"^(\.subckt\s+\S+\s+){a}\s+{b}\s", rf"\g<1>{b} {a} ", text, flags=re.M | re.I)
     assert damaged != text
-    dut = WORK / "swapped" / "orl12t__salbuf_1_swapped.spice"
+    dut = WORK / "swapped" / case.name / f"{d['cell']}_swapped.spice"
     dut.parent.mkdir(parents=True, exist_ok=True)
     dut.write_text(damaged)
-    out = cmd.characterise(_args(corners=["tt"], dut=dut, function_only=True, report_dir=WORK / "swapped",
-                                 libdir=LIBDIR, model=LIBDIR / "orl12t.v"))
+    return d, exp, dut
+
+
+@pytest.mark.parametrize("case", ["001-a-ab-swapped", "004-saland2-a-ab-swapped"])
+def test_swapped_ports_fail_function(case):
+    """A and AB exchanged (salbuf schematic; saland2 post-layout netlist): the function check against the
+    Icarus model fails, the swing checks do not see it."""
+    _kit()
+    d, exp, dut = _swapped(CASES / case)
+    out = cmd.characterise(_args(cells=[d["cell"]], corners=["tt"], dut=[f"{d['cell']}={dut}"],
+                                 function_only=True, libdir=LIBDIR, model=LIBDIR / "orl12t.v",
+                                 report_dir=dut.parent, work=dut.parent / "run"))
     for name in exp["failed_checks"]:
         assert not _check(out, name)["ok"]
     for name in exp["passed_checks"]:
         assert _check(out, name)["ok"]
+    if "mismatching_inputs" in exp:
+        r = out["corners"]["tt"]["cells"][d["cell"]]
+        model = verilog.simulate(LIBDIR / "orl12t.v", [it for g in B.groups([d["cell"]], ["tt"], False, False, False)
+                                                       for it in g.insts], dut.parent / "icarus2")
+        m = {(x["inst"], x["k"]): (x["out"], x["outb"]) for x in model}
+        wrong = {s["in"] for s in r["functional"] if (s["out"], s["outb"]) != m[(s["inst"], s["k"])]}
+        assert sorted(wrong) == exp["mismatching_inputs"]
 
 
-def test_model_dual_rail_x(tmp_path):
-    """Both rails low (no data) and both rails high (invalid) give X X; 10 and 01 give the bit."""
+@pytest.mark.parametrize("cell", SAL)
+def test_model_dual_rail_x(tmp_path, cell):
+    """Every pair valid (10 / 01): OUT OUTB = f, not f; any pair 00 (no data) or 11 (invalid): X X."""
     if not (shutil.which("iverilog") and shutil.which("vvp")):
         pytest.fail("nokit: iverilog/vvp not found on PATH", pytrace=False)
+    c = CL.get(cell)
+    n = len(c.inputs)
+    pins = [p for pair in c.pairs for p in pair]
+    codes = ["10", "01", "00", "11"]
+    combos = [[]]
+    for _ in range(n):
+        combos = [x + [k] for x in combos for k in codes]
+    conn = ", ".join(f".{p}(v[{2 * n - 1 - i}])" for i, p in enumerate(pins))
     tb = tmp_path / "tb.v"
-    tb.write_text("""`timescale 1ns/1ps
-module tb; reg a = 0, ab = 0, pc = 0; wire o, ob;
-  orl12t__salbuf_1 u (.A(a), .AB(ab), .PC(pc), .OUT(o), .OUTB(ob));
-  task cyc(input x, input y); begin a = x; ab = y; #5 pc = 1; #5 $display("R %b%b %b%b", x, y, o, ob); pc = 0; #5; end endtask
-  initial begin cyc(1,0); cyc(0,1); cyc(0,0); cyc(1,1); $finish; end
+    calls = "\n".join(f"    cyc({2 * n}'b{''.join(x)});" for x in combos)
+    tb.write_text(f"""`timescale 1ns/1ps
+module tb; reg [{2 * n - 1}:0] v = 0; reg pc = 0; wire o, ob;
+  {cell} u ({conn}, .PC(pc), .OUT(o), .OUTB(ob));
+  task cyc(input [{2 * n - 1}:0] x); begin v = x; #5 pc = 1; #5 $display("R %b %b%b", x, o, ob); pc = 0; #5; end endtask
+  initial begin
+{calls}
+    $finish;
+  end
 endmodule
 """)
     vvp = tmp_path / "tb.vvp"
     subprocess.run(["iverilog", "-gspecify", "-o", str(vvp), str(tb), str(LIBDIR / "orl12t.v")], check=True)
     r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True)
     got = dict(ln.split()[1:] for ln in r.stdout.splitlines() if ln.startswith("R "))
-    assert got == {"10": "10", "01": "01", "00": "xx", "11": "xx"}
+    assert len(got) == 4 ** n
+    for x in combos:
+        key = "".join(x)
+        if all(k in ("10", "01") for k in x):
+            f = c.evaluate(tuple(1 if k == "10" else 0 for k in x))
+            assert got[key] == f"{f}{1 - f}", key
+        else:
+            assert got[key] == "xx", key
 
 
-def test_missing_netlist_is_input_error():
+def test_bench_sequences():
+    """The de Bruijn sequence bench holds every (previous, next) input pair; the Liberty sweeps every
+    vector at every shift."""
+    for n in (1, 2):
+        for per, part in ((2, 0), (1, 4)):
+            s = B.energy_seq(n, per, part)
+            pairs = list(zip(s[:-2], s[1:-1]))   # counted cycles: 1 .. len-2
+            assert len(set(pairs)) == 4 ** n
+            assert min(pairs.count(p) for p in set(pairs)) == per + (part >= 4 ** n)
+    for it in B.lib_instances(SAL[1], 0, ("setup",)):
+        blocks = {}
+        for k in range(1, len(it.seq)):
+            blocks.setdefault(it.shifts[k], set()).add(it.seq[k])
+        assert len(blocks) == len(B.SETUP_SHIFTS) and all(len(v) == 4 for v in blocks.values())
+
+
+def test_missing_netlist_is_input_error(tmp_path):
     with pytest.raises(InputError, match="not found"):
-        cmd.characterise(_args(corners=["tt"], dut=WORK / "no-such.spice", function_only=True))
+        charrun.dut_paths(SAL, tmp_path / "no-extract")
+    r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "char", "--extract-dir", str(tmp_path / "none"),
+                        "--function-only", "--corners", "tt", "--work", str(tmp_path / "w")],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 2 and "not found" in r.stderr and len(r.stderr.strip().splitlines()) == 1
+
+
+def test_unknown_or_non_sal_cell_is_input_error():
+    with pytest.raises(InputError, match="unknown cell"):
+        charrun.sal_cell("orl12t__nand9_1")
+    with pytest.raises(InputError, match="not a SAL cell"):
+        charrun.sal_cell(T.cell_name("tap", 1))
 
 
 def test_missing_kit_is_nokit(monkeypatch, tmp_path):

@@ -5,4 +5,19 @@ No release is cut while a row remains.
 
 | figure | target | measured now | checked in |
 |---|---|---|---|
-| `char__ss__sta_wns_setup_ns`: setup slack of the four-phase salbuf chain (salchain4 netlist, OpenSTA, post-layout Liberty) at 100 MHz, slow corner ss 1.60 V 100 C. The setup constraint is characterised at the 10 fF limit load; a transistor-level run of the post-layout chain at ss passes (internal stages >= 0.972 VPC, every bit right), so the model is conservative | >= 0 ns | -0.451 ns | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_sta_chain |
+| `char__ss__sta_wns_setup_ns`: setup slack of the proof block salha4 (flows/block/salha4.v: salbuf, saland2, salxor2 on four phases; OpenSTA, post-layout Liberty) at 100 MHz, slow corner ss 1.60 V 100 C. At ss 100 MHz the 2-input cells do not meet the swing criteria even at nominal input timing (rows below), so their setup tables hold the full quarter period (2.5 ns) | >= 0 ns | -0.47 ns | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_sta_block |
+| `char__ss__saland2__swing_hi_frac`: smallest high-rail level over the hold phase, post-layout saland2, ss 1.60 V 100 C, 100 MHz, 10 fF per rail (worst cycle of the 16-transition bench; 10 MHz and 1 MHz meet it) | >= 0.9 VPC | 0.86 VPC | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_swing_and_nominal_timing |
+| `char__ss__salxor2__swing_hi_frac`: the same for salxor2 | >= 0.9 VPC | 0.855 VPC | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_swing_and_nominal_timing |
+| `char__ss__saland2__nominal_margin_v`: swing margin at nominal input timing in the setup/hold sweeps (min of high rail - 0.9 VPC and 0.1 VPC - low rail), post-layout saland2, ss, quarter period 2.5 ns (100 MHz), 10 fF: the same shortfall as its swing row | >= 0 V | -0.07 V | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_swing_and_nominal_timing |
+| `char__ss__salxor2__nominal_margin_v`: the same for salxor2 | >= 0 V | -0.07 V | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_swing_and_nominal_timing |
+| `char__tt__salbuf__10MHz__ned_pct`: %NED of the post-layout salbuf, tt, 10 MHz, 10 fF per rail, all input transitions (4), ideal-source bench, total energy (PC + VPWR/VPB) over the idle-start window (reports/char.md; the evaluate-start window gives less) | <= 0.5 % | 4.3 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__salbuf__10MHz__nsd_pct`: %NSD (sigma as printed in the paper's (3)) of the same bench | <= 0.1 % | 0.81 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__salbuf__10MHz__pc_ned_pct`: %NED of the same bench, power-clock energy only | <= 0.5 % | 1.3 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__salbuf__10MHz__pc_nsd_pct`: %NSD (printed form) of the same bench, power-clock energy only | <= 0.1 % | 0.32 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__saland2__10MHz__ned_pct`: %NED of the post-layout saland2, tt, 10 MHz, 10 fF per rail, all input transitions (16), ideal-source bench, total energy (PC + VPWR/VPB) over the idle-start window (reports/char.md; the evaluate-start window gives less) | <= 0.5 % | 10.0 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__saland2__10MHz__nsd_pct`: %NSD (sigma as printed in the paper's (3)) of the same bench | <= 0.1 % | 0.8 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__saland2__10MHz__pc_ned_pct`: %NED of the same bench, power-clock energy only | <= 0.5 % | 1.40 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__saland2__10MHz__pc_nsd_pct`: %NSD (printed form) of the same bench, power-clock energy only | <= 0.1 % | 0.14 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__salxor2__10MHz__ned_pct`: %NED of the post-layout salxor2, tt, 10 MHz, 10 fF per rail, all input transitions (16), ideal-source bench, total energy (PC + VPWR/VPB) over the idle-start window (reports/char.md; the evaluate-start window gives less) | <= 0.5 % | 9.29 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__salxor2__10MHz__nsd_pct`: %NSD (sigma as printed in the paper's (3)) of the same bench | <= 0.1 % | 0.84 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `char__tt__salxor2__10MHz__pc_ned_pct`: %NED of the same bench, power-clock energy only | <= 0.5 % | 0.91 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
