@@ -18,3 +18,8 @@ CI (`.ci/run`, on a clean clone) installs what it needs besides the kit (make, a
 then runs both commands above, `make test` then `make check`, and prints UNMET.md before and after.
 
 Figures the project does not meet yet are listed in [UNMET.md](UNMET.md), and nowhere else.
+
+By hand, not part of `make check`: `make char` regenerates the committed views and report
+(lib/orl12t/*.lib, orl12t.v, reports/char.md and .json) after a layout change; `make char-pre` gives the
+pre-layout (schematic) figures; `make topology` reruns the schematic study of the two-input networks
+(reports/topology.md).
