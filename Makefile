@@ -10,13 +10,15 @@ BUILD := build
 LIBDIR := lib/orl12t
 GDS := $(BUILD)/gds/orl12t.gds
 # The library cells, as overrowlint/cells.py lists them (tests/test_makefile.py compares):
-# SAL_CELLS the secure adiabatic logic cells, LOGIC_CELLS the cells with devices, CELLS all of them.
+# SAL_CELLS the secure adiabatic logic cells, CMOS_CELLS the rail-powered ones, LOGIC_CELLS the cells
+# with devices, CELLS all of them.
 SAL_CELLS := orl12t__salbuf_1 orl12t__saland2_1 orl12t__salxor2_1
-LOGIC_CELLS := $(SAL_CELLS)
-CELLS := orl12t__tap_1 orl12t__fill_1 $(SAL_CELLS)
+CMOS_CELLS := orl12t__inv_1
+LOGIC_CELLS := $(SAL_CELLS) $(CMOS_CELLS)
+CELLS := orl12t__tap_1 orl12t__fill_1 $(SAL_CELLS) $(CMOS_CELLS)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv gds check test clean
+.PHONY: all venv gds check test clean test-stage1 test-stage2 test-stage3 check-stage1 check-stage2 check-stage3
 all: check
 
 venv: $(VENV)/.stamp
@@ -32,15 +34,38 @@ $(GDS): $(VENV)/.stamp $(wildcard overrowlint/*.py overrowlint/gen/*.py)
 
 include $(sort $(wildcard mk/*.mk))
 
-# `make check`: overrowlint/checkall.py makes venv, gds and each of CHECK_TARGETS alone, in order,
+# CI stages, the user's order (.ci/run runs test-stageN then check-stageN, a stage only when the earlier
+# ones passed): 1 the central cells through every sign-off step and the routed block; 2 the power-
+# clocked cells with their Liberty arcs (characterisation, STA, arc re-simulation, Liberty comparisons);
+# 3 the rest. Tests are staged by pytest markers (tests/conftest.py STAGES), checks by target here; a
+# check target not named in stage 1 or 2 runs in stage 3.
+CHECK_STAGE1 := $(filter $(BUILD)/reports/drc.json,$(CHECK_TARGETS)) $(filter $(BUILD)/reports/lvs.json,$(CHECK_TARGETS)) \
+  $(filter $(BUILD)/reports/grid/% $(BUILD)/reports/xor/%,$(CHECK_TARGETS)) $(filter $(BUILD)/reports/block.json,$(CHECK_TARGETS))
+CHECK_STAGE2 := $(filter $(BUILD)/char/% $(BUILD)/libcheck/% $(BUILD)/reports/libcheck/% $(BUILD)/reports/libcheck.%,\
+  $(CHECK_TARGETS))
+CHECK_STAGE3 := $(filter-out $(CHECK_STAGE1) $(CHECK_STAGE2),$(CHECK_TARGETS))
+# ... and CHECK_TARGETS in that order
+CHECK_TARGETS := $(strip $(CHECK_STAGE1) $(CHECK_STAGE2) $(CHECK_STAGE3))
+CHECK_SETUP = --stop-on venv --stop-on gds venv=$(VENV)/.stamp gds=$(GDS)
+
+# `make check`: overrowlint/checkall.py makes venv, gds and each of CHECK_TARGETS alone, stage by stage,
 # with progress (step n of N), then one summary line per check and a verdict (build/check/summary.*).
 # A failing check does not stop the others; the exit status is non-zero when any failed.
 check:
-	@$(PY_BOOT) -m overrowlint.checkall --make '$(MAKE)' --log-dir $(BUILD)/check --stop-on venv --stop-on gds \
-	  venv=$(VENV)/.stamp gds=$(GDS) $(CHECK_TARGETS)
+	@$(PY_BOOT) -m overrowlint.checkall --make '$(MAKE)' --log-dir $(BUILD)/check $(CHECK_SETUP) $(CHECK_TARGETS)
 
+# `make check-stageN`: the checks of one stage alone, same driver (summary in build/check/stageN/).
+check-stage1 check-stage2 check-stage3: check-stage%:
+	@$(if $(strip $(CHECK_STAGE$*)),,echo "check-stage$*: no check target in this stage"; exit 0; )\
+	$(PY_BOOT) -m overrowlint.checkall --make '$(MAKE)' --log-dir $(BUILD)/check/stage$* $(CHECK_SETUP) $(CHECK_STAGE$*)
+
+# `make test`: every test once, stage by stage; a stage runs only when the earlier ones passed.
 test: venv
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	@for s in 1 2 3; do echo "== make test: stage $$s =="; \
+	  $(PY) -m pytest -q -p no:cacheprovider -m stage$$s tests || { echo "make test: stage $$s FAILED"; exit 1; }; done
+
+test-stage1 test-stage2 test-stage3: test-stage%: venv
+	$(PY) -m pytest -q -p no:cacheprovider -m stage$* tests
 
 clean:
 	rm -rf $(BUILD)

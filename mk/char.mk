@@ -1,15 +1,18 @@
 # Characterisation of the orl12t SAL cells (ngspice, Icarus, OpenSTA). Logic: overrowlint/char/.
-# `make char` regenerates the committed views: the Liberty files in $(LIBDIR) (one per corner, every SAL
-# cell), $(LIBDIR)/orl12t.v and the report reports/char.md + reports/char.json. `make char-pre` writes
+# `make char` regenerates the committed views: the Liberty files in $(LIBDIR) (one per corner of
+# overrowlint/template.py CORNERS, every SAL cell), $(LIBDIR)/orl12t.v and the report reports/char.md +
+# reports/char.json. No corner is named here: the commands iterate over CORNERS. `make char-pre` writes
 # the pre-layout (schematic) figures into $(BUILD)/char/pre. The check targets never touch the committed
 # files: they regenerate into $(BUILD)/char/regen and compare -- Liberty figure by figure (1 % or 0.5 ps),
 # the report's figures within report.py's tolerances -- and re-simulate one arc of each cell alone
-# (5 % or 2 ps). One full run: about 5 minutes on 2 cores (29 ngspice decks, two processes side by side).
+# (5 % or 2 ps) at every corner. One full run (tt, ss, ff): about 6 minutes on 2 cores (48 ngspice decks,
+# two processes side by side).
 SAL_CELLS ?= orl12t__salbuf_1 orl12t__saland2_1 orl12t__salxor2_1
-CHAR_SRC := $(wildcard overrowlint/char/*.py) overrowlint/cells.py overrowlint/unmet.py \
+CHAR_SRC := $(wildcard overrowlint/char/*.py) overrowlint/cells.py overrowlint/template.py overrowlint/unmet.py \
   flows/sta/orl12t_chain.tcl flows/ngspice/spiceinit flows/block/salha4.v \
   $(foreach c,$(SAL_CELLS),cells/$(c)/$(c).spice)
-CHAR_LIBS := $(LIBDIR)/orl12t__tt_025C_1v80.lib $(LIBDIR)/orl12t__ss_100C_1v60.lib
+# the committed Liberty files (one per corner; `overrowlint libcompare` requires every corner's)
+CHAR_LIBS := $(wildcard $(LIBDIR)/orl12t__*.lib)
 CHAR_REPORT := reports/char.json
 CHAR_REGEN := $(BUILD)/char/regen
 # DUT netlists: the Magic extractions with parasitic capacitance, written by the LVS step (so only a
@@ -46,9 +49,9 @@ $(BUILD)/char/charchecks.txt: $(CHAR_REGEN)/char.json
 	! grep -q '^FAIL ' $@.tmp
 	mv $@.tmp $@
 
+# every corner's Liberty file, committed vs regenerated
 $(BUILD)/char/libcompare.txt: $(CHAR_REGEN)/char.json $(CHAR_LIBS)
-	$(ORL) libcompare $(LIBDIR)/orl12t__tt_025C_1v80.lib $(CHAR_REGEN)/orl12t__tt_025C_1v80.lib > $@.tmp
-	$(ORL) libcompare $(LIBDIR)/orl12t__ss_100C_1v60.lib $(CHAR_REGEN)/orl12t__ss_100C_1v60.lib >> $@.tmp
+	$(ORL) libcompare $(LIBDIR) $(CHAR_REGEN) > $@.tmp
 	mv $@.tmp $@
 
 $(BUILD)/char/reportcompare.txt: $(CHAR_REGEN)/char.json $(CHAR_REPORT)
@@ -57,7 +60,7 @@ $(BUILD)/char/reportcompare.txt: $(CHAR_REGEN)/char.json $(CHAR_REPORT)
 
 $(BUILD)/char/arccheck.txt: $(VENV)/.stamp $(CHAR_SRC) $(CHAR_LIBS) $(CHAR_DUTS)
 	mkdir -p $(@D)
-	$(ORL) arccheck $(LIBDIR)/orl12t__tt_025C_1v80.lib --cell $(SAL_CELLS) --corner tt --extract-dir $(CHAR_EXTRACT) \
+	$(ORL) arccheck $(LIBDIR) --cell $(SAL_CELLS) --extract-dir $(CHAR_EXTRACT) \
 	  --work $(BUILD)/char/arccheck > $@.tmp
 	mv $@.tmp $@
 

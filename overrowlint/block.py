@@ -348,6 +348,14 @@ def write_reports(rep: dict, txt: Path, js: Path) -> None:
     txt.write_text("\n".join(lines) + "\n")
 
 
+def verdict(drvs, drc_n, lvs_match: bool, rows_without_tap, placed: dict, masters: dict) -> bool:
+    """The block gates: 0 detailed-route DRVs, 0 Magic DRC errors, LVS match, 0 rows without a tap
+    and every logic master placed as often as the netlist holds it (None -- a step that gave no
+    figure -- fails)."""
+    return (drvs == 0 and drc_n == 0 and bool(lvs_match) and rows_without_tap == 0
+            and all(placed.get(m) == n for m, n in masters.items()))
+
+
 def run(args) -> int:
     k = kit()
     d = design(args.top, args.verilog, args.spice)
@@ -406,9 +414,8 @@ def run(args) -> int:
     metrics.update({key: val for key, val in o.items() if key.startswith(("design__", "floorplan__", "pdn__"))})
     rep = {
         "design": d.top,
-        "pass": drvs == 0 and drc_n == 0 and bool(lvs.get("match"))
-                and o.get("floorplan__rows_without_tap") == 0
-                and all(placed[m] == n for m, n in d.masters.items()),
+        "pass": verdict(drvs, drc_n, bool(lvs.get("match")), o.get("floorplan__rows_without_tap"), placed,
+                        d.masters),
         "inputs": {"gds": str(gds), "lef": str(lef), "verilog": str(d.verilog), "schematic": str(d.spice),
                    "cells": list(d.cells)},
         "metrics": metrics,

@@ -15,12 +15,13 @@ from typing import Callable
 from . import template as T
 
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+CMOS_OUTPUTS = ("Y",)                   # a static CMOS cell: single-rail inputs, output Y
 
 
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str                           # "sal" (power-clocked dual rail), "tap", "fill"
+    kind: str                           # "sal" (power-clocked dual rail), "cmos" (rail-powered), "tap", "fill"
     inputs: tuple[str, ...] = ()        # logical inputs, in port order: ("A",), ("A", "B")
     function: str = ""                  # name of f: "buf", "and", "xor"
     what: str = ""
@@ -32,6 +33,8 @@ class Cell:
 
     @property
     def ports(self) -> tuple[str, ...]:
+        if self.kind == "cmos":
+            return self.inputs + CMOS_OUTPUTS + SUPPLY_PORTS
         if self.kind != "sal":
             return SUPPLY_PORTS
         return tuple(p for pair in self.pairs for p in pair) + ("PC", "OUT", "OUTB") + SUPPLY_PORTS
@@ -51,6 +54,7 @@ FUNCTIONS: dict[str, tuple[str, Callable[[tuple[int, ...]], int]]] = {
     "buf": ("{0}", lambda b: b[0]),
     "and": ("{0} & {1}", lambda b: b[0] & b[1]),
     "xor": ("{0} ^ {1}", lambda b: b[0] ^ b[1]),
+    "inv": ("~{0}", lambda b: 1 - b[0]),
 }
 
 CELLS: dict[str, Cell] = {c.name: c for c in (
@@ -59,9 +63,12 @@ CELLS: dict[str, Cell] = {c.name: c for c in (
     Cell(T.cell_name("salbuf"), "sal", ("A",), "buf", "SAL NOT/BUF: OUT = A, OUTB = not A"),
     Cell(T.cell_name("saland2"), "sal", ("A", "B"), "and", "SAL AND/NAND: OUT = A and B, OUTB = nand"),
     Cell(T.cell_name("salxor2"), "sal", ("A", "B"), "xor", "SAL XOR/XNOR: OUT = A xor B, OUTB = xnor"),
+    Cell(T.cell_name("inv"), "cmos", ("A",), "inv", "static CMOS inverter: Y = not A"),
 )}
 
 SAL_CELLS = tuple(n for n, c in CELLS.items() if c.kind == "sal")
+CMOS_CELLS = tuple(n for n, c in CELLS.items() if c.kind == "cmos")
+LOGIC_CELLS = SAL_CELLS + CMOS_CELLS
 
 
 def get(name: str) -> Cell:

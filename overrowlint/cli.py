@@ -19,6 +19,7 @@ COMMANDS: dict[str, tuple[str, str]] = {
     "charcompare": ("overrowlint.char.charcompare", "compare a regenerated char report with the committed one"),
     "libcompare": ("overrowlint.char.compare_cmd", "compare two Liberty files (1%% or 0.5 ps)"),
     "arccheck": ("overrowlint.char.arccheck", "re-simulate one Liberty arc (5%% or 2 ps)"),
+    "libcheck": ("overrowlint.libcheck.cmd", "every Liberty entry type against libcheck's own simulation (5%% or 2 ps)"),
     "drc": ("overrowlint.signoff.drc", "Magic + KLayout DRC of the cells between taps and in abutment arrays"),
     "lvs": ("overrowlint.signoff.lvs", "Magic extraction + netgen LVS against cells/<cell>/<cell>.spice"),
     "lef": ("overrowlint.lef", "write the orl12t LEF (abstract view) from the GDS"),

@@ -28,11 +28,11 @@ from . import cells as C
 from . import template as T
 from .errors import InputError
 
-INPUT_TYPE = ("INPUT", "SIGNAL", "")          # every rail of a dual-rail input (A, AB, B, BB)
+INPUT_TYPE = ("INPUT", "SIGNAL", "")          # every rail of a dual-rail input (A, AB, B, BB), CMOS inputs
 CLOCK_TYPE = ("INPUT", "CLOCK", "")           # the power-clock PC
-OUTPUT_TYPE = ("OUTPUT", "SIGNAL", "")        # OUT, OUTB
+OUTPUT_TYPE = ("OUTPUT", "SIGNAL", "")        # OUT, OUTB; the CMOS output Y
 CLOCK_PIN = "PC"
-OUTPUT_PINS = ("OUT", "OUTB")
+OUTPUT_PINS = ("OUT", "OUTB") + C.CMOS_OUTPUTS
 # supply pin -> (DIRECTION, USE, SHAPE or "")
 SUPPLY_TYPES: dict[str, tuple[str, str, str]] = {
     "VPWR": ("INOUT", "POWER", "ABUTMENT"),
@@ -52,13 +52,13 @@ PIN_TYPES: dict[str, tuple[str, str, str]] = {
 def pin_types(cell: str) -> dict[str, tuple[str, str, str]]:
     """Pin -> (DIRECTION, USE, SHAPE or "") of a cell.
 
-    A cell of overrowlint.cells: its ports, the rails of its dual-rail inputs INPUT SIGNAL, PC INPUT
-    CLOCK, OUT/OUTB OUTPUT SIGNAL, supplies SUPPLY_TYPES. Any other cell: the generic PIN_TYPES.
+    A cell of overrowlint.cells: its ports, the rails of its dual-rail inputs (a CMOS cell: its
+    inputs) INPUT SIGNAL, PC INPUT CLOCK, OUT/OUTB (CMOS: Y) OUTPUT SIGNAL, supplies SUPPLY_TYPES. Any other cell: the generic PIN_TYPES.
     """
     c = C.CELLS.get(cell)
     if c is None:
         return dict(PIN_TYPES)
-    rails = {p for pair in c.pairs for p in pair}
+    rails = {p for pair in c.pairs for p in pair} if c.kind == "sal" else set(c.inputs)
     out = {}
     for p in c.ports:
         if p in SUPPLY_TYPES:

@@ -163,9 +163,21 @@ PFET = "sky130_fd_pr__pfet_01v8"
 
 # Supply and corners
 VDD_TT = 1.80
+# The corner table: the one place that names a corner (every consumer iterates over it: the
+# characteriser, its Liberty files lib/orl12t/<lib_name>.lib, mk/char.mk's compare, the tests).
+#   lib   section of the kit's combined SPICE library (libs.tech/combined/sky130.lib.spice)
+#   vdd   supply and power-clock peak (V); temp (C)
+#   rc    the RC extraction of the post-layout netlists simulated at that corner (RC_EXTRACTIONS)
+# tt and ss as issue 5, ff issue 6 (kit lib ff, 1.95 V, -40 C). Energy (Table I) runs at tt only.
+RC_EXTRACTIONS = {
+    "magic-sky130A-typ": "Magic extraction (flows/magic/extract.tcl, written by `overrowlint lvs`): devices and "
+                         "parasitic capacitance (area, perimeter, coupling) from sky130A.tech's one (nominal) "
+                         "set of values, no resistance",
+}
 CORNERS = {
-    "tt": {"lib": "tt", "vdd": 1.80, "temp": 25.0},
-    "ss": {"lib": "ss", "vdd": 1.60, "temp": 100.0},
+    "tt": {"lib": "tt", "vdd": 1.80, "temp": 25.0, "rc": "magic-sky130A-typ"},
+    "ss": {"lib": "ss", "vdd": 1.60, "temp": 100.0, "rc": "magic-sky130A-typ"},
+    "ff": {"lib": "ff", "vdd": 1.95, "temp": -40.0, "rc": "magic-sky130A-typ"},
 }
 
 

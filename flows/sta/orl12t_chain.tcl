@@ -6,6 +6,9 @@
 # clock edge (50 % of the PC evaluate ramp) lies half a ramp after the start of evaluate:
 # t_i = i*T/4 + T/8 (ramp = T/4). The data input ports (every input that is not a PC<i>) come from the
 # stage before PC0, i.e. the phase PC<n-1> of the previous cycle; the output ports are found likewise.
+# The values are the spec's (overrowlint/spec.py: overrowlint/char/sta.py `environment` passes them);
+# tests/test_spec.py reads back what OpenSTA applied (write_sdc) and compares it with the spec: no
+# output delay, no derate, no other constraint.
 read_liberty $env(ORL_LIB)
 read_verilog $env(ORL_NETLIST)
 link_design $env(ORL_TOP)

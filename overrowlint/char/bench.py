@@ -44,7 +44,8 @@ E_LOAD = 10 * FF                       # paper load, per output rail
 E_FREQS = (1e6, 10e6, 100e6)           # Table I columns: energy benches at tt
 F_FREQS = (1e6, 10e6, 100e6)           # function/swing benches at the other corners
 CHAIN_FREQS = (1e6, 10e6, 100e6)       # chain benches (tt)
-E_CORNER = "tt"                        # the energy corner (Table I: typical)
+E_CORNER = "tt"                        # the typical corner of template.CORNERS: energy (Table I) and the
+                                       # Verilog model's delays; every other corner: Liberty, function, swing
 # Largest transient step of a sequence bench, as a fraction of its quarter period: Q/E_STEPS_PER_Q.
 # Measured (salbuf and saland2, tt): halving the step changes no per-transition energy by more than
 # the figure stated in the report (see ENERGY_STEP_NOTE); the repeat spread is reported per bench.

@@ -66,6 +66,22 @@ def swing_worst(r: dict, fig: str) -> list[str]:
     return [f"worst: {s['inst']} cycle {s['k']} (inputs {s['in']}), low rail max {s['lo_rail_max']:.3f} V"]
 
 
+def swing_figures(sw: dict) -> list[tuple[str, bool, float, str]]:
+    """The output-swing gates of one cell and corner (run.cell_results' swing, fractions of VPC):
+    (figure, met, value, criterion): the high rail >= measure.HI_FRAC and the low rail <= measure.LO_FRAC
+    over the whole hold phase of every cycle."""
+    return [("swing_hi_frac", sw["hi_min_frac"] >= measure.HI_FRAC, sw["hi_min_frac"],
+             f"high rail >= {measure.HI_FRAC} VPC over the whole hold phase, every cycle"),
+            ("swing_lo_frac", sw["lo_max_frac"] <= measure.LO_FRAC, sw["lo_max_frac"],
+             f"low rail <= {measure.LO_FRAC} VPC over the whole hold phase, every cycle")]
+
+
+def margin_met(margin_v: float) -> bool:
+    """The nominal input-timing gate: the worst swing margin (measure.Part.margin, V) of the unshifted
+    setup/hold sweep points is >= 0."""
+    return margin_v >= 0
+
+
 def _check(name, ok, what, detail=(), status=None) -> dict:
     return {"name": name, "ok": ok, "status": status or ("PASS" if ok else "FAIL"), "what": what,
             "detail": list(detail)}
@@ -89,6 +105,8 @@ def characterise(args) -> dict:
     areas = {c: (None if args.function_only else charrun.cell_area(args.gds, c)) for c in cells}
     parts = charrun.simulate(groups, duts, work, args.jobs)
     allres = {c: charrun.results(c, parts[c], cells, duts, areas) for c in args.corners}
+    for c, res in allres.items():   # the RC extraction the DUTs stand for (template.CORNERS "rc")
+        res["rc"] = T.CORNERS[c]["rc"] if mode == "post-layout" else f"none ({mode} DUT netlists)"
     out = {"cells": cells, "mode": mode, "duts": {c: str(p) for c, p in duts.items()},
            "corners": allres, "checks": [], "files": {}, "function_only": bool(args.function_only)}
     for c, res in allres.items():
@@ -102,7 +120,7 @@ def characterise(args) -> dict:
     if lib:
         for c, res in allres.items():
             out["files"][f"liberty_{c}"] = str(libfile.write(res, libfile.lib_path(args.libdir, c), cells))
-        ref = "tt" if "tt" in allres else args.corners[0]
+        ref = B.E_CORNER if B.E_CORNER in allres else args.corners[0]   # the typical corner's delays
         model = verilog.write_model(libfile.lib_path(args.libdir, ref), Path(args.libdir) / f"{T.LIBRARY}.v", cells)
         out["files"]["verilog"] = str(model)
     elif args.function_only:
@@ -127,12 +145,7 @@ def characterise(args) -> dict:
             out["checks"].append(_check(f"char__{c}__{s}__function", not mism,
                                         f"OUT/OUTB hold samples of {n} cycles ({len(trans)} input transitions) "
                                         "vs the Icarus model", mism[:8]))
-            sw = r["swing"]
-            for fig, met, val, what in (
-                    ("swing_hi_frac", sw["hi_min_frac"] >= measure.HI_FRAC, sw["hi_min_frac"],
-                     f"high rail >= {measure.HI_FRAC} VPC over the whole hold phase, every cycle"),
-                    ("swing_lo_frac", sw["lo_max_frac"] <= measure.LO_FRAC, sw["lo_max_frac"],
-                     f"low rail <= {measure.LO_FRAC} VPC over the whole hold phase, every cycle")):
+            for fig, met, val, what in swing_figures(r["swing"]):
                 name = f"char__{c}__{s}__{fig}"
                 status, msg = unmet.judge(name, met, round(val, 6))
                 worst = swing_worst(r, fig)
@@ -140,7 +153,7 @@ def characterise(args) -> dict:
             if "nominal_margin_v" in r:
                 name = f"char__{c}__{s}__nominal_margin_v"
                 val = r["nominal_margin_v"]
-                status, msg = unmet.judge(name, val >= 0, round(val, 6))
+                status, msg = unmet.judge(name, margin_met(val), round(val, 6))
                 fails = r.get("fails_at_nominal", [])
                 out["checks"].append(_check(
                     name, status != "FAIL",
@@ -156,7 +169,7 @@ def characterise(args) -> dict:
             for kind in ("setup", "hold"):
                 fig = f"char__{c}__sta_wns_{kind}_ns"
                 wns = r[f"wns_{kind}_ns"]
-                status, msg = unmet.judge(fig, wns >= 0 and r["checks_reported"] > 0, wns)
+                status, msg = unmet.judge(fig, sta.slack_met(r, kind), wns)
                 out["checks"].append(_check(f"char__{c}__sta_{kind}", status != "FAIL",
                                             f"{r['top']} ({r['block']}), 4 phases, T = {r['period_ns']} ns: "
                                             f"{kind} slack >= 0", [msg, f"{r['checks_reported']} checks reported"],

@@ -112,6 +112,19 @@ def bench_constants() -> dict:
             "liberty_max_step_ns": B.TMAX_NS, "swing_hi_frac": M.HI_FRAC, "swing_lo_frac": M.LO_FRAC}
 
 
+def corner_table(out: dict) -> dict:
+    """The corners of the run as template.CORNERS states them, with the RC extraction of the DUTs and
+    the benches run there."""
+    t = {}
+    for corner, res in out["corners"].items():
+        fine = corner == B.E_CORNER and not out.get("function_only")
+        benches = ["function", "swing"] + ([] if out.get("function_only") else ["liberty", "sta"]) + \
+            (["energy", "chain"] if fine else [])
+        t[corner] = {"lib": res["lib"], "vdd": res["vdd"], "temp": res["temp"],
+                     "rc": res.get("rc", "-"), "benches": benches}
+    return t
+
+
 def short_json(out: dict) -> dict:
     per = {}
     for corner, res in out["corners"].items():
@@ -124,7 +137,8 @@ def short_json(out: dict) -> dict:
                         per[metric(corner, cell, ftag, var, "per_transition_fj", bench)] = {
                             k: round(v, 6) for k, v in e[var]["per_transition_fj"].items()}
     return {"title": "orl12t characterisation (overrowlint char)", "mode": out["mode"], "cells": out["cells"],
-            "duts": {c: Path(p).name for c, p in out["duts"].items()}, "bench": bench_constants(),
+            "duts": {c: Path(p).name for c, p in out["duts"].items()}, "corners": corner_table(out),
+            "bench": bench_constants(),
             "metrics": {k: round(v, 6) for k, v in metrics(out).items()},
             "per_transition_fj": per,
             "paper_table1_proposed_prelayout": {k: {f: dict(zip(("eav_fj", "ned_pct", "nsd_pct"), v))
@@ -164,7 +178,12 @@ def markdown(out: dict) -> str:
          "spread between repeats of one transition (numerical floor). At 1 MHz the sequence runs "
          f"{B.E_REPEATS.get(1e6, 2)} time(s) plus its first {B.E_REPEAT_PART.get(1e6, 0)} transitions.",
          "- Paper: Table I of the reference, proposed logic, 180 nm, PRE-layout: shown beside ours, never a "
-         "pass mark.", ""]
+         "pass mark.", "",
+         "## Corners (overrowlint/template.py CORNERS)", "",
+         "| corner | kit lib | VPC = VPWR V | temp C | RC extraction | benches |", "|---|---|---|---|---|---|"]
+    for corner, c in corner_table(out).items():
+        L.append(f"| {corner} | {c['lib']} | {c['vdd']:.2f} | {c['temp']:g} | {c['rc']} | {', '.join(c['benches'])} |")
+    L += [""]
     res = None if out.get("function_only") else out["corners"].get(B.E_CORNER)
     if res:
         L += [f"## Energy ({B.E_CORNER}, {B.E_LOAD / B.FF:g} fF per rail)", ""]

@@ -8,7 +8,7 @@ from typing import Callable
 import klayout.db as kdb
 
 from .. import template as T
-from . import sal, wells
+from . import cmos, sal, wells
 
 # cell name -> generator; the order is the library order
 GENERATORS: dict[str, Callable[[kdb.Layout], kdb.Cell]] = {
@@ -17,6 +17,7 @@ GENERATORS: dict[str, Callable[[kdb.Layout], kdb.Cell]] = {
     T.cell_name("salbuf", 1): sal.salbuf,
     T.cell_name("saland2", 1): sal.saland2,
     T.cell_name("salxor2", 1): sal.salxor2,
+    T.cell_name("inv", 1): cmos.inv,
 }
 
 

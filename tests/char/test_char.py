@@ -1,8 +1,11 @@
-"""Characterisation of every orl12t SAL cell: function vs Icarus, swing, nominal timing, Liberty and
-report regeneration, energy figures, STA of the proof block, one arc re-simulated per cell, damaged
-inputs caught. Kit-dependent tests FAIL with 'nokit' when the kit is missing.
-Run time (2 cores): one extraction of the SAL cells (~10 s), one full char run (29 ngspice decks, two
-processes side by side, ~5 min), one arc per cell (~10 s), two function-only runs of one cell (~10 s each)."""
+"""Characterisation of every orl12t SAL cell at every corner of template.CORNERS (the corner table is the
+spec: the tests iterate over it and compare the Liberty files, decks and report with it): function vs
+Icarus, swing, nominal timing, Liberty and report regeneration, energy figures, STA of the proof block,
+one arc re-simulated per cell and corner, damaged inputs caught. Kit-dependent tests FAIL with 'nokit'
+when the kit is missing.
+Run time (2 cores): one extraction of the SAL cells (~10 s), one full char run (48 ngspice decks, two
+processes side by side, ~6 min), one arc per cell and corner (~10 s a corner), two function-only runs of
+one cell (~10 s each)."""
 from __future__ import annotations
 
 import json
@@ -185,16 +188,17 @@ def test_verilog_model_from_liberty(regen):
     for cell in SAL:
         body = txt[txt.index(f"module {cell} "):]
         body = body[:body.index("endmodule")]
-        _, _, vals = libfile.table(libfile.lib_path(WORK / "regen", "tt"), "OUT", "cell_rise", cell=cell)
+        _, _, vals = libfile.table(libfile.lib_path(WORK / "regen", B.E_CORNER), "OUT", "cell_rise", cell=cell)
         m = re.search(r"t_out_rise = ([0-9.]+)", body)
         assert m and abs(float(m.group(1)) - vals[i][j]) < 1e-5
         assert CL.get(cell).expression in body
 
 
-def test_one_arc_resimulated_per_cell():
+@pytest.mark.parametrize("corner", list(T.CORNERS))
+def test_one_arc_resimulated_per_cell(corner):
     _kit()
-    rs = compare_cmd.resim_arcs(LIBS["tt"], "tt", B.NOM_RAMP_NS, B.NOM_LOAD_FF, extracted(), WORK / "arc")
-    assert [r["cell"] for r in rs] == SAL
+    rs = compare_cmd.resim_arcs(LIBS[corner], corner, B.NOM_RAMP_NS, B.NOM_LOAD_FF, extracted(), WORK / "arc")
+    assert [r["cell"] for r in rs] == SAL and {r["corner"] for r in rs} == {corner}
     for r in rs:
         for row in r["rows"]:
             assert row["ok"], (r["cell"], row)
@@ -294,7 +298,7 @@ def test_swapped_ports_fail_function(case):
     Icarus model fails, the swing checks do not see it."""
     _kit()
     d, exp, dut = _swapped(CASES / case)
-    out = cmd.characterise(_args(cells=[d["cell"]], corners=["tt"], dut=[f"{d['cell']}={dut}"],
+    out = cmd.characterise(_args(cells=[d["cell"]], corners=[B.E_CORNER], dut=[f"{d['cell']}={dut}"],
                                  function_only=True, libdir=LIBDIR, model=LIBDIR / "orl12t.v",
                                  report_dir=dut.parent, work=dut.parent / "run"))
     for name in exp["failed_checks"]:
@@ -302,8 +306,8 @@ def test_swapped_ports_fail_function(case):
     for name in exp["passed_checks"]:
         assert _check(out, name)["ok"]
     if "mismatching_inputs" in exp:
-        r = out["corners"]["tt"]["cells"][d["cell"]]
-        model = verilog.simulate(LIBDIR / "orl12t.v", [it for g in B.groups([d["cell"]], ["tt"], False, False, False)
+        r = out["corners"][B.E_CORNER]["cells"][d["cell"]]
+        model = verilog.simulate(LIBDIR / "orl12t.v", [it for g in B.groups([d["cell"]], [B.E_CORNER], False, False, False)
                                                        for it in g.insts], dut.parent / "icarus2")
         m = {(x["inst"], x["k"]): (x["out"], x["outb"]) for x in model}
         wrong = {s["in"] for s in r["functional"] if (s["out"], s["outb"]) != m[(s["inst"], s["k"])]}
@@ -369,7 +373,7 @@ def test_missing_netlist_is_input_error(tmp_path):
     with pytest.raises(InputError, match="not found"):
         charrun.dut_paths(SAL, tmp_path / "no-extract")
     r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "char", "--extract-dir", str(tmp_path / "none"),
-                        "--function-only", "--corners", "tt", "--work", str(tmp_path / "w")],
+                        "--function-only", "--corners", B.E_CORNER, "--work", str(tmp_path / "w")],
                        capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 2 and "not found" in r.stderr and len(r.stderr.strip().splitlines()) == 1
 
@@ -377,8 +381,11 @@ def test_missing_netlist_is_input_error(tmp_path):
 def test_unknown_or_non_sal_cell_is_input_error():
     with pytest.raises(InputError, match="unknown cell"):
         charrun.sal_cell("orl12t__nand9_1")
-    with pytest.raises(InputError, match="not a SAL cell"):
-        charrun.sal_cell(T.cell_name("tap", 1))
+    for name, c in CL.CELLS.items():   # tap, fill and the CMOS cells (inv_1) are not characterised here
+        if c.kind != "sal":
+            assert name not in SAL
+            with pytest.raises(InputError, match="not a SAL cell"):
+                charrun.sal_cell(name)
 
 
 def test_missing_kit_is_nokit(monkeypatch, tmp_path):
@@ -386,3 +393,156 @@ def test_missing_kit_is_nokit(monkeypatch, tmp_path):
     from overrowlint.char import spice
     with pytest.raises(NoKitError, match="^nokit: "):
         spice.kit_lib()
+
+
+# ---- the corner table (template.CORNERS) is the spec --------------------------------------------
+def test_corner_table_complete():
+    """Every corner names a kit library section, a supply, a temperature and an RC extraction that
+    template.RC_EXTRACTIONS describes; the energy (typical) corner is one of them."""
+    assert B.E_CORNER in T.CORNERS
+    for corner, c in T.CORNERS.items():
+        assert set(c) == {"lib", "vdd", "temp", "rc"}, corner
+        assert c["rc"] in T.RC_EXTRACTIONS, corner
+        assert 1.0 < c["vdd"] < 2.0 and -55 <= c["temp"] <= 150, corner
+    assert len({libfile.lib_name(c) for c in T.CORNERS}) == len(T.CORNERS)
+
+
+def test_corner_lib_sections_in_kit():
+    """The kit's combined SPICE library holds a `.lib <section>` for every corner."""
+    from overrowlint.char import spice
+    try:
+        kit = spice.kit_lib()
+    except NoKitError as exc:
+        pytest.fail(str(exc), pytrace=False)
+    sections = set(re.findall(r"^\.lib\s+(\S+)\s*$", kit.read_text(errors="replace"), flags=re.M | re.I))
+    for corner, c in T.CORNERS.items():
+        assert c["lib"] in sections, (corner, c["lib"])
+
+
+def test_lib_name_rule(monkeypatch):
+    """lib_name follows the kit's rule (sky130_fd_sc_hd__ff_n40C_1v95): three-digit temperature, 'n' and
+    two digits below zero, supply with 'v' for the point; lib_corner reads it back."""
+    monkeypatch.setitem(T.CORNERS, "xx", {"lib": "ff", "vdd": 1.65, "temp": -5.0, "rc": "magic-sky130A-typ"})
+    monkeypatch.setitem(T.CORNERS, "yy", {"lib": "ss", "vdd": 1.4, "temp": 7.0, "rc": "magic-sky130A-typ"})
+    assert libfile.lib_name("xx") == f"{T.LIBRARY}__xx_n05C_1v65"
+    assert libfile.lib_name("yy") == f"{T.LIBRARY}__yy_007C_1v40"
+    for corner in T.CORNERS:
+        assert libfile.lib_corner(libfile.lib_path(LIBDIR, corner)) == corner
+    with pytest.raises(InputError, match="unknown corner"):
+        libfile.lib_name("zz")
+    with pytest.raises(InputError, match="not named after a corner"):
+        libfile.lib_corner(WORK / "orl12t__zz_025C_1v80.lib")
+
+
+@pytest.mark.parametrize("corner", list(T.CORNERS))
+def test_committed_liberty_follows_corner_table(corner):
+    """One committed Liberty file per corner, named by lib_name, whose operating point, supply map and
+    header (kit lib section, RC extraction) are the corner table's; every SAL cell in it."""
+    path = LIBS[corner]
+    assert path.is_file(), f"committed {path} missing (`make char`)"
+    c = T.CORNERS[corner]
+    lib = libfile.parse(path)
+    assert str(lib.args[0]).strip('"') == libfile.lib_name(corner)
+    f = libfile.figures(lib)
+    top = f"/library({libfile.lib_name(corner)})"
+    assert f[f"{top}.nom_voltage"] == [c["vdd"]] and f[f"{top}.nom_temperature"] == [c["temp"]]
+    oc = f"{top}/operating_conditions({libfile.lib_name(corner)})"
+    assert f[f"{oc}.voltage"] == [c["vdd"]] and f[f"{oc}.temperature"] == [c["temp"]]
+    head = path.read_text().split("*/", 1)[0]
+    assert f"Corner {corner}: kit lib '{c['lib']}', PC peak {c['vdd']} V, {c['temp']} C, RC extraction {c['rc']}." \
+        in " ".join(head.replace("*", " ").split())
+    assert re.search(rf"voltage_map \(VPWR, {re.escape(str(c['vdd']))}\)", path.read_text())
+    assert set(SAL) <= set(libfile.cell_names(path))
+
+
+def test_no_liberty_file_outside_corner_table():
+    """No committed Liberty file of ours is named after a corner the table does not hold (a stale one)."""
+    names = {libfile.lib_path(LIBDIR, c).name for c in T.CORNERS}
+    ours = [p.name for p in LIBDIR.glob(f"{T.LIBRARY}__*.lib")
+            if re.fullmatch(rf"{T.LIBRARY}__\w+_(n\d\d|\d\d\d)C_\dv\d\d\.lib", p.name)]
+    assert sorted(ours) == sorted(names)
+
+
+def test_report_corner_table():
+    """The committed report lists every corner with the table's kit lib, supply, temperature and RC
+    extraction, and holds the figures of every corner (swing of every cell, STA)."""
+    js = json.loads(REPORT.read_text())
+    assert js["mode"] == "post-layout"
+    assert list(js["corners"]) == list(T.CORNERS)
+    for corner, c in T.CORNERS.items():
+        r = js["corners"][corner]
+        assert (r["lib"], r["vdd"], r["temp"], r["rc"]) == (c["lib"], c["vdd"], c["temp"], c["rc"]), corner
+        assert {"function", "swing", "liberty", "sta"} <= set(r["benches"])
+        assert ("energy" in r["benches"]) == (corner == B.E_CORNER)
+        for cell in SAL:
+            assert f"char__{corner}__{B.short(cell)}__swing_hi_frac" in js["metrics"]
+        assert f"char__{corner}__sta_wns_setup_ns" in js["metrics"]
+    md = (ROOT / "reports" / "char.md").read_text()
+    for corner, c in T.CORNERS.items():
+        assert f"| {corner} | {c['lib']} | {c['vdd']:.2f} | {c['temp']:g} | {c['rc']} |" in md
+
+
+@pytest.mark.parametrize("corner", list(T.CORNERS))
+def test_deck_follows_corner_table(tmp_path, corner):
+    """A bench deck of each corner loads the corner's kit section, sets its temperature and supplies
+    VPWR and the power-clock peak at its voltage."""
+    from overrowlint.char import spice
+    try:
+        spice.kit_lib()
+    except NoKitError as exc:
+        pytest.fail(str(exc), pytrace=False)
+    c = T.CORNERS[corner]
+    insts = B.lib_instances(SAL[0], 0, ("delay",))[:1]
+    g = B.Group(f"{corner}_t", corner, insts, B.TMAX_NS * B.NS)
+    deck, _ = B.write_deck(tmp_path, g, {SAL[0]: charrun.schematic(SAL[0])})
+    txt = deck.read_text()
+    assert re.search(rf'^\.lib "[^"]+sky130\.lib\.spice" {c["lib"]}$', txt, flags=re.M)
+    assert f"\n.temp {c['temp']}\n" in txt and f"\nVPWR vpwr 0 {c['vdd']}\n" in txt
+    assert f" {c['vdd']:.6g} " in txt.split(f"VPC_{insts[0].name}", 1)[1].splitlines()[0]
+
+
+def test_makefiles_name_no_corner():
+    """mk/*.mk iterate over the corner table through the commands: no corner's Liberty file or corner
+    option is written into a make file."""
+    for mk in sorted((ROOT / "mk").glob("*.mk")):
+        txt = mk.read_text()
+        for corner in T.CORNERS:
+            assert libfile.lib_name(corner) not in txt, (mk.name, corner)
+        assert not re.search(r"--corners?\b", txt), mk.name
+
+
+def test_libcompare_folders(tmp_path):
+    """libcompare on two folders compares the Liberty file of every corner; a corner's file missing in
+    either is a one-line input error (exit 2)."""
+    pairs = compare_cmd.lib_pairs(LIBDIR, LIBDIR)
+    assert [a.name for a, _ in pairs] == [libfile.lib_path(LIBDIR, c).name for c in T.CORNERS]
+    r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "libcompare", str(LIBDIR), str(LIBDIR)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 0 and r.stdout.count("libcompare: 0 difference(s)") == len(T.CORNERS), r.stdout
+    last = list(T.CORNERS)[-1]
+    for c in T.CORNERS:
+        if c != last:
+            shutil.copy(LIBS[c], tmp_path / LIBS[c].name)
+    r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "libcompare", str(LIBDIR), str(tmp_path)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 2 and libfile.lib_path(tmp_path, last).name in r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1
+    with pytest.raises(InputError, match="two Liberty files or two folders"):
+        compare_cmd.lib_pairs(LIBDIR, LIBS[last])
+
+
+def test_arccheck_corner_from_file_name(tmp_path):
+    """arccheck takes a Liberty file's corner from its name; a folder means every corner; a file not
+    named after a corner, or a corner option that contradicts the name, is an input error."""
+    assert compare_cmd.arc_libs(LIBDIR) == [(c, LIBS[c]) for c in T.CORNERS]
+    for c in T.CORNERS:
+        assert compare_cmd.arc_libs(LIBS[c]) == [(c, LIBS[c])]
+    other = next(c for c in T.CORNERS if c != B.E_CORNER)
+    with pytest.raises(InputError, match="a Liberty file of corner"):
+        compare_cmd.arc_libs(LIBS[B.E_CORNER], [other])
+    odd = tmp_path / "renamed.lib"
+    shutil.copy(LIBS[B.E_CORNER], odd)
+    r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "arccheck", str(odd), "--work", str(tmp_path / "w")],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 2 and "not named after a corner" in r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1

@@ -10,7 +10,7 @@ import pytest
 
 from overrowlint import template as T
 from overrowlint.errors import NoKitError
-from overrowlint.signoff import drc, lvs
+from overrowlint.signoff import drc, extract, lvs
 from overrowlint.signoff.common import TAP_CELL, load_gds, outline
 
 from . import damage
@@ -44,39 +44,21 @@ def test_lvs_library_match(library_gds, library_cells, scratch):
     _pex_capacitance_is_physical(scratch / "extract", rep, load_gds(library_gds))
 
 
-def _farads(v: str) -> float:
-    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
-    return float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v)
-
-
-PEX_FF_PER_UM2 = 0.2   # bound on one net's capacitance per um^2 of cell outline (3 fF for 15 um^2)
-
-
 def _pex_capacitance_is_physical(extract_dir, rep, layout):
-    """The parasitic netlist carries capacitance, and of a size the cell's area allows.
-
-    Bound: no net gathers more than 0.2 fF per um^2 of the cell outline (3 fF in the 15 um^2
-    salbuf). All of li1 and met1 over the whole cell to the substrate is 0.063 fF/um^2 (Magic
-    sky130A.tech: 36.99 + 25.78 aF/um^2), about a third of that. A Magic session that extracted
-    twice once wrote tens of fF per coupling in the 15 um^2 cell (~100x); an extraction without
-    capacitance writes none.
+    """The parasitic netlist carries capacitance, and of a size the cell's area allows: no net over
+    extract.PEX_FF_PER_UM2 (0.2 fF) per um^2 of the cell outline (the bound and its reason are there;
+    tests/limits holds the cases just past it). An extraction without capacitance writes none.
     """
     for row in rep["cells"]:
         pex = extract_dir / f"{row['cell']}_pex.spice"
         lines = pex.read_text().splitlines()
         if not any(ln.startswith("X") for ln in lines):   # device-free cells (tap, fill)
             continue
-        caps = [ln.split() for ln in lines if ln.startswith("C")]
-        assert caps, f"{pex} holds no capacitance"
-        per_net: dict[str, float] = {}
-        for _, a, b, v, *_ in caps:
-            for n in (a, b):
-                per_net[n] = per_net.get(n, 0.0) + _farads(v)
+        assert any(ln.startswith("C") for ln in lines), f"{pex} holds no capacitance"
         area = outline(layout, layout.cell(row["cell"])).to_dtype(layout.dbu).area()
-        bound = PEX_FF_PER_UM2 * area * 1e-15
-        big = {n: round(c * 1e15, 3) for n, c in per_net.items() if c > bound}
-        assert not big, f"{pex}: implausible net capacitance (fF, bound {bound * 1e15:.2f} fF " \
-                        f"for {area:.2f} um^2): {big}"
+        big = extract.pex_nets_over_bound(lines, area)
+        assert not big, f"{pex}: implausible net capacitance (fF, bound " \
+                        f"{extract.PEX_FF_PER_UM2 * area:.2f} fF for {area:.2f} um^2): {big}"
 
 
 # ------------------------------------------------------------------ damaged copies are caught

@@ -15,7 +15,19 @@ and summary.json. A failing check does not stop the others; the exit status is n
 The routed proof block is salha4 (flows/block/salha4.v: every logic cell on four power-clock phases).
 
 CI (`.ci/run`, on a clean clone) installs what it needs besides the kit (make, a Python with `venv`),
-then runs both commands above, `make test` then `make check`, and prints UNMET.md before and after.
+then runs both commands above in three stages, in the user's order, each stage its tests
+(`make test-stageN`) and then its checks (`make check-stageN`):
+1. the central cells (salbuf, saland2, salxor2, inv_1, tap) through every sign-off step (DRC, LVS,
+   LEF, grid, XOR against the kit) and the routed block;
+2. the power-clocked cells with their Liberty arcs (characterisation, STA, the arc re-simulation, the
+   independent Liberty comparison, the spec test against overrowlint/spec.py);
+3. every other cell and the rest of the tests.
+
+A stage runs only when the earlier ones passed, and a failure names its stage. The stages together are
+`make test` + `make check`, each test and check once (`make test` runs the three test stages in order,
+`make check` every check, stage by stage). Tests are staged by path (tests/conftest.py `STAGES`), checks
+by target (Makefile `CHECK_STAGE1`/`CHECK_STAGE2`; any other check is stage 3). UNMET.md is printed
+before and after.
 
 Figures the project does not meet yet are listed in [UNMET.md](UNMET.md), and nowhere else.
 

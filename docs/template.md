@@ -43,3 +43,12 @@ checked against the hand-written schematic by `tests/gen/test_library.py`.
 | outputs | OUT line on track 7 (2.55), OUTB line at 2.92, as salbuf | pins |
 | PC | met1 line over the PMOS PC contacts, via to the met2 pin on the track nearest the middle | USE CLOCK |
 | VGND | met1 drops at the two cell-edge VGND contacts only | no input bus crosses a drop |
+
+## The CMOS inverter (inv_1)
+
+`overrowlint/gen/cmos.py` (`inv`): rail-powered, Y = not A, 4 sites (1.84 um). Two NMOS and two PMOS
+fingers on the template's diffusion bands, every finger at W 0.42 / L 0.15: NMOS W 0.84, PMOS W 0.84
+(the library designer's choice: one band height for both types, two columns; the PMOS is weaker per um,
+so the rise is slower than the fall). Sources drop to the rails in met1; the shared drain column is the
+Y strap in li1 with an li1 stub to the track before it (Y pin); A is a poly bridge across the two gate
+columns in the channel, contacted beside the last column, its li1 pad reaching the next track (A pin).
