@@ -5,12 +5,14 @@
 # the pre-layout (schematic) figures into $(BUILD)/char/pre. The check targets never touch the committed
 # files: they regenerate into $(BUILD)/char/regen and compare -- Liberty figure by figure (1 % or 0.5 ps),
 # the report's figures within report.py's tolerances -- and re-simulate one arc of each cell alone
-# (5 % or 2 ps) at every corner. One full run (tt, ss, ff): about 6 minutes on 2 cores (48 ngspice decks,
-# two processes side by side).
+# (5 % or 2 ps) at every corner. One full run (tt, ss, ff; SAL cells with the refining
+# setup/hold decks, and the CMOS inverter): about 8 minutes on 2 cores, two processes side by side.
 SAL_CELLS ?= orl12t__salbuf_1 orl12t__saland2_1 orl12t__salxor2_1
+CMOS_CELLS ?= orl12t__inv_1
+LOGIC_CELLS ?= $(SAL_CELLS) $(CMOS_CELLS)
 CHAR_SRC := $(wildcard overrowlint/char/*.py) overrowlint/cells.py overrowlint/template.py overrowlint/unmet.py \
   flows/sta/orl12t_chain.tcl flows/ngspice/spiceinit flows/block/salha4.v \
-  $(foreach c,$(SAL_CELLS),cells/$(c)/$(c).spice)
+  $(foreach c,$(LOGIC_CELLS),cells/$(c)/$(c).spice)
 # the committed Liberty files (one per corner; `overrowlint libcompare` requires every corner's)
 CHAR_LIBS := $(wildcard $(LIBDIR)/orl12t__*.lib)
 CHAR_REPORT := reports/char.json
@@ -18,11 +20,14 @@ CHAR_REGEN := $(BUILD)/char/regen
 # DUT netlists: the Magic extractions with parasitic capacitance, written by the LVS step (so only a
 # cell that matches its schematic is characterised).
 CHAR_EXTRACT := $(BUILD)/extract
-CHAR_DUTS := $(foreach c,$(SAL_CELLS),$(CHAR_EXTRACT)/$(c)_pex.spice)
+# The CMOS cells (overrowlint/char/cmos.py) are characterised in the same run (default --cells: every
+# logic cell), into the same Liberty files, model and report; their bench also extracts the kit's
+# sky130_fd_sc_hd__inv_1 (the comparison) into $(BUILD)/char/regen/run/cmos/hd.
+CHAR_DUTS := $(foreach c,$(LOGIC_CELLS),$(CHAR_EXTRACT)/$(c)_pex.spice)
 $(CHAR_EXTRACT)/%_pex.spice: $(BUILD)/reports/lvs.json
 	test -f $@
 CHAR_CHECK := $(BUILD)/char/charchecks.txt $(BUILD)/char/libcompare.txt $(BUILD)/char/reportcompare.txt \
-  $(BUILD)/char/arccheck.txt
+  $(BUILD)/char/arccheck.txt $(BUILD)/char/libcheck_cmos.txt
 
 .PHONY: char char-pre
 char: $(VENV)/.stamp $(GDS) $(CHAR_DUTS)
@@ -62,6 +67,16 @@ $(BUILD)/char/arccheck.txt: $(VENV)/.stamp $(CHAR_SRC) $(CHAR_LIBS) $(CHAR_DUTS)
 	mkdir -p $(@D)
 	$(ORL) arccheck $(LIBDIR) --cell $(SAL_CELLS) --extract-dir $(CHAR_EXTRACT) \
 	  --work $(BUILD)/char/arccheck > $@.tmp
+	mv $@.tmp $@
+
+# The CMOS cells' entries in every committed Liberty against libcheck's own CMOS bench
+# (overrowlint/libcheck/cmos.py: delays, transitions, internal power, pin caps, leakage per state and the
+# cell's max, limits, function; 5 % or 2 ps): one deck per corner, about 15 s on 2 cores.
+$(BUILD)/char/libcheck_cmos.txt: $(VENV)/.stamp $(wildcard overrowlint/libcheck/*.py) $(CHAR_LIBS) \
+  $(foreach c,$(CMOS_CELLS),$(CHAR_EXTRACT)/$(c)_pex.spice)
+	mkdir -p $(@D)
+	$(ORL) libcheck $(CHAR_LIBS) --cell $(CMOS_CELLS) --extract-dir $(CHAR_EXTRACT) \
+	  --work $(BUILD)/char/libcheck_cmos --report-dir $(BUILD)/char/libcheck_cmos > $@.tmp
 	mv $@.tmp $@
 
 CHECK_TARGETS += $(CHAR_CHECK)

@@ -4,10 +4,10 @@
 # parasitic netlists the LVS step writes into $(BUILD)/extract. Criteria: overrowlint/libcheck/check.py
 # (5 % or 2 ps; caps 5 %; constraint bounds checked as "does not fail there"; max_capacitance: top
 # table load and the swing spec at that load, judged with UNMET.md). One deck per cell and corner, two
-# ngspice processes at a time, one thread each: about 2 minutes for 3 cells x 2 corners on 2 cores.
+# ngspice processes at a time, one thread each: about 3.5 minutes for 4 cells x 3 corners on 2 cores.
 LIBCHECK_LIBS := $(sort $(wildcard $(LIBDIR)/*.lib))
 LIBCHECK_SRC := $(wildcard overrowlint/libcheck/*.py) overrowlint/cells.py overrowlint/unmet.py UNMET.md
-LIBCHECK_DUTS := $(foreach c,$(SAL_CELLS),$(BUILD)/extract/$(c)_pex.spice)
+LIBCHECK_DUTS := $(foreach c,$(LOGIC_CELLS),$(BUILD)/extract/$(c)_pex.spice)
 LIBCHECK_REPORT := $(BUILD)/reports/libcheck/libcheck.json
 
 $(LIBCHECK_REPORT): $(VENV)/.stamp $(LIBCHECK_SRC) $(LIBCHECK_LIBS) $(LIBCHECK_DUTS)
@@ -20,6 +20,4 @@ $(LIBCHECK_REPORT): $(VENV)/.stamp $(LIBCHECK_SRC) $(LIBCHECK_LIBS) $(LIBCHECK_D
 .PHONY: libcheck
 libcheck: $(LIBCHECK_REPORT)
 
-# Not yet a gate of `make check`: on the committed Liberty it finds optimistic/pessimistic setup-hold
-# entries (issue 6, open); it joins CHECK_TARGETS when the characteriser's constraints pass it.
-# CHECK_TARGETS += $(LIBCHECK_REPORT)
+CHECK_TARGETS += $(LIBCHECK_REPORT)

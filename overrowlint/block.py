@@ -107,9 +107,9 @@ def read_verilog(path: Path, top: str) -> tuple[tuple[str, str], ...]:
             continue
         master, inst = s.group(1), s.group(2)
         cell = C.CELLS.get(master)
-        if cell is None or cell.kind != "sal":
+        if cell is None or master not in C.LOGIC_CELLS:
             raise InputError(f"{path}: instance {inst} of {master}, not an orl12t logic cell "
-                             f"(known: {', '.join(C.SAL_CELLS)})")
+                             f"(known: {', '.join(C.LOGIC_CELLS)})")
         insts.append((inst, master))
     if not insts:
         raise InputError(f"{path}: module {top} holds no cell instance")

@@ -64,10 +64,16 @@ DERATES = None
 #   characterised at (10 fF, the paper's load per rail); no max_transition (a SAL output ramps with its
 #   power clock, whatever the load within max_capacitance; the input transition is the PC table index).
 _SAL_OUT = {"OUT": {"max_capacitance": 0.010}, "OUTB": {"max_capacitance": 0.010}}
+#   inv_1 (static CMOS, overrowlint/char/cmos.py): max_transition 0.65074 ns on A and Y -- the largest
+#   input transition of its NLDM index (the tables end there; a point of the kit's hd index);
+#   max_capacitance 0.025423 pF on Y -- the largest table load, where every output transition at every
+#   corner stays within max_transition (worst 0.59 ns, ss; the next kit load, 68 fF, gives 1.38 ns).
 LIBERTY_LIMITS = {
     "orl12t__salbuf_1": _SAL_OUT,
     "orl12t__saland2_1": _SAL_OUT,
     "orl12t__salxor2_1": _SAL_OUT,
+    "orl12t__inv_1": {"A": {"max_transition": 0.65074},
+                      "Y": {"max_capacitance": 0.025423, "max_transition": 0.65074}},
 }
 # Library-level defaults (default_max_transition, default_max_capacitance, default_fanout_load, ...):
 # none; a limit is stated on the pin it belongs to.

@@ -13,7 +13,7 @@
 * Tap and fill cells hold no devices: they are left out here. In the extracted layout they are empty
 * subcircuits (their supply ports are the same nets as the rails), which netgen flattens away.
 * `overrowlint block` prepends the cell schematics (cells/<cell>/<cell>.spice) to this file for LVS.
-.subckt salha4 A AB B BB PC0 PC1 PC2 PC3 Y YB C CB VPWR VGND
+.subckt salha4 A AB B BB PC0 PC1 PC2 PC3 Y YB C CB CN VPWR VGND
 Xu_a0 A AB PC0 a0 a0b VGND VGND VPWR VPWR orl12t__salbuf_1
 Xu_b0 B BB PC0 b0 b0b VGND VGND VPWR VPWR orl12t__salbuf_1
 Xu_c1 a0 a0b b0 b0b PC1 c1 c1b VGND VGND VPWR VPWR orl12t__saland2_1
@@ -22,4 +22,5 @@ Xu_c2 c1 c1b PC2 c2 c2b VGND VGND VPWR VPWR orl12t__salbuf_1
 Xu_s2 s1 s1b PC2 s2 s2b VGND VGND VPWR VPWR orl12t__salbuf_1
 Xu_y3 c2 c2b s2 s2b PC3 Y YB VGND VGND VPWR VPWR orl12t__salxor2_1
 Xu_c3 c2 c2b PC3 C CB VGND VGND VPWR VPWR orl12t__salbuf_1
+Xu_cn C CN VGND VGND VPWR VPWR orl12t__inv_1
 .ends salha4

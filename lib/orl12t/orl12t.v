@@ -3,7 +3,8 @@
 // (delays at PC quarter period 2.5 ns, load 10.0 fF). Do not edit: regenerate.
 // Dual-rail code of an input pair (X, XB): 10 = 1, 01 = 0; 00 (no data), 11 (invalid) or X/Z on
 // any pair give X X. Outputs are sampled on the PC rising edge and return to zero (00) on the
-// PC falling edge.
+// PC falling edge. Static CMOS cells (Y = f(A), rail-powered): a continuous assignment with
+// A -> Y path delays.
 `timescale 1ns/1ps
 
 `celldefine
@@ -31,8 +32,8 @@ module orl12t__salbuf_1 (A, AB, PC, OUT, OUTB
   specify
     specparam t_out_rise = 0.26291, t_out_fall = 0.26243;
     specparam t_outb_rise = 0.26243, t_outb_fall = 0.26291;
-    specparam t_setup_A = 1.57747, t_hold_A = 0.12500;
-    specparam t_setup_AB = 1.57747, t_hold_AB = 0.12500;
+    specparam t_setup_A = 1.55890, t_hold_A = 0.12500;
+    specparam t_setup_AB = 1.55890, t_hold_AB = 0.12500;
     (posedge PC => (OUT +: A)) = (t_out_rise, t_out_fall);
     (posedge PC => (OUTB -: A)) = (t_outb_rise, t_outb_fall);
     (negedge PC => (OUT +: 1'b0)) = (0, 0);
@@ -69,10 +70,10 @@ module orl12t__saland2_1 (A, AB, B, BB, PC, OUT, OUTB
   specify
     specparam t_out_rise = 0.42625, t_out_fall = 0.42527;
     specparam t_outb_rise = 0.42527, t_outb_fall = 0.42625;
-    specparam t_setup_A = 1.74041, t_hold_A = 0.12500;
-    specparam t_setup_AB = 1.74041, t_hold_AB = 0.12500;
-    specparam t_setup_B = 1.72733, t_hold_B = 0.26133;
-    specparam t_setup_BB = 1.72733, t_hold_BB = 0.26133;
+    specparam t_setup_A = 1.74021, t_hold_A = 0.12500;
+    specparam t_setup_AB = 1.74021, t_hold_AB = 0.12500;
+    specparam t_setup_B = 1.72181, t_hold_B = 0.23662;
+    specparam t_setup_BB = 1.72181, t_hold_BB = 0.23662;
     (posedge PC => (OUT +: A & B)) = (t_out_rise, t_out_fall);
     (posedge PC => (OUTB -: A & B)) = (t_outb_rise, t_outb_fall);
     (negedge PC => (OUT +: 1'b0)) = (0, 0);
@@ -111,10 +112,10 @@ module orl12t__salxor2_1 (A, AB, B, BB, PC, OUT, OUTB
   specify
     specparam t_out_rise = 0.43408, t_out_fall = 0.43086;
     specparam t_outb_rise = 0.43086, t_outb_fall = 0.43408;
-    specparam t_setup_A = 1.74521, t_hold_A = 0.12500;
-    specparam t_setup_AB = 1.74521, t_hold_AB = 0.12500;
-    specparam t_setup_B = 1.73277, t_hold_B = 0.37832;
-    specparam t_setup_BB = 1.73277, t_hold_BB = 0.37832;
+    specparam t_setup_A = 1.74508, t_hold_A = 0.12500;
+    specparam t_setup_AB = 1.74508, t_hold_AB = 0.12500;
+    specparam t_setup_B = 1.72885, t_hold_B = 0.35321;
+    specparam t_setup_BB = 1.72885, t_hold_BB = 0.35321;
     (posedge PC => (OUT +: A ^ B)) = (t_out_rise, t_out_fall);
     (posedge PC => (OUTB -: A ^ B)) = (t_outb_rise, t_outb_fall);
     (negedge PC => (OUT +: 1'b0)) = (0, 0);
@@ -123,6 +124,27 @@ module orl12t__salxor2_1 (A, AB, B, BB, PC, OUT, OUTB
     $setuphold(posedge PC, AB, t_setup_AB, t_hold_AB);
     $setuphold(posedge PC, B, t_setup_B, t_hold_B);
     $setuphold(posedge PC, BB, t_setup_BB, t_hold_BB);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module orl12t__inv_1 (A, Y
+`ifdef USE_POWER_PINS
+  , VGND, VNB, VPB, VPWR
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`endif
+  // static CMOS inverter: Y = not A
+  assign Y = ~A;
+  specify
+    // Liberty cell_rise / cell_fall at 0.122475 ns, 0.0095206 pF (orl12t__tt_025C_1v80.lib)
+    specparam t_rise = 0.11556, t_fall = 0.06516;
+    (A -=> Y) = (t_rise, t_fall);
   endspecify
 endmodule
 `endcelldefine

@@ -65,11 +65,19 @@ RAMPS_NS = (2.5, 5.0, 10.0)            # quarter periods: 100, 50 and 25 MHz pow
 # 0.1 VPC in the idle phase (post-layout salbuf/saland2/salxor2), so no 10-90 % transition exists.
 LOADS_FF = (2.0, 5.0, 10.0)
 SLEW_LO, SLEW_HI = 0.1, 0.9            # transition thresholds (fraction of VPC)
-# setup sweep: input rising ramp delayed by these fractions of Q (0 = nominal, then a sweep, finer
-# across the region where the cells start to fail: 0.02-0.45 Q measured at tt/ss, 2.5-10 ns; every
-# cell fails from 0.5 Q on); hold sweep: falling ramp advanced by these.
-SETUP_SHIFTS = (0.0, 0.10, 0.20, 0.30, 0.35, 0.40, 0.45, 0.50, 0.60)
-HOLD_SHIFTS = (0.0, 0.50, 0.80, 0.95)
+# Setup/hold: a coarse sweep locates the crossing, then a refining sweep (a second deck of the same run,
+# started as soon as the coarse deck is read) places REFINE_POINTS more points evenly inside the bracket
+# (last passing, first failing coarse point); the crossing is interpolated between the two refined points
+# around it. The margin curves are flat and bent near the crossing (measured at tt/ss/ff: between 0.5 Q
+# and 0.6 Q a linear interpolation of the coarse points put salxor2's setup 5 % short), so the value
+# comes from points 0.0125 Q apart (setup) and 0.006-0.0375 Q (hold: the coarse steps / 8).
+# Setup sweep: input rising ramp delayed by these fractions of Q (0 = nominal); the cells fail from
+# 0.2-0.6 Q on at tt/ss/ff. Hold sweep: falling ramp advanced by these. A constraint that never fails
+# inside its sweep is a BOUND (setup 1 - 0.6 = 0.4 Q, hold 0.05 Q), stated so in the Liberty comments
+# and the report, never as a measurement.
+SETUP_SHIFTS = (0.0, 0.10, 0.20, 0.30, 0.40, 0.50, 0.60)
+HOLD_SHIFTS = (0.0, 0.30, 0.50, 0.65, 0.80, 0.90, 0.95)
+REFINE_POINTS = 7
 SH_BLOCK = 4                           # cycles per sweep point: every vector of a 2-input cell once
 TMAX_NS = 0.1                          # largest transient step, Liberty benches
 RELTOL = 1e-4
@@ -243,6 +251,27 @@ def lib_instances(cell: str, ri: int | None = None, kinds: tuple = ("delay", "se
     return out
 
 
+def refine_points(s0: float, s1: float, n: int = REFINE_POINTS) -> list[float]:
+    """n shifts evenly inside the bracket (s0, s1), ends excluded."""
+    return [s0 + (s1 - s0) * (j + 1) / (n + 1) for j in range(n)]
+
+
+def refine_instance(cell: str, ri: int, kind: str, p: int, brackets: dict[int, tuple[float, float]]) -> Inst:
+    """The refining sweep of one (cell, ramp, kind, input pair): REFINE_POINTS blocks of SH_BLOCK cycles;
+    in block j a cycle in which pair p carries bit b is shifted by the j-th refine point of that bit's
+    bracket (s, as returned by measure.Part.sweep_margins), a bit without a bracket stays at nominal."""
+    c = CL.get(cell)
+    n = len(c.inputs)
+    vec = vectors(n)
+    block = [vec[k % len(vec)] for k in range(SH_BLOCK)]
+    pts = {b: refine_points(*br) for b, br in brackets.items()}
+    sq = [vec[-1]] + [v for _ in range(REFINE_POINTS) for v in block]
+    sh = [0.0] + [pts[v[p]][j] if v[p] in pts else 0.0 for j in range(REFINE_POINTS) for v in block]
+    q = RAMPS_NS[ri] * NS
+    return Inst(f"{short(cell)}_{kind[0]}{p}_{ri}r", kind, cell, q, tuple(sq), NOM_LOAD_FF * FF,
+                shift_input=p, shifts=tuple(sh), meta={"ri": ri, "input": p, "refine": True})
+
+
 def seq_instances(cells: list[str], freq: float, kind: str = "seq", steps_per_q: int = E_STEPS_PER_Q) -> list[Inst]:
     """The 16-transition (4 for NOT/BUF) sequence benches of the cells at one frequency, all of one
     length (a 1-input cell among 2-input cells repeats its de Bruijn sequence to fill the transient)."""
@@ -301,6 +330,11 @@ def groups(cells: list[str], corners: list[str], lib: bool = True, chain: bool =
                 insts = [it for c in cells for it in lib_instances(c, i, ("setup", "hold"))]
                 out.append(Group(f"{corner}_sweep{i}", corner, insts, TMAX_NS * NS))
     return out
+
+
+def refine_group(corner: str, ri: int, insts: list[Inst]) -> Group:
+    """The refining sweep deck of one corner and ramp (every cell's refine instances)."""
+    return Group(f"{corner}_refine{ri}", corner, insts, TMAX_NS * NS)
 
 
 # ---- netlists --------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ from .. import template as T
 from .. import unmet
 from ..errors import InputError
 from . import bench as B
-from . import libfile, measure, report, sta, verilog
+from . import cmos, libfile, measure, report, sta, verilog
 from . import run as charrun
 
 # Figures to reach (issue 5): post-layout, tt, 10 MHz, every SAL cell, total and PC-only energy.
@@ -26,7 +26,8 @@ TARGET_VARIANTS = ("total", "pc")
 
 
 def add_arguments(p) -> None:
-    p.add_argument("--cells", nargs="+", default=list(CL.SAL_CELLS), help="SAL cells (default: all)")
+    p.add_argument("--cells", nargs="+", default=list(CL.LOGIC_CELLS),
+                   help="SAL and CMOS cells (default: every logic cell; CMOS cells need a SAL cell beside them)")
     p.add_argument("--corners", nargs="+", default=list(T.CORNERS), help="corners (default: all)")
     p.add_argument("--extract-dir", type=Path, default=charrun.EXTRACT_DIR,
                    help="post-layout DUTs: DIR/<cell>_pex.spice (default build/extract, written by `overrowlint lvs`)")
@@ -52,7 +53,8 @@ def parse_duts(items: list[str]) -> dict[str, Path]:
         cell, sep, path = it.partition("=")
         if not sep or not path:
             raise InputError(f"--dut {it}: expected CELL=NETLIST")
-        out[charrun.sal_cell(cell)] = Path(path)
+        c = CL.get(cell)
+        out[c.name if c.kind == "cmos" else charrun.sal_cell(cell)] = Path(path)
     return out
 
 
@@ -87,27 +89,93 @@ def _check(name, ok, what, detail=(), status=None) -> dict:
             "detail": list(detail)}
 
 
+def split_cells(names: list[str]) -> tuple[list[str], list[str]]:
+    """(SAL cells, CMOS cells) of the names given; any other cell is an input error. The Liberty files
+    hold both kinds: CMOS cells are characterised beside at least one SAL cell."""
+    for n in names:
+        if CL.get(n).kind not in ("sal", "cmos"):
+            raise InputError(f"{n} is not a logic cell (logic cells: {', '.join(CL.LOGIC_CELLS)})")
+    sal = [n for n in names if CL.get(n).kind == "sal"]
+    cm = [cmos.cmos_cell(n) for n in names if CL.get(n).kind == "cmos"]
+    if cm and not sal:
+        raise InputError(f"{' '.join(cm)}: characterise CMOS cells together with the SAL cells (one Liberty file)")
+    return sal, cm
+
+
+def cmos_part(args, cm: list[str], mode: str, explicit: dict) -> dict:
+    """Characterise the CMOS cells (overrowlint/char/cmos.py) at every corner: {corner: {cell: res}}."""
+    duts = {}
+    for cell in cm:
+        if cell in explicit:
+            p = Path(explicit[cell])
+        elif mode == "schematic":
+            p = charrun.schematic(cell)
+        else:
+            p = Path(args.extract_dir) / f"{cell}_pex.spice"
+        charrun.check_dut(p, cell)
+        duts[cell] = p
+    res = cmos.simulate(cm, list(args.corners), duts, Path(args.work) / "cmos", args.jobs)
+    for corner in res:
+        for cell, r in res[corner].items():
+            r["dut_name"] = duts[cell].name
+            r["area_um2"] = charrun.cell_area(args.gds, cell)
+            r["comparison"] = cmos.comparison(r, corner)
+    return res
+
+
+def cmos_checks(cmres: dict, model: Path, work: Path) -> list[dict]:
+    """Function and swing of every CMOS cell at every corner against the Verilog model (Icarus), the
+    limits' criterion (cmos.py) and the delay goal against hd (judged with UNMET.md)."""
+    out = []
+    for corner, cells_ in cmres.items():
+        for cell, r in cells_.items():
+            s = B.short(cell)
+            msamples = cmos.model_samples(model, cell, r["samples"], Path(work) / "icarus_cmos")
+            bad, sw = cmos.function_check(r, msamples)
+            r["swing"] = sw
+            out.append(_check(f"char__{corner}__{s}__function", not bad,
+                              f"Y at the end of {len(r['samples'])} static intervals vs the Icarus model "
+                              f"(a level within {cmos.SWING_FRAC} VDD of its rail)", bad[:8]))
+            ok = r["worst_transition_at_max_load_ns"] <= r["max_transition_ns"]
+            out.append(_check(f"char__{corner}__{s}__max_capacitance", ok,
+                              "every output transition at max_capacitance (the largest table load) <= max_transition",
+                              [f"worst {r['worst_transition_at_max_load_ns'] * 1000:.1f} ps at "
+                               f"{r['max_capacitance_pf'] * 1000:g} fF, max_transition "
+                               f"{r['max_transition_ns'] * 1000:.1f} ps"]))
+            cmp = r["comparison"]
+            name = f"char__{corner}__{s}__delay_vs_hd"
+            val = round(cmp["ratio_delay"], 3)
+            status, msg = unmet.judge(name, val <= cmos.DELAY_GOAL, val)
+            out.append(_check(name, status != "FAIL",
+                              f"max(cell_rise, cell_fall) / the same of {cmp['hd']} on the same bench "
+                              f"({cmp['trans_ns']:g} ns, {cmp['load_pf'] * 1000:g} fF) <= {cmos.DELAY_GOAL}", [msg],
+                              status))
+    return out
+
+
 def characterise(args) -> dict:
-    cells = [charrun.sal_cell(c) for c in args.cells]
+    cells, cm = split_cells(args.cells)
     explicit = parse_duts(args.dut)
     for c in explicit:
-        if c not in cells:
+        if c not in cells + cm:
             raise InputError(f"--dut {c}: not among the characterised cells")
     lib = not args.function_only
     chain = not args.function_only
-    duts = charrun.dut_paths(cells, args.extract_dir, args.schematic, explicit, chain)
+    duts = charrun.dut_paths(cells, args.extract_dir, args.schematic, {c: p for c, p in explicit.items() if c in cells},
+                             chain)
     mode = "explicit" if explicit else "schematic" if args.schematic else "post-layout"
     work = Path(args.work)
     for c in args.corners:
         if c not in T.CORNERS:
             raise InputError(f"unknown corner {c!r} (known: {', '.join(T.CORNERS)})")
+    cmres = cmos_part(args, cm, mode, explicit) if cm else {}
     groups = B.groups(cells, args.corners, lib=lib, chain=chain, energy=not args.function_only)
     areas = {c: (None if args.function_only else charrun.cell_area(args.gds, c)) for c in cells}
     parts = charrun.simulate(groups, duts, work, args.jobs)
     allres = {c: charrun.results(c, parts[c], cells, duts, areas) for c in args.corners}
     for c, res in allres.items():   # the RC extraction the DUTs stand for (template.CORNERS "rc")
         res["rc"] = T.CORNERS[c]["rc"] if mode == "post-layout" else f"none ({mode} DUT netlists)"
-    out = {"cells": cells, "mode": mode, "duts": {c: str(p) for c, p in duts.items()},
+    out = {"cells": cells + cm, "mode": mode, "cmos": cmres, "duts": {c: str(p) for c, p in duts.items()},
            "corners": allres, "checks": [], "files": {}, "function_only": bool(args.function_only)}
     for c, res in allres.items():
         for cell, r in res["cells"].items():
@@ -119,9 +187,11 @@ def characterise(args) -> dict:
         lib = False   # no Liberty, Verilog or STA from a table with holes: the check above fails the run
     if lib:
         for c, res in allres.items():
-            out["files"][f"liberty_{c}"] = str(libfile.write(res, libfile.lib_path(args.libdir, c), cells))
+            out["files"][f"liberty_{c}"] = str(libfile.write(res, libfile.lib_path(args.libdir, c), cells,
+                                                             cmres.get(c)))
         ref = B.E_CORNER if B.E_CORNER in allres else args.corners[0]   # the typical corner's delays
-        model = verilog.write_model(libfile.lib_path(args.libdir, ref), Path(args.libdir) / f"{T.LIBRARY}.v", cells)
+        model = verilog.write_model(libfile.lib_path(args.libdir, ref), Path(args.libdir) / f"{T.LIBRARY}.v",
+                                    cells + cm)
         out["files"]["verilog"] = str(model)
     elif args.function_only:
         model = args.model or Path(args.libdir) / f"{T.LIBRARY}.v"
@@ -134,6 +204,7 @@ def characterise(args) -> dict:
             seen.add(it.name)
             uniq.append(it)
     samples = verilog.simulate(model, uniq, work / "icarus")
+    out["checks"] += cmos_checks(cmres, model, work)
     for c, res in allres.items():
         for cell in cells:
             s = B.short(cell)

@@ -57,14 +57,44 @@ def _row(vals, fmt="{:.5f}"):
     return '"' + ", ".join(fmt.format(v) for v in vals) + '"'
 
 
-def _table(name, tmpl, idx1, rows, idx2=None, ind="        "):
-    out = [f"{ind}{name} ({tmpl}) {{", f"{ind}  index_1 ({_row(idx1)});"]
+def _table(name, tmpl, idx1, rows, idx2=None, ind="        ", fmt="{:.5f}", ifmt="{:.5f}"):
+    out = [f"{ind}{name} ({tmpl}) {{", f"{ind}  index_1 ({_row(idx1, ifmt)});"]
     if idx2 is not None:
-        out.append(f"{ind}  index_2 ({_row(idx2)});")
-        out.append(f"{ind}  values ({', '.join(_row(r) for r in rows)});")
+        out.append(f"{ind}  index_2 ({_row(idx2, ifmt)});")
+        out.append(f"{ind}  values ({', '.join(_row(r, fmt) for r in rows)});")
     else:
         out.append(f"{ind}  values ({_row(rows)});")
     out.append(f"{ind}}}")
+    return out
+
+
+# A constraint value that is not a measurement is stated in a comment in its timing group, one line per
+# table point, in this form (overrowlint libcheck reads the BOUND lines):
+#   BOUND cell=<cell> pin=<pin> timing_type=<setup_rising|hold_rising> table=<rise|fall>_constraint
+#     index_1=<PC transition> value=<the table's value>: ...      the cell never failed inside the sweep: the value is the sweep's end,
+#                                       an upper bound of the constraint
+#   FAILS-AT-NOMINAL cell=... (same keys): the cell misses the swing criteria even at nominal input timing;
+#                                       the value is the full quarter period (UNMET.md)
+BOUND_WORDS = {"bound": "BOUND", "fails-at-nominal": "FAILS-AT-NOMINAL"}
+_BOUND_WHY = {"bound": "not a measurement: the cell never failed inside the sweep (input {shift:g} Q off nominal); "
+                       "the constraint is at most this value",
+              "fails-at-nominal": "not a measurement: the cell misses the swing criteria even at nominal input "
+                                  "timing; the value is the quarter period"}
+
+
+def status_line(cell: str, pin: str, kind: str, table: str, index: float, value: float, status: str) -> str:
+    """The statement of one constraint table point that is not a measurement (see BOUND_WORDS)."""
+    shift = max(B.SETUP_SHIFTS if kind == "setup" else B.HOLD_SHIFTS)
+    return (f"{BOUND_WORDS[status]} cell={cell} pin={pin} timing_type={kind}_rising table={table} "
+            f"index_1={index:.5f} value={value:.5f}: {_BOUND_WHY[status].format(shift=shift)}")
+
+
+def _status_notes(cell, pin, kind, con: dict, status: dict, bit: int, tr, ind="        ") -> list[str]:
+    out = []
+    for table, b in (("rise_constraint", bit), ("fall_constraint", 1 - bit)):
+        for idx, val, st in zip(tr, con[str(b)], status[str(b)]):
+            if st in BOUND_WORDS:
+                out.append(f"{ind}/* {status_line(cell, pin, kind, table, idx, val, st)} */")
     return out
 
 
@@ -90,6 +120,7 @@ def _cell_group(cell: str, r: dict, tr, loads, ind="        ") -> list[str]:
             for kind in ("setup", "hold"):
                 con = r[kind][x]
                 L += ["      timing () {", '        related_pin : "PC";', f"        timing_type : {kind}_rising;"]
+                L += _status_notes(cell, pin, kind, con, r[kind + "_status"][x], bit, tr)
                 L += _table("rise_constraint", tmpl_c, tr, con[str(bit)], ind=ind)
                 L += _table("fall_constraint", tmpl_c, tr, con[str(1 - bit)], ind=ind)
                 L += ["      }"]
@@ -111,8 +142,65 @@ def _cell_group(cell: str, r: dict, tr, loads, ind="        ") -> list[str]:
     return L
 
 
-def write(res: dict, path: Path, cells: list[str] | None = None) -> Path:
-    """Write the Liberty file of one corner from its measured results (run.results): every SAL cell."""
+# ---- CMOS cells (cells.CMOS_CELLS), measured by overrowlint/char/cmos.py -------------------------
+CMOS_IDX = "{:.7f}"   # index points of the CMOS tables as measured (1.3352 fF needs 7 decimals in pF)
+
+
+def cmos_templates(r: dict) -> list[str]:
+    """The table templates of the CMOS cells (input transition x output load)."""
+    tr, ld = r["trans_ns"], r["loads_pf"]
+    n = f"{len(tr)}x{len(ld)}"
+    return [f"  lu_table_template (orl12t_cmos_delay_{n}) {{",
+            "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_row(tr, CMOS_IDX)});", f"    index_2 ({_row(ld, CMOS_IDX)});", "  }",
+            f"  power_lut_template (orl12t_cmos_power_{n}) {{",
+            "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_row(tr, CMOS_IDX)});", f"    index_2 ({_row(ld, CMOS_IDX)});", "  }"]
+
+
+def cmos_cell_group(cell: str, r: dict, ind: str = "        ") -> list[str]:
+    """The cell (...) group of one static CMOS cell (one input A, output Y = f(A)) from cmos.measure()
+    (+ "area_um2"): a combinational A->Y arc (timing_sense from the function), internal power, pin
+    capacitances, leakage per input state and the cell's leakage (the max over the states), limits."""
+    c = CL.get(cell)
+    tr, ld = r["trans_ns"], r["loads_pf"]
+    n = f"{len(tr)}x{len(ld)}"
+    t, a = r["tables"], r["pin_A"]
+    inv = c.evaluate((0,)) == 1
+    L = [f"  cell ({cell}) {{",
+         f"    area : {r['area_um2']:.4f};",
+         f"    cell_leakage_power : {r['cell_leakage_nw']:.6g};",
+         *[f'    leakage_power () {{ when : "{w}"; value : {v:.6g}; }}' for w, v in r["leakage_nw"].items()],
+         '    pg_pin (VPWR) { voltage_name : VPWR; pg_type : primary_power; }',
+         '    pg_pin (VGND) { voltage_name : VGND; pg_type : primary_ground; }',
+         '    pg_pin (VPB) { voltage_name : VPB; pg_type : nwell; physical_connection : device_layer; }',
+         '    pg_pin (VNB) { voltage_name : VNB; pg_type : pwell; physical_connection : device_layer; }',
+         "    pin (A) {", "      direction : input;",
+         f"      capacitance : {a['capacitance']:.6f};",
+         f"      rise_capacitance : {a['rise_capacitance']:.6f};",
+         f"      fall_capacitance : {a['fall_capacitance']:.6f};",
+         f"      max_transition : {r['max_transition_ns']:.5f};",
+         '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }",
+         "    pin (Y) {", "      direction : output;",
+         f'      function : "{"!A" if inv else "A"}";',
+         f"      max_capacitance : {r['max_capacitance_pf']:.6f};",
+         f"      max_transition : {r['max_transition_ns']:.5f};",
+         '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
+         "      timing () {", '        related_pin : "A";',
+         f"        timing_sense : {'negative_unate' if inv else 'positive_unate'};",
+         "        timing_type : combinational;"]
+    for g in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(g, f"orl12t_cmos_delay_{n}", tr, t[g], ld, ind, ifmt=CMOS_IDX)
+    L += ["      }", "      internal_power () {", '        related_pin : "A";']
+    for g in ("rise_power", "fall_power"):
+        L += _table(g, f"orl12t_cmos_power_{n}", tr, t[g], ld, ind, "{:.7f}", CMOS_IDX)   # pJ: small, signed
+    L += ["      }", "    }", "  }"]
+    return L
+
+
+def write(res: dict, path: Path, cells: list[str] | None = None, cmos: dict[str, dict] | None = None) -> Path:
+    """Write the Liberty file of one corner from its measured results (run.results): every SAL cell,
+    and the CMOS cells of `cmos` ({cell: cmos.measure() + area_um2} of the same corner)."""
     corner = res["corner"]
     c = T.CORNERS[corner]
     name = lib_name(corner)
@@ -120,7 +208,7 @@ def write(res: dict, path: Path, cells: list[str] | None = None) -> Path:
     d0 = res["cells"][cells[0]]["delay"]
     tr = d0["pc_transition_ns"]
     loads = d0["load_pf"]
-    duts = ", ".join(res["cells"][x]["dut_name"] for x in cells)
+    duts = ", ".join([res["cells"][x]["dut_name"] for x in cells] + [r["dut_name"] for r in (cmos or {}).values()])
     L = [f"/* {name}: generated by `overrowlint char` from ngspice runs of {duts}.",
          f" * Corner {corner}: kit lib '{c['lib']}', PC peak {c['vdd']} V, {c['temp']} C, RC extraction "
          f"{res.get('rc', c['rc'])}.",
@@ -129,7 +217,12 @@ def write(res: dict, path: Path, cells: list[str] | None = None) -> Path:
          " * Multi-input cells: per table point, cell_rise/rise_transition of a rail are the WORST (largest)",
          " * delay/transition over the input vectors in which that rail carries the bit (cell_fall/",
          " * fall_transition: those of the complementary rail); setup_rising/hold_rising of an input rail are",
-         " * the worst over the other inputs' values. Do not edit: regenerate. */",
+         " * the worst over the other inputs' values. A setup/hold value that is not a measurement (a BOUND",
+         " * of the characteriser's sweep, or FAILS-AT-NOMINAL) is stated so in a comment of its timing group.",
+         *([" * Static CMOS cells (" + ", ".join(cmos) + "): combinational A -> Y arcs, input transition",
+            " * (10-90 %) x load tables; internal power in pJ per transition; leakage per input state,",
+            " * cell_leakage_power = the max over the states (overrowlint/char/cmos.py)."] if cmos else []),
+         " * Do not edit: regenerate. */",
          f"library ({name}) {{",
          "  delay_model : table_lookup;",
          '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
@@ -152,8 +245,13 @@ def write(res: dict, path: Path, cells: list[str] | None = None) -> Path:
          f"    index_1 ({_row(tr)});", f"    index_2 ({_row(loads)});", "  }",
          f"  lu_table_template (orl12t_constraint_{len(tr)}) {{",
          "    variable_1 : related_pin_transition;", f"    index_1 ({_row(tr)});", "  }"]
+    cmos = cmos or {}
+    if cmos:
+        L += cmos_templates(next(iter(cmos.values())))
     for cell in cells:
         L += _cell_group(cell, res["cells"][cell], tr, loads)
+    for cell, r in cmos.items():
+        L += cmos_cell_group(cell, r)
     L += ["}"]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -196,9 +294,13 @@ def figures(lib) -> dict[str, object]:
 
     def walk(g, prefix):
         key = f"{prefix}/{g.group_name}({','.join(str(a) for a in g.args)})"
+        attrs = {a.name: str(a.value).strip('"') for a in g.attributes}
         if g.group_name == "timing":   # unnamed: name it by what it is
-            attrs = {a.name: str(a.value).strip('"') for a in g.attributes}
             key = f"{prefix}/timing({attrs.get('related_pin', '')},{attrs.get('timing_type', '')})"
+        elif g.group_name == "internal_power":
+            key = f"{prefix}/internal_power({attrs.get('related_pin', '')})"
+        elif g.group_name == "leakage_power":
+            key = f"{prefix}/leakage_power({attrs.get('when', '')})"
         seen = {}
         for a in g.attributes:
             n = a.name

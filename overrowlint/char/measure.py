@@ -6,7 +6,11 @@ Stated criteria (fractions of the power-clock peak VPC):
 Setup / hold: the latest input arrival (earliest input release) for which, in every cycle where the
 shifted input carries that bit (whatever the other inputs), the winning output rail still meets the
 logic-1 level over the hold phase and the losing rail never exceeds LO_FRAC * VPC in evaluate + hold.
-The crossing is linearly interpolated between the two sweep points around it.
+A coarse sweep locates the crossing (first failing shift), a refining sweep adds points inside the
+bracket; the crossing is linearly interpolated between the two points of both sweeps around it.
+Status: "measured" (a crossing inside the sweep), "bound" (never failed inside the sweep: the value is
+the sweep's end, an upper bound of the constraint, not a measurement) or "fails-at-nominal" (fails even
+unshifted: the value is Q).
 Delays of a multi-input cell: per table point, the worst (largest) delay and transition over the input
 vectors in which that rail carries the bit.
 
@@ -183,30 +187,25 @@ class Part:
             res[(it.meta["ri"], it.meta["li"])] = d
         return res
 
-    def constraints(self, kind: str, cell: str) -> dict:
-        """setup or hold per (input index, ramp index, input bit): (value in s, status, sweep).
-        The sweep instance of (input, ramp) steps through the shifts, a block of cycles each; the
-        margin of a shift is the worst over its cycles in which the input carries the bit."""
-        res = {}
+    def sweep_margins(self, kind: str, cell: str) -> dict:
+        """setup or hold sweep margins per (input index, ramp index, input bit): {shift s: margin V}.
+        A sweep instance of (input, ramp) steps through its shifts, a block of cycles each; the margin of
+        a shift is the worst over its cycles in which the input carries the bit."""
+        res: dict[tuple, dict[float, float]] = {}
         for it in self.of(kind, cell):
-            p, ri, q = it.meta["input"], it.meta["ri"], it.q
+            p, ri = it.meta["input"], it.meta["ri"]
             for b in (1, 0):
-                by: dict[float, float] = {}
+                by = res.setdefault((p, ri, b), {})
                 for k in range(1, len(it.seq)):
                     if it.seq[k][p] == b:
                         m = self.margin(it, k)
                         by[it.shifts[k]] = min(by.get(it.shifts[k], np.inf), m)
-                pts = sorted(by.items())
-                if pts[0][1] < 0:
-                    res[(p, ri, b)] = (q - pts[0][0], "fails-at-nominal", pts)
-                    continue
-                crit, status = pts[-1][0], "bound"   # never failed inside the sweep
-                for (s0, m0), (s1, m1) in zip(pts, pts[1:]):
-                    if m1 < 0:
-                        crit, status = s0 + (s1 - s0) * m0 / (m0 - m1), "measured"
-                        break
-                res[(p, ri, b)] = (q - crit, status, pts)
         return res
+
+    def constraints(self, kind: str, cell: str) -> dict:
+        """setup or hold per (input index, ramp index, input bit): (value in s, status, sweep points)."""
+        q = {(it.meta["input"], it.meta["ri"]): it.q for it in self.of(kind, cell)}
+        return {key: crossing(q[key[:2]], by) for key, by in self.sweep_margins(kind, cell).items()}
 
     def pins(self, cell: str) -> dict:
         """Input pin capacitance: charge from each rail's source over its rising ramps / VPC (mean over
@@ -227,6 +226,29 @@ class Part:
         out = {p: float(np.mean(vals)) for p, vals in caps.items()}
         out["PC"] = float(np.mean(cpc))
         return out
+
+
+def crossing(q: float, by: dict[float, float]) -> tuple[float, str, list]:
+    """(constraint value in s, status, sorted sweep points) from the margins {shift: V} of one sweep
+    (coarse and refining points merged): the first failing shift, interpolated linearly with the point
+    before it; value = Q - shift. See the module docstring for the status."""
+    pts = sorted(by.items())
+    if pts[0][1] < 0:
+        return q - pts[0][0], "fails-at-nominal", pts
+    for (s0, m0), (s1, m1) in zip(pts, pts[1:]):
+        if m1 < 0:
+            return q - (s0 + (s1 - s0) * m0 / (m0 - m1)), "measured", pts
+    return q - pts[-1][0], "bound", pts
+
+
+def bracket(pts: list) -> tuple[float, float] | None:
+    """(last passing, first failing) shift of a sweep whose crossing lies inside it, else None."""
+    if pts[0][1] < 0:
+        return None
+    for (s0, _), (s1, m1) in zip(pts, pts[1:]):
+        if m1 < 0:
+            return s0, s1
+    return None
 
 
 def stats(rows: list[dict], key: str = "total") -> dict:

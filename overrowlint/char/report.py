@@ -97,7 +97,108 @@ def metrics(out: dict) -> dict[str, float]:
         if "sta" in res:
             m[f"char__{corner}__sta_wns_setup_ns"] = res["sta"]["wns_setup_ns"]
             m[f"char__{corner}__sta_wns_hold_ns"] = res["sta"]["wns_hold_ns"]
+    m.update(cmos_metrics(out))
     return m
+
+
+# ---- CMOS cells (overrowlint/char/cmos.py) ---------------------------------------------------------
+def cmos_metrics(out: dict) -> dict[str, float]:
+    """Figures of the CMOS cells: at the compare point (cmos.NOM) A->Y delays and transitions (ps),
+    internal energies (fJ), pin A capacitance (fF), leakage per state and the cell's (nW), swing, and
+    the ratios to the hd counterpart on the same bench (delay, energy per cycle, input cap, area)."""
+    from . import cmos
+    m: dict[str, float] = {}
+    i, j = cmos.NOM
+    for corner, cells_ in out.get("cmos", {}).items():
+        for cell, r in cells_.items():
+            pre = f"char__{corner}__{B.short(cell)}__"
+            t = r["tables"]
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                m[pre + k + "_ps"] = t[k][i][j] * 1000
+            for k in ("rise_power", "fall_power"):
+                m[pre + k + "_fj"] = t[k][i][j] * 1000
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                m[pre + "a_" + k + "_ff"] = r["pin_A"][k] * 1000
+            m[pre + "leakage_a0_nw"] = r["leakage_nw"]["!A"]
+            m[pre + "leakage_a1_nw"] = r["leakage_nw"]["A"]
+            m[pre + "cell_leakage_nw"] = r["cell_leakage_nw"]
+            if "swing" in r:
+                m[pre + "swing_hi_frac"] = r["swing"]["hi_min_frac"]
+                m[pre + "swing_lo_frac"] = r["swing"]["lo_max_frac"]
+            c = r.get("comparison")
+            if c:
+                for k in ("delay", "cell_rise", "cell_fall", "energy", "input_cap", "area"):
+                    if c[f"ratio_{k}"] is not None:
+                        m[pre + f"{k}_vs_hd_ratio"] = c[f"ratio_{k}"]
+                m[pre + "area_um2"] = c["area_um2"]
+    return m
+
+
+def cmos_markdown(out: dict) -> list[str]:
+    """The CMOS section of char.md: NLDM figures per corner, and the comparison with hd."""
+    from . import cmos
+    cm = out.get("cmos") or {}
+    if not cm:
+        return []
+    i, j = cmos.NOM
+    tr, ld = cmos.TRANS_NS[i], cmos.LOADS_PF[j]
+    L = ["## Static CMOS cells (overrowlint/char/cmos.py)", "",
+         f"NLDM tables {len(cmos.TRANS_NS)} x {len(cmos.LOADS_PF)}: input transition (10-90 %) "
+         f"{', '.join(f'{x * 1000:.1f}' for x in cmos.TRANS_NS)} ps x load "
+         f"{', '.join(f'{x * 1000:.2f}' for x in cmos.LOADS_PF)} fF (points of the kit's hd tt index). "
+         "Delays A 50 % -> Y 50 %; internal energy: rise = E(VPWR) - C_L VDD^2 - leakage, fall = E(VPWR) - "
+         "leakage, over each half of the cycle; input capacitance from the input source's charge; "
+         "cell leakage = the max over the input states; max_capacitance = the largest table load (every "
+         "output transition there <= max_transition = the largest index transition). "
+         f"Figures below at {tr * 1000:.1f} ps, {ld * 1000:.2f} fF.", "",
+         "| corner | cell | cell_rise ps | cell_fall ps | rise tr ps | fall tr ps | rise_power fJ | fall_power fJ "
+         "| A cap fF (rise/fall) | leakage nW A=0 / A=1 (cell) | worst tr at max load ps | swing hi/lo VDD |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, cells_ in cm.items():
+        for cell, r in cells_.items():
+            t = r["tables"]
+            sw = r.get("swing", {})
+            L.append(f"| {corner} | {B.short(cell)} | {t['cell_rise'][i][j] * 1000:.1f} "
+                     f"| {t['cell_fall'][i][j] * 1000:.1f} "
+                     f"| {t['rise_transition'][i][j] * 1000:.1f} | {t['fall_transition'][i][j] * 1000:.1f} "
+                     f"| {t['rise_power'][i][j] * 1000:.3f} | {t['fall_power'][i][j] * 1000:.3f} "
+                     f"| {r['pin_A']['rise_capacitance'] * 1000:.3f} / {r['pin_A']['fall_capacitance'] * 1000:.3f} "
+                     f"| {r['leakage_nw']['!A']:.4f} / {r['leakage_nw']['A']:.4f} ({r['cell_leakage_nw']:.4f}) "
+                     f"| {r['worst_transition_at_max_load_ns'] * 1000:.1f} "
+                     f"| {_f(sw.get('hi_min_frac'), 4)} / {_f(sw.get('lo_max_frac'), 4)} |")
+    L += ["", "### Against sky130_fd_sc_hd", "",
+          "Both cells simulated by the same bench (same input ramp, load, measurement code) from their own Magic "
+          "extractions (overrowlint/signoff/extract.py; the hd cell from the kit's GDS) with the models installed "
+          "here; beside them, the kit's Liberty figures at the same point (its tables were characterised with "
+          "other models and use 20-80 % slew thresholds: read at our ramp's 20-80 % time, 0.75 x its 10-90 %). "
+          "Energy per cycle = VPWR energy of one rising and one falling output, load included. "
+          "The kit's rise/fall_power split the load energy differently: compare their sum "
+          f"(internal energy per cycle). Goal: delay <= {cmos.DELAY_GOAL} x hd on the same bench "
+          "(delay = max(cell_rise, cell_fall)).", "",
+          "| corner | figure | ours (bench) | hd (bench) | ours/hd | hd kit Liberty |", "|---|---|---|---|---|---|"]
+    for corner, cells_ in cm.items():
+        for cell, r in cells_.items():
+            c = r["comparison"]
+            o, h, k = c["ours"], c["hd_bench"], c["kit"]
+            rows = [("cell_rise ps", o["cell_rise"] * 1e3, h["cell_rise"] * 1e3, k["cell_rise"] * 1e3),
+                    ("cell_fall ps", o["cell_fall"] * 1e3, h["cell_fall"] * 1e3, k["cell_fall"] * 1e3),
+                    ("rise_transition ps (kit: its %d-%d %%)" % tuple(k["slew_thresholds_pct"]),
+                     o["rise_transition"] * 1e3,
+                     h["rise_transition"] * 1e3, k["rise_transition"] * 1e3),
+                    ("fall_transition ps (kit: its %d-%d %%)" % tuple(k["slew_thresholds_pct"]),
+                     o["fall_transition"] * 1e3,
+                     h["fall_transition"] * 1e3, k["fall_transition"] * 1e3),
+                    ("energy per cycle fJ", o["energy_cycle_pj"] * 1e3, h["energy_cycle_pj"] * 1e3, None),
+                    ("internal energy per cycle fJ", (o["rise_power"] + o["fall_power"]) * 1e3,
+                     (h["rise_power"] + h["fall_power"]) * 1e3, (k["rise_power"] + k["fall_power"]) * 1e3),
+                    ("A capacitance fF", o["capacitance"] * 1e3, h["capacitance"] * 1e3, k["capacitance"] * 1e3),
+                    ("area um2", c["area_um2"], k["area"], k["area"])]
+            for n, (what, a, b, kit) in enumerate(rows):
+                L.append(f"| {corner if n == 0 else ''} | {what} | {a:.3f} | {b:.3f} | {a / b:.3f} | "
+                         f"{'-' if kit is None else f'{kit:.3f}'} |")
+            L.append(f"| | **delay ratio** (max rise/fall) | | | **{c['ratio_delay']:.3f}** | kit: {k['liberty']} |")
+    L.append("")
+    return L
 
 
 def bench_constants() -> dict:
@@ -240,6 +341,8 @@ def markdown(out: dict) -> str:
                      f"| {g('outb_rise_delay_ps')} | {g('out_transition_ps')} | {g('setup_ps')} | {g('hold_ps')} "
                      f"| {g('cap_a_ff', 3)} | {g('cap_pc_ff', 3)} | {g('area_um2', 3)} |")
     L.append("")
+    L += constraint_status_markdown(out)
+    L += cmos_markdown(out)
     sta = [(c, r["sta"]) for c, r in out["corners"].items() if "sta" in r]
     if sta:
         L += ["## OpenSTA", ""]
@@ -256,6 +359,36 @@ def markdown(out: dict) -> str:
         L += ["", f"Pre-layout / explicit DUTs ({out['mode']}): the energy figures to reach are judged on the "
               "post-layout netlists only."]
     return "\n".join(L) + "\n"
+
+
+def constraint_status_markdown(out: dict) -> list[str]:
+    """The setup/hold Liberty values that are not measurements (bounds of the sweep, fails at nominal
+    timing), as the Liberty comments state them (libfile.status_line)."""
+    from . import libfile
+    L = []
+    for corner, res in out["corners"].items():
+        for cell, r in res["cells"].items():
+            if "setup_status" not in r:
+                continue
+            tr = r["delay"]["pc_transition_ns"]
+            c = CL.get(cell)
+            for kind in ("setup", "hold"):
+                for x, (p1, p0) in zip(c.inputs, c.pairs):
+                    for pin, bit in ((p1, 1), (p0, 0)):
+                        for table, b in (("rise_constraint", bit), ("fall_constraint", 1 - bit)):
+                            st, val = r[kind + "_status"][x][str(b)], r[kind][x][str(b)]
+                            for idx, v, s in zip(tr, val, st):
+                                if s in libfile.BOUND_WORDS:
+                                    L.append(f"- {corner}: {libfile.status_line(cell, pin, kind, table, idx, v, s)}")
+    if not L:
+        return []
+    sweep = (f"setup: input rising ramp up to {max(B.SETUP_SHIFTS):g} Q late, hold: falling ramp up to "
+             f"{max(B.HOLD_SHIFTS):g} Q early; coarse sweep then {B.REFINE_POINTS} refining points inside the "
+             "bracket of each crossing")
+    return ["## Setup/hold values that are not measurements", "",
+            f"Every other setup/hold value of the Liberty files is a measured crossing ({sweep}). These are "
+            "not (the same statements stand in the Liberty comments, where `overrowlint libcheck` reads them):",
+            ""] + L + [""]
 
 
 def text_summary(out: dict) -> str:

@@ -125,19 +125,62 @@ def _cost(g: B.Group) -> float:
     return dev * max(it.tstop for it in g.insts) / g.tmax
 
 
+def _coarse_sweep(g: B.Group) -> bool:
+    return bool(g.insts) and all(it.kind in ("setup", "hold") and not it.meta.get("refine") for it in g.insts)
+
+
+def refine_group(part: M.Part, g: B.Group) -> B.Group | None:
+    """The refining sweep deck that follows a coarse setup/hold sweep deck (bench.REFINE_POINTS inside
+    each bracket of a crossing), or None when no sweep of it crosses inside."""
+    insts = []
+    seen = []
+    for it in g.insts:
+        key = (it.cell, it.kind)
+        if key in seen:
+            continue
+        seen.append(key)
+        want: dict[int, dict[int, tuple]] = {}
+        for (p, ri, b), by in part.sweep_margins(it.kind, it.cell).items():
+            br = M.bracket(sorted(by.items()))
+            if br is not None:
+                want.setdefault(p, {})[b] = br
+        for p in sorted(want):
+            insts.append(B.refine_instance(it.cell, g.insts[0].meta["ri"], it.kind, p, want[p]))
+    return B.refine_group(g.corner, g.insts[0].meta["ri"], insts) if insts else None
+
+
 def simulate(groups: list[B.Group], duts: dict[str, Path], work: Path, jobs: int = spice.JOBS) -> dict:
     """Write one deck per group, run them (at most `jobs` at once), read the raw data:
-    {corner: [measure.Part, ...]}."""
+    {corner: [measure.Part, ...]}. The coarse setup/hold sweeps run first; as each is read, its refining
+    sweep deck (if any crossing lies inside it) joins the queue ahead of the remaining decks."""
     for g in groups:
         if g.corner not in T.CORNERS:
             raise InputError(f"unknown corner {g.corner!r} (known: {', '.join(T.CORNERS)})")
-    order = sorted(groups, key=_cost, reverse=True)
+    order = sorted(groups, key=lambda g: (not _coarse_sweep(g), -_cost(g)))
     duts = {c: canonical(p, c, Path(work) / "dut" / f"{c}.spice") for c, p in duts.items()}
-    written = [B.write_deck(Path(work) / g.corner, g, duts) for g in order]
-    spice.run([d for d, _ in written], [r for _, r in written], jobs)
+    parts: dict[str, M.Part] = {}
+    refined: list[B.Group] = []
+    written = {}
+
+    def item(g, pr):
+        deck, raw = B.write_deck(Path(work) / g.corner, g, duts)
+        written[g.name] = raw
+        return pr, deck, raw, g
+
+    def done(g: B.Group):
+        part = M.Part(g.corner, T.CORNERS[g.corner]["vdd"], spice.read_raw(written[g.name]), g.insts)
+        parts[g.name] = part
+        if not _coarse_sweep(g):
+            return []
+        rg = refine_group(part, g)
+        if rg is None:
+            return []
+        refined.append(rg)
+        return [item(rg, 0)]
+    spice.run_queue([item(g, 1) for g in order], jobs, done)
     out: dict[str, list[M.Part]] = {}
-    for g, (_, raw) in zip(order, written):
-        out.setdefault(g.corner, []).append(M.Part(g.corner, T.CORNERS[g.corner]["vdd"], spice.read_raw(raw), g.insts))
+    for g in list(groups) + sorted(refined, key=lambda g: g.name):
+        out.setdefault(g.corner, []).append(parts[g.name])
     return out
 
 
@@ -183,13 +226,21 @@ def cell_results(corner: str, parts: list[M.Part], cell: str, dut: Path, area: f
     if fails:
         res["delay_failures"] = fails
     for kind in ("setup", "hold"):
-        con = {}
-        for p in _parts(parts, kind, cell):
-            con.update(p.constraints(kind, cell))
+        by: dict[tuple, dict[float, float]] = {}
+        for p in _parts(parts, kind, cell):   # coarse and refining sweeps merged
+            for key, m in p.sweep_margins(kind, cell).items():
+                d = by.setdefault(key, {})
+                for s, x in m.items():
+                    d[s] = min(d.get(s, float("inf")), x)
+        con = {key: M.crossing(B.RAMPS_NS[key[1]] * B.NS, m) for key, m in by.items()}
         res[kind] = {x: {str(b): [con[(pi, i, b)][0] / B.NS for i in range(nr)] for b in (1, 0)}
                      for pi, x in enumerate(c.inputs)}
         res[kind + "_status"] = {x: {str(b): [con[(pi, i, b)][1] for i in range(nr)] for b in (1, 0)}
                                  for pi, x in enumerate(c.inputs)}
+        # the sweep points (shift as a fraction of Q, margin V) behind every value
+        res[kind + "_sweep"] = {x: {str(b): [[[round(s / (B.RAMPS_NS[i] * B.NS), 6), round(m, 6)]
+                                              for s, m in con[(pi, i, b)][2]] for i in range(nr)] for b in (1, 0)}
+                                for pi, x in enumerate(c.inputs)}
         bad = [[kind, c.inputs[k[0]], B.RAMPS_NS[k[1]], k[2]] for k, val in con.items() if val[1] == "fails-at-nominal"]
         res.setdefault("fails_at_nominal", []).extend(bad)
         nom = min(val[2][0][1] for val in con.values())    # margin of the unshifted sweep point

@@ -35,7 +35,9 @@ def ngspice_exe() -> str:
 def start(deck: Path) -> subprocess.Popen:
     """Start `ngspice -b deck` in the deck's folder (where its .spiceinit lies); log beside the deck."""
     deck = Path(deck)
-    (deck.parent / ".spiceinit").write_text(SPICEINIT_FILE.read_text())
+    init, text = deck.parent / ".spiceinit", SPICEINIT_FILE.read_text()
+    if not init.is_file() or init.read_text() != text:   # decks start side by side: write it once
+        init.write_text(text)
     log = open(deck.with_suffix(".log"), "w")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     return subprocess.Popen([ngspice_exe(), "-b", deck.name], cwd=deck.parent, stdout=log,
@@ -73,6 +75,53 @@ def run(decks: list[Path], raws: list[Path], jobs: int = JOBS) -> None:
         errors = [e for e in pool.map(one, zip(decks, raws)) if e is not None]
     if errors:
         raise errors[0]
+
+
+def run_queue(items: list[tuple], jobs: int = JOBS, on_done=None) -> None:
+    """Run decks from a priority queue, at most `jobs` ngspice processes at once (one thread each).
+    items: (priority, deck, raw, key), the smallest priority first (then in the order given).
+    on_done(key), called as each deck finishes, may return more items (a deck that depends on the
+    one just run): they join the queue. The first failure is raised when every started deck is done."""
+    import heapq
+    import itertools
+    import threading
+    heap: list = []
+    order = itertools.count()
+    for pr, d, r, key in items:
+        heapq.heappush(heap, (pr, next(order), d, r, key))
+    cv = threading.Condition()
+    state = {"running": 0, "errors": []}
+
+    def worker():
+        while True:
+            with cv:
+                while not heap and state["running"] and not state["errors"]:
+                    cv.wait()
+                if not heap or state["errors"]:
+                    cv.notify_all()
+                    return
+                _, _, d, r, key = heapq.heappop(heap)
+                state["running"] += 1
+            new, err = [], None
+            try:
+                finish(start(d), d, r)
+                new = (on_done(key) if on_done else None) or []
+            except Exception as exc:   # re-raised below, in the caller's thread
+                err = exc
+            with cv:
+                state["running"] -= 1
+                if err is not None:
+                    state["errors"].append(err)
+                for pr, d2, r2, k2 in new:
+                    heapq.heappush(heap, (pr, next(order), d2, r2, k2))
+                cv.notify_all()
+    threads = [threading.Thread(target=worker, daemon=True) for _ in range(max(1, jobs))]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    if state["errors"]:
+        raise state["errors"][0]
 
 
 def read_raw(path: str | Path) -> dict[str, np.ndarray]:

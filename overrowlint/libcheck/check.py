@@ -15,8 +15,9 @@ Criteria (stated once, here):
       - a MEASUREMENT: the cell must pass at v + tol and fail at v - tol (tol = max(5 % of v, 2 ps)),
         i.e. the true constraint lies within the tolerance of v; the report gives the crossing
         interpolated between the two;
-      - a BOUND of the characteriser's sweep (it never failed inside it): v = SWEEP_END x Q; checked as
-        "the cell does not fail at v";
+      - a BOUND of the characteriser's sweep (it never failed inside it), as the Liberty states in a
+        comment `BOUND cell=.. pin=.. timing_type=.. table=.. index_1=.. value=..` (the value stated must
+        be the table's, within 0.5 ps); checked as "the cell does not fail at v";
       - FAILS AT NOMINAL: v = Q (the full quarter period: the cell misses the criteria even at nominal
         input timing, an UNMET row); checked as "the cell fails at nominal timing".
   * pin capacitance (inputs and PC): charge drawn from the pin's source over its rising ramp / V, mean
@@ -24,13 +25,15 @@ Criteria (stated once, here):
   * max_capacitance of an output: the top load of every table of the pin equals it, and at that load
     and the fastest PC ramp of the tables the swing spec holds in every cycle (high rail >= 0.9 V and
     low rail <= 0.1 V over the whole hold phase), judged by overrowlint/unmet.py.
-  * every other entry (internal_power, leakage_power, tables of other kinds, cells that are not SAL
-    cells) FAILS as "not checked" -- nothing is skipped.
+  * every other entry (internal_power, leakage_power, tables of other kinds, cells that are neither SAL
+    nor CMOS cells) FAILS as "not checked" -- nothing is skipped.
+  * CMOS cells (cells.py kind "cmos"): their own bench and criteria, overrowlint/libcheck/cmos.py.
 Table points re-simulated (per cell and corner): delay tables at (fastest ramp, top load) and (slowest
 ramp, smallest load); constraint tables at the two fastest ramps (index points 0 and 1).
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from itertools import zip_longest
 from pathlib import Path
@@ -46,11 +49,10 @@ REL = 0.05                  # 5 %
 ABS_NS = 0.002              # 2 ps
 CAP_REL = 0.05
 HI_FRAC, LO_FRAC = 0.9, 0.1  # swing spec (fractions of V)
-# The characteriser's sweep ends, as fractions of Q (overrowlint/char/bench.py: the setup sweep delays the
-# input by at most 0.60 Q -> setup 0.40 Q; the hold sweep advances it by at most 0.95 Q -> hold 0.05 Q).
-# tests/libcheck compares these with the characteriser's constants.
-SWEEP_END = {"setup": 0.40, "hold": 0.05}
-CLASS_NS = 0.0005           # a value within 0.5 ps of a bound / of Q is that bound
+# The statement of a constraint value that is a bound of the characteriser's sweep (a Liberty comment).
+BOUND_RE = re.compile(r"\bBOUND cell=(\S+) pin=(\S+) timing_type=(\S+) table=(\S+) index_1=([-+0-9.eE]+) "
+                      r"value=([-+0-9.eE]+)")
+CLASS_NS = 0.0005           # a value within 0.5 ps of Q (of a stated bound) is that value
 DELAY_POINTS = ((0, -1), (-1, 0))
 CON_POINTS = (0, 1)
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -64,10 +66,21 @@ def agree(lib_ns: float, sim_ns: float) -> bool:
     return abs(lib_ns - sim_ns) <= tol_ns(sim_ns)
 
 
-def classify(kind: str, v_ns: float, q_ns: float) -> str:
+def bounds(comments: list[str]) -> dict[tuple, float]:
+    """The BOUND statements of a Liberty's comments: (cell, pin, timing_type, table, index_1 rounded to
+    1e-6) -> stated value (library time units)."""
+    out = {}
+    for c in comments:
+        for m in BOUND_RE.finditer(c):
+            out[m.group(1, 2, 3, 4) + (round(float(m.group(5)), 6),)] = float(m.group(6))
+    return out
+
+
+def classify(kind: str, v_ns: float, q_ns: float, bound_ns: float | None = None) -> str:
+    """fails-at-nominal (v = Q), bound (the Liberty states v a bound), else measured."""
     if abs(v_ns - q_ns) <= CLASS_NS:
         return "fails-at-nominal"
-    if abs(v_ns - SWEEP_END[kind] * q_ns) <= CLASS_NS:
+    if bound_ns is not None and abs(v_ns - bound_ns) <= CLASS_NS:
         return "bound"
     return "measured"
 
@@ -113,6 +126,7 @@ class CellPlan:
         self.insts: dict[tuple, B.Inst] = {}
         self.checks: list = []      # callables (results) -> list[Row]
         self.rows: list[Row] = []
+        self.bounds = bounds(lib.comments)
 
     # ---- helpers ----------------------------------------------------------------------------
     def q_of(self, idx_ns: float) -> float:
@@ -228,7 +242,9 @@ class CellPlan:
                     continue
                 q = self.q_of(t.index_1[i])
                 v = t.at(i) * self.lib.time_ns
-                self.checks.append((self.judge_constraint, (pin, a, tname, kind, i, t.index_1[i], q, p, b, v)))
+                bd = self.bounds.get((self.cell.name, pin.name, a.timing_type, tname, round(t.index_1[i], 6)))
+                bd = None if bd is None else bd * self.lib.time_ns
+                self.checks.append((self.judge_constraint, (pin, a, tname, kind, i, t.index_1[i], q, p, b, v, bd)))
 
     def place_constraints(self):
         """Instances of the constraint checks: per (kind, Q, pair) the test points of bit 0 and bit 1
@@ -237,8 +253,8 @@ class CellPlan:
         for fn, args in self.checks:
             if fn != self.judge_constraint:
                 continue
-            pin, a, tname, kind, i, idx, q, p, b, v = args
-            for s in self.test_points(kind, v, q / B.NS):
+            pin, a, tname, kind, i, idx, q, p, b, v, bd = args
+            for s in self.test_points(kind, v, q / B.NS, bd):
                 lst = want.setdefault((kind, round(q, 15), p), {0: [], 1: []})[b]
                 if s not in lst:
                     lst.append(s)
@@ -257,8 +273,8 @@ class CellPlan:
         return (max(caps) if caps else 0.0) * self.lib.cap_pf * 1e-12
 
     @staticmethod
-    def test_points(kind: str, v: float, q_ns: float) -> list[float]:
-        cls = classify(kind, v, q_ns)
+    def test_points(kind: str, v: float, q_ns: float, bound_ns: float | None = None) -> list[float]:
+        cls = classify(kind, v, q_ns, bound_ns)
         if cls == "fails-at-nominal":
             return [round(q_ns, 9)]
         if cls == "bound":
@@ -368,12 +384,12 @@ class CellPlan:
                 worst, where = m, "".join(map(str, it.seq[k]))
         return worst, where
 
-    def judge_constraint(self, res, pin, a, tname, kind, i, idx, q, p, b, v):
+    def judge_constraint(self, res, pin, a, tname, kind, i, idx, q, p, b, v, bd=None):
         q_ns = q / B.NS
-        cls = classify(kind, v, q_ns)
+        cls = classify(kind, v, q_ns, bd)
         entry = f"{a.timing_type}/{tname}"
         point = f"PC {idx:g} ns"
-        pts = self.test_points(kind, v, q_ns)
+        pts = self.test_points(kind, v, q_ns, bd)
         ms = []
         for s in pts:
             it = self.con_inst[(kind, round(q, 15), p, b, s)]
@@ -390,8 +406,8 @@ class CellPlan:
         elif cls == "bound":
             ok = ms[0][1] >= 0
             self.row(entry, pin.name, point, v, None, "ns", "PASS" if ok else "FAIL",
-                     f"bound of the characteriser's sweep ({SWEEP_END[kind]:g} Q): the cell does not fail at it ({desc})"
-                     if ok else f"bound ({SWEEP_END[kind]:g} Q) but the cell fails at it ({desc})")
+                     f"bound of the characteriser's sweep (stated in the Liberty): the cell does not fail at it ({desc})"
+                     if ok else f"stated a bound, but the cell fails at it ({desc})")
         else:
             (s0, m0, _), (s1, m1, _) = ms
             sim = s0 + (s1 - s0) * m0 / (m0 - m1) if (m0 < 0) != (m1 < 0) else None
@@ -445,9 +461,13 @@ def plan_library(lib: L.Library, extract_dir: Path, cells: list[str] | None = No
             kind = CL.get(name).kind
         except InputError:
             kind = "?"
+        if kind == "cmos":   # libcheck's CMOS bench (overrowlint/libcheck/cmos.py)
+            from .cmos import CmosPlan
+            plans.append(CmosPlan(lib, corner, cell, Path(extract_dir) / f"{name}_pex.spice", Row))
+            continue
         if kind != "sal":
             rows.append(Row(corner, name, "cell", "", "", None, None, "", "FAIL",
-                            f"cell kind {kind!r}: libcheck has a bench for SAL cells only -- not checked"))
+                            f"cell kind {kind!r}: libcheck has a bench for SAL and CMOS cells only -- not checked"))
             continue
         plan = CellPlan(lib, corner, cell, Path(extract_dir) / f"{name}_pex.spice")
         plan.plan()

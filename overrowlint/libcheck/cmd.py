@@ -63,10 +63,13 @@ def check(libs: list[Path], extract_dir: Path, work: Path, corner: str | None = 
             r.source = str(path)
         rows += extra
         for plan in plans:
-            deck = B.Deck(f"{cn}_{C.short(plan.cell.name)}", T.CORNERS[cn]["lib"], lib.voltage, lib.temperature,
-                          {plan.cell.name: plan.dut})
-            for it in plan.insts.values():
-                deck.add(it)
+            dname = f"{cn}_{C.short(plan.cell.name)}"
+            if hasattr(plan, "deck"):   # a bench with its own deck (CMOS cells: libcheck/cmos.py)
+                deck = plan.deck(dname, T.CORNERS[cn]["lib"], lib.voltage, lib.temperature)
+            else:
+                deck = B.Deck(dname, T.CORNERS[cn]["lib"], lib.voltage, lib.temperature, {plan.cell.name: plan.dut})
+                for it in plan.insts.values():
+                    deck.add(it)
             jobs_list.append((plan, deck, deck.write(work / f"{n_lib:02d}_{path.stem}"), path))
     if corner and not corners:
         raise InputError(f"no Liberty file of corner {corner} among {', '.join(map(str, libs))}")

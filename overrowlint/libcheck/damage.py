@@ -7,6 +7,8 @@ Operations (every one names a cell; the copy holds that cell only):
   swap_pin_timing  pins [p, q]                          the timing groups of two pins swapped
   copy_tables      pin, from, to                        the values of arc `from` written into arc `to`
   set_attr         pin, attr, value                     a simple attribute of the pin replaced
+  leakage_min      -                                    cell_leakage_power replaced by the smallest
+                                                        leakage_power state of the cell (a min for a max)
 """
 from __future__ import annotations
 
@@ -116,6 +118,16 @@ def apply(text: str, d: dict) -> str:
         if n != 1:
             raise InputError(f"damage: no {d['attr']} on pin {d['pin']}")
         return text[:p[1]] + body + text[p[2]:]
+    if op == "leakage_min":
+        c = _one([g for g in _groups(text, "cell") if g[0] == cell], f"cell {cell}")
+        body = text[c[1]:c[2]]
+        states = [float(x) for x in re.findall(r"leakage_power\s*\(\s*\)\s*\{[^}]*?\bvalue\s*:\s*([-+0-9.eE]+)", body)]
+        if not states:
+            raise InputError(f"damage: {cell} has no leakage_power state")
+        body, n = re.subn(r"\bcell_leakage_power\s*:\s*[^;]*;", f"cell_leakage_power : {min(states):g};", body, count=1)
+        if n != 1:
+            raise InputError(f"damage: {cell} has no cell_leakage_power")
+        return text[:c[1]] + body + text[c[2]:]
     raise InputError(f"damage: unknown op {op}")
 
 

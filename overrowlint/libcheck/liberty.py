@@ -177,6 +177,7 @@ class Pin:
     max_capacitance: float | None
     arcs: list[Arc]
     power: list[Arc]          # internal_power groups (tables rise_power / fall_power)
+    raw: dict = field(default_factory=dict)   # every simple attribute as written (function, max_transition, ...)
 
 
 @dataclass
@@ -269,7 +270,7 @@ def read(path: str | Path) -> Library:
                     unknown.append(f"{pname} {a}")
             pins[pname] = Pin(pname, pg.attr("direction", ""), str(pg.attr("clock", "")).lower() == "true",
                               float(cap) if cap is not None else None, float(mc) if mc is not None else None,
-                              arcs, power)
+                              arcs, power, {k: v for k, v in pg.attrs if isinstance(v, str)})
         for g in cg.groups:
             if g.kind not in ("pin", "pg_pin", "leakage_power"):
                 unknown.append(f"group {g.kind}")

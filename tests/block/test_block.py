@@ -20,7 +20,8 @@ from .conftest import ROOT, TOP, cli
 
 CASES = sorted((ROOT / "tests" / "cases" / "block").glob("[0-9][0-9][0-9]-*"))
 # salha4's header: 5 salbuf, 1 saland2, 2 salxor2
-SALHA4_MASTERS = {T.cell_name("salbuf"): 5, T.cell_name("saland2"): 1, T.cell_name("salxor2"): 2}
+SALHA4_MASTERS = {T.cell_name("salbuf"): 5, T.cell_name("saland2"): 1, T.cell_name("salxor2"): 2,
+                  T.cell_name("inv"): 1}
 
 
 def _problems(run):
@@ -56,7 +57,7 @@ def test_every_logic_cell_is_placed(block_run):
     block holds every logic cell of the library (salha4: 5 salbuf, 1 saland2, 2 salxor2)."""
     m = block_run["report"]["metrics"]
     d = block_run["design"]
-    assert d.masters == SALHA4_MASTERS and set(d.masters) == set(C.SAL_CELLS)
+    assert d.masters == SALHA4_MASTERS and set(d.masters) == set(C.LOGIC_CELLS)
     for master, n in d.masters.items():
         assert m[f"design__instance__count__master:{master}"] == n, master
         assert m[f"netlist__instance__count__master:{master}"] == n, master
@@ -185,7 +186,7 @@ def test_design_reads_masters_from_the_verilog():
     d = block.design(TOP)
     assert d.masters == SALHA4_MASTERS
     assert d.cells == (block.TAP, block.FILL, *sorted(SALHA4_MASTERS))
-    assert [i for i, _m in d.instances] == ["u_a0", "u_b0", "u_c1", "u_s1", "u_c2", "u_s2", "u_y3", "u_c3"]
+    assert [i for i, _m in d.instances] == ["u_a0", "u_b0", "u_c1", "u_s1", "u_c2", "u_s2", "u_y3", "u_c3", "u_cn"]
 
 
 @pytest.mark.parametrize("case", CASES, ids=[c.name for c in CASES])
@@ -215,7 +216,8 @@ def test_core_sizing_gives_every_row_a_tap_slot():
     """The core is at least 2 * TAP_PITCH + one tap wide (tapcell leaves the row start empty), and
     wide enough for the logic at TARGET_UTIL."""
     sizes = {block.TAP: (0.46, T.ROW_H), block.FILL: (0.46, T.ROW_H), T.cell_name("salbuf"): (3.68, T.ROW_H),
-             T.cell_name("saland2"): (9.2, T.ROW_H), T.cell_name("salxor2"): (9.2, T.ROW_H)}
+             T.cell_name("saland2"): (12.42, T.ROW_H), T.cell_name("salxor2"): (12.42, T.ROW_H),
+             T.cell_name("inv"): (1.84, T.ROW_H)}
     for rows in (1, 4, 6):
         w = block.core_sites(sizes, rows, SALHA4_MASTERS) * T.SITE_W
         assert w >= 2 * T.TAP_PITCH + 0.46

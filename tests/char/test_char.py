@@ -3,8 +3,8 @@ spec: the tests iterate over it and compare the Liberty files, decks and report 
 Icarus, swing, nominal timing, Liberty and report regeneration, energy figures, STA of the proof block,
 one arc re-simulated per cell and corner, damaged inputs caught. Kit-dependent tests FAIL with 'nokit'
 when the kit is missing.
-Run time (2 cores): one extraction of the SAL cells (~10 s), one full char run (48 ngspice decks, two
-processes side by side, ~6 min), one arc per cell and corner (~10 s a corner), two function-only runs of
+Run time (2 cores): one extraction of the SAL cells (~10 s), one full char run (every corner, two ngspice
+processes side by side, ~8 min), one arc per cell and corner (~10 s a corner), two function-only runs of
 one cell (~10 s each)."""
 from __future__ import annotations
 
@@ -367,6 +367,48 @@ def test_bench_sequences():
         for k in range(1, len(it.seq)):
             blocks.setdefault(it.shifts[k], set()).add(it.seq[k])
         assert len(blocks) == len(B.SETUP_SHIFTS) and all(len(v) == 4 for v in blocks.values())
+
+
+def test_constraint_refinement():
+    """The crossing comes from the coarse and refining points merged (first failing shift, interpolated
+    with the point before); no crossing inside the sweep is a bound, a failure unshifted fails at nominal;
+    the refining sweep places REFINE_POINTS shifts inside each bracket, per bit, nominal for a bit without one."""
+    from overrowlint.char import measure as M
+    q = 2.5e-9
+    coarse = {s * q: m for s, m in ((0.0, 0.04), (0.5, 0.035), (0.6, -0.008))}
+    assert M.bracket(sorted(coarse.items())) == (0.5 * q, 0.6 * q)
+    fine = {**coarse, **{s * q: m for s, m in ((0.55, 0.002), (0.5625, -0.002))}}
+    v, st, _ = M.crossing(q, fine)
+    assert st == "measured" and v == pytest.approx(q - 0.55625 * q)
+    assert M.crossing(q, {0.0: 0.04, 0.6 * q: 0.01})[:2] == (pytest.approx(0.4 * q), "bound")
+    assert M.crossing(q, {0.0: -0.01, 0.6 * q: 0.01})[:2] == (q, "fails-at-nominal")
+    it = B.refine_instance(SAL[2], 0, "setup", 1, {0: (0.5 * q, 0.6 * q)})
+    by = {}
+    for k in range(1, len(it.seq)):
+        by.setdefault(it.seq[k][1], []).append(it.shifts[k] / q)
+    assert sorted(set(round(x, 6) for x in by[0])) == [round(x / q, 6) for x in B.refine_points(0.5 * q, 0.6 * q)]
+    assert len(set(by[0])) == B.REFINE_POINTS and set(by[1]) == {0.0}
+
+
+def test_liberty_states_bounds(regen):
+    """A setup/hold value that is a bound of the sweep (or fails at nominal timing) is stated so in a
+    comment of its timing group of the regenerated Liberty; a measured value is not."""
+    for corner, cr in regen["corners"].items():
+        lib = libfile.lib_path(WORK / "regen", corner).read_text()
+        for cell, r in cr["cells"].items():
+            c = CL.get(cell)
+            tr = r["delay"]["pc_transition_ns"]
+            for kind in ("setup", "hold"):
+                for x, (p1, p0) in zip(c.inputs, c.pairs):
+                    for pin, bit in ((p1, 1), (p0, 0)):
+                        for table, b in (("rise_constraint", bit), ("fall_constraint", 1 - bit)):
+                            for idx, v, s in zip(tr, r[kind][x][str(b)], r[kind + "_status"][x][str(b)]):
+                                head = (f"cell={cell} pin={pin} timing_type={kind}_rising table={table} "
+                                        f"index_1={idx:.5f} ")
+                                if s == "measured":
+                                    assert head not in lib, (corner, head)
+                                else:
+                                    assert libfile.status_line(cell, pin, kind, table, idx, v, s) in lib, (corner, head)
 
 
 def test_missing_netlist_is_input_error(tmp_path):

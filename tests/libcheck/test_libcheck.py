@@ -28,6 +28,7 @@ LIBDIR = ROOT / "lib" / "orl12t"
 CASES = ROOT / "tests" / "cases" / "libcheck"
 WORK = ROOT / "build" / "libcheck" / "test"
 SAL = list(CL.SAL_CELLS)
+LOGIC = list(CL.LOGIC_CELLS)   # SAL cells and the CMOS cells (libcheck/cmos.py)
 _EXTRACTED: dict[str, Path] = {}
 
 
@@ -40,15 +41,15 @@ def _kit():
 
 
 def extracted() -> Path:
-    """Magic's extraction with parasitic capacitance of every SAL cell from the current sources (as
+    """Magic's extraction with parasitic capacitance of every logic cell from the current sources (as
     `overrowlint lvs` writes it into build/extract)."""
     if not _EXTRACTED:
         from overrowlint.gen import library
         from overrowlint.signoff import extract
         d = WORK / "extract"
         shutil.rmtree(d, ignore_errors=True)
-        src = library.build(SAL)
-        for c in SAL:
+        src = library.build(LOGIC)
+        for c in LOGIC:
             g = extract.write_cell_gds(src, c, d / "run" / c / f"{c}.gds")
             _, pex = extract.extract_cell(g, c, ROOT / "cells" / c / f"{c}.spice", d, d / "run")
             _EXTRACTED[c] = pex
@@ -77,12 +78,28 @@ def test_every_committed_liberty_parses_and_names_its_corner():
             assert lib.cells[cell].unknown == [], (p, cell, lib.cells[cell].unknown)
 
 
-def test_sweep_end_is_the_characterisers():
-    """A constraint value equal to SWEEP_END x Q is a bound of the characteriser's sweep: the fractions
-    must be the characteriser's (bench.SETUP_SHIFTS / HOLD_SHIFTS end). Read here, never imported by libcheck."""
-    from overrowlint.char import bench as CB
-    assert LC.SWEEP_END["setup"] == pytest.approx(1 - max(CB.SETUP_SHIFTS))
-    assert LC.SWEEP_END["hold"] == pytest.approx(1 - max(CB.HOLD_SHIFTS))
+def test_bound_statement_is_the_characterisers():
+    """A constraint value is a bound of the characteriser's sweep only when the Liberty says so, in the
+    characteriser's statement (overrowlint/char/libfile.status_line): libcheck reads it. Read here, never
+    imported by libcheck."""
+    from overrowlint.char import libfile as CF
+    line = CF.status_line("orl12t__salxor2_1", "B", "setup", "fall_constraint", 2.0, 1.0, "bound")
+    got = LC.bounds([f"/* {line} */"])
+    assert got == {("orl12t__salxor2_1", "B", "setup_rising", "fall_constraint", 2.0): 1.0}
+    fails = CF.status_line("orl12t__saland2_1", "A", "hold", "rise_constraint", 2.0, 2.5, "fails-at-nominal")
+    assert LC.bounds([f"/* {fails} */"]) == {}
+
+
+def test_committed_bound_statements_name_table_values():
+    """Every BOUND statement of a committed Liberty names a constraint table point whose value it states."""
+    for p in committed_libs():
+        lib = L.read(p)
+        for (cell, pin, tt, table, idx), v in LC.bounds(lib.comments).items():
+            arcs = [a for a in lib.cells[cell].pins[pin].arcs if a.timing_type == tt]
+            assert arcs and table in arcs[0].tables, (p, cell, pin, tt, table)
+            t = arcs[0].tables[table]
+            i = [round(x, 6) for x in t.index_1].index(idx)
+            assert abs(t.at(i) - v) <= LC.CLASS_NS, (p, cell, pin, tt, table, idx, t.at(i), v)
 
 
 def test_libcheck_imports_nothing_of_the_characteriser():
@@ -99,9 +116,11 @@ def test_time_tolerance_5pct_or_2ps(lib_ns, sim_ns, ok):
 
 
 def test_classify_constraints():
-    assert LC.classify("hold", 0.125, 2.5) == "bound"
+    assert LC.classify("hold", 0.125, 2.5) == "measured"           # no statement: a measurement
+    assert LC.classify("hold", 0.125, 2.5, 0.125) == "bound"
+    assert LC.classify("setup", 1.0, 2.5, 1.0) == "bound"
+    assert LC.classify("setup", 1.2, 2.5, 1.0) == "measured"       # the statement names another value
     assert LC.classify("setup", 2.5, 2.5) == "fails-at-nominal"
-    assert LC.classify("setup", 1.0, 2.5) == "bound"
     assert LC.classify("hold", 0.2613, 2.5) == "measured"
 
 
@@ -185,3 +204,25 @@ def _keep_cells(text: str, cells: list[str]) -> str:
         if name not in cells:
             text = text[:s] + text[e:]
     return text
+
+
+def test_cmos_cell_every_corner():
+    """The inverter's Liberty entries at every committed corner against libcheck's CMOS bench
+    (overrowlint/libcheck/cmos.py): delays, transitions, internal power, pin capacitances, leakage per
+    state and the cell's, limits, timing_sense, function -- one deck per corner, all PASS."""
+    _kit()
+    ext = extracted()
+    cm = list(CL.CMOS_CELLS)
+    rep = LCMD.check(committed_libs(), ext, WORK / "cmos", cells=cm)
+    rows = rep["rows"]
+    assert rep["decks"] == len(committed_libs()) * len(cm)
+    bad = [f"{r['corner']} {r['cell']} {r['entry']} {r['pin']} {r['point']}: {r['note']}" for r in rows
+           if r["status"] != "PASS"]
+    assert not bad, "\n".join(bad)
+    for corner in {r["corner"] for r in rows}:
+        got = {r["entry"] for r in rows if r["corner"] == corner}
+        for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "internal_power/rise_power",
+                  "internal_power/fall_power", "capacitance", "rise_capacitance", "fall_capacitance",
+                  "leakage_power", "cell_leakage_power", "max_capacitance", "max_transition", "timing_sense",
+                  "function"):
+            assert e in got, f"{corner}: entry {e} not checked"

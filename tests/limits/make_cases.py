@@ -201,16 +201,16 @@ def sta_log(setup: str, hold: str, checks: int = 2) -> str:
     return body + f"ORL_WNS_SETUP {setup}\nORL_WNS_HOLD {hold}\nORL_OUTPUTS C CB Y YB\n"
 
 
-case("sta_setup", "below", "fail", "worst setup slack >= 0 ns", "-0.001 ns", {"sta.log": sta_log("-0.001", "7.24")},
+case("sta_setup", "below", "fail", "worst setup slack >= 0 ns", "-0.001 ns", {"sta_output.txt": sta_log("-0.001", "7.24")},
      kind="setup")
 case("sta_setup", "inside", "pass", "worst setup slack >= 0 ns", "0 ns (the limit itself)",
-     {"sta.log": sta_log("0.0", "7.24")}, kind="setup")
-case("sta_hold", "below", "fail", "worst hold slack >= 0 ns", "-0.001 ns", {"sta.log": sta_log("0.50", "-0.001")},
+     {"sta_output.txt": sta_log("0.0", "7.24")}, kind="setup")
+case("sta_hold", "below", "fail", "worst hold slack >= 0 ns", "-0.001 ns", {"sta_output.txt": sta_log("0.50", "-0.001")},
      kind="hold")
-case("sta_hold", "inside", "pass", "worst hold slack >= 0 ns", "0.001 ns", {"sta.log": sta_log("0.50", "0.001")},
+case("sta_hold", "inside", "pass", "worst hold slack >= 0 ns", "0.001 ns", {"sta_output.txt": sta_log("0.50", "0.001")},
      kind="hold")
 case("sta_setup", "no_checks", "fail", "at least one library setup/hold check reported",
-     "0 checks reported (slack 0.5 ns)", {"sta.log": sta_log("0.50", "7.24", checks=0)}, kind="setup")
+     "0 checks reported (slack 0.5 ns)", {"sta_output.txt": sta_log("0.50", "7.24", checks=0)}, kind="setup")
 
 
 # ---- UNMET.md (unmet.judge: equal at the written precision -> OWED; one unit off -> FAIL) ----------------

@@ -132,7 +132,7 @@ def _lvs(d: Path, exp: dict) -> bool:
 
 
 def _sta(d: Path, exp: dict) -> bool:
-    return sta.slack_met(sta.parse_output((d / "sta.log").read_text()), exp["kind"])
+    return sta.slack_met(sta.parse_output((d / "sta_output.txt").read_text()), exp["kind"])
 
 
 def _unmet(d: Path, exp: dict) -> bool:

@@ -146,24 +146,278 @@ Per transition at 10 MHz (fJ, ideal-source bench, chain bench):
 
 | corner | cell | hold high min (VPC) | hold low max (VPC) | OUT delay ps | OUTB delay ps | OUT trans ps | setup ps | hold ps | A cap fF | PC cap fF | area um2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | salbuf | 0.943 | 0.0008 | 262.9 | 262.4 | 2121.0 | 1577.5 | 125.0 | 1.763 | 5.378 | 15.014 |
-| tt | saland2 | 0.925 | 0.0024 | 426.2 | 425.3 | 2104.6 | 1740.4 | 261.3 | 4.549 | 14.212 | 50.674 |
-| tt | salxor2 | 0.924 | 0.0026 | 434.1 | 430.9 | 2105.8 | 1745.2 | 378.3 | 4.461 | 14.639 | 50.674 |
-| ss | salbuf | 0.906 | 0.0017 | 499.0 | 498.4 | 2177.8 | 1983.9 | 1181.0 | 1.714 | 5.564 | 15.014 |
+| tt | salbuf | 0.943 | 0.0008 | 262.9 | 262.4 | 2121.0 | 1558.9 | 125.0 | 1.763 | 5.378 | 15.014 |
+| tt | saland2 | 0.925 | 0.0024 | 426.2 | 425.3 | 2104.6 | 1740.2 | 236.6 | 4.549 | 14.212 | 50.674 |
+| tt | salxor2 | 0.924 | 0.0026 | 434.1 | 430.9 | 2105.8 | 1745.1 | 353.2 | 4.461 | 14.639 | 50.674 |
+| ss | salbuf | 0.906 | 0.0017 | 499.0 | 498.4 | 2177.8 | 1836.9 | 1125.0 | 1.714 | 5.564 | 15.014 |
 | ss | saland2 | 0.859 | 0.0059 | 678.2 | 676.1 | 2165.2 | 2500.0 | 2500.0 | 4.433 | 14.835 | 50.674 |
 | ss | salxor2 | 0.855 | 0.0064 | 687.2 | 681.1 | 2174.5 | 2500.0 | 2500.0 | 4.352 | 15.240 | 50.674 |
-| ff | salbuf | 0.958 | 0.0005 | 117.8 | 118.2 | 2091.6 | 1393.9 | 125.0 | 1.799 | 5.173 | 15.014 |
-| ff | saland2 | 0.948 | 0.0015 | 241.7 | 243.0 | 2079.6 | 1511.7 | 125.0 | 4.629 | 13.452 | 50.674 |
-| ff | salxor2 | 0.947 | 0.0015 | 247.8 | 247.1 | 2079.8 | 1519.8 | 125.0 | 4.534 | 13.892 | 50.674 |
+| ff | salbuf | 0.958 | 0.0005 | 117.8 | 118.2 | 2091.6 | 1383.0 | 125.0 | 1.799 | 5.173 | 15.014 |
+| ff | saland2 | 0.948 | 0.0015 | 241.7 | 243.0 | 2079.6 | 1507.7 | 125.0 | 4.629 | 13.452 | 50.674 |
+| ff | salxor2 | 0.947 | 0.0015 | 247.8 | 247.1 | 2079.8 | 1511.2 | 125.0 | 4.534 | 13.892 | 50.674 |
+
+## Setup/hold values that are not measurements
+
+Every other setup/hold value of the Liberty files is a measured crossing (setup: input rising ramp up to 0.6 Q late, hold: falling ramp up to 0.95 Q early; coarse sweep then 7 refining points inside the bracket of each crossing). These are not (the same statements stand in the Liberty comments, where `overrowlint libcheck` reads them):
+
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=2.00000 value=1.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=4.00000 value=2.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=8.00000 value=4.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=1.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=4.00000 value=2.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=8.00000 value=4.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+
+## Static CMOS cells (overrowlint/char/cmos.py)
+
+NLDM tables 3 x 3: input transition (10-90 %) 23.1, 122.5, 650.7 ps x load 1.34, 9.52, 25.42 fF (points of the kit's hd tt index). Delays A 50 % -> Y 50 %; internal energy: rise = E(VPWR) - C_L VDD^2 - leakage, fall = E(VPWR) - leakage, over each half of the cycle; input capacitance from the input source's charge; cell leakage = the max over the input states; max_capacitance = the largest table load (every output transition there <= max_transition = the largest index transition). Figures below at 122.5 ps, 9.52 fF.
+
+| corner | cell | cell_rise ps | cell_fall ps | rise tr ps | fall tr ps | rise_power fJ | fall_power fJ | A cap fF (rise/fall) | leakage nW A=0 / A=1 (cell) | worst tr at max load ps | swing hi/lo VDD |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | inv | 115.6 | 65.2 | 162.1 | 68.2 | 7.218 | -1.604 | 2.898 / 2.898 | 0.0066 / 0.0519 (0.0519) | 465.6 | 1.0000 / 0.0000 |
+| ss | inv | 148.8 | 92.3 | 218.6 | 96.2 | 5.923 | -1.104 | 2.824 / 2.824 | 0.0067 / 0.3896 (0.3896) | 590.0 | 1.0000 / 0.0000 |
+| ff | inv | 94.9 | 46.4 | 129.9 | 58.0 | 8.324 | -2.024 | 2.959 / 2.959 | 0.0076 / 0.0170 (0.0170) | 392.8 | 1.0000 / 0.0000 |
+
+### Against sky130_fd_sc_hd
+
+Both cells simulated by the same bench (same input ramp, load, measurement code) from their own Magic extractions (overrowlint/signoff/extract.py; the hd cell from the kit's GDS) with the models installed here; beside them, the kit's Liberty figures at the same point (its tables were characterised with other models and use 20-80 % slew thresholds: read at our ramp's 20-80 % time, 0.75 x its 10-90 %). Energy per cycle = VPWR energy of one rising and one falling output, load included. The kit's rise/fall_power split the load energy differently: compare their sum (internal energy per cycle). Goal: delay <= 1.2 x hd on the same bench (delay = max(cell_rise, cell_fall)).
+
+| corner | figure | ours (bench) | hd (bench) | ours/hd | hd kit Liberty |
+|---|---|---|---|---|---|
+| tt | cell_rise ps | 115.562 | 129.641 | 0.891 | 107.519 |
+|  | cell_fall ps | 65.160 | 74.146 | 0.879 | 75.919 |
+|  | rise_transition ps (kit: its 20-80 %) | 162.072 | 171.943 | 0.943 | 89.986 |
+|  | fall_transition ps (kit: its 20-80 %) | 68.207 | 79.196 | 0.861 | 54.854 |
+|  | energy per cycle fJ | 36.460 | 36.968 | 0.986 | - |
+|  | internal energy per cycle fJ | 5.614 | 6.121 | 0.917 | 5.540 |
+|  | A capacitance fF | 2.898 | 2.423 | 1.196 | 2.302 |
+|  | area um2 | 7.507 | 3.754 | 2.000 | 3.754 |
+| | **delay ratio** (max rise/fall) | | | **0.891** | kit: sky130_fd_sc_hd__tt_025C_1v80.lib |
+| ss | cell_rise ps | 148.795 | 167.923 | 0.886 | 145.323 |
+|  | cell_fall ps | 92.264 | 99.284 | 0.929 | 120.480 |
+|  | rise_transition ps (kit: its 20-80 %) | 218.560 | 233.328 | 0.937 | 134.465 |
+|  | fall_transition ps (kit: its 20-80 %) | 96.155 | 109.985 | 0.874 | 94.092 |
+|  | energy per cycle fJ | 29.194 | 29.640 | 0.985 | - |
+|  | internal energy per cycle fJ | 4.821 | 5.267 | 0.915 | 5.059 |
+|  | A capacitance fF | 2.824 | 2.372 | 1.191 | 2.240 |
+|  | area um2 | 7.507 | 3.754 | 2.000 | 3.754 |
+| | **delay ratio** (max rise/fall) | | | **0.886** | kit: sky130_fd_sc_hd__ss_100C_1v60.lib |
+| ff | cell_rise ps | 94.924 | 114.415 | 0.830 | 87.136 |
+|  | cell_fall ps | 46.388 | 55.301 | 0.839 | 49.986 |
+|  | rise_transition ps (kit: its 20-80 %) | 129.933 | 154.963 | 0.838 | 71.544 |
+|  | fall_transition ps (kit: its 20-80 %) | 58.034 | 65.613 | 0.884 | 46.156 |
+|  | energy per cycle fJ | 42.502 | 42.863 | 0.992 | - |
+|  | internal energy per cycle fJ | 6.300 | 6.661 | 0.946 | 6.202 |
+|  | A capacitance fF | 2.959 | 2.463 | 1.201 | 2.303 |
+|  | area um2 | 7.507 | 3.754 | 2.000 | 3.754 |
+| | **delay ratio** (max rise/fall) | | | **0.830** | kit: sky130_fd_sc_hd__ff_n40C_1v95.lib |
 
 ## OpenSTA
 
-- tt: block salha4 (salha4.v), T = 10.0 ns: WNS setup 0.508 ns, hold 7.241 ns (44 checks)
+- tt: block salha4 (salha4.v), T = 10.0 ns: WNS setup 0.508 ns, hold 7.266 ns (44 checks)
 - ss: block salha4 (salha4.v), T = 10.0 ns: WNS setup -0.471 ns, hold 5.282 ns (44 checks)
-- ff: block salha4 (salha4.v), T = 10.0 ns: WNS setup 0.874 ns, hold 7.423 ns (44 checks)
+- ff: block salha4 (salha4.v), T = 10.0 ns: WNS setup 0.878 ns, hold 7.423 ns (44 checks)
 
 ## Checks
 
+- PASS `char__tt__inv__function`: Y at the end of 39 static intervals vs the Icarus model (a level within 0.05 VDD of its rail)
+- PASS `char__tt__inv__max_capacitance`: every output transition at max_capacitance (the largest table load) <= max_transition
+    - worst 465.6 ps at 25.4232 fF, max_transition 650.7 ps
+- PASS `char__tt__inv__delay_vs_hd`: max(cell_rise, cell_fall) / the same of sky130_fd_sc_hd__inv_1 on the same bench (0.122475 ns, 9.5206 fF) <= 1.2
+    - char__tt__inv__delay_vs_hd met (0.891)
+- PASS `char__ss__inv__function`: Y at the end of 39 static intervals vs the Icarus model (a level within 0.05 VDD of its rail)
+- PASS `char__ss__inv__max_capacitance`: every output transition at max_capacitance (the largest table load) <= max_transition
+    - worst 590.0 ps at 25.4232 fF, max_transition 650.7 ps
+- PASS `char__ss__inv__delay_vs_hd`: max(cell_rise, cell_fall) / the same of sky130_fd_sc_hd__inv_1 on the same bench (0.122475 ns, 9.5206 fF) <= 1.2
+    - char__ss__inv__delay_vs_hd met (0.886)
+- PASS `char__ff__inv__function`: Y at the end of 39 static intervals vs the Icarus model (a level within 0.05 VDD of its rail)
+- PASS `char__ff__inv__max_capacitance`: every output transition at max_capacitance (the largest table load) <= max_transition
+    - worst 392.8 ps at 25.4232 fF, max_transition 650.7 ps
+- PASS `char__ff__inv__delay_vs_hd`: max(cell_rise, cell_fall) / the same of sky130_fd_sc_hd__inv_1 on the same bench (0.122475 ns, 9.5206 fF) <= 1.2
+    - char__ff__inv__delay_vs_hd met (0.83)
 - PASS `char__tt__salbuf__function`: OUT/OUTB hold samples of 60 cycles (4 input transitions) vs the Icarus model
 - PASS `char__tt__salbuf__swing_hi_frac`: high rail >= 0.9 VPC over the whole hold phase, every cycle
     - char__tt__salbuf__swing_hi_frac met (0.943069)
@@ -248,10 +502,10 @@ Per transition at 10 MHz (fJ, ideal-source bench, chain bench):
 - PASS `char__ff__salxor2__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__ff__salxor2__nominal_margin_v met (0.092274)
 - PASS `char__tt__sta_setup`: salha4 (salha4.v), 4 phases, T = 10.0 ns: setup slack >= 0
-    - char__tt__sta_wns_setup_ns met (0.508093)
+    - char__tt__sta_wns_setup_ns met (0.508223)
     - 44 checks reported
 - PASS `char__tt__sta_hold`: salha4 (salha4.v), 4 phases, T = 10.0 ns: hold slack >= 0
-    - char__tt__sta_wns_hold_ns met (7.24068)
+    - char__tt__sta_wns_hold_ns met (7.26579)
     - 44 checks reported
 - OWED `char__ss__sta_setup`: salha4 (salha4.v), 4 phases, T = 10.0 ns: setup slack >= 0
     - char__ss__sta_wns_setup_ns not met, listed in UNMET.md (target >= 0 ns, measured -0.47 ns)
@@ -260,7 +514,7 @@ Per transition at 10 MHz (fJ, ideal-source bench, chain bench):
     - char__ss__sta_wns_hold_ns met (5.28167)
     - 44 checks reported
 - PASS `char__ff__sta_setup`: salha4 (salha4.v), 4 phases, T = 10.0 ns: setup slack >= 0
-    - char__ff__sta_wns_setup_ns met (0.873994)
+    - char__ff__sta_wns_setup_ns met (0.877604)
     - 44 checks reported
 - PASS `char__ff__sta_hold`: salha4 (salha4.v), 4 phases, T = 10.0 ns: hold slack >= 0
     - char__ff__sta_wns_hold_ns met (7.4229)

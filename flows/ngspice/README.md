@@ -19,4 +19,4 @@ two processes side by side, one thread each:
 
 One process per deck rather than `source`-ing decks into one session: a second deck sourced into a
 running session costs about 24 s (the kit library is parsed again), a new process about 6 s.
-Kit: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <tt|ss>` (template.CORNERS).
+Kit: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <tt|ss|ff>` (template.CORNERS).
