@@ -20,6 +20,13 @@ Criteria (stated once, here):
         be the table's, within 0.5 ps); checked as "the cell does not fail at v";
       - FAILS AT NOMINAL: v = Q (the full quarter period: the cell misses the criteria even at nominal
         input timing, an UNMET row); checked as "the cell fails at nominal timing".
+  * OUT against OUTB (differential; catches OUT and OUTB arcs swapped and, in a SAL cell, a rise/fall swap
+    of the delay tables -- OUT's fall is OUTB's rise): at the cell_rise table point where the Liberty's
+    OUT and OUTB values differ most (per cell and corner; the two tables must share their indices), the
+    Liberty's difference OUT - OUTB must agree with the simulated difference (each rail's cell_rise
+    figure as above, worst over vectors) within 2 ps, absolute. The per-entry 5 % / 2 ps cannot see the
+    swap: the two rails of a SAL cell rise within a few ps of each other. A swap is caught only where the
+    cell's own OUT - OUTB exceeds about 1 ps (not salbuf at tt, 1.2 ps, or ff, 0.4 ps: tests/cases/libcheck/004).
   * pin capacitance (inputs and PC): charge drawn from the pin's source over its rising ramp / V, mean
     over the cycles, no output load, at the fastest PC ramp of the tables; within 5 %.
   * max_capacitance of an output: the top load of every table of the pin equals it, and at that load
@@ -29,7 +36,8 @@ Criteria (stated once, here):
     nor CMOS cells) FAILS as "not checked" -- nothing is skipped.
   * CMOS cells (cells.py kind "cmos"): their own bench and criteria, overrowlint/libcheck/cmos.py.
 Table points re-simulated (per cell and corner): delay tables at (fastest ramp, top load) and (slowest
-ramp, smallest load); constraint tables at the two fastest ramps (index points 0 and 1).
+ramp, smallest load), and the OUT/OUTB cell_rise point of the differential criterion; constraint tables
+at the two fastest ramps (index points 0 and 1).
 """
 from __future__ import annotations
 
@@ -48,6 +56,7 @@ from . import liberty as L
 REL = 0.05                  # 5 %
 ABS_NS = 0.002              # 2 ps
 CAP_REL = 0.05
+DIFF_ABS_NS = 0.002         # 2 ps: OUT - OUTB cell_rise, Liberty against simulation
 HI_FRAC, LO_FRAC = 0.9, 0.1  # swing spec (fractions of V)
 # The statement of a constraint value that is a bound of the characteriser's sweep (a Liberty comment).
 BOUND_RE = re.compile(r"\bBOUND cell=(\S+) pin=(\S+) timing_type=(\S+) table=(\S+) index_1=([-+0-9.eE]+) "
@@ -64,6 +73,37 @@ def tol_ns(sim_ns: float) -> float:
 
 def agree(lib_ns: float, sim_ns: float) -> bool:
     return abs(lib_ns - sim_ns) <= tol_ns(sim_ns)
+
+
+def cap_agree(lib_pf: float, sim_pf: float) -> bool:
+    """Pin capacitance: |Liberty - simulated| <= 5 % of the simulated value."""
+    return abs(lib_pf - sim_pf) <= CAP_REL * abs(sim_pf)
+
+
+def diff_agree(lib_diff_ns: float, sim_diff_ns: float) -> bool:
+    """Differential OUT - OUTB cell_rise: |Liberty difference - simulated difference| <= 2 ps."""
+    return abs(lib_diff_ns - sim_diff_ns) <= DIFF_ABS_NS
+
+
+def max_diff_point(t_out, t_outb) -> tuple[int, int] | None:
+    """The (index_1, index_2) point where two delay tables differ most; None if their indices differ."""
+    if list(t_out.index_1) != list(t_outb.index_1) or list(t_out.index_2) != list(t_outb.index_2) \
+            or not t_out.index_1 or not t_out.index_2:
+        return None
+    pts = [(i, j) for i in range(len(t_out.index_1)) for j in range(len(t_out.index_2))]
+    return max(pts, key=lambda p: (abs(t_out.at(*p) - t_outb.at(*p)), -p[0], -p[1]))
+
+
+def constraint_ok(cls: str, margins: list[float]) -> bool:
+    """Verdict of a setup/hold value from the margins (V) at its test points (test_points order):
+    measured -> fails at v - tol (margin < 0) and passes at v + tol (margin >= 0); bound -> does not fail
+    at v; fails-at-nominal -> fails at nominal timing."""
+    if cls == "fails-at-nominal":
+        return margins[0] < 0
+    if cls == "bound":
+        return margins[0] >= 0
+    m0, m1 = margins
+    return m0 < 0 <= m1
 
 
 def bounds(comments: list[str]) -> dict[tuple, float]:
@@ -172,6 +212,29 @@ class CellPlan:
                     self.plan_constraint(pin, a)
             else:
                 self.row("direction", pin.name, "", None, None, "", "FAIL", f"direction {pin.direction!r}")
+        self.plan_diff()
+
+    def plan_diff(self):
+        """The differential OUT - OUTB cell_rise check at the point where the Liberty's two differ most."""
+        pins = self.cell.pins
+        arcs = {p: [a for a in pins[p].arcs if a.related_pin == "PC" and "cell_rise" in a.tables]
+                for p in ("OUT", "OUTB") if p in pins}
+        if len(arcs) != 2 or any(len(v) != 1 for v in arcs.values()):
+            self.row("cell_rise OUT-OUTB", "OUT,OUTB", "", None, None, "ns", "FAIL",
+                     "differential check needs one PC arc with cell_rise on each of OUT and OUTB")
+            return
+        a, b = arcs["OUT"][0], arcs["OUTB"][0]
+        t, u = a.tables["cell_rise"], b.tables["cell_rise"]
+        ij = max_diff_point(t, u)
+        if ij is None:
+            self.row("cell_rise OUT-OUTB", "OUT,OUTB", "", None, None, "ns", "FAIL",
+                     "OUT and OUTB cell_rise tables have different indices")
+            return
+        i, j = ij
+        q = self.q_of(t.index_1[i])
+        load = t.index_2[j] * self.lib.cap_pf * 1e-12
+        it = self.inst(("tab", round(q, 15), round(load, 20)), q=q, load=load)
+        self.checks.append((self.judge_diff, (a, b, t, u, i, j, it)))
 
     def plan_output(self, pin: L.Pin):
         if pin.max_capacitance is None:
@@ -345,6 +408,30 @@ class CellPlan:
         self.row(tname, pin.name, point, lib_ns, sim, "ns", "PASS" if ok else "FAIL",
                  f"{a.timing_type}, rail {rail.upper()}, worst over vectors ({per}); tol {tol_ns(sim) * 1000:.1f} ps")
 
+    def rail_rise(self, res, it, rail: str, edge: str) -> tuple[float | None, str]:
+        """cell_rise figure of a rail (worst delay over the vectors in which it carries the bit), per-vector text."""
+        figs = self.rail_figures(res, it, rail, 1, edge)
+        per = ", ".join(f"{f[0]}: {'-' if f[1] is None else f'{f[1]:.5f}'}" for f in figs)
+        if not figs or any(f[1] is None for f in figs) or edge not in ("rising_edge", "falling_edge"):
+            return None, per
+        return max(f[1] for f in figs), per
+
+    def judge_diff(self, res, a, b, t, u, i, j, it):
+        lo, lb = t.at(i, j) * self.lib.time_ns, u.at(i, j) * self.lib.time_ns
+        point = f"PC {t.index_1[i]:g} ns, {t.index_2[j]:g} pF"
+        so, po = self.rail_rise(res, it, "out", a.timing_type)
+        sb, pb = self.rail_rise(res, it, "outb", b.timing_type)
+        entry = "cell_rise OUT-OUTB"
+        if so is None or sb is None:
+            self.row(entry, "OUT,OUTB", point, lo - lb, None, "ns", "FAIL",
+                     f"a rail does not rise after its arc's PC edge in every vector (OUT {po}; OUTB {pb})")
+            return
+        ok = diff_agree(lo - lb, so - sb)
+        self.row(entry, "OUT,OUTB", point, lo - lb, so - sb, "ns", "PASS" if ok else "FAIL",
+                 f"differential at the point where the Liberty's OUT and OUTB cell_rise differ most: Liberty "
+                 f"{lo:.5f} - {lb:.5f}, simulated {so:.5f} - {sb:.5f} ({a.timing_type}/{b.timing_type}); "
+                 f"tol {DIFF_ABS_NS * 1000:.0f} ps absolute")
+
     def judge_cap(self, res, pin, q, it):
         v = self.lib.voltage
         qs = []
@@ -358,7 +445,7 @@ class CellPlan:
             return
         sim = sum(qs) / len(qs) / 1e-12
         lib = pin.capacitance * self.lib.cap_pf
-        ok = abs(lib - sim) <= CAP_REL * abs(sim)
+        ok = cap_agree(lib, sim)
         self.row("capacitance", pin.name, point, lib, sim, "pF", "PASS" if ok else "FAIL",
                  f"mean over {len(qs)} rising ramps; tol 5 %")
 
@@ -398,20 +485,18 @@ class CellPlan:
             self.row(entry, pin.name, point, v, None, "ns", "FAIL", f"{cls}: {ms}")
             return
         desc = "; ".join(f"{kind} {s:.4f} ns: margin {m:+.3f} V (worst inputs {w})" for s, m, w in ms)
+        ok = constraint_ok(cls, [m[1] for m in ms])
         if cls == "fails-at-nominal":
-            ok = ms[0][1] < 0
             self.row(entry, pin.name, point, v, None, "ns", "PASS" if ok else "FAIL",
                      f"value = Q: the cell fails even at nominal timing ({desc})" if ok else
                      f"value = Q claims a failure at nominal timing, but the cell passes ({desc})")
         elif cls == "bound":
-            ok = ms[0][1] >= 0
             self.row(entry, pin.name, point, v, None, "ns", "PASS" if ok else "FAIL",
                      f"bound of the characteriser's sweep (stated in the Liberty): the cell does not fail at it ({desc})"
                      if ok else f"stated a bound, but the cell fails at it ({desc})")
         else:
             (s0, m0, _), (s1, m1, _) = ms
             sim = s0 + (s1 - s0) * m0 / (m0 - m1) if (m0 < 0) != (m1 < 0) else None
-            ok = m0 < 0 <= m1
             why = "" if ok else (" -- the cell still passes at v - tol: the constraint is smaller than the Liberty value"
                                  if m0 >= 0 else " -- the cell fails at v + tol: the constraint is larger than the Liberty value")
             self.row(entry, pin.name, point, v, sim, "ns", "PASS" if ok else "FAIL",

@@ -98,6 +98,7 @@ def write_reports(rep: dict, folder: Path) -> tuple[Path, Path]:
     js.write_text(json.dumps(rep, indent=1))
     lines = [f"# {rep['title']}", "", f"Libraries: {', '.join(rep['libs'])}; {rep['decks']} decks, "
              f"{rep['seconds']} s. Verdict: {'PASS' if rep['pass'] else 'FAIL'} ({rep['failed']} failing rows).", "",
+             "Criteria (overrowlint/libcheck/check.py):", "", "```", rep["criteria"], "```", "",
              "| corner | cell | entry | pin | point | Liberty | simulated | unit | status | note |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rep["rows"]:

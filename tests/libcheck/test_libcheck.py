@@ -2,8 +2,8 @@
 
 Kit-dependent tests FAIL with 'nokit' when the kit is missing.
 Run time (2 cores): one extraction of the SAL cells (~10 s), one libcheck run of the committed tt
-Liberty (salbuf, salxor2) plus the damaged copies of tests/cases/libcheck (one cell each): 8 decks,
-about 1.5 min."""
+Liberty (salbuf, salxor2, inv_1) plus the damaged copies of tests/cases/libcheck (one cell each):
+13 decks, about 2.2 min."""
 from __future__ import annotations
 
 import json
@@ -178,7 +178,8 @@ def test_damaged_liberty_caught():
         return st
 
     entries = {r["entry"] for r in rows if r["source"] == str(base_copy)}
-    for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup_rising/rise_constraint",
+    for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "cell_rise OUT-OUTB",
+              "setup_rising/rise_constraint",
               "setup_rising/fall_constraint", "hold_rising/rise_constraint", "hold_rising/fall_constraint",
               "capacitance", "max_capacitance"):
         assert e in entries, f"entry type {e} not re-simulated"

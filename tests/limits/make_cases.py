@@ -263,6 +263,35 @@ case("checkall", "one_fails", "fail", "every check passes", "1 of 3 checks fails
      steps=[["drc", "out/drc.json"], ["lvs", "out/lvs.json"], ["grid", "out/grid.json"]], failing=["lvs"])
 
 
+# ---- libcheck (overrowlint/libcheck/check.py: agree, cap_agree, diff_agree, test_points + constraint_ok) ------
+for gate, sim, libs, limit in (
+        ("libcheck_time_rel", 0.100, (("above", 0.1051, "fail"), ("below", 0.0949, "fail"), ("inside", 0.1049, "pass")),
+         "|Liberty - simulated| <= 5 % of simulated (5 ps at 100 ps, larger than 2 ps)"),
+        ("libcheck_time_abs", 0.020, (("above", 0.02201, "fail"), ("below", 0.01799, "fail"), ("inside", 0.02199, "pass")),
+         "|Liberty - simulated| <= 2 ps (5 % of 20 ps is 1 ps)")):
+    for side, lib, exp in libs:
+        case(gate, side, exp, limit, f"simulated {sim * 1000:g} ps, Liberty {lib * 1000:g} ps", lib_ns=lib, sim_ns=sim)
+for side, k, exp in (("above", 1.051, "fail"), ("below", 0.949, "fail"), ("inside", 1.049, "pass")):
+    case("libcheck_cap", side, exp, "|Liberty - simulated| <= 5 % of simulated (pin capacitance)",
+         f"simulated 0.002 pF, Liberty {0.002 * k:.6f} pF ({(k - 1) * 100:+.1f} %)", lib_pf=0.002 * k, sim_pf=0.002)
+for side, d, exp in (("above", 0.00201, "fail"), ("below", -0.00201, "fail"), ("inside", 0.00199, "pass")):
+    case("libcheck_diff", side, exp, "|Liberty (OUT - OUTB) - simulated (OUT - OUTB)| <= 2 ps (cell_rise)",
+         f"simulated difference 1 ps, Liberty {1 + d * 1000:g} ps ({d * 1000:+.2f} ps)",
+         lib_diff_ns=0.001 + d, sim_diff_ns=0.001)
+# A constraint value v; the synthetic cell passes at a setup/hold time s iff s >= c (margin s - c, V per ns).
+for side, c, exp, what in (("above", 1.0501, "fail", "the cell fails at v + tol = 1.05 ns"),
+                           ("below", 0.9499, "fail", "the cell passes at v - tol = 0.95 ns"),
+                           ("inside", 1.0490, "pass", "fails at 0.95 ns, passes at 1.05 ns")):
+    case("libcheck_con_measured", side, exp, "a measured v: fails at v - tol, passes at v + tol (tol = max(5 % of v, 2 ps))",
+         f"setup v = 1.0 ns, true constraint {c} ns: {what}", kind="setup", v_ns=1.0, q_ns=2.5, bound_ns=None,
+         constraint_ns=c)
+for side, c, exp, what in (("above", 0.1251, "fail", "the cell fails at v"),
+                           ("inside", 0.1249, "pass", "the cell does not fail at v")):
+    case("libcheck_con_bound", side, exp, "a stated bound v: the cell does not fail at v",
+         f"hold bound v = 0.125 ns, true constraint {c} ns: {what}", kind="hold", v_ns=0.125, q_ns=2.5,
+         bound_ns=0.125, constraint_ns=c)
+
+
 # ---- grid (tests/cases/grid, run by tests/checks/test_grid.py) -----------------------------------------------
 def grid_case(slug, gate, side, expect, limit, value, edits: list[tuple[str, str]], note, check="pin_access"):
     return {"slug": slug, "gate": gate, "side": side, "expect": expect, "limit": limit, "value": value,

@@ -18,6 +18,7 @@ import pytest
 from overrowlint import block, checkall, unmet
 from overrowlint.char import bench as B
 from overrowlint.char import cmd, compare_cmd, libfile, measure, report, sta
+from overrowlint.libcheck import check as LC
 from overrowlint.signoff import drc, extract, klayout_drc, lvs, magic_drc
 from overrowlint.signoff.common import summarise
 
@@ -42,6 +43,9 @@ GATES = {
     "sta_setup": {"below", "no_checks"}, "sta_hold": {"below"},
     "unmet": {"above", "below"}, "pex_cap": {"above"},
     "block": {"drvs", "drc", "lvs", "tap", "placed"}, "checkall": {"one_fails"},
+    "libcheck_time_rel": {"above", "below"}, "libcheck_time_abs": {"above", "below"},
+    "libcheck_cap": {"above", "below"}, "libcheck_diff": {"above", "below"},
+    "libcheck_con_measured": {"above", "below"}, "libcheck_con_bound": {"above"},
     "grid_li1": {"narrow", "off_track", "short_y"}, "grid_met1": {"narrow", "off_track"},
     "grid_met2": {"narrow", "off_track"}, "grid_site_width": {"above", "below"},
     "grid_row_height": {"above", "below"},
@@ -149,6 +153,23 @@ def _block(d: Path, exp: dict) -> bool:
     return block.verdict(x["drvs"], x["drc"], x["lvs_match"], x["rows_without_tap"], x["placed"], x["masters"])
 
 
+def _libcheck(d: Path, exp: dict) -> bool:
+    x = json.loads((d / "input.json").read_text())
+    g = exp["gate"]
+    if g in ("libcheck_time_rel", "libcheck_time_abs"):
+        assert LC.tol_ns(x["sim_ns"]) == pytest.approx(max(0.05 * x["sim_ns"], 0.002))
+        return LC.agree(x["lib_ns"], x["sim_ns"])
+    if g == "libcheck_cap":
+        return LC.cap_agree(x["lib_pf"], x["sim_pf"])
+    if g == "libcheck_diff":
+        return LC.diff_agree(x["lib_diff_ns"], x["sim_diff_ns"])
+    # constraints: libcheck's test points for v, the synthetic cell's margin at each, libcheck's verdict
+    cls = LC.classify(x["kind"], x["v_ns"], x["q_ns"], x["bound_ns"])
+    assert cls == ("bound" if g == "libcheck_con_bound" else "measured")
+    pts = LC.CellPlan.test_points(x["kind"], x["v_ns"], x["q_ns"], x["bound_ns"])
+    return LC.constraint_ok(cls, [s - x["constraint_ns"] for s in pts])
+
+
 FAKE_MAKE = ("import pathlib, sys\n"
              "t = sys.argv[1]\n"
              "if pathlib.Path(t).stem in {failing!r}: sys.exit(2)\n"
@@ -170,7 +191,7 @@ def _checkall(d: Path, exp: dict, tmp_path: Path) -> bool:
 
 RUNNERS = {"libcompare": _libcompare, "charcompare": _charcompare, "arc": _arc, "swing": _swing,
            "nominal": _margin, "energy": _energy, "drc": _drc, "lvs": _lvs, "sta": _sta, "unmet": _unmet, "pex": _pex,
-           "block": _block}
+           "block": _block, "libcheck": _libcheck}
 
 
 @pytest.mark.parametrize("case", CASES, ids=[c.name for c in CASES])
