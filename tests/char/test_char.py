@@ -1,4 +1,4 @@
-"""Characterisation of every orl12t SAL cell at every corner of template.CORNERS (the corner table is the
+"""Characterisation of every orl12t logic cell (the SAL cells here, the CMOS inverter in test_cmos.py) at every corner of template.CORNERS (the corner table is the
 spec: the tests iterate over it and compare the Liberty files, decks and report with it): function vs
 Icarus, swing, nominal timing, Liberty and report regeneration, energy figures, STA of the proof block,
 one arc re-simulated per cell and corner, damaged inputs caught. Kit-dependent tests FAIL with 'nokit'
@@ -32,6 +32,7 @@ REPORT = ROOT / "reports" / "char.json"
 WORK = ROOT / "build" / "char" / "test"
 LIBS = {c: libfile.lib_path(LIBDIR, c) for c in T.CORNERS}
 SAL = list(CL.SAL_CELLS)
+LOGIC = list(CL.LOGIC_CELLS)   # one Liberty holds every logic cell: SAL and CMOS (tests/char/test_cmos.py)
 
 
 def _kit():
@@ -55,12 +56,12 @@ def extracted() -> dict[str, Path]:
     if not _EXTRACTED:
         from overrowlint.gen import library
         from overrowlint.signoff import extract
-        missing = [c for c in SAL if c not in library.GENERATORS]
+        missing = [c for c in LOGIC if c not in library.GENERATORS]
         assert not missing, f"no layout generator for {missing}"
         d = WORK / "extract"
         shutil.rmtree(d, ignore_errors=True)   # extract from the current sources
-        src = library.build(SAL)
-        for c in SAL:   # as `overrowlint lvs` does: the cell alone in its GDS, then Magic
+        src = library.build(LOGIC)
+        for c in LOGIC:   # as `overrowlint lvs` does: the cell alone in its GDS, then Magic
             g = extract.write_cell_gds(src, c, d / "run" / c / f"{c}.gds")
             _, pex = extract.extract_cell(g, c, charrun.schematic(c), d, d / "run")
             _EXTRACTED[c] = pex
@@ -68,7 +69,7 @@ def extracted() -> dict[str, Path]:
 
 
 def _args(**kw):
-    a = dict(cells=SAL, corners=list(T.CORNERS), extract_dir=None, schematic=False, dut=[],
+    a = dict(cells=LOGIC, corners=list(T.CORNERS), extract_dir=None, schematic=False, dut=[],
              libdir=WORK / "regen", report_dir=WORK / "regen", work=WORK / "regen" / "run", gds=None,
              function_only=False, model=None, jobs=2)
     a.update(kw)
@@ -125,7 +126,7 @@ def test_swing_and_nominal_timing(regen, corner, cell):
 def test_regenerated_liberty_equals_committed(regen, corner):
     assert LIBS[corner].is_file(), f"committed {LIBS[corner]} missing"
     new = libfile.lib_path(WORK / "regen", corner)
-    assert libfile.cell_names(new) == SAL
+    assert libfile.cell_names(new) == LOGIC
     bad = libfile.compare(LIBS[corner], new)
     assert not bad, bad[:10]
 
@@ -175,7 +176,7 @@ def test_energy_figures_reported(regen):
 def test_sta_block(regen, corner):
     """Setup and hold slack of the proof block salha4 >= 0, or owed in UNMET.md with today's value."""
     r = regen["corners"][corner]["sta"]
-    assert r["top"] == "salha4" and r["outputs"] == ["C", "CB", "Y", "YB"]
+    assert r["top"] == "salha4" and r["outputs"] == ["C", "CB", "CN", "Y", "YB"]
     assert r["checks_reported"] >= 44   # setup + hold of each of the 22 input rails of the 8 gates
     for kind in ("setup", "hold"):
         c = _check(regen, f"char__{corner}__sta_{kind}")
