@@ -198,7 +198,8 @@ def test_verilog_model_from_liberty(regen):
 @pytest.mark.parametrize("corner", list(T.CORNERS))
 def test_one_arc_resimulated_per_cell(corner):
     _kit()
-    rs = compare_cmd.resim_arcs(LIBS[corner], corner, B.NOM_RAMP_NS, B.NOM_LOAD_FF, extracted(), WORK / "arc")
+    sal_duts = {c: p for c, p in extracted().items() if c in SAL}   # the inverter's arcs: test_cmos.py
+    rs = compare_cmd.resim_arcs(LIBS[corner], corner, B.NOM_RAMP_NS, B.NOM_LOAD_FF, sal_duts, WORK / "arc")
     assert [r["cell"] for r in rs] == SAL and {r["corner"] for r in rs} == {corner}
     for r in rs:
         for row in r["rows"]:
