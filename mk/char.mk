@@ -6,7 +6,8 @@
 # files: they regenerate into $(BUILD)/char/regen and compare -- Liberty figure by figure (1 % or 0.5 ps),
 # the report's figures within report.py's tolerances -- and re-simulate one arc of each cell alone
 # (5 % or 2 ps) at every corner. One full run (tt, ss, ff; SAL cells with the refining
-# setup/hold decks, and the CMOS inverter): about 8 minutes on 2 cores, two processes side by side.
+# setup/hold decks per PC ramp and output load, the delay benches at a 0.01 ns step, and the CMOS
+# inverter): about 12 minutes on 2 cores, two processes side by side.
 SAL_CELLS ?= orl12t__salbuf_1 orl12t__saland2_1 orl12t__salxor2_1
 CMOS_CELLS ?= orl12t__inv_1
 LOGIC_CELLS ?= $(SAL_CELLS) $(CMOS_CELLS)

@@ -2,10 +2,12 @@
 # overrowlint/libcheck/ (its own decks with .meas statements, its own stimulus and parsing; nothing of
 # overrowlint/char is imported). Every committed $(LIBDIR)/*.lib, whatever corners exist; the DUTs are the
 # parasitic netlists the LVS step writes into $(BUILD)/extract. Criteria: overrowlint/libcheck/check.py
-# (5 % or 2 ps; caps 5 %; constraint bounds checked as "does not fail there"; max_capacitance: top
-# table load and the swing spec at that load, judged with UNMET.md; the OUT - OUTB cell_rise difference
-# within 2 ps where the Liberty's two differ most). One deck per cell and corner, two
-# ngspice processes at a time, one thread each: about 3.5 minutes for 4 cells x 3 corners on 2 cores.
+# (5 % or 2 ps; caps 5 %; constraint bounds checked as "does not fail there"; 2-D setup/hold tables
+# (PC transition x related output load) at (fastest ramp, top load) and (second ramp, smallest load),
+# their top load = the related output's max_capacitance; max_capacitance: top table load and the swing
+# spec at that load, judged with UNMET.md; the OUT - OUTB cell_rise difference within 0.2 ps where the
+# Liberty's two differ most). One deck per cell and corner, two
+# ngspice processes at a time, one thread each: about 2.5 minutes for 4 cells x 3 corners on 2 cores.
 LIBCHECK_LIBS := $(sort $(wildcard $(LIBDIR)/*.lib))
 LIBCHECK_SRC := $(wildcard overrowlint/libcheck/*.py) overrowlint/cells.py overrowlint/unmet.py UNMET.md
 LIBCHECK_DUTS := $(foreach c,$(LOGIC_CELLS),$(BUILD)/extract/$(c)_pex.spice)

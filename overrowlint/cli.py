@@ -14,7 +14,7 @@ from .errors import InputError
 
 COMMANDS: dict[str, tuple[str, str]] = {
     "gds": ("overrowlint.gen.library", "generate the orl12t GDS from source"),
-    "grid": ("overrowlint.checks.grid", "grid check: boundary on sites, one row high, pins on track"),
+    "grid": ("overrowlint.checks.grid", "grid check: boundary on sites, row height, pins on track crossings of the library's grid"),
     "char": ("overrowlint.char.cmd", "characterise the SAL cells (ngspice): report, Liberty, Verilog models, STA"),
     "charcompare": ("overrowlint.char.charcompare", "compare a regenerated char report with the committed one"),
     "libcompare": ("overrowlint.char.compare_cmd", "compare two Liberty files (1%% or 0.5 ps)"),
@@ -23,6 +23,9 @@ COMMANDS: dict[str, tuple[str, str]] = {
     "drc": ("overrowlint.signoff.drc", "Magic + KLayout DRC of the cells between taps and in abutment arrays"),
     "lvs": ("overrowlint.signoff.lvs", "Magic extraction + netgen LVS against cells/<cell>/<cell>.spice"),
     "lef": ("overrowlint.lef", "write the orl12t LEF (abstract view) from the GDS"),
+    "lefgds": ("overrowlint.checks.lefgds", "LEF against GDS per cell: SIZE = outline, pins on their nets, OBS, pin types"),
+    "wells": ("overrowlint.checks.wells", "n-well / implant bands flush at cell edges; LU.2/LU.3 tap distance of a placed block or row"),
+    "abut": ("overrowlint.checks.abut", "every ordered pair of cells abutted (R0/MY, rows flipped), by edge-profile classes: Magic + KLayout DRC"),
     "xor": ("overrowlint.checks.xor", "XOR each orl12t cell against the kit cells: report copies"),
     "checkall": ("overrowlint.checkall", "make each check target alone, with progress; one summary line per check (make check)"),
     "block": ("overrowlint.block", "place, route and sign off a proof block (default salha4: every logic cell; DRVs, Magic DRC, LVS)"),

@@ -27,6 +27,7 @@ from pathlib import Path
 from . import cells as C
 from . import template as T
 from .errors import InputError
+from .gdsio import read_gds
 
 INPUT_TYPE = ("INPUT", "SIGNAL", "")          # every rail of a dual-rail input (A, AB, B, BB), CMOS inputs
 CLOCK_TYPE = ("INPUT", "CLOCK", "")           # the power-clock PC
@@ -100,18 +101,7 @@ def fmt(v: int) -> str:
 
 
 def _load(gds: Path):
-    import klayout.db as db
-    if not gds.is_file():
-        raise InputError(f"{gds}: no such GDS file")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except Exception as exc:  # klayout raises RuntimeError with a multi-line text
-        first = str(exc).strip().splitlines()[0] if str(exc).strip() else type(exc).__name__
-        raise InputError(f"{gds}: cannot read GDS: {first}") from None
-    if abs(ly.dbu - T.DBU) > 1e-12:
-        raise InputError(f"{gds}: database unit {ly.dbu} um, expected {T.DBU} um")
-    return ly
+    return read_gds(gds, T.DBU)
 
 
 def _region(ly, cell, layer):

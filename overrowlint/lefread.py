@@ -1,10 +1,14 @@
-"""A small, strict LEF reader: sites, macros (class, size, site), pins (direction, use, shapes per layer), obstructions.
+"""A small, strict LEF reader: sites, layers (type, direction, pitch, offset, width), macros (class, size,
+site), pins (direction, use, shapes per layer), obstructions.
 
 Only what the kit needs is kept; every other statement is parsed far enough to be skipped
 (simple statements up to their `;`, named blocks up to their `END name`). Anything that does
 not fit the LEF grammar (a missing `;`, a number that is not a number, a block without its END,
-an END with the wrong name) raises overrowlint.errors.InputError with a one-line message
-`FILE:LINE: what is wrong`.
+an END with the wrong name, a file that stops before its `END LIBRARY`) raises
+overrowlint.errors.InputError with a one-line message `FILE:LINE: what is wrong`. `END LIBRARY` is
+optional in the LEF grammar, but every kit and project LEF writes it; a file without it is taken as
+truncated (e.g. cut right after a MACRO's END), never as a complete library (require_end=False reads
+such a fragment on purpose).
 
 Coordinates are kept in LEF microns as floats and, for exact geometry, as integer database
 units (template.DBU, 1 nm) via Rect.nm().
@@ -43,6 +47,29 @@ class Site:
     symmetry: tuple[str, ...] = ()
     width: float = 0.0
     height: float = 0.0
+    source: str = ""          # the file that defines it
+
+
+@dataclass
+class Layer:
+    """A LAYER of a tech LEF: what the grid check needs (other statements are skipped).
+    pitch / offset: (x, y) as written (one value given: both the same); None when not stated."""
+    name: str
+    type: str = ""            # ROUTING, CUT, MASTERSLICE, ...
+    direction: str = ""       # HORIZONTAL / VERTICAL (routing layers)
+    pitch: tuple[float, float] | None = None
+    offset: tuple[float, float] | None = None
+    width: float | None = None
+    source: str = ""
+
+
+@dataclass
+class Via:
+    """A fixed VIA of a tech LEF: its rectangles per layer (a VIARULE-generated via: its CUTSIZE, centred,
+    on its cut layer). Read for the cut sizes of cut layers that state no WIDTH."""
+    name: str
+    rects: dict[str, list[Rect]] = field(default_factory=dict)
+    source: str = ""
 
 
 @dataclass
@@ -78,6 +105,8 @@ class Library:
     sites: dict[str, Site] = field(default_factory=dict)
     macros: dict[str, Macro] = field(default_factory=dict)
     files: list[str] = field(default_factory=list)
+    layers: dict[str, Layer] = field(default_factory=dict)    # in file order (bottom of the stack first)
+    vias: dict[str, Via] = field(default_factory=dict)
 
 
 class _Tokens:
@@ -291,8 +320,8 @@ def _macro(tk: _Tokens, name: str, path: str) -> Macro:
     return m
 
 
-def _site(tk: _Tokens, name: str) -> Site:
-    s = Site(name)
+def _site(tk: _Tokens, name: str, path: str = "") -> Site:
+    s = Site(name, source=path)
     ctx = f"SITE {name}"
     while (u := tk.keyword(name, "site", ctx)) is not None:
         if u == "CLASS":
@@ -311,18 +340,104 @@ def _site(tk: _Tokens, name: str) -> Site:
     return s
 
 
+def _block_statements(tk: _Tokens, kind: str, name: str) -> list[tuple[str, int, list[str]]]:
+    """The statements of a named block up to `END name` (found as skip_block does), each as
+    (KEYWORD, line, words after it)."""
+    start = tk.i
+    tk.skip_block(name, f"closing {kind} {name}")
+    body = tk.toks[start: tk.i - 2]
+    while body and body[0][0].upper() in ("DEFAULT", "GENERATE", "TOPOFSTACKONLY"):
+        body = body[1:]
+    out, stmt = [], []
+    for tok in body:
+        if tok[0] != ";":
+            stmt.append(tok)
+            continue
+        if stmt:
+            out.append((stmt[0][0].upper(), stmt[0][1], [w for w, _l in stmt[1:]]))
+        stmt = []
+    return out
+
+
+def _numbers(words: list[str]) -> list[float] | None:
+    try:
+        vals = [float(w) for w in words]
+    except ValueError:
+        return None
+    if any(v != v or v in (float("inf"), float("-inf")) for v in vals):
+        return None
+    return vals
+
+
+def _via(tk: _Tokens, name: str, path: str) -> Via:
+    """A VIA block: RECTs per LAYER (MASK prefixes dropped), or a generated via's CUTSIZE on the
+    middle layer of its LAYERS."""
+    via = Via(name, source=path)
+    layer = None
+    cutsize = cutlayer = None
+    for key, line, words in _block_statements(tk, "VIA", name):
+        if key == "LAYER" and words:
+            layer = words[0]
+        elif key == "RECT":
+            if words[:1] and words[0].upper() == "MASK":
+                words = words[2:]
+            vals = _numbers(words)
+            if layer is None or vals is None or len(vals) != 4:
+                raise InputError(f"{tk.path}:{line}: malformed LEF: RECT of VIA {name} needs a LAYER and 4 numbers")
+            x1, y1, x2, y2 = vals
+            via.rects.setdefault(layer, []).append(Rect(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        elif key == "CUTSIZE":
+            vals = _numbers(words)
+            if vals is None or len(vals) != 2:
+                raise InputError(f"{tk.path}:{line}: malformed LEF: CUTSIZE of VIA {name} needs 2 numbers")
+            cutsize = vals
+        elif key == "LAYERS" and len(words) == 3:
+            cutlayer = words[1]
+    if cutsize and cutlayer:
+        cx, cy = cutsize
+        via.rects.setdefault(cutlayer, []).append(Rect(-cx / 2, -cy / 2, cx / 2, cy / 2))
+    return via
+
+
+def _layer(tk: _Tokens, name: str, path: str) -> Layer:
+    """A LAYER block: every statement up to `END name` is read (as skip_block does); TYPE, DIRECTION,
+    PITCH, OFFSET and WIDTH are kept, each checked to be numbers where numbers are due."""
+    ly = Layer(name, source=path)
+    ctx = f"LAYER {name}"
+    for key, line, words in _block_statements(tk, "LAYER", name):
+        if key == "TYPE" and words:
+            ly.type = words[0].upper()
+        elif key == "DIRECTION" and words:
+            ly.direction = words[0].upper()
+        elif key in ("PITCH", "OFFSET", "WIDTH"):
+            vals = _numbers(words) or []
+            want = (1,) if key == "WIDTH" else (1, 2)
+            if len(vals) not in want:
+                raise InputError(f"{tk.path}:{line}: malformed LEF: {key} of {ctx} needs "
+                                 f"{'a number' if key == 'WIDTH' else 'one or two numbers'}, found '{' '.join(words)}'")
+            if key == "WIDTH":
+                ly.width = vals[0]
+            elif key == "PITCH":
+                ly.pitch = (vals[0], vals[-1])
+            else:
+                ly.offset = (vals[0], vals[-1])
+    return ly
+
+
 _NAMED_BLOCKS = {"LAYER", "VIA", "VIARULE", "NONDEFAULTRULE"}
 _KEYWORD_BLOCKS = {"UNITS", "PROPERTYDEFINITIONS", "SPACING", "ARRAY", "IRDROP", "NOISETABLE",
                    "CORRECTIONTABLE", "MAXVIASTACK_BLOCK"}
 
 
-def parse_lef(text: str, path: str = "<lef>", lib: Library | None = None) -> Library:
+def parse_lef(text: str, path: str = "<lef>", lib: Library | None = None, require_end: bool = True) -> Library:
     lib = lib if lib is not None else Library()
     lib.files.append(path)
     tk = _Tokens(text, path)
     if not tk.toks:
         raise InputError(f"{path}: malformed LEF: file is empty")
     seen_statement = False
+    ended = False
+    last = "its first statement"
     while not tk.eof():
         t = tk.next("a statement")
         u = t.upper()
@@ -331,7 +446,12 @@ def parse_lef(text: str, path: str = "<lef>", lib: Library | None = None) -> Lib
             if w.upper() != "LIBRARY":
                 tk.i -= 1
                 tk.fail(f"unexpected 'END {w}' at top level")
+            ended = True
             break
+        if u in ("MACRO", "SITE", "LAYER", "VIA", "VIARULE", "NONDEFAULTRULE"):
+            last = f"the END of {u} {tk.peek()}"
+        else:
+            last = f"a {t} statement"
         if u == "MACRO":
             name = tk.next("a macro name")
             if name == ";":
@@ -342,12 +462,17 @@ def parse_lef(text: str, path: str = "<lef>", lib: Library | None = None) -> Lib
             lib.macros[name] = _macro(tk, name, path)
         elif u == "SITE":
             name = tk.next("a site name")
-            s = _site(tk, name)
+            s = _site(tk, name, path)
             lib.sites[name] = s
+        elif u == "LAYER":
+            name = tk.next("a name after LAYER")
+            lib.layers[name] = _layer(tk, name, path)
+        elif u == "VIA":
+            name = tk.next("a name after VIA")
+            lib.vias[name] = _via(tk, name, path)
         elif u in _NAMED_BLOCKS:
             name = tk.next(f"a name after {u}")
-            if u == "LAYER" or u == "VIA" or u == "VIARULE" or u == "NONDEFAULTRULE":
-                tk.skip_block(name, f"closing {u} {name}")
+            tk.skip_block(name, f"closing {u} {name}")
         elif u in _KEYWORD_BLOCKS:
             tk.skip_block(t, f"closing {u}")
         elif u == "BEGINEXT":
@@ -364,14 +489,18 @@ def parse_lef(text: str, path: str = "<lef>", lib: Library | None = None) -> Lib
         seen_statement = True
     if not seen_statement:
         raise InputError(f"{path}: malformed LEF: no statements")
+    if require_end and not ended:
+        raise InputError(f"{path}:{tk.line()}: truncated LEF: the file ends after {last} without END LIBRARY")
     return lib
 
 
-def read_lef(*paths: str | Path) -> Library:
+def read_lef(*paths: str | Path, require_end: bool = True) -> Library:
     """Read one or more LEF files (tech LEF first) into one Library."""
     lib = Library()
     for p in paths:
         p = Path(p)
+        if p.is_dir():
+            raise InputError(f"{p}: is a directory, not a LEF file")
         if not p.is_file():
             raise InputError(f"{p}: no such LEF file")
         try:
@@ -380,5 +509,5 @@ def read_lef(*paths: str | Path) -> Library:
             raise InputError(f"{p}: malformed LEF: not a text file") from None
         except OSError as exc:
             raise InputError(f"{p}: cannot read: {exc.strerror}") from None
-        parse_lef(text, str(p), lib)
+        parse_lef(text, str(p), lib, require_end)
     return lib

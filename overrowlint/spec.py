@@ -51,8 +51,8 @@ INPUT_TRANSITION_NS = PC_TRANSITION_NS
 # No output delay: the outputs are launched by the last stage's own clock edge (a SAL stage is a
 # clocked element) and what takes them lies outside the block; nothing in the block is timed to them.
 OUTPUT_DELAY_NS = None
-# Every output port carries the load the cells are specified to (Liberty max_capacitance, the load the
-# setup/hold tables were characterised at): 10 fF.
+# Every output port carries the load the cells are specified to (Liberty max_capacitance, the largest
+# load of the delay and setup/hold tables): 10 fF.
 OUTPUT_LOAD_PF = 0.010
 # No timing derate (no OCV margin): the corners are the margin; none may be set (none in write_sdc).
 DERATES = None
@@ -60,8 +60,9 @@ DERATES = None
 # ---- Liberty limits -------------------------------------------------------------------------
 # Per cell, per pin: the design-rule limits of every committed Liberty file (every corner). A cell or
 # pin absent here carries no limit; an attribute absent from a pin is not stated.
-#   SAL outputs: max_capacitance 0.010 pF -- the setup/hold tables hold for the load they were
-#   characterised at (10 fF, the paper's load per rail); no max_transition (a SAL output ramps with its
+#   SAL outputs: max_capacitance 0.010 pF -- the largest load of the delay tables and of the setup/hold
+#   tables (indexed by the related output's load; 10 fF, the paper's load per rail), beyond which the
+#   cells leave the swing spec at ss; no max_transition (a SAL output ramps with its
 #   power clock, whatever the load within max_capacitance; the input transition is the PC table index).
 _SAL_OUT = {"OUT": {"max_capacitance": 0.010}, "OUTB": {"max_capacitance": 0.010}}
 #   inv_1 (static CMOS, overrowlint/char/cmos.py): max_transition 0.65074 ns on A and Y -- the largest

@@ -30,8 +30,8 @@ module orl12t__salbuf_1 (A, AB, PC, OUT, OUTB
   buf (OUT, out_q);
   buf (OUTB, outb_q);
   specify
-    specparam t_out_rise = 0.26291, t_out_fall = 0.26243;
-    specparam t_outb_rise = 0.26243, t_outb_fall = 0.26291;
+    specparam t_out_rise = 0.26374, t_out_fall = 0.26411;
+    specparam t_outb_rise = 0.26411, t_outb_fall = 0.26374;
     specparam t_setup_A = 1.55890, t_hold_A = 0.12500;
     specparam t_setup_AB = 1.55890, t_hold_AB = 0.12500;
     (posedge PC => (OUT +: A)) = (t_out_rise, t_out_fall);
@@ -68,8 +68,8 @@ module orl12t__saland2_1 (A, AB, B, BB, PC, OUT, OUTB
   buf (OUT, out_q);
   buf (OUTB, outb_q);
   specify
-    specparam t_out_rise = 0.42625, t_out_fall = 0.42527;
-    specparam t_outb_rise = 0.42527, t_outb_fall = 0.42625;
+    specparam t_out_rise = 0.42740, t_out_fall = 0.42719;
+    specparam t_outb_rise = 0.42719, t_outb_fall = 0.42740;
     specparam t_setup_A = 1.74021, t_hold_A = 0.12500;
     specparam t_setup_AB = 1.74021, t_hold_AB = 0.12500;
     specparam t_setup_B = 1.72181, t_hold_B = 0.23662;
@@ -110,8 +110,8 @@ module orl12t__salxor2_1 (A, AB, B, BB, PC, OUT, OUTB
   buf (OUT, out_q);
   buf (OUTB, outb_q);
   specify
-    specparam t_out_rise = 0.43408, t_out_fall = 0.43086;
-    specparam t_outb_rise = 0.43086, t_outb_fall = 0.43408;
+    specparam t_out_rise = 0.43499, t_out_fall = 0.43218;
+    specparam t_outb_rise = 0.43218, t_outb_fall = 0.43499;
     specparam t_setup_A = 1.74508, t_hold_A = 0.12500;
     specparam t_setup_AB = 1.74508, t_hold_AB = 0.12500;
     specparam t_setup_B = 1.72885, t_hold_B = 0.35321;

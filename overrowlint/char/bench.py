@@ -79,7 +79,13 @@ SETUP_SHIFTS = (0.0, 0.10, 0.20, 0.30, 0.40, 0.50, 0.60)
 HOLD_SHIFTS = (0.0, 0.30, 0.50, 0.65, 0.80, 0.90, 0.95)
 REFINE_POINTS = 7
 SH_BLOCK = 4                           # cycles per sweep point: every vector of a 2-input cell once
-TMAX_NS = 0.1                          # largest transient step, Liberty benches
+TMAX_NS = 0.1                          # largest transient step, Liberty sweeps (setup/hold)
+# Largest transient step of the delay/transition and pin-capacitance bench. Measured (post-layout
+# salbuf, tt, every table point): at 0.1 ns the 50 % crossings move by up to 2.2 ps and OUT - OUTB by up
+# to 0.9 ps (its sign at 2.5 ns / 10 fF flipped); at 0.01 ns against 0.005 ns no delay moves by more
+# than 0.03 ps and no OUT - OUTB difference by more than 0.005 ps. The OUT - OUTB difference of a
+# balanced cell (salbuf: 0.3-2.1 ps) is what tells its two arcs apart (libcheck's differential check).
+DELAY_TMAX_NS = 0.01
 RELTOL = 1e-4
 NOM_RAMP_NS = 2.5                      # nominal point (100 MHz): pin capacitance, Verilog delays
 NOM_LOAD_FF = 10.0
@@ -219,9 +225,12 @@ def ftag(f: float) -> str:
     return f"{f / 1e6:g}MHz"
 
 
-def lib_instances(cell: str, ri: int | None = None, kinds: tuple = ("delay", "setup", "hold", "cap")) -> list[Inst]:
-    """Liberty benches of one cell (of one PC ramp of the index, or all): delay/transition table
-    points, one setup and one hold sweep per input pair and ramp, pin capacitance (nominal ramp).
+def lib_instances(cell: str, ri: int | None = None, kinds: tuple = ("delay", "setup", "hold", "cap"),
+                  li: int | None = None) -> list[Inst]:
+    """Liberty benches of one cell (of one PC ramp of the index, or all; the sweeps of one load, or all):
+    delay/transition table points, one setup and one hold sweep per input pair, ramp and load (the load
+    on each of OUT and OUTB: the constraint tables are indexed by the related output's load), pin
+    capacitance (nominal ramp).
     A sweep is one instance whose cycles step through the shifts, each shift applied to a block of
     SH_BLOCK cycles that holds every input vector (a NOT/BUF repeats its two)."""
     c = CL.get(cell)
@@ -244,8 +253,11 @@ def lib_instances(cell: str, ri: int | None = None, kinds: tuple = ("delay", "se
                     continue
                 sq = [vec[-1]] + [v for _ in fracs for v in block]
                 sh = [0.0] + [f * q for f in fracs for _ in block]
-                out.append(Inst(f"{s}_{kind[0]}{p}_{i}", kind, cell, q, tuple(sq), NOM_LOAD_FF * FF,
-                                shift_input=p, shifts=tuple(sh), meta={"ri": i, "input": p}))
+                for j, ld in enumerate(LOADS_FF):
+                    if li is not None and j != li:
+                        continue
+                    out.append(Inst(f"{s}_{kind[0]}{p}_{i}_{j}", kind, cell, q, tuple(sq), ld * FF,
+                                    shift_input=p, shifts=tuple(sh), meta={"ri": i, "li": j, "input": p}))
         if r == NOM_RAMP_NS and "cap" in kinds:
             out.append(Inst(f"{s}_c0", "cap", cell, q, seq, 0.0, own_supply=True))
     return out
@@ -256,8 +268,8 @@ def refine_points(s0: float, s1: float, n: int = REFINE_POINTS) -> list[float]:
     return [s0 + (s1 - s0) * (j + 1) / (n + 1) for j in range(n)]
 
 
-def refine_instance(cell: str, ri: int, kind: str, p: int, brackets: dict[int, tuple[float, float]]) -> Inst:
-    """The refining sweep of one (cell, ramp, kind, input pair): REFINE_POINTS blocks of SH_BLOCK cycles;
+def refine_instance(cell: str, ri: int, li: int, kind: str, p: int, brackets: dict[int, tuple[float, float]]) -> Inst:
+    """The refining sweep of one (cell, ramp, load, kind, input pair): REFINE_POINTS blocks of SH_BLOCK cycles;
     in block j a cycle in which pair p carries bit b is shifted by the j-th refine point of that bit's
     bracket (s, as returned by measure.Part.sweep_margins), a bit without a bracket stays at nominal."""
     c = CL.get(cell)
@@ -268,8 +280,8 @@ def refine_instance(cell: str, ri: int, kind: str, p: int, brackets: dict[int, t
     sq = [vec[-1]] + [v for _ in range(REFINE_POINTS) for v in block]
     sh = [0.0] + [pts[v[p]][j] if v[p] in pts else 0.0 for j in range(REFINE_POINTS) for v in block]
     q = RAMPS_NS[ri] * NS
-    return Inst(f"{short(cell)}_{kind[0]}{p}_{ri}r", kind, cell, q, tuple(sq), NOM_LOAD_FF * FF,
-                shift_input=p, shifts=tuple(sh), meta={"ri": ri, "input": p, "refine": True})
+    return Inst(f"{short(cell)}_{kind[0]}{p}_{ri}_{li}r", kind, cell, q, tuple(sq), LOADS_FF[li] * FF,
+                shift_input=p, shifts=tuple(sh), meta={"ri": ri, "li": li, "input": p, "refine": True})
 
 
 def seq_instances(cells: list[str], freq: float, kind: str = "seq", steps_per_q: int = E_STEPS_PER_Q) -> list[Inst]:
@@ -322,19 +334,22 @@ def groups(cells: list[str], corners: list[str], lib: bool = True, chain: bool =
                     insts = seq_instances([cell], f, "chain")
                     out.append(Group(f"{corner}_chain{ftag(f)}_{s}", corner, insts, insts[0].q / E_STEPS_PER_Q))
         if lib:
-            # delay table and pin capacitance: short benches, every ramp in one transient; the setup
-            # and hold sweeps (long) one transient per ramp
-            insts = [it for c in cells for it in lib_instances(c, kinds=("delay", "cap"))]
-            out.append(Group(f"{corner}_delay", corner, insts, TMAX_NS * NS))
-            for i, r in enumerate(RAMPS_NS):
-                insts = [it for c in cells for it in lib_instances(c, i, ("setup", "hold"))]
-                out.append(Group(f"{corner}_sweep{i}", corner, insts, TMAX_NS * NS))
+            # delay table and pin capacitance: short benches, every ramp of a cell in one transient (at
+            # the fine delay step: one per cell, side by side); the setup and hold sweeps (long) one
+            # transient per ramp and load
+            for c in cells:
+                insts = lib_instances(c, kinds=("delay", "cap"))
+                out.append(Group(f"{corner}_delay_{short(c)}", corner, insts, DELAY_TMAX_NS * NS))
+            for i in range(len(RAMPS_NS)):
+                for j in range(len(LOADS_FF)):
+                    insts = [it for c in cells for it in lib_instances(c, i, ("setup", "hold"), j)]
+                    out.append(Group(f"{corner}_sweep{i}_{j}", corner, insts, TMAX_NS * NS))
     return out
 
 
-def refine_group(corner: str, ri: int, insts: list[Inst]) -> Group:
-    """The refining sweep deck of one corner and ramp (every cell's refine instances)."""
-    return Group(f"{corner}_refine{ri}", corner, insts, TMAX_NS * NS)
+def refine_group(corner: str, ri: int, li: int, insts: list[Inst]) -> Group:
+    """The refining sweep deck of one corner, ramp and load (every cell's refine instances)."""
+    return Group(f"{corner}_refine{ri}_{li}", corner, insts, TMAX_NS * NS)
 
 
 # ---- netlists --------------------------------------------------------------------------------

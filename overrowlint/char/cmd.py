@@ -228,9 +228,9 @@ def characterise(args) -> dict:
                 fails = r.get("fails_at_nominal", [])
                 out["checks"].append(_check(
                     name, status != "FAIL",
-                    "nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in "
+                    "nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in "
                     "every cycle of the setup/hold sweeps (margin >= 0 V)",
-                    [msg] + ([f"fails at nominal (sweep, input, quarter period ns, bit): {fails[:6]}"] if fails else []),
+                    [msg] + ([f"fails at nominal (sweep, input, quarter period ns, load fF, bit): {fails[:6]}"] if fails else []),
                     status))
     if lib:
         out["files"]["sta_block"] = str(sta.BLOCK)

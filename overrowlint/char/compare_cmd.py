@@ -88,7 +88,7 @@ def resim_arcs(lib: Path, corner: str, ramp_ns: float, load_ff: float, duts: dic
         charrun.check_dut(dut, cell)
         it = B.Inst(f"{B.short(cell)}_d{i}_{j}", "delay", cell, ramp_ns * B.NS,
                     B.lib_seq(len(CL.get(cell).inputs)), load_ff * B.FF, meta={"ri": i, "li": j})
-        groups.append(B.Group(f"{corner}_arc_{B.short(cell)}", corner, [it], B.TMAX_NS * B.NS))
+        groups.append(B.Group(f"{corner}_arc_{B.short(cell)}", corner, [it], B.DELAY_TMAX_NS * B.NS))
     parts = charrun.simulate(groups, duts, work)[corner]
     out = []
     for cell in duts:

@@ -10,7 +10,12 @@ Timing model (an adiabatic stage is a clocked element of its power-clock PC):
     (and those of OUTB are OUT's).
   * every input rail (A / AB, B / BB): setup_rising and hold_rising against PC; rise_constraint of A =
     the bit 1 (A carries it), fall_constraint of A = the bit 0 (AB carries it); AB mirrored. Table
-    index: PC transition. Multi-input cells: worst over the other inputs' values (see the file header).
+    index: PC transition (index_1) x the load of the cell's own output (index_2,
+    related_out_total_output_net_capacitance with related_output_pin OUT): whether the stage settles
+    in time depends on what it drives, and a constraint taken at the largest load alone would hold every
+    smaller load to it. Characterised with that load on each of OUT and OUTB (a dual-rail pair drives the
+    two rails of the same fan-out); STA reads OUT's load (OpenSTA takes one related output pin per
+    timing group). Multi-input cells: worst over the other inputs' values (see the file header).
 Units: ns, pF, V. Transitions 10-90 % of VPC; delays at 50 %.
 """
 from __future__ import annotations
@@ -71,7 +76,7 @@ def _table(name, tmpl, idx1, rows, idx2=None, ind="        ", fmt="{:.5f}", ifmt
 # A constraint value that is not a measurement is stated in a comment in its timing group, one line per
 # table point, in this form (overrowlint libcheck reads the BOUND lines):
 #   BOUND cell=<cell> pin=<pin> timing_type=<setup_rising|hold_rising> table=<rise|fall>_constraint
-#     index_1=<PC transition> value=<the table's value>: ...      the cell never failed inside the sweep: the value is the sweep's end,
+#     index_1=<PC transition> index_2=<related output load> value=<the table's value>: ...      the cell never failed inside the sweep: the value is the sweep's end,
 #                                       an upper bound of the constraint
 #   FAILS-AT-NOMINAL cell=... (same keys): the cell misses the swing criteria even at nominal input timing;
 #                                       the value is the full quarter period (UNMET.md)
@@ -82,19 +87,26 @@ _BOUND_WHY = {"bound": "not a measurement: the cell never failed inside the swee
                                   "timing; the value is the quarter period"}
 
 
-def status_line(cell: str, pin: str, kind: str, table: str, index: float, value: float, status: str) -> str:
+def status_line(cell: str, pin: str, kind: str, table: str, index: float, load: float, value: float,
+                status: str) -> str:
     """The statement of one constraint table point that is not a measurement (see BOUND_WORDS)."""
     shift = max(B.SETUP_SHIFTS if kind == "setup" else B.HOLD_SHIFTS)
     return (f"{BOUND_WORDS[status]} cell={cell} pin={pin} timing_type={kind}_rising table={table} "
-            f"index_1={index:.5f} value={value:.5f}: {_BOUND_WHY[status].format(shift=shift)}")
+            f"index_1={index:.5f} index_2={load:.5f} value={value:.5f}: {_BOUND_WHY[status].format(shift=shift)}")
 
 
-def _status_notes(cell, pin, kind, con: dict, status: dict, bit: int, tr, ind="        ") -> list[str]:
+def status_points(con: dict, status: dict, tr, loads, b: int):
+    """(index_1, index_2, value, status) of every point of one constraint table (bit b) that is not a
+    measurement."""
+    return [(idx, ld, val, st) for idx, vrow, srow in zip(tr, con[str(b)], status[str(b)])
+            for ld, val, st in zip(loads, vrow, srow) if st in BOUND_WORDS]
+
+
+def _status_notes(cell, pin, kind, con: dict, status: dict, bit: int, tr, loads, ind="        ") -> list[str]:
     out = []
     for table, b in (("rise_constraint", bit), ("fall_constraint", 1 - bit)):
-        for idx, val, st in zip(tr, con[str(b)], status[str(b)]):
-            if st in BOUND_WORDS:
-                out.append(f"{ind}/* {status_line(cell, pin, kind, table, idx, val, st)} */")
+        for idx, ld, val, st in status_points(con, status, tr, loads, b):
+            out.append(f"{ind}/* {status_line(cell, pin, kind, table, idx, ld, val, st)} */")
     return out
 
 
@@ -111,7 +123,7 @@ def _cell_group(cell: str, r: dict, tr, loads, ind="        ") -> list[str]:
          "    pin (PC) {", "      direction : input;", "      clock : true;",
          f"      capacitance : {r['pins']['PC_pf']:.6f};",
          '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
-    tmpl_c = f"orl12t_constraint_{len(tr)}"
+    tmpl_c = f"orl12t_constraint_{len(tr)}x{len(loads)}"
     for x, (p1, p0) in zip(c.inputs, c.pairs):
         for pin, bit in ((p1, 1), (p0, 0)):
             L += [f"    pin ({pin}) {{", "      direction : input;",
@@ -119,15 +131,15 @@ def _cell_group(cell: str, r: dict, tr, loads, ind="        ") -> list[str]:
                   '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
             for kind in ("setup", "hold"):
                 con = r[kind][x]
-                L += ["      timing () {", '        related_pin : "PC";', f"        timing_type : {kind}_rising;"]
-                L += _status_notes(cell, pin, kind, con, r[kind + "_status"][x], bit, tr)
-                L += _table("rise_constraint", tmpl_c, tr, con[str(bit)], ind=ind)
-                L += _table("fall_constraint", tmpl_c, tr, con[str(1 - bit)], ind=ind)
+                L += ["      timing () {", '        related_pin : "PC";', '        related_output_pin : "OUT";',
+                      f"        timing_type : {kind}_rising;"]
+                L += _status_notes(cell, pin, kind, con, r[kind + "_status"][x], bit, tr, loads)
+                L += _table("rise_constraint", tmpl_c, tr, con[str(bit)], loads, ind=ind)
+                L += _table("fall_constraint", tmpl_c, tr, con[str(1 - bit)], loads, ind=ind)
                 L += ["      }"]
             L += ["    }"]
     tmpl_d = f"orl12t_delay_{len(tr)}x{len(loads)}"
-    # The setup/hold tables hold for the load they were characterised at (B.NOM_LOAD_FF): the cell is
-    # specified up to that load and no further, although the delay tables reach beyond it.
+    # The cell is specified up to the largest load of the index (B.NOM_LOAD_FF; see bench.LOADS_FF).
     cmax = B.NOM_LOAD_FF * B.FF / 1e-12
     for pin, own, other in (("OUT", "out", "outb"), ("OUTB", "outb", "out")):
         L += [f"    pin ({pin}) {{", "      direction : output;", f"      max_capacitance : {cmax:.6f};",
@@ -217,8 +229,10 @@ def write(res: dict, path: Path, cells: list[str] | None = None, cmos: dict[str,
          " * Multi-input cells: per table point, cell_rise/rise_transition of a rail are the WORST (largest)",
          " * delay/transition over the input vectors in which that rail carries the bit (cell_fall/",
          " * fall_transition: those of the complementary rail); setup_rising/hold_rising of an input rail are",
-         " * the worst over the other inputs' values. A setup/hold value that is not a measurement (a BOUND",
-         " * of the characteriser's sweep, or FAILS-AT-NOMINAL) is stated so in a comment of its timing group.",
+         " * the worst over the other inputs' values, per PC transition and load of the cell's own output",
+         " * (related_output_pin OUT; characterised with that load on each of OUT and OUTB). A setup/hold value",
+         " * that is not a measurement (a BOUND of the characteriser's sweep, or FAILS-AT-NOMINAL) is stated so",
+         " * in a comment of its timing group.",
          *([" * Static CMOS cells (" + ", ".join(cmos) + "): combinational A -> Y arcs, input transition",
             " * (10-90 %) x load tables; internal power in pJ per transition; leakage per input state,",
             " * cell_leakage_power = the max over the states (overrowlint/char/cmos.py)."] if cmos else []),
@@ -243,8 +257,9 @@ def write(res: dict, path: Path, cells: list[str] | None = None, cmos: dict[str,
          f"  lu_table_template (orl12t_delay_{len(tr)}x{len(loads)}) {{",
          "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
          f"    index_1 ({_row(tr)});", f"    index_2 ({_row(loads)});", "  }",
-         f"  lu_table_template (orl12t_constraint_{len(tr)}) {{",
-         "    variable_1 : related_pin_transition;", f"    index_1 ({_row(tr)});", "  }"]
+         f"  lu_table_template (orl12t_constraint_{len(tr)}x{len(loads)}) {{",
+         "    variable_1 : related_pin_transition;", "    variable_2 : related_out_total_output_net_capacitance;",
+         f"    index_1 ({_row(tr)});", f"    index_2 ({_row(loads)});", "  }"]
     cmos = cmos or {}
     if cmos:
         L += cmos_templates(next(iter(cmos.values())))

@@ -188,14 +188,14 @@ class Part:
         return res
 
     def sweep_margins(self, kind: str, cell: str) -> dict:
-        """setup or hold sweep margins per (input index, ramp index, input bit): {shift s: margin V}.
-        A sweep instance of (input, ramp) steps through its shifts, a block of cycles each; the margin of
-        a shift is the worst over its cycles in which the input carries the bit."""
+        """setup or hold sweep margins per (input index, ramp index, load index, input bit): {shift s:
+        margin V}. A sweep instance of (input, ramp, load) steps through its shifts, a block of cycles
+        each; the margin of a shift is the worst over its cycles in which the input carries the bit."""
         res: dict[tuple, dict[float, float]] = {}
         for it in self.of(kind, cell):
-            p, ri = it.meta["input"], it.meta["ri"]
+            p, ri, li = it.meta["input"], it.meta["ri"], it.meta["li"]
             for b in (1, 0):
-                by = res.setdefault((p, ri, b), {})
+                by = res.setdefault((p, ri, li, b), {})
                 for k in range(1, len(it.seq)):
                     if it.seq[k][p] == b:
                         m = self.margin(it, k)
@@ -203,9 +203,10 @@ class Part:
         return res
 
     def constraints(self, kind: str, cell: str) -> dict:
-        """setup or hold per (input index, ramp index, input bit): (value in s, status, sweep points)."""
-        q = {(it.meta["input"], it.meta["ri"]): it.q for it in self.of(kind, cell)}
-        return {key: crossing(q[key[:2]], by) for key, by in self.sweep_margins(kind, cell).items()}
+        """setup or hold per (input index, ramp index, load index, input bit): (value in s, status,
+        sweep points)."""
+        q = {(it.meta["input"], it.meta["ri"], it.meta["li"]): it.q for it in self.of(kind, cell)}
+        return {key: crossing(q[key[:3]], by) for key, by in self.sweep_margins(kind, cell).items()}
 
     def pins(self, cell: str) -> dict:
         """Input pin capacitance: charge from each rail's source over its rising ramps / VPC (mean over

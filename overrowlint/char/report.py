@@ -86,8 +86,11 @@ def metrics(out: dict) -> dict[str, float]:
                 m[f"char__{corner}__{s}__outb_rise_delay_ps"] = d["outb_delay_ns"][i][j] * 1000
                 m[f"char__{corner}__{s}__out_transition_ps"] = d["out_transition_ns"][i][j] * 1000
                 m[f"char__{corner}__{s}__outb_transition_ps"] = d["outb_transition_ns"][i][j] * 1000
-                m[f"char__{corner}__{s}__setup_ps"] = max(v[i] for x in r["setup"].values() for v in x.values()) * 1000
-                m[f"char__{corner}__{s}__hold_ps"] = max(v[i] for x in r["hold"].values() for v in x.values()) * 1000
+                m[f"char__{corner}__{s}__setup_ps"] = max(v[i][j] for x in r["setup"].values() for v in x.values()) * 1000
+                m[f"char__{corner}__{s}__hold_ps"] = max(v[i][j] for x in r["hold"].values() for v in x.values()) * 1000
+                # the setup constraint at the smallest load of the index (the table's other end)
+                m[f"char__{corner}__{s}__setup_minload_ps"] = max(v[i][0] for x in r["setup"].values()
+                                                                  for v in x.values()) * 1000
                 for pin, val in r["pins"].items():
                     m[f"char__{corner}__{s}__cap_{pin[:-3].lower()}_ff"] = val * 1000
                 if "nominal_margin_v" in r:
@@ -210,7 +213,7 @@ def bench_constants() -> dict:
             "de_bruijn_periods": {B.ftag(f): B.E_REPEATS.get(f, 2) for f in B.E_FREQS},
             "extra_repeated_transitions": {B.ftag(f): n for f, n in B.E_REPEAT_PART.items()},
             "liberty_quarter_periods_ns": list(B.RAMPS_NS), "liberty_loads_ff": list(B.LOADS_FF),
-            "liberty_max_step_ns": B.TMAX_NS, "swing_hi_frac": M.HI_FRAC, "swing_lo_frac": M.LO_FRAC}
+            "liberty_max_step_ns": B.TMAX_NS, "liberty_delay_max_step_ns": B.DELAY_TMAX_NS, "swing_hi_frac": M.HI_FRAC, "swing_lo_frac": M.LO_FRAC}
 
 
 def corner_table(out: dict) -> dict:
@@ -328,8 +331,8 @@ def markdown(out: dict) -> str:
     L += ["## Function, swing and Liberty (nominal point: Q = "
           f"{B.NOM_RAMP_NS} ns, {B.NOM_LOAD_FF:g} fF)", "",
           "| corner | cell | hold high min (VPC) | hold low max (VPC) | OUT delay ps | OUTB delay ps "
-          "| OUT trans ps | setup ps | hold ps | A cap fF | PC cap fF | area um2 |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          f"| OUT trans ps | setup ps | setup ps at {B.LOADS_FF[0]:g} fF | hold ps | A cap fF | PC cap fF | area um2 |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, res in out["corners"].items():
         for cell in res["cells"]:
             s = B.short(cell)
@@ -338,7 +341,8 @@ def markdown(out: dict) -> str:
                 v = m.get(f"char__{corner}__{s}__{k}")
                 return "-" if v is None else f"{v:.{nd}f}"
             L.append(f"| {corner} | {s} | {g('swing_hi_frac', 3)} | {g('swing_lo_frac', 4)} | {g('out_rise_delay_ps')} "
-                     f"| {g('outb_rise_delay_ps')} | {g('out_transition_ps')} | {g('setup_ps')} | {g('hold_ps')} "
+                     f"| {g('outb_rise_delay_ps')} | {g('out_transition_ps')} | {g('setup_ps')} | {g('setup_minload_ps')} "
+                     f"| {g('hold_ps')} "
                      f"| {g('cap_a_ff', 3)} | {g('cap_pc_ff', 3)} | {g('area_um2', 3)} |")
     L.append("")
     L += constraint_status_markdown(out)
@@ -370,16 +374,15 @@ def constraint_status_markdown(out: dict) -> list[str]:
         for cell, r in res["cells"].items():
             if "setup_status" not in r:
                 continue
-            tr = r["delay"]["pc_transition_ns"]
+            tr, loads = r["delay"]["pc_transition_ns"], r["delay"]["load_pf"]
             c = CL.get(cell)
             for kind in ("setup", "hold"):
                 for x, (p1, p0) in zip(c.inputs, c.pairs):
                     for pin, bit in ((p1, 1), (p0, 0)):
                         for table, b in (("rise_constraint", bit), ("fall_constraint", 1 - bit)):
-                            st, val = r[kind + "_status"][x][str(b)], r[kind][x][str(b)]
-                            for idx, v, s in zip(tr, val, st):
-                                if s in libfile.BOUND_WORDS:
-                                    L.append(f"- {corner}: {libfile.status_line(cell, pin, kind, table, idx, v, s)}")
+                            for idx, ld, v, s in libfile.status_points(r[kind][x], r[kind + "_status"][x],
+                                                                      tr, loads, b):
+                                L.append(f"- {corner}: {libfile.status_line(cell, pin, kind, table, idx, ld, v, s)}")
     if not L:
         return []
     sweep = (f"setup: input rising ramp up to {max(B.SETUP_SHIFTS):g} Q late, hold: falling ramp up to "

@@ -139,14 +139,15 @@ def refine_group(part: M.Part, g: B.Group) -> B.Group | None:
         if key in seen:
             continue
         seen.append(key)
-        want: dict[int, dict[int, tuple]] = {}
-        for (p, ri, b), by in part.sweep_margins(it.kind, it.cell).items():
+        want: dict[tuple, dict[int, tuple]] = {}
+        for (p, ri, li, b), by in part.sweep_margins(it.kind, it.cell).items():
             br = M.bracket(sorted(by.items()))
             if br is not None:
-                want.setdefault(p, {})[b] = br
-        for p in sorted(want):
-            insts.append(B.refine_instance(it.cell, g.insts[0].meta["ri"], it.kind, p, want[p]))
-    return B.refine_group(g.corner, g.insts[0].meta["ri"], insts) if insts else None
+                want.setdefault((p, ri, li), {})[b] = br
+        for p, ri, li in sorted(want):
+            insts.append(B.refine_instance(it.cell, ri, li, it.kind, p, want[(p, ri, li)]))
+    m = g.insts[0].meta
+    return B.refine_group(g.corner, m["ri"], m["li"], insts) if insts else None
 
 
 def simulate(groups: list[B.Group], duts: dict[str, Path], work: Path, jobs: int = spice.JOBS) -> dict:
@@ -232,16 +233,22 @@ def cell_results(corner: str, parts: list[M.Part], cell: str, dut: Path, area: f
                 d = by.setdefault(key, {})
                 for s, x in m.items():
                     d[s] = min(d.get(s, float("inf")), x)
+        if set(by) != {(pi, i, j, b) for pi in range(len(c.inputs)) for i in range(nr) for j in range(nl)
+                       for b in (1, 0)}:
+            raise InputError(f"{corner} {cell}: incomplete {kind} sweeps")
         con = {key: M.crossing(B.RAMPS_NS[key[1]] * B.NS, m) for key, m in by.items()}
-        res[kind] = {x: {str(b): [con[(pi, i, b)][0] / B.NS for i in range(nr)] for b in (1, 0)}
-                     for pi, x in enumerate(c.inputs)}
-        res[kind + "_status"] = {x: {str(b): [con[(pi, i, b)][1] for i in range(nr)] for b in (1, 0)}
-                                 for pi, x in enumerate(c.inputs)}
+        # tables [ramp i][load j], as the Liberty's constraint tables (index_1 PC transition, index_2 load)
+        res[kind] = {x: {str(b): [[con[(pi, i, j, b)][0] / B.NS for j in range(nl)] for i in range(nr)]
+                         for b in (1, 0)} for pi, x in enumerate(c.inputs)}
+        res[kind + "_status"] = {x: {str(b): [[con[(pi, i, j, b)][1] for j in range(nl)] for i in range(nr)]
+                                     for b in (1, 0)} for pi, x in enumerate(c.inputs)}
         # the sweep points (shift as a fraction of Q, margin V) behind every value
-        res[kind + "_sweep"] = {x: {str(b): [[[round(s / (B.RAMPS_NS[i] * B.NS), 6), round(m, 6)]
-                                              for s, m in con[(pi, i, b)][2]] for i in range(nr)] for b in (1, 0)}
+        res[kind + "_sweep"] = {x: {str(b): [[[[round(s / (B.RAMPS_NS[i] * B.NS), 6), round(m, 6)]
+                                               for s, m in con[(pi, i, j, b)][2]] for j in range(nl)]
+                                             for i in range(nr)] for b in (1, 0)}
                                 for pi, x in enumerate(c.inputs)}
-        bad = [[kind, c.inputs[k[0]], B.RAMPS_NS[k[1]], k[2]] for k, val in con.items() if val[1] == "fails-at-nominal"]
+        bad = [[kind, c.inputs[k[0]], B.RAMPS_NS[k[1]], B.LOADS_FF[k[2]], k[3]] for k, val in con.items()
+               if val[1] == "fails-at-nominal"]
         res.setdefault("fails_at_nominal", []).extend(bad)
         nom = min(val[2][0][1] for val in con.values())    # margin of the unshifted sweep point
         res["nominal_margin_v"] = min(res.get("nominal_margin_v", nom), nom)

@@ -20,6 +20,7 @@ from pathlib import Path
 
 from .. import template as T
 from ..errors import InputError, NoKitError
+from ..gdsio import read_gds
 
 LAYERS = {"diff": T.L_DIFF, "poly": T.L_POLY, "li1": T.L_LI, "met1": T.L_MET1}
 OUTLINES = (T.L_PRBOUNDARY, (236, 0), T.L_AREAID_SC)
@@ -27,18 +28,9 @@ ORIENTS = ("R0", "MX", "MY", "R180")
 
 
 def _load(path: Path, what: str):
-    import klayout.db as db
-    if not path.is_file():
-        if what == "kit":
-            raise NoKitError(f"{path} is missing (set PDK_ROOT)")
-        raise InputError(f"{path}: no such GDS file")
-    ly = db.Layout()
-    try:
-        ly.read(str(path))
-    except Exception as exc:
-        first = (str(exc).strip().splitlines() or [type(exc).__name__])[0]
-        raise InputError(f"{path}: cannot read GDS: {first}") from None
-    return ly
+    if what == "kit" and not path.exists():
+        raise NoKitError(f"{path} is missing (set PDK_ROOT)")
+    return read_gds(path)
 
 
 def _shapes(ly, cell) -> tuple[dict, object]:

@@ -18,7 +18,8 @@ one the Liberty files state (their header and thresholds), built here from first
   Sequence: cycle 0 warms up with the last input vector, then every vector once (00 01 10 11).
 
 Measured with .meas (values parsed from the ngspice log), per cycle k >= 1:
-  rise times of OUT and OUTB at 10/50/90 % of V after te (and the 50 % point after te + 2.5Q),
+  rise times of OUT and OUTB at 10/50/90 % of V after te (and the 50 % point after te + 2.5Q), each
+  measured from te (TRIG AT te), so that ngspice's 6 printed digits resolve 0.01 ps,
   minimum of each rail over the hold phase, maximum of each rail over hold and evaluate+hold,
   charge drawn from each input source over its rising ramp and from PC over the evaluate ramp.
 One deck per (cell, corner), one ngspice process each, one thread, at most JOBS at once.
@@ -156,9 +157,13 @@ class Deck:
             for r in ("out", "outb"):
                 node = f"v({r}_{n})"
                 if "delay" in it.want:
+                    # TRIG AT te: the value is the time after te, printed to 6 significant digits of
+                    # itself (an absolute time late in a deck would keep only 0.1-1 ps)
                     for frac in (0.1, 0.5, 0.9):
-                        self._m((n, k, f"{r}_t{int(frac * 100)}"), f"WHEN {node}={frac * v:.6g} RISE=1 TD={te:.7e}")
-                    self._m((n, k, f"{r}_t50f"), f"WHEN {node}={0.5 * v:.6g} RISE=1 TD={te + 2.5 * q:.7e}")
+                        self._m((n, k, f"{r}_t{int(frac * 100)}"),
+                                f"TRIG AT={te:.7e} TARG {node} VAL={frac * v:.6g} RISE=1 TD={te:.7e}")
+                    self._m((n, k, f"{r}_t50f"),
+                            f"TRIG AT={te:.7e} TARG {node} VAL={0.5 * v:.6g} RISE=1 TD={te + 2.5 * q:.7e}")
                 if "level" in it.want:
                     self._m((n, k, f"{r}_min_h"), f"MIN {node} FROM={te + q:.7e} TO={te + 2 * q:.7e}")
                     self._m((n, k, f"{r}_max_h"), f"MAX {node} FROM={te + q:.7e} TO={te + 2 * q:.7e}")

@@ -11,33 +11,56 @@ Criteria (stated once, here):
   * setup_rising / hold_rising (rise_constraint: the pin's rail carries the bit; fall_constraint: the
     complementary rail does): pass/fail of a cycle = the winning rail >= 0.9 V over the whole hold
     phase and the losing rail <= 0.1 V over evaluate + hold, every cycle in which the rail carries the
-    bit, whatever the other inputs (margin >= 0). A Liberty value v is
+    bit, whatever the other inputs (margin >= 0). Tables:
+      - 2-D (index_1 = PC transition, index_2 = the load of the related output pin): the template's
+        variable_1 must be related_pin_transition and variable_2 related_out_total_output_net_capacitance,
+        the timing group must name an output pin of the cell as related_output_pin, and the table's top
+        index_2 must equal that pin's max_capacitance (within 1e-9 library units, as written); else the
+        table FAILS (with a wrong variable or related_output_pin its points are not simulated: the load
+        they stand for is unknown). A point (index_1[i], index_2[j]) is simulated with the load
+        index_2[j] on EACH of OUT and OUTB (the characteriser's bench: a dual-rail pair drives the two
+        rails of the same fan-out; STA looks the table up by the load of OUT);
+      - 1-D (index_1 only): simulated at the largest max_capacitance of the cell's outputs on each rail.
+    A Liberty value v is
       - a MEASUREMENT: the cell must pass at v + tol and fail at v - tol (tol = max(5 % of v, 2 ps)),
         i.e. the true constraint lies within the tolerance of v; the report gives the crossing
         interpolated between the two;
       - a BOUND of the characteriser's sweep (it never failed inside it), as the Liberty states in a
-        comment `BOUND cell=.. pin=.. timing_type=.. table=.. index_1=.. value=..` (the value stated must
-        be the table's, within 0.5 ps); checked as "the cell does not fail at v";
+        comment `BOUND cell=.. pin=.. timing_type=.. table=.. index_1=.. index_2=.. value=..` (index_2=
+        for a 2-D table, absent for a 1-D one; the value stated must be the table's, within 0.5 ps);
+        checked as "the cell does not fail at v";
       - FAILS AT NOMINAL: v = Q (the full quarter period: the cell misses the criteria even at nominal
         input timing, an UNMET row); checked as "the cell fails at nominal timing".
   * OUT against OUTB (differential; catches OUT and OUTB arcs swapped and, in a SAL cell, a rise/fall swap
     of the delay tables -- OUT's fall is OUTB's rise): at the cell_rise table point where the Liberty's
     OUT and OUTB values differ most (per cell and corner; the two tables must share their indices), the
     Liberty's difference OUT - OUTB must agree with the simulated difference (each rail's cell_rise
-    figure as above, worst over vectors) within 2 ps, absolute. The per-entry 5 % / 2 ps cannot see the
-    swap: the two rails of a SAL cell rise within a few ps of each other. A swap is caught only where the
-    cell's own OUT - OUTB exceeds about 1 ps (not salbuf at tt, 1.2 ps, or ff, 0.4 ps: tests/cases/libcheck/004).
+    figure as above, worst over vectors) within 0.2 ps, absolute. The per-entry 5 % / 2 ps cannot see the
+    swap: the two rails of a SAL cell rise within a few ps of each other (salbuf's own OUT - OUTB: tt
+    -0.36..-0.83 ps, ff -0.23..-0.32 ps, ss -0.49..-2.07 ps over the table points, so a swap moves the
+    Liberty's difference by >= 0.46 ps everywhere, and by 1.65 / 0.64 / 4.15 ps (tt / ff / ss) at the
+    point where it differs most: caught, tests/cases/libcheck/004 (tt) and 011 (ff)). Why 0.2 ps holds:
+    the characteriser's delay bench runs at a 0.01 ns largest step (post-layout salbuf, tt: 0.01 against
+    0.005 ns moves no OUT - OUTB difference by more than 0.005 ps and no delay by more than 0.03 ps);
+    libcheck's delay .meas is taken from te (TRIG AT te), so its 6 printed digits resolve 0.01 ps, at a
+    largest step of Q/200 (Q/200 against Q/400 moves no OUT - OUTB difference by more than 0.06 ps);
+    measured on the post-layout salbuf, saland2 and salxor2 at tt, ff and ss, every delay table point
+    (81 points), the characteriser's bench at 0.01 ns and libcheck's at Q/200 agree on OUT - OUTB within
+    0.065 ps (salbuf: 0.054 ps, and 0.003 ps at its points of largest difference) and on each delay
+    within 0.05 ps. The Liberty's 5 decimals (0.01 ps) add at most 0.01 ps.
   * pin capacitance (inputs and PC): charge drawn from the pin's source over its rising ramp / V, mean
     over the cycles, no output load, at the fastest PC ramp of the tables; within 5 %.
-  * max_capacitance of an output: the top load of every table of the pin equals it, and at that load
-    and the fastest PC ramp of the tables the swing spec holds in every cycle (high rail >= 0.9 V and
-    low rail <= 0.1 V over the whole hold phase), judged by overrowlint/unmet.py.
+  * max_capacitance of an output: the top load of every table of the pin equals it (within 1e-9 library
+    units; the 2-D constraint tables related to the pin: see above), and at that load and the fastest
+    PC ramp of the tables the swing spec holds in every cycle (high rail >= 0.9 V and low rail <= 0.1 V
+    over the whole hold phase), judged by overrowlint/unmet.py.
   * every other entry (internal_power, leakage_power, tables of other kinds, cells that are neither SAL
     nor CMOS cells) FAILS as "not checked" -- nothing is skipped.
   * CMOS cells (cells.py kind "cmos"): their own bench and criteria, overrowlint/libcheck/cmos.py.
 Table points re-simulated (per cell and corner): delay tables at (fastest ramp, top load) and (slowest
-ramp, smallest load), and the OUT/OUTB cell_rise point of the differential criterion; constraint tables
-at the two fastest ramps (index points 0 and 1).
+ramp, smallest load), and the OUT/OUTB cell_rise point of the differential criterion; 2-D constraint
+tables at (fastest ramp, top load) and (second ramp, smallest load); 1-D constraint tables at the two
+fastest ramps (index points 0 and 1).
 """
 from __future__ import annotations
 
@@ -56,14 +79,18 @@ from . import liberty as L
 REL = 0.05                  # 5 %
 ABS_NS = 0.002              # 2 ps
 CAP_REL = 0.05
-DIFF_ABS_NS = 0.002         # 2 ps: OUT - OUTB cell_rise, Liberty against simulation
+DIFF_ABS_NS = 0.0002        # 0.2 ps: OUT - OUTB cell_rise, Liberty against simulation (docstring: why)
 HI_FRAC, LO_FRAC = 0.9, 0.1  # swing spec (fractions of V)
 # The statement of a constraint value that is a bound of the characteriser's sweep (a Liberty comment).
 BOUND_RE = re.compile(r"\bBOUND cell=(\S+) pin=(\S+) timing_type=(\S+) table=(\S+) index_1=([-+0-9.eE]+) "
-                      r"value=([-+0-9.eE]+)")
+                      r"(?:index_2=([-+0-9.eE]+) )?value=([-+0-9.eE]+)")
 CLASS_NS = 0.0005           # a value within 0.5 ps of Q (of a stated bound) is that value
 DELAY_POINTS = ((0, -1), (-1, 0))
-CON_POINTS = (0, 1)
+CON_POINTS = (0, 1)                 # 1-D constraint tables: index_1 points
+CON_POINTS_2D = ((0, -1), (1, 0))   # 2-D: (fastest ramp, top load), (second ramp, smallest load)
+CON_VAR_1 = "related_pin_transition"
+CON_VAR_2 = "related_out_total_output_net_capacitance"
+LOAD_EQ = 1e-9              # a table's top load equals max_capacitance (library units, as written)
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -81,7 +108,7 @@ def cap_agree(lib_pf: float, sim_pf: float) -> bool:
 
 
 def diff_agree(lib_diff_ns: float, sim_diff_ns: float) -> bool:
-    """Differential OUT - OUTB cell_rise: |Liberty difference - simulated difference| <= 2 ps."""
+    """Differential OUT - OUTB cell_rise: |Liberty difference - simulated difference| <= 0.2 ps."""
     return abs(lib_diff_ns - sim_diff_ns) <= DIFF_ABS_NS
 
 
@@ -106,13 +133,25 @@ def constraint_ok(cls: str, margins: list[float]) -> bool:
     return m0 < 0 <= m1
 
 
+def same_load(top: float, max_cap: float) -> bool:
+    """A table's top load is the pin's max_capacitance: equal within LOAD_EQ (library units)."""
+    return abs(top - max_cap) <= LOAD_EQ
+
+
+def bound_key(cell: str, pin: str, timing_type: str, table: str, index_1: float,
+              index_2: float | None = None) -> tuple:
+    """Key of a BOUND statement / of a constraint table point (index_2 None: a 1-D table)."""
+    return (cell, pin, timing_type, table, round(index_1, 6), None if index_2 is None else round(index_2, 6))
+
+
 def bounds(comments: list[str]) -> dict[tuple, float]:
-    """The BOUND statements of a Liberty's comments: (cell, pin, timing_type, table, index_1 rounded to
-    1e-6) -> stated value (library time units)."""
+    """The BOUND statements of a Liberty's comments: bound_key(cell, pin, timing_type, table, index_1,
+    index_2 or None) -> stated value (library time units)."""
     out = {}
     for c in comments:
         for m in BOUND_RE.finditer(c):
-            out[m.group(1, 2, 3, 4) + (round(float(m.group(5)), 6),)] = float(m.group(6))
+            i2 = None if m.group(6) is None else float(m.group(6))
+            out[bound_key(*m.group(1, 2, 3, 4), float(m.group(5)), i2)] = float(m.group(7))
     return out
 
 
@@ -264,7 +303,7 @@ class CellPlan:
                     self.row(t.name, pin.name, "", None, None, "", "FAIL", f"table {t.name} on an output arc")
         if pin.max_capacitance is not None:
             tops = [t.index_2[-1] for a in pin.arcs for t in a.tables.values() if t.index_2]
-            bad = [x for x in tops if abs(x - pin.max_capacitance) > 1e-9]
+            bad = [x for x in tops if not same_load(x, pin.max_capacitance)]
             self.row("max_capacitance", pin.name, "top load of the tables", pin.max_capacitance,
                      max(tops) if tops else None, "pF", "PASS" if tops and not bad else "FAIL",
                      "" if tops and not bad else f"table top loads {sorted(set(tops))} != max_capacitance")
@@ -300,14 +339,49 @@ class CellPlan:
                 self.row(f"{a.timing_type}/{tname}", pin.name, "", None, None, "", "FAIL", "table not checked")
                 continue
             p, b = self.pair_bit(pin.name, tname)
-            for i in CON_POINTS:
-                if i >= len(t.index_1):
-                    continue
+            if t.index_2:
+                pts = self.plan_2d(pin, a, tname, t)
+            else:
+                cl = self.con_load() / (self.lib.cap_pf * 1e-12)
+                pts = [(i, 0, None, cl) for i in CON_POINTS if i < len(t.index_1)]
+            for i, j, i2, ld in pts:
                 q = self.q_of(t.index_1[i])
-                v = t.at(i) * self.lib.time_ns
-                bd = self.bounds.get((self.cell.name, pin.name, a.timing_type, tname, round(t.index_1[i], 6)))
+                v = t.at(i, j) * self.lib.time_ns
+                bd = self.bounds.get(bound_key(self.cell.name, pin.name, a.timing_type, tname, t.index_1[i], i2))
                 bd = None if bd is None else bd * self.lib.time_ns
-                self.checks.append((self.judge_constraint, (pin, a, tname, kind, i, t.index_1[i], q, p, b, v, bd)))
+                load = ld * self.lib.cap_pf * 1e-12
+                self.checks.append((self.judge_constraint,
+                                    (pin, a, tname, kind, i, t.index_1[i], q, p, b, v, bd, load, i2)))
+
+    def plan_2d(self, pin: L.Pin, a: L.Arc, tname: str, t: L.Table) -> list[tuple]:
+        """The points of a 2-D constraint table to simulate, (i, j, index_2[j], load in library units),
+        after its rules (docstring): a FAIL row for each broken one; no point when the load the index
+        stands for is unknown."""
+        entry = f"{a.timing_type}/{tname}"
+        if (t.variable_1, t.variable_2) != (CON_VAR_1, CON_VAR_2):
+            self.row(entry, pin.name, f"template {t.template}", None, None, "", "FAIL",
+                     f"2-D constraint table: template variables {t.variable_1 or '-'} x {t.variable_2 or '-'}, "
+                     f"libcheck expects {CON_VAR_1} x {CON_VAR_2} -- its points are not simulated")
+            return []
+        rel = self.cell.pins.get(a.related_output_pin)
+        if rel is None or rel.direction != "output":
+            named = repr(a.related_output_pin) if a.related_output_pin else "(none)"
+            self.row(entry, pin.name, "related_output_pin", None, None, "", "FAIL",
+                     f"2-D constraint table: related_output_pin {named} is no output pin of the cell -- the "
+                     f"load of index_2 belongs to no pin; its points are not simulated")
+            return []
+        top = t.index_2[-1]
+        if rel.max_capacitance is None or not same_load(top, rel.max_capacitance):
+            self.row(entry, pin.name, "top index_2", top, None, "pF", "FAIL",
+                     f"2-D constraint table: top index_2 {top:g} is not the max_capacitance "
+                     f"{rel.max_capacitance} of its related_output_pin {rel.name} (within {LOAD_EQ:g})")
+        out = []
+        for i, j in CON_POINTS_2D:
+            if i < len(t.index_1) and -len(t.index_2) <= j < len(t.index_2):
+                j %= len(t.index_2)
+                if not any(o[:2] == (i, j) for o in out):
+                    out.append((i, j, t.index_2[j], t.index_2[j]))
+        return out
 
     def place_constraints(self):
         """Instances of the constraint checks: per (kind, Q, pair) the test points of bit 0 and bit 1
@@ -316,22 +390,23 @@ class CellPlan:
         for fn, args in self.checks:
             if fn != self.judge_constraint:
                 continue
-            pin, a, tname, kind, i, idx, q, p, b, v, bd = args
+            pin, a, tname, kind, i, idx, q, p, b, v, bd, load, i2 = args
             for s in self.test_points(kind, v, q / B.NS, bd):
-                lst = want.setdefault((kind, round(q, 15), p), {0: [], 1: []})[b]
+                lst = want.setdefault((kind, round(q, 15), p, round(load, 20)), {0: [], 1: []})[b]
                 if s not in lst:
                     lst.append(s)
         self.con_inst: dict[tuple, B.Inst] = {}
-        for (kind, q, p), per in want.items():
+        for (kind, q, p, load), per in want.items():
             for n, (s0, s1) in enumerate(zip_longest(per[0], per[1])):
                 vals = {(p, bit): s * B.NS for bit, s in ((0, s0), (1, s1)) if s is not None}
-                it = self.inst(("con", kind, q, p, n), q=q, load=self.con_load(), want=("level",),
+                it = self.inst(("con", kind, q, p, load, n), q=q, load=load, want=("level",),
                                **{kind: vals})
                 for bit, s in ((0, s0), (1, s1)):
                     if s is not None:
-                        self.con_inst[(kind, q, p, bit, s)] = it
+                        self.con_inst[(kind, q, p, load, bit, s)] = it
 
     def con_load(self) -> float:
+        """Load (F, on each rail) of a 1-D constraint table: the largest max_capacitance of the cell."""
         caps = [x.max_capacitance for x in self.cell.pins.values() if x.max_capacitance is not None]
         return (max(caps) if caps else 0.0) * self.lib.cap_pf * 1e-12
 
@@ -368,14 +443,15 @@ class CellPlan:
                 continue
             te = it.te(k)
             vec = "".join(map(str, it.seq[k]))
+            def at(what):   # the bench measures these times from te
+                x = self.get(res, it, k, what)
+                return None if x is None else te + x
             if edge == "rising_edge":
                 t_edge, lo, hi = te + q / 2, te, te + 2 * q
-                t50 = self.get(res, it, k, f"{rail}_t50")
-                t10 = self.get(res, it, k, f"{rail}_t10")
-                t90 = self.get(res, it, k, f"{rail}_t90")
+                t50, t10, t90 = at(f"{rail}_t50"), at(f"{rail}_t10"), at(f"{rail}_t90")
             else:   # falling_edge
                 t_edge, lo, hi = te + 2.5 * q, te + 2.5 * q, te + 4 * q
-                t50 = self.get(res, it, k, f"{rail}_t50f")
+                t50 = at(f"{rail}_t50f")
                 t10 = t90 = None
             ok = t50 is not None and lo <= t50 <= hi
             d = (t50 - t_edge) / B.NS if ok else None
@@ -430,7 +506,7 @@ class CellPlan:
         self.row(entry, "OUT,OUTB", point, lo - lb, so - sb, "ns", "PASS" if ok else "FAIL",
                  f"differential at the point where the Liberty's OUT and OUTB cell_rise differ most: Liberty "
                  f"{lo:.5f} - {lb:.5f}, simulated {so:.5f} - {sb:.5f} ({a.timing_type}/{b.timing_type}); "
-                 f"tol {DIFF_ABS_NS * 1000:.0f} ps absolute")
+                 f"tol {DIFF_ABS_NS * 1000:.1f} ps absolute")
 
     def judge_cap(self, res, pin, q, it):
         v = self.lib.voltage
@@ -471,15 +547,16 @@ class CellPlan:
                 worst, where = m, "".join(map(str, it.seq[k]))
         return worst, where
 
-    def judge_constraint(self, res, pin, a, tname, kind, i, idx, q, p, b, v, bd=None):
+    def judge_constraint(self, res, pin, a, tname, kind, i, idx, q, p, b, v, bd, load, i2):
         q_ns = q / B.NS
         cls = classify(kind, v, q_ns, bd)
         entry = f"{a.timing_type}/{tname}"
-        point = f"PC {idx:g} ns"
+        ld = load / (self.lib.cap_pf * 1e-12)
+        point = f"PC {idx:g} ns, {ld:g} pF" + ("" if i2 is not None else " (1-D table: max_capacitance)")
         pts = self.test_points(kind, v, q_ns, bd)
         ms = []
         for s in pts:
-            it = self.con_inst[(kind, round(q, 15), p, b, s)]
+            it = self.con_inst[(kind, round(q, 15), p, round(load, 20), b, s)]
             ms.append((s,) + self.margin(res, it, p, b))
         if any(m[1] is None for m in ms):
             self.row(entry, pin.name, point, v, None, "ns", "FAIL", f"{cls}: {ms}")

@@ -3,8 +3,10 @@
 Grammar: group `name (args) { ... }`, simple attribute `name : value ;`, complex attribute
 `name (args) ;`; comments /* ... */ are kept (library.comments) for bound declarations.
 Only what libcheck checks is modelled: operating conditions, units, per cell its pins (capacitance,
-max_capacitance, direction, clock), timing groups (related_pin, timing_type, every table),
-internal_power groups and leakage_power / cell_leakage_power.
+max_capacitance, direction, clock), timing groups (related_pin, related_output_pin, timing_type, every
+table with its template's variable_1 / variable_2), internal_power groups and leakage_power /
+cell_leakage_power. Tables are 1-D (index_1 only; values one per index_1 point) or 2-D (index_1 rows x
+index_2 columns: values ("v00, v01, ..", "v10, ..", ..)).
 """
 from __future__ import annotations
 
@@ -128,6 +130,9 @@ class Table:
     index_1: list[float]
     index_2: list[float]      # [] for 1-D tables
     values: list[list[float]]  # [i1][i2]; 1-D: [i1][0]
+    template: str = ""        # the lu_table_template named (or "scalar")
+    variable_1: str = ""      # the template's variables ("" when the template is unknown / has none)
+    variable_2: str = ""
 
     def at(self, i: int, j: int = 0) -> float:
         return self.values[i][j]
@@ -140,6 +145,7 @@ class Arc:
     timing_type: str
     timing_sense: str
     tables: dict[str, Table]
+    related_output_pin: str = ""
 
 
 def _table(g: Group, templates: dict[str, Group], where: str) -> Table:
@@ -155,8 +161,12 @@ def _table(g: Group, templates: dict[str, Group], where: str) -> Table:
     if not vals:
         raise InputError(f"{where}: table {g.kind} has no values")
     rows = [floats(r) for r in vals]
-    if g.args and g.args[0] == "scalar":
-        return Table(g.kind, [], [], rows)
+    name = g.args[0] if g.args else ""
+    var = [(tmpl.attr(v) or "") if tmpl is not None else "" for v in ("variable_1", "variable_2")]
+    if name == "scalar":
+        return Table(g.kind, [], [], rows, name)
+    if not i1:
+        raise InputError(f"{where}: table {g.kind} has no index_1")
     if i2:
         if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
             raise InputError(f"{where}: table {g.kind} is not {len(i1)}x{len(i2)}")
@@ -165,7 +175,7 @@ def _table(g: Group, templates: dict[str, Group], where: str) -> Table:
         if len(flat) != len(i1):
             raise InputError(f"{where}: table {g.kind} has {len(flat)} values for {len(i1)} index points")
         rows = [[v] for v in flat]
-    return Table(g.kind, i1, i2, rows)
+    return Table(g.kind, i1, i2, rows, name, *var)
 
 
 @dataclass
@@ -255,7 +265,7 @@ def read(path: str | Path) -> Library:
                     else:
                         unknown.append(f"{pname} timing table {t.kind}")
                 arcs.append(Arc(pname, tg.attr("related_pin", ""), tg.attr("timing_type", "combinational"),
-                                tg.attr("timing_sense", ""), tabs))
+                                tg.attr("timing_sense", ""), tabs, tg.attr("related_output_pin", "") or ""))
             for ig in pg.sub("internal_power"):
                 tabs = {t.kind: _table(t, templates, f"{where} {cname}/{pname}") for t in ig.groups
                         if t.kind in ("rise_power", "fall_power")}

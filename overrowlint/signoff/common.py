@@ -15,6 +15,7 @@ import klayout.db as kdb
 
 from .. import template as T
 from ..errors import InputError, NoKitError
+from ..gdsio import read_gds
 
 FLOWS = Path(__file__).resolve().parents[2] / "flows"
 TAP_CELL = T.cell_name("tap")
@@ -46,20 +47,7 @@ def flow_script(*parts: str) -> Path:
 
 def load_gds(path: str | Path) -> kdb.Layout:
     """Read a library GDS; InputError when it is missing, unreadable, truncated or empty."""
-    p = Path(path)
-    if not p.is_file():
-        raise InputError(f"GDS {p} not found")
-    if p.stat().st_size == 0:
-        raise InputError(f"GDS {p} is empty")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(p))
-    except RuntimeError as exc:
-        msg = str(exc).splitlines()[0] if str(exc) else "read error"
-        raise InputError(f"GDS {p} unreadable: {msg}") from None
-    if layout.cells() == 0:
-        raise InputError(f"GDS {p} holds no cell")
-    return layout
+    return read_gds(path)
 
 
 def resolve_cells(layout: kdb.Layout, requested: list[str] | None) -> list[str]:

@@ -103,17 +103,19 @@ def _free_spot(x: float, y: float, n_chars: int, ppu: float, taken: list[kdb.DBo
     return r
 
 
-def draw(arr: Arrangement, markers: list[dict], path: Path) -> Path | None:
+def draw(arr: Arrangement, markers: list[dict], path: Path, layers: list | None = None) -> Path | None:
     """Write the PNG of arrangement `arr` with its `markers` ({engine, rule, box, layout_cell?});
-    None (nothing written) when no marker has a place in the arrangement."""
+    None (nothing written) when no marker has a place in the arrangement. `layers`: the drawn
+    layers [(GDS layer, name, Style)], bottom first (default LAYERS)."""
+    layers = LAYERS if layers is None else layers
     src = kdb.Layout()
     src.read(str(arr.gds))
     top = src.cell(arr.top)
     placed = marker_boxes(src, top, markers)
     if not placed:
         return None
-    cv = Canvas(arr.top, [(n, s) for _ld, n, s in LAYERS] + OVERLAY, src.dbu)
-    for ld, name, _s in LAYERS:
+    cv = Canvas(arr.top, [(n, s) for _ld, n, s in layers] + OVERLAY, src.dbu)
+    for ld, name, _s in layers:
         li = src.find_layer(*ld)
         if li is not None:
             cv.add(name, kdb.Region(top.begin_shapes_rec(li)).merged())

@@ -106,3 +106,23 @@ def check_cell(cell: str, arrangements: list[Arrangement], workdir: Path) -> dic
     for arr in arrangements:
         markers += run_arrangement(arr, workdir)
     return summarise(cell, METRIC, markers)
+
+
+def run_top(gds: Path, top: str, wd: Path, timeout: float = 600) -> list[dict]:
+    """KLayout DRC (the kit deck with DECK_OPTIONS) of cell `top` of any GDS, run in `wd` (report
+    wd/klayout_drc.lyrdb, log wd/klayout_drc.log). Returns the markers as read_report gives them
+    (box in the coordinates of `layout_cell`, the cell the deck reports each one in); InputError when
+    KLayout fails or writes no report."""
+    deck = kit_file(T.KLAYOUT_DRC)
+    klayout = tool("klayout")
+    wd.mkdir(parents=True, exist_ok=True)
+    report = (wd / "klayout_drc.lyrdb").resolve()
+    report.unlink(missing_ok=True)
+    cmd = [klayout, "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
+           "-rd", f"top_cell={top}", "-rd", f"report={report}"]
+    for k, v in DECK_OPTIONS.items():
+        cmd += ["-rd", f"{k}={v}"]
+    rc = run_tool(cmd, cwd=wd, log=wd / "klayout_drc.log", timeout=timeout, env={"OMP_NUM_THREADS": "1"})
+    if rc != 0:
+        raise InputError(f"klayout DRC failed (exit {rc}); see {wd / 'klayout_drc.log'}")
+    return read_report(report)

@@ -364,7 +364,12 @@ def test_bench_sequences():
             pairs = list(zip(s[:-2], s[1:-1]))   # counted cycles: 1 .. len-2
             assert len(set(pairs)) == 4 ** n
             assert min(pairs.count(p) for p in set(pairs)) == per + (part >= 4 ** n)
-    for it in B.lib_instances(SAL[1], 0, ("setup",)):
+    insts = B.lib_instances(SAL[1], 0, ("setup",))
+    # one sweep per input pair and load of the index, each load on both rails
+    assert sorted((it.meta["input"], it.meta["li"]) for it in insts) == \
+        [(p, j) for p in range(2) for j in range(len(B.LOADS_FF))]
+    assert sorted({it.load for it in insts}) == [pytest.approx(x * B.FF) for x in B.LOADS_FF]
+    for it in insts:
         blocks = {}
         for k in range(1, len(it.seq)):
             blocks.setdefault(it.shifts[k], set()).add(it.seq[k])
@@ -384,7 +389,8 @@ def test_constraint_refinement():
     assert st == "measured" and v == pytest.approx(q - 0.55625 * q)
     assert M.crossing(q, {0.0: 0.04, 0.6 * q: 0.01})[:2] == (pytest.approx(0.4 * q), "bound")
     assert M.crossing(q, {0.0: -0.01, 0.6 * q: 0.01})[:2] == (q, "fails-at-nominal")
-    it = B.refine_instance(SAL[2], 0, "setup", 1, {0: (0.5 * q, 0.6 * q)})
+    it = B.refine_instance(SAL[2], 0, 1, "setup", 1, {0: (0.5 * q, 0.6 * q)})
+    assert it.load == pytest.approx(B.LOADS_FF[1] * B.FF) and (it.meta["ri"], it.meta["li"]) == (0, 1)
     by = {}
     for k in range(1, len(it.seq)):
         by.setdefault(it.seq[k][1], []).append(it.shifts[k] / q)
@@ -399,18 +405,23 @@ def test_liberty_states_bounds(regen):
         lib = libfile.lib_path(WORK / "regen", corner).read_text()
         for cell, r in cr["cells"].items():
             c = CL.get(cell)
-            tr = r["delay"]["pc_transition_ns"]
+            tr, loads = r["delay"]["pc_transition_ns"], r["delay"]["load_pf"]
             for kind in ("setup", "hold"):
                 for x, (p1, p0) in zip(c.inputs, c.pairs):
                     for pin, bit in ((p1, 1), (p0, 0)):
                         for table, b in (("rise_constraint", bit), ("fall_constraint", 1 - bit)):
-                            for idx, v, s in zip(tr, r[kind][x][str(b)], r[kind + "_status"][x][str(b)]):
-                                head = (f"cell={cell} pin={pin} timing_type={kind}_rising table={table} "
-                                        f"index_1={idx:.5f} ")
-                                if s == "measured":
-                                    assert head not in lib, (corner, head)
-                                else:
-                                    assert libfile.status_line(cell, pin, kind, table, idx, v, s) in lib, (corner, head)
+                            val, st = r[kind][x][str(b)], r[kind + "_status"][x][str(b)]
+                            assert (len(val), len(val[0])) == (len(tr), len(loads))
+                            for i, idx in enumerate(tr):
+                                for j, ld in enumerate(loads):
+                                    v, s = val[i][j], st[i][j]
+                                    head = (f"cell={cell} pin={pin} timing_type={kind}_rising table={table} "
+                                            f"index_1={idx:.5f} index_2={ld:.5f} ")
+                                    if s == "measured":
+                                        assert head not in lib, (corner, head)
+                                    else:
+                                        assert libfile.status_line(cell, pin, kind, table, idx, ld, v, s) in lib, \
+                                            (corner, head)
 
 
 def test_missing_netlist_is_input_error(tmp_path):

@@ -263,7 +263,7 @@ case("checkall", "one_fails", "fail", "every check passes", "1 of 3 checks fails
      steps=[["drc", "out/drc.json"], ["lvs", "out/lvs.json"], ["grid", "out/grid.json"]], failing=["lvs"])
 
 
-# ---- libcheck (overrowlint/libcheck/check.py: agree, cap_agree, diff_agree, test_points + constraint_ok) ------
+# ---- libcheck (overrowlint/libcheck/check.py: agree, cap_agree, diff_agree, same_load, test_points + constraint_ok)
 for gate, sim, libs, limit in (
         ("libcheck_time_rel", 0.100, (("above", 0.1051, "fail"), ("below", 0.0949, "fail"), ("inside", 0.1049, "pass")),
          "|Liberty - simulated| <= 5 % of simulated (5 ps at 100 ps, larger than 2 ps)"),
@@ -274,10 +274,10 @@ for gate, sim, libs, limit in (
 for side, k, exp in (("above", 1.051, "fail"), ("below", 0.949, "fail"), ("inside", 1.049, "pass")):
     case("libcheck_cap", side, exp, "|Liberty - simulated| <= 5 % of simulated (pin capacitance)",
          f"simulated 0.002 pF, Liberty {0.002 * k:.6f} pF ({(k - 1) * 100:+.1f} %)", lib_pf=0.002 * k, sim_pf=0.002)
-for side, d, exp in (("above", 0.00201, "fail"), ("below", -0.00201, "fail"), ("inside", 0.00199, "pass")):
-    case("libcheck_diff", side, exp, "|Liberty (OUT - OUTB) - simulated (OUT - OUTB)| <= 2 ps (cell_rise)",
-         f"simulated difference 1 ps, Liberty {1 + d * 1000:g} ps ({d * 1000:+.2f} ps)",
-         lib_diff_ns=0.001 + d, sim_diff_ns=0.001)
+for side, d, exp in (("above", 0.000201, "fail"), ("below", -0.000201, "fail"), ("inside", 0.000199, "pass")):
+    case("libcheck_diff", side, exp, "|Liberty (OUT - OUTB) - simulated (OUT - OUTB)| <= 0.2 ps (cell_rise)",
+         f"simulated difference -0.5 ps, Liberty {-0.5 + d * 1000:g} ps ({d * 1000:+.3f} ps)",
+         lib_diff_ns=-0.0005 + d, sim_diff_ns=-0.0005)
 # A constraint value v; the synthetic cell passes at a setup/hold time s iff s >= c (margin s - c, V per ns).
 for side, c, exp, what in (("above", 1.0501, "fail", "the cell fails at v + tol = 1.05 ns"),
                            ("below", 0.9499, "fail", "the cell passes at v - tol = 0.95 ns"),
@@ -291,9 +291,14 @@ for side, c, exp, what in (("above", 0.1251, "fail", "the cell fails at v"),
          f"hold bound v = 0.125 ns, true constraint {c} ns: {what}", kind="hold", v_ns=0.125, q_ns=2.5,
          bound_ns=0.125, constraint_ns=c)
 
+# a table's top load against the max_capacitance it must equal (output tables; 2-D constraint tables: the
+# max_capacitance of their related_output_pin), library units (pF)
+for side, d, exp in (("above", 1.1e-9, "fail"), ("below", -1.1e-9, "fail"), ("inside", 0.9e-9, "pass")):
+    case("libcheck_top_load", side, exp, "top index_2 = max_capacitance within 1e-9 pF (as written)",
+         f"max_capacitance 0.01 pF, top index_2 {0.01 + d:.10f} pF ({d:+.1e} pF)", top_pf=0.01 + d, max_cap_pf=0.01)
 
 # ---- grid (tests/cases/grid, run by tests/checks/test_grid.py) -----------------------------------------------
-def grid_case(slug, gate, side, expect, limit, value, edits: list[tuple[str, str]], note, check="pin_access"):
+def grid_case(slug, gate, side, expect, limit, value, edits: list[tuple[str, str]], note, check="pin_on_grid"):
     return {"slug": slug, "gate": gate, "side": side, "expect": expect, "limit": limit, "value": value,
             "edits": edits, "note": note, "check": check}
 
@@ -305,7 +310,7 @@ OUT_M1 = "LAYER met1 ;\n        RECT 0.900 {y1} 1.900 {y2} ;"
 GRID_CASES = [
     grid_case("li1-pin-0p005-narrow", "grid_li1", "narrow", "fail", "0.17 square (li1 / mcon) on a track crossing",
               "pin A 0.165 wide (0.150-0.315) on track x 0.23", [(A_OK, "RECT 0.150 0.900 0.315 1.900 ;")],
-              "pin A 0.005 narrower than the 0.17 square on track 0.23: no access point"),
+              "pin A 0.005 narrower than the 0.17 square on track 0.23: off the grid"),
     grid_case("li1-pin-off-track-0p005", "grid_li1", "off_track", "fail",
               "0.17 square (li1 / mcon) on a track crossing", "pin A 0.17 wide, centred 0.005 off track x 0.23",
               [(A_OK, "RECT 0.150 0.900 0.320 1.900 ;")],
@@ -384,7 +389,7 @@ def write_lyrdb(path: Path, n: int) -> None:
 def write_grid() -> None:
     base = (GRID / "001-ok" / "input.lef").read_text()
     for old in GRID.glob("[0-9][0-9][0-9]-*"):
-        if int(old.name[:3]) >= GRID_FIRST:
+        if GRID_FIRST <= int(old.name[:3]) < GRID_FIRST + len(GRID_CASES):   # 030- are tests/cases/grid/make_cases.py's
             shutil.rmtree(old)
     for n, c in enumerate(GRID_CASES, GRID_FIRST):
         text = base

@@ -44,11 +44,12 @@ GATES = {
     "unmet": {"above", "below"}, "pex_cap": {"above"},
     "block": {"drvs", "drc", "lvs", "tap", "placed"}, "checkall": {"one_fails"},
     "libcheck_time_rel": {"above", "below"}, "libcheck_time_abs": {"above", "below"},
-    "libcheck_cap": {"above", "below"}, "libcheck_diff": {"above", "below"},
+    "libcheck_cap": {"above", "below"}, "libcheck_diff": {"above", "below"}, "libcheck_top_load": {"above", "below"},
     "libcheck_con_measured": {"above", "below"}, "libcheck_con_bound": {"above"},
     "grid_li1": {"narrow", "off_track", "short_y"}, "grid_met1": {"narrow", "off_track"},
     "grid_met2": {"narrow", "off_track"}, "grid_site_width": {"above", "below"},
     "grid_row_height": {"above", "below"},
+    "grid_pin_outside": {"left", "right", "top", "bottom"}, "grid_dbl_height": {"above", "below"}, "grid_tech_square": {"narrow", "off_track"},
 }
 # grid cases written before issue 6 that hold the exact-limit PASS side (the square exactly, whole sites, one row)
 GRID_EXACT = {"001-ok": ("grid_li1", "grid_met2", "grid_site_width", "grid_row_height"),
@@ -162,7 +163,10 @@ def _libcheck(d: Path, exp: dict) -> bool:
     if g == "libcheck_cap":
         return LC.cap_agree(x["lib_pf"], x["sim_pf"])
     if g == "libcheck_diff":
+        assert LC.DIFF_ABS_NS == pytest.approx(0.0002)
         return LC.diff_agree(x["lib_diff_ns"], x["sim_diff_ns"])
+    if g == "libcheck_top_load":
+        return LC.same_load(x["top_pf"], x["max_cap_pf"])
     # constraints: libcheck's test points for v, the synthetic cell's margin at each, libcheck's verdict
     cls = LC.classify(x["kind"], x["v_ns"], x["q_ns"], x["bound_ns"])
     assert cls == ("bound" if g == "libcheck_con_bound" else "measured")

@@ -1,0 +1,144 @@
+"""Write the numbered cases of `overrowlint abut` (tests/checks/test_abut.py runs them).
+
+Each case folder holds case.json (the input: which library GDS, which cells kept, the edits made to
+copies of cells -- applied by the test to the library generated afresh -- and the command's extra
+arguments) and expected.json (exit status, metrics, the failing ordered pairs and rules, classes).
+The expectations are worked out by hand below from orl12t__inv_1's geometry (um, its outline
+0..1.84 x 0..4.08):
+  li1 stubs: left (0.145..0.835, 2.125..2.295) -- u = 0.145 from the left edge; right
+  (1.215..1.695, 2.465..2.635) -- u = 0.145 from the right edge; li.3 = 0.17, so half-spacing 0.085.
+Run: .venv/bin/python tests/cases/abut/make_cases.py (rewrites every case folder it names).
+"""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+INV, TAP, FILL = "orl12t__inv_1", "orl12t__tap_1", "orl12t__fill_1"
+SMALL = [TAP, FILL, INV]
+LI1, MET1 = [67, 20], [68, 20]
+
+
+def copy(src, new, *boxes):
+    ops = [{"op": "copy", "cell": src, "as": new}]
+    for layer, box in boxes:
+        ops.append({"op": "add_box", "cell": new, "layer": layer, "box": box})
+    return ops
+
+
+def right_stub(u):
+    """inv_1's right li1 stub stretched to u from the right edge (1.84 - u)."""
+    return (LI1, [1.215, 2.465, round(1.84 - u, 3), 2.635])
+
+
+CASES = {
+    "001-orl12t-clean": (
+        {"gds": "library", "note": "the whole orl12t library: every pair clean with both engines"},
+        {"exit": 0, "metrics": {"abut__findings": 0, "abut__classes": 3, "abut__class_pairs": 6,
+                                "abut__pairs": 144, "abut__pairs_failing": 0, "abut__own__findings": 0}}),
+    "002-li1-0p080-from-right-edge": (
+        {"gds": "library", "keep": SMALL, "ops": copy(INV, "orl12t__invr_1", right_stub(0.080)),
+         "note": "li1 0.005 closer than li.3/2 to the right edge: clean alone (and beside every other "
+                 "cell), 0.160 from its own mirror image (right edge to right edge)"},
+        {"exit": 1, "failing_pairs": ["orl12t__invr_1 R0 | orl12t__invr_1 MY"],
+         "rules": {"magic": ["li.3"], "klayout": ["li.3"]},
+         "metrics": {"abut__pairs_failing": 1, "abut__magic__findings": 1, "abut__klayout__findings": 1,
+                     "abut__own__findings": 0, "abut__class_pairs_failing": 1},
+         "cells": {"orl12t__invr_1": {"abut__magic__findings": 1, "abut__klayout__findings": 1,
+                                      "abut__own__findings": 0}}}),
+    "003-li1-0p085-from-right-edge": (
+        {"gds": "library", "keep": SMALL, "ops": copy(INV, "orl12t__invr_1", right_stub(0.085)),
+         "note": "li1 exactly li.3/2 from the right edge: 0.170 from its mirror image, clean"},
+        {"exit": 0, "metrics": {"abut__findings": 0, "abut__pairs_failing": 0}}),
+    "004-li1-0p090-from-right-edge": (
+        {"gds": "library", "keep": SMALL, "ops": copy(INV, "orl12t__invr_1", right_stub(0.090)),
+         "note": "li1 0.005 farther than li.3/2 from the right edge: clean"},
+        {"exit": 0, "metrics": {"abut__findings": 0, "abut__pairs_failing": 0}}),
+    "005-orientation-left-edge-only": (
+        {"gds": "library", "keep": SMALL,
+         "ops": copy(INV, "orl12t__invl_1", (LI1, [0.080, 2.125, 0.835, 2.295]))
+         + copy(INV, "orl12t__invx_1", (LI1, [1.405, 2.125, 1.755, 2.295])),
+         "note": "invl: li1 0.080 from its LEFT edge only; invx: li1 0.085 from its right edge at the same "
+                 "height. The left edge of invl faces a neighbour only as the right cell in R0 or as the "
+                 "left cell mirrored (MY): it fails against its own left edge (0.160) and invx's right "
+                 "edge (0.165); every other pair is clean (invx against itself: 0.170)"},
+        {"exit": 1, "failing_pairs": ["orl12t__invl_1 MY | orl12t__invl_1 R0",
+                                      "orl12t__invx_1 R0 | orl12t__invl_1 R0",
+                                      "orl12t__invl_1 MY | orl12t__invx_1 MY"],
+         "rules": {"magic": ["li.3"], "klayout": ["li.3"]},
+         "metrics": {"abut__pairs_failing": 3, "abut__class_pairs_failing": 2, "abut__own__findings": 0}}),
+    "006-class-mapping": (
+        {"gds": "library", "keep": SMALL,
+         "ops": copy(INV, "orl12t__invc_1", (MET1, [0.80, 2.00, 1.04, 2.60]))
+         + copy(INV, "orl12t__invd_1", right_stub(0.080)),
+         "note": "invc: inv_1 with an extra met1 shape in its middle (far from both edges): its edges are "
+                 "inv_1's class; invd: li1 0.080 from its right edge: that edge is a class of its own"},
+        {"exit": 1,
+         "classes": [["orl12t__fill_1/L", "orl12t__fill_1/R"],
+                     ["orl12t__inv_1/L", "orl12t__inv_1/R", "orl12t__invc_1/L", "orl12t__invc_1/R",
+                      "orl12t__invd_1/L"],
+                     ["orl12t__invd_1/R"],
+                     ["orl12t__tap_1/L", "orl12t__tap_1/R"]],
+         "failing_pairs": ["orl12t__invd_1 R0 | orl12t__invd_1 MY"],
+         "metrics": {"abut__classes": 4, "abut__class_pairs": 10, "abut__pairs": 100, "abut__pairs_failing": 1}}),
+    "007-own-error-near-edge": (
+        {"gds": "library", "keep": SMALL,
+         "ops": copy(INV, "orl12t__invo_1", (LI1, [1.355, 2.135, 1.695, 2.305])),
+         "note": "invo: an li1 shape 0.160 below the right stub (li.3 inside the cell, 0.145 from the "
+                 "right edge): the cell's own error, marked on the cell alone too -- not a pair's"},
+        {"exit": 1, "metrics": {"abut__pairs_failing": 0},
+         "cells": {"orl12t__invo_1": {"abut__own__findings": ">=1", "abut__magic__findings": 0,
+                                      "abut__klayout__findings": 0}},
+         "own_rules": {"orl12t__invo_1": ["li.3"]}}),
+    "008-cell-0p005-taller-not-paired": (
+        {"gds": "library", "keep": SMALL,
+         "ops": copy(INV, "orl12t__invt_1", ([235, 4], [0.0, 0.0, 1.84, 4.085])),
+         "note": "invt: inv_1 with its outline 0.005 taller than the row (the tap cell's height): not "
+                 "paired, named in the report as skipped; the rest is clean"},
+        {"exit": 0, "metrics": {"abut__cells": 3, "abut__cells_skipped": 1, "abut__findings": 0},
+         "skipped": ["orl12t__invt_1"]}),
+    "010-missing-gds": ({"gds": "missing"}, {"exit": 2, "stderr": "not found"}),
+    "011-truncated-gds": ({"gds": "truncated"}, {"exit": 2, "stderr": "unreadable"}),
+    "012-gds-is-a-directory": ({"gds": "directory"}, {"exit": 2, "stderr": "is a directory"}),
+    "013-unknown-cell": ({"gds": "library", "args": ["--cell", "orl12t__nosuch_1"]},
+                         {"exit": 2, "stderr": "unknown cell(s) orl12t__nosuch_1"}),
+    "014-unknown-tap": ({"gds": "library", "args": ["--tap", "orl12t__nosuch_1"]},
+                        {"exit": 2, "stderr": "tap cell orl12t__nosuch_1 not in the GDS"}),
+    "015-outdir-is-a-file": ({"gds": "library", "outdir": "file"}, {"exit": 2, "stderr": "is a file"}),
+    "016-empty-gds": ({"gds": "empty"}, {"exit": 2, "stderr": "is empty"}),
+    "017-no-outline": ({"gds": "no-outline"}, {"exit": 2, "stderr": "no cell with an outline"}),
+    "018-jobs-zero": ({"gds": "library", "args": ["--jobs", "0"]}, {"exit": 2, "stderr": "at least 1"}),
+    # class thresholds (profiles only, no DRC): invl's left stub at u = 0.080 reaches li.3 (0.17) up to
+    # u < 0.090 on the far side of an edge; a right stub of invq at the same height is in invq's profile
+    # (a class of its own) just inside that, and not at 0.090
+    "020-class-li1-0p085-in-reach": (
+        {"gds": "library", "keep": SMALL, "classes_only": True,
+         "ops": copy(INV, "orl12t__invl_1", (LI1, [0.080, 2.125, 0.835, 2.295]))
+         + copy(INV, "orl12t__invq_1", (LI1, [1.405, 2.125, 1.755, 2.295]))},
+        {"distinct": [["orl12t__invq_1/R", "orl12t__inv_1/R"]], "same": [["orl12t__invq_1/L", "orl12t__inv_1/L"]]}),
+    "021-class-li1-0p090-out-of-reach": (
+        {"gds": "library", "keep": SMALL, "classes_only": True,
+         "ops": copy(INV, "orl12t__invl_1", (LI1, [0.080, 2.125, 0.835, 2.295]))
+         + copy(INV, "orl12t__invq_1", (LI1, [1.400, 2.125, 1.750, 2.295]))},
+        {"same": [["orl12t__invq_1/R", "orl12t__inv_1/R"], ["orl12t__invq_1/L", "orl12t__inv_1/L"]]}),
+    "022-class-li1-0p080-in-reach-of-itself": (
+        {"gds": "library", "keep": SMALL, "classes_only": True,
+         "ops": copy(INV, "orl12t__invq_1", (LI1, [1.410, 2.125, 1.760, 2.295]))},
+        {"distinct": [["orl12t__invq_1/R", "orl12t__inv_1/R"]]}),
+}
+
+
+def main() -> None:
+    for name, (case, expected) in CASES.items():
+        d = HERE / name
+        shutil.rmtree(d, ignore_errors=True)
+        d.mkdir(parents=True)
+        (d / "case.json").write_text(json.dumps(case, indent=1) + "\n")
+        (d / "expected.json").write_text(json.dumps(expected, indent=1) + "\n")
+    print(f"wrote {len(CASES)} cases under {HERE}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,230 @@
+"""overrowlint wells: numbered cases in tests/cases/wells (written by its make_cases.py), the kit's LU
+rule as its Magic deck states it, the placed cases against Magic's own LU.2 / LU.3 markers, the kit
+library, bad input."""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from overrowlint import template as T
+from overrowlint.checks import wells
+from overrowlint.cli import main
+from overrowlint.errors import NoKitError
+
+CASES = Path(__file__).resolve().parents[1] / "cases" / "wells"
+CASE_DIRS = sorted(d for d in CASES.iterdir() if d.is_dir() and re.match(r"\d{3}-", d.name))
+
+
+def _expected(case: Path) -> dict:
+    return json.loads((case / "expected.json").read_text())
+
+
+def _args(case: Path, exp: dict) -> list[str]:
+    return [a.replace("{case}", str(case)).replace("{lib}", str(CASES / "lib")) for a in exp["args"]]
+
+
+def _run(argv, capsys):
+    rc = main(argv)
+    cap = capsys.readouterr()
+    return rc, cap.out, cap.err
+
+
+@pytest.mark.parametrize("case", CASE_DIRS, ids=[d.name for d in CASE_DIRS])
+def test_case(case, tmp_path, capsys):
+    exp = _expected(case)
+    out = tmp_path / "report"
+    rc, _o, err = _run(["wells", *_args(case, exp), "-o", str(out)], capsys)
+    assert rc == exp["exit"], err
+    if rc == 2:
+        lines = [ln for ln in err.splitlines() if ln.strip()]
+        assert len(lines) == 1 and exp["stderr"] in lines[0] and "Traceback" not in err, err
+        return
+    doc = json.loads((out / "wells.json").read_text())
+    for k, v in exp.get("metrics", {}).items():
+        assert doc["metrics"][k] == v, k
+    for cell, want in exp.get("cells", {}).items():
+        r = doc["cells"][cell]
+        for k, v in want.items():
+            got = sorted(f"{f['check']} {f['kind']} {f['side']}" for f in r["findings"]) if k == "kinds" else r[k]
+            assert got == v, (cell, k)
+        for f in r["findings"]:     # the rule is named in every finding
+            assert f["rule"] in f["message"] and re.search(r"(nwell\.2a|nsd\.2|psd\.2)", f["rule"])
+    for inst, want in exp.get("instances", {}).items():
+        r = doc["instances"][inst]
+        for k, v in want.items():
+            assert r[k] == v, (inst, k)
+        for f in r["findings"]:
+            assert f["rule"] in ("LU.2", "LU.3") and inst in f["message"]
+    failing = [n for n, r in doc["cells"].items() if r["wells__findings"]]
+    failing_i = [n for n, r in doc["instances"].items() if r["wells__findings"]]
+    assert rc == (1 if failing or failing_i else 0)
+    for n in failing:    # a picture of every failing cell and instance
+        assert (out / f"{n}.png").stat().st_size > 1000
+    for n in failing_i:
+        assert (out / doc["instances"][n]["png"]).stat().st_size > 1000
+    if rc == 0:
+        assert not list(out.glob("*.png"))
+    txt = (out / "wells.txt").read_text()
+    for n in failing + failing_i:
+        assert f"FINDING {n}:" in txt
+    # the header names the inputs and the rule values with their sources
+    assert doc["inputs"]["gds"] and doc["rules"]["lu_max_tap_distance_um"] == T.LU_MAX_TAP_DIST
+    assert "sky130A.tech" in doc["rules"]["lu_source"] and "nwell.2a" in doc["rules"]["edge_rules"]["nwell"]
+
+
+def test_cases_cover_every_check():
+    """Each sub-check has a case that fails it, and a clean case beside it."""
+    failed, clean = set(), 0
+    for d in CASE_DIRS:
+        exp = _expected(d)
+        clean += exp["exit"] == 0
+        for rows in (exp.get("cells", {}), exp.get("instances", {})):
+            for m in rows.values():
+                failed.update(k for k, v in m.items() if k.endswith("__findings") and v and k != "wells__findings")
+    assert {f"wells__{c}__findings" for c in wells.CHECKS} <= failed
+    assert clean >= 10
+
+
+def test_lu_cases_just_past_the_limit():
+    """LU.2 and LU.3 each: 0.005 um beyond 15 um fails, exactly 15 um passes, on both sides of the tap."""
+    seen = {}
+    for d in CASE_DIRS:
+        exp = _expected(d)
+        for r in exp.get("instances", {}).values():
+            for c in ("lu2", "lu3"):
+                dist = r.get(f"{c}_distance_um")
+                if dist in (15.0, 15.005):
+                    seen.setdefault((c, dist), set()).add(d.name.endswith("-left"))
+    for c in ("lu2", "lu3"):
+        assert seen[(c, 15.005)] == {False, True} and seen[(c, 15.0)] == {False, True}, c
+
+
+def test_reach_is_the_kits_rule():
+    """The kit's Magic deck grows ptap contacts by 17 x 0.84 + 0.635 and ntap contacts by 11 x 1.27 +
+    0.945 (= 14.915 um = 15.0 - 0.17 / 2): read from sky130A.tech, equal to template's values."""
+    tech = T.kit_path("libs.tech", "magic", "sky130A.tech")
+    if not tech.is_file():
+        pytest.fail(f"nokit: {tech} is missing (set PDK_ROOT)", pytrace=False)
+    text = tech.read_text()
+    for name, step in (("ptap_reach", T.LU_PWELL_STEP), ("ntap_reach", T.LU_NWELL_STEP)):
+        block = re.search(rf"templayer {name} .*?\n\s*\n", text, re.S).group(0)
+        grows = [int(g) for g in re.findall(r"^\s*grow (\d+)", block, re.M)]
+        assert sum(grows) == wells.nm(T.LU_TAP_REACH) == 14915, name
+        assert set(grows[:-1]) == {wells.nm(step)} and grows[-1] == 14915 % wells.nm(step), name
+    assert "must be < 15.0um (LU.2)" in text and "must be < 15.0um (LU.3)" in text
+
+
+def test_reach_of_one_contact_is_the_15um_square():
+    import klayout.db as db
+    seed = db.Region(db.Box(0, 0, 170, 170))
+    for c, (_rule, _d, _t, step, in_nw) in wells.LU.items():
+        well = db.Region(db.Box(-40000, -40000, 40000, 40000)) if in_nw else db.Region()
+        got = wells._reach(seed, well, wells.LU_REACH_NM, step, in_nw)
+        assert got.bbox() == db.Box(85 - 15000, 85 - 15000, 85 + 15000, 85 + 15000), c
+        assert got.count() == 1 and got.area() == 30000 * 30000
+        # a diffusion ending exactly at 15 um is covered, 5 nm further is not
+        assert wells.lu_distance(db.Region(db.Box(15000, 0, 15085, 100)), seed, well, step, in_nw) == 15000 - 85
+        assert wells.lu_distance(db.Region(db.Box(15000, 0, 15090, 100)), seed, well, step, in_nw) == 15005 - 85
+
+
+@pytest.mark.parametrize("orient", sorted(wells.DEF_ORIENT))
+def test_def_orientation_places_the_box_at_its_location(orient):
+    import klayout.db as db
+    p = wells.Placement("i", "m", 1000, 2000, orient, "r")
+    b = db.Box(0, 0, 460, 4080).transformed(wells.placement_trans(p, 460, 4080))
+    assert (b.left, b.bottom) == (1000, 2000)
+    assert (b.width(), b.height()) == ((4080, 460) if orient in ("E", "W", "FE", "FW") else (460, 4080))
+
+
+def test_fs_mirrors_about_the_x_axis():
+    """FS: the n-well (top of an N cell) comes to the bottom of the placed box."""
+    import klayout.db as db
+    p = wells.Placement("i", "m", 0, 4080, "FS", "r")
+    b = db.Box(0, 2380, 460, 4080).transformed(wells.placement_trans(p, 460, 4080))
+    assert (b.bottom, b.top) == (4080, 4080 + 1700)
+
+
+def _placed_gds(doc: dict, gds: Path, out: Path) -> Path:
+    """The case's placement as a GDS (library cells instantiated under TOP), for Magic."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.create_cell("TOP")
+    lu = doc["_lu"]
+    for p in lu["placements"]:
+        ox, oy = doc["_geoms"][p.master].origin
+        t = lu["trans"][p.name] * db.Trans(-ox, -oy)
+        top.insert(db.CellInstArray(ly.cell(p.master).cell_index(), t))
+    ly.write(str(out))
+    return out
+
+
+LU_CASES = [d for d in CASE_DIRS if _expected(d).get("lu") and _expected(d)["exit"] != 2]
+
+
+@pytest.mark.parametrize("case", LU_CASES, ids=[d.name for d in LU_CASES])
+def test_lu_regions_equal_magic_markers(case, tmp_path):
+    """The kit's own engine agrees to the nanometre: Magic drc(full) on the placed case marks LU.2 /
+    LU.3 exactly over the diffusion the check finds beyond the distance (XOR area 0)."""
+    import klayout.db as db
+    from overrowlint.signoff.magic_drc import require_kit, run_top
+    try:
+        require_kit()
+    except NoKitError as exc:
+        pytest.fail(str(exc), pytrace=False)
+    args = _args(case, _expected(case))
+    gds = Path(args[0])
+    lefs = [args[i + 1] for i, a in enumerate(args) if a == "--lef"]
+    defs = [args[i + 1] for i, a in enumerate(args) if a == "--def"]
+    rows = [args[i + 1] for i, a in enumerate(args) if a == "--row"]
+    doc = wells.check(gds, lefs, defs[0] if defs else None, rows or None)
+    placed = _placed_gds(doc, gds, tmp_path / "placed.gds")
+    markers, _rc = run_top(placed, "TOP", tmp_path / "magic", halo=2.0)
+    unc = doc["_lu"]["regions"]["uncovered"]
+    for c, (rule, *_rest) in wells.LU.items():
+        mag = db.Region()
+        for m in markers:
+            if m["message"].endswith(f"({rule})"):
+                x1, y1, x2, y2 = (wells.nm(v) for v in m["box"])
+                mag.insert(db.Box(x1, y1, x2, y2))
+        assert (mag.merged() ^ unc[c]).is_empty(), (rule, mag.merged().area(), unc[c].area())
+    n = sum(len(r["findings"]) for r in doc["instances"].values())
+    assert (n > 0) == any(m["message"].endswith(("(LU.2)", "(LU.3)")) for m in markers)
+
+
+def test_kit_library_report(hd_gds, hd_lef, tmp_path, capsys):
+    """sky130_fd_sc_hd: the bands are the kit cells' most common edge profile (stated); findings allowed."""
+    out = tmp_path / "hd"
+    rc, o, err = _run(["wells", "--kit", "sky130_fd_sc_hd", "-o", str(out), "--max-png", "3"], capsys)
+    assert rc in (0, 1), err
+    assert "cell 437 of 437" in err
+    doc = json.loads((out / "wells.json").read_text())
+    from overrowlint.lefread import read_lef
+    assert doc["metrics"]["wells__cells"] == len(read_lef(hd_lef).macros)
+    prof = {k: v["intervals"] for k, v in doc["profile"].items()}
+    assert prof == {"nwell": [[1.305, 2.91]], "nsdm": [[-0.19, 1.015]], "psdm": [[1.355, 2.91]]}
+    assert all("most common" in v["source"] for v in doc["profile"].values())
+    failing = [c for c, r in doc["cells"].items() if r["wells__findings"]]
+    assert rc == (1 if failing else 0)
+    txt = (out / "wells.txt").read_text()
+    for c in failing:
+        assert f"FINDING {c}:" in txt
+    assert len(list(out.glob("*.png"))) == min(3, len(failing))
+    assert doc["cells"]["sky130_fd_sc_hd__inv_1"]["wells__findings"] == 0
+    assert doc["cells"]["sky130_fd_sc_hd__tapvpwrvgnd_1"]["class"] == "tap"
+
+
+def test_kit_shortcut_missing_kit_is_nokit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
+    rc, _o, err = _run(["wells", "--kit", "sky130_fd_sc_hd", "-o", str(tmp_path / "r")], capsys)
+    assert rc == 2 and err.startswith("overrowlint wells: nokit") and len(err.strip().splitlines()) == 1
+
+
+def test_report_folder_is_a_file(tmp_path, capsys):
+    f = tmp_path / "file"
+    f.write_text("x")
+    rc, _o, err = _run(["wells", str(CASES / "001-salbuf-ok" / "input_gds.txt"), "-o", str(f)], capsys)
+    assert rc == 2 and "not a folder" in err and len(err.strip().splitlines()) == 1

@@ -35,3 +35,16 @@ By hand, not part of `make check`: `make char` regenerates the committed views a
 (lib/orl12t/*.lib, orl12t.v, reports/char.md and .json) after a layout change; `make char-pre` gives the
 pre-layout (schematic) figures; `make topology` reruns the schematic study of the two-input networks
 (reports/topology.md).
+
+The kit's checks of a cell library, each one command with a per-cell text and JSON report (and a PNG per
+failing cell), exit 0 clean, 1 findings, 2 bad input; each is a target of `make check` on orl12t:
+- `overrowlint grid`: outlines on whole sites of the tech LEF, row height, signal pins on track crossings
+  of the library's own grid (docs/grid.md; an off-grid pin is not a routability claim);
+- `overrowlint abut`: every ordered pair of cells side by side (plain and mirrored) and in rows flipped
+  about the shared rail, by edge-profile classes, Magic and KLayout DRC;
+- `overrowlint wells`: n-well and implant bands flush at both cell edges, and the LU.2/LU.3 tap distance
+  of a placed block (its DEF), counted as the kit's deck counts it;
+- `overrowlint lefgds`: the LEF against the GDS (SIZE, pins on their nets, labels, OBS, pin use/direction).
+
+On sky130_fd_sc_hd (findings expected; reports in build/reports/*-hd): `make checks-hd`, or one of
+`make grid-hd abut-hd wells-hd lefgds-hd`.

@@ -5,7 +5,7 @@ No release is cut while a row remains.
 
 | figure | target | measured now | checked in |
 |---|---|---|---|
-| `char__ss__sta_wns_setup_ns`: setup slack of the proof block salha4 (flows/block/salha4.v: salbuf, saland2, salxor2 on four phases; OpenSTA, post-layout Liberty) at 100 MHz, slow corner ss 1.60 V 100 C. At ss 100 MHz the 2-input cells do not meet the swing criteria even at nominal input timing (rows below), so their setup tables hold the full quarter period (2.5 ns) | >= 0 ns | -0.47 ns | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_sta_block |
+| `char__ss__sta_wns_setup_ns`: setup slack of the proof block salha4 (flows/block/salha4.v: salbuf, saland2, salxor2 on four phases; OpenSTA, post-layout Liberty with setup/hold tables indexed by PC transition and the load of the cell's own output) at 100 MHz, slow corner ss 1.60 V 100 C. Every internal stage meets setup (worst +0.176 ns, u_c3); the violations are all at u_y3, the salxor2 that drives the block output Y with the spec's 10 fF (spec.OUTPUT_LOAD_PF): at ss, 100 MHz and 10 fF saland2/salxor2 miss the swing criteria even at nominal input timing (rows below), so their setup tables hold the full quarter period (2.5 ns) at that load | >= 0 ns | -0.41 ns | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_sta_block |
 | `char__ss__saland2__swing_hi_frac`: smallest high-rail level over the hold phase, post-layout saland2, ss 1.60 V 100 C, 100 MHz, 10 fF per rail (worst cycle of the 16-transition bench; 10 MHz and 1 MHz meet it) | >= 0.9 VPC | 0.86 VPC | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_swing_and_nominal_timing |
 | `char__ss__salxor2__swing_hi_frac`: the same for salxor2 | >= 0.9 VPC | 0.855 VPC | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_swing_and_nominal_timing |
 | `libcheck__ss__saland2__maxcap_swing_hi_frac`: the max_capacitance limit of the ss Liberty (10 fF) re-simulated by libcheck's own bench (overrowlint/libcheck: post-layout saland2, ss 1.60 V 100 C, fastest PC ramp of the tables = 100 MHz, 10 fF per rail, every input vector once): smallest high-rail level over the hold phase. The same shortfall as `char__ss__saland2__swing_hi_frac`, measured apart with another stimulus | >= 0.9 VPC | 0.8586 VPC | `make libcheck` (build/reports/libcheck); tests/libcheck/test_libcheck.py |

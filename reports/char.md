@@ -144,212 +144,556 @@ Per transition at 10 MHz (fJ, ideal-source bench, chain bench):
 
 ## Function, swing and Liberty (nominal point: Q = 2.5 ns, 10 fF)
 
-| corner | cell | hold high min (VPC) | hold low max (VPC) | OUT delay ps | OUTB delay ps | OUT trans ps | setup ps | hold ps | A cap fF | PC cap fF | area um2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | salbuf | 0.943 | 0.0008 | 262.9 | 262.4 | 2121.0 | 1558.9 | 125.0 | 1.763 | 5.378 | 15.014 |
-| tt | saland2 | 0.925 | 0.0024 | 426.2 | 425.3 | 2104.6 | 1740.2 | 236.6 | 4.549 | 14.212 | 50.674 |
-| tt | salxor2 | 0.924 | 0.0026 | 434.1 | 430.9 | 2105.8 | 1745.1 | 353.2 | 4.461 | 14.639 | 50.674 |
-| ss | salbuf | 0.906 | 0.0017 | 499.0 | 498.4 | 2177.8 | 1836.9 | 1125.0 | 1.714 | 5.564 | 15.014 |
-| ss | saland2 | 0.859 | 0.0059 | 678.2 | 676.1 | 2165.2 | 2500.0 | 2500.0 | 4.433 | 14.835 | 50.674 |
-| ss | salxor2 | 0.855 | 0.0064 | 687.2 | 681.1 | 2174.5 | 2500.0 | 2500.0 | 4.352 | 15.240 | 50.674 |
-| ff | salbuf | 0.958 | 0.0005 | 117.8 | 118.2 | 2091.6 | 1383.0 | 125.0 | 1.799 | 5.173 | 15.014 |
-| ff | saland2 | 0.948 | 0.0015 | 241.7 | 243.0 | 2079.6 | 1507.7 | 125.0 | 4.629 | 13.452 | 50.674 |
-| ff | salxor2 | 0.947 | 0.0015 | 247.8 | 247.1 | 2079.8 | 1511.2 | 125.0 | 4.534 | 13.892 | 50.674 |
+| corner | cell | hold high min (VPC) | hold low max (VPC) | OUT delay ps | OUTB delay ps | OUT trans ps | setup ps | setup ps at 2 fF | hold ps | A cap fF | PC cap fF | area um2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | salbuf | 0.943 | 0.0008 | 263.7 | 264.1 | 2121.0 | 1558.9 | 1372.5 | 125.0 | 1.763 | 5.378 | 15.014 |
+| tt | saland2 | 0.925 | 0.0024 | 427.4 | 427.2 | 2104.7 | 1740.2 | 1573.4 | 236.6 | 4.549 | 14.212 | 50.674 |
+| tt | salxor2 | 0.924 | 0.0026 | 435.0 | 432.2 | 2105.2 | 1745.1 | 1582.1 | 353.2 | 4.461 | 14.639 | 50.674 |
+| ss | salbuf | 0.906 | 0.0017 | 499.9 | 500.4 | 2177.6 | 1836.9 | 1597.1 | 1125.0 | 1.714 | 5.564 | 15.014 |
+| ss | saland2 | 0.859 | 0.0059 | 679.4 | 676.9 | 2165.2 | 2500.0 | 1871.2 | 2500.0 | 4.433 | 14.835 | 50.674 |
+| ss | salxor2 | 0.855 | 0.0064 | 688.1 | 682.2 | 2174.0 | 2500.0 | 1880.8 | 2500.0 | 4.352 | 15.240 | 50.674 |
+| ff | salbuf | 0.958 | 0.0005 | 117.0 | 117.3 | 2091.6 | 1383.0 | 1231.9 | 125.0 | 1.799 | 5.173 | 15.014 |
+| ff | saland2 | 0.948 | 0.0015 | 242.4 | 243.7 | 2079.6 | 1507.7 | 1390.6 | 125.0 | 4.629 | 13.451 | 50.674 |
+| ff | salxor2 | 0.947 | 0.0015 | 248.4 | 247.7 | 2079.7 | 1511.2 | 1398.2 | 125.0 | 4.534 | 13.892 | 50.674 |
 
 ## Setup/hold values that are not measurements
 
 Every other setup/hold value of the Liberty files is a measured crossing (setup: input rising ramp up to 0.6 Q late, hold: falling ramp up to 0.95 Q early; coarse sweep then 7 refining points inside the bracket of each crossing). These are not (the same statements stand in the Liberty comments, where `overrowlint libcheck` reads them):
 
-- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
-- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=2.00000 value=1.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=4.00000 value=2.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=8.00000 value=4.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=2.00000 value=1.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=4.00000 value=2.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=8.00000 value=4.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
-- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- tt: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=setup_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=setup_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=setup_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=setup_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=setup_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=setup_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=setup_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=setup_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=setup_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=setup_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: FAILS-AT-NOMINAL cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=2.50000: not a measurement: the cell misses the swing criteria even at nominal input timing; the value is the quarter period
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ss: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salbuf_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__saland2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=1.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=2.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=setup_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=4.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=1.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=2.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=setup_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=4.00000: not a measurement: the cell never failed inside the sweep (input 0.6 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=A timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=AB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=B timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=rise_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00200 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.00500 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=2.00000 index_2=0.01000 value=0.12500: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00200 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.00500 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=4.00000 index_2=0.01000 value=0.25000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00200 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.00500 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
+- ff: BOUND cell=orl12t__salxor2_1 pin=BB timing_type=hold_rising table=fall_constraint index_1=8.00000 index_2=0.01000 value=0.50000: not a measurement: the cell never failed inside the sweep (input 0.95 Q off nominal); the constraint is at most this value
 
 ## Static CMOS cells (overrowlint/char/cmos.py)
 
@@ -397,9 +741,9 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 
 ## OpenSTA
 
-- tt: block salha4 (salha4.v), T = 10.0 ns: WNS setup 0.508 ns, hold 7.266 ns (44 checks)
-- ss: block salha4 (salha4.v), T = 10.0 ns: WNS setup -0.471 ns, hold 5.282 ns (44 checks)
-- ff: block salha4 (salha4.v), T = 10.0 ns: WNS setup 0.878 ns, hold 7.423 ns (44 checks)
+- tt: block salha4 (salha4.v), T = 10.0 ns: WNS setup 0.551 ns, hold 7.267 ns (44 checks)
+- ss: block salha4 (salha4.v), T = 10.0 ns: WNS setup -0.410 ns, hold 5.284 ns (44 checks)
+- ff: block salha4 (salha4.v), T = 10.0 ns: WNS setup 0.902 ns, hold 7.422 ns (44 checks)
 
 ## Checks
 
@@ -425,7 +769,7 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 - PASS `char__tt__salbuf__swing_lo_frac`: low rail <= 0.1 VPC over the whole hold phase, every cycle
     - char__tt__salbuf__swing_lo_frac met (0.000826)
     - worst: salbuf_e100m cycle 7 (inputs 1), low rail max 0.001 V
-- PASS `char__tt__salbuf__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
+- PASS `char__tt__salbuf__nominal_margin_v`: nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__tt__salbuf__nominal_margin_v met (0.077524)
 - PASS `char__tt__saland2__function`: OUT/OUTB hold samples of 180 cycles (16 input transitions) vs the Icarus model
 - PASS `char__tt__saland2__swing_hi_frac`: high rail >= 0.9 VPC over the whole hold phase, every cycle
@@ -434,7 +778,7 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 - PASS `char__tt__saland2__swing_lo_frac`: low rail <= 0.1 VPC over the whole hold phase, every cycle
     - char__tt__saland2__swing_lo_frac met (0.002446)
     - worst: saland2_e100m cycle 12 (inputs 11), low rail max 0.004 V
-- PASS `char__tt__saland2__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
+- PASS `char__tt__saland2__nominal_margin_v`: nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__tt__saland2__nominal_margin_v met (0.04507)
 - PASS `char__tt__salxor2__function`: OUT/OUTB hold samples of 180 cycles (16 input transitions) vs the Icarus model
 - PASS `char__tt__salxor2__swing_hi_frac`: high rail >= 0.9 VPC over the whole hold phase, every cycle
@@ -443,7 +787,7 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 - PASS `char__tt__salxor2__swing_lo_frac`: low rail <= 0.1 VPC over the whole hold phase, every cycle
     - char__tt__salxor2__swing_lo_frac met (0.002595)
     - worst: salxor2_e100m cycle 3 (inputs 01), low rail max 0.005 V
-- PASS `char__tt__salxor2__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
+- PASS `char__tt__salxor2__nominal_margin_v`: nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__tt__salxor2__nominal_margin_v met (0.042591)
 - PASS `char__ss__salbuf__function`: OUT/OUTB hold samples of 30 cycles (4 input transitions) vs the Icarus model
 - PASS `char__ss__salbuf__swing_hi_frac`: high rail >= 0.9 VPC over the whole hold phase, every cycle
@@ -452,7 +796,7 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 - PASS `char__ss__salbuf__swing_lo_frac`: low rail <= 0.1 VPC over the whole hold phase, every cycle
     - char__ss__salbuf__swing_lo_frac met (0.001676)
     - worst: salbuf_e100m cycle 4 (inputs 1), low rail max 0.003 V
-- PASS `char__ss__salbuf__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
+- PASS `char__ss__salbuf__nominal_margin_v`: nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__ss__salbuf__nominal_margin_v met (0.008825)
 - PASS `char__ss__saland2__function`: OUT/OUTB hold samples of 90 cycles (16 input transitions) vs the Icarus model
 - OWED `char__ss__saland2__swing_hi_frac`: high rail >= 0.9 VPC over the whole hold phase, every cycle
@@ -461,9 +805,9 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 - PASS `char__ss__saland2__swing_lo_frac`: low rail <= 0.1 VPC over the whole hold phase, every cycle
     - char__ss__saland2__swing_lo_frac met (0.005925)
     - worst: saland2_e100m cycle 12 (inputs 11), low rail max 0.009 V
-- OWED `char__ss__saland2__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
+- OWED `char__ss__saland2__nominal_margin_v`: nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__ss__saland2__nominal_margin_v not met, listed in UNMET.md (target >= 0 V, measured -0.07 V)
-    - fails at nominal (sweep, input, quarter period ns, bit): [['setup', 'A', 2.5, 1], ['setup', 'A', 2.5, 0], ['setup', 'B', 2.5, 1], ['setup', 'B', 2.5, 0], ['hold', 'A', 2.5, 1], ['hold', 'A', 2.5, 0]]
+    - fails at nominal (sweep, input, quarter period ns, load fF, bit): [['setup', 'A', 2.5, 10.0, 1], ['setup', 'A', 2.5, 10.0, 0], ['setup', 'B', 2.5, 10.0, 1], ['setup', 'B', 2.5, 10.0, 0], ['hold', 'A', 2.5, 10.0, 1], ['hold', 'A', 2.5, 10.0, 0]]
 - PASS `char__ss__salxor2__function`: OUT/OUTB hold samples of 90 cycles (16 input transitions) vs the Icarus model
 - OWED `char__ss__salxor2__swing_hi_frac`: high rail >= 0.9 VPC over the whole hold phase, every cycle
     - char__ss__salxor2__swing_hi_frac not met, listed in UNMET.md (target >= 0.9 VPC, measured 0.855 VPC)
@@ -471,9 +815,9 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 - PASS `char__ss__salxor2__swing_lo_frac`: low rail <= 0.1 VPC over the whole hold phase, every cycle
     - char__ss__salxor2__swing_lo_frac met (0.006352)
     - worst: salxor2_e100m cycle 3 (inputs 01), low rail max 0.010 V
-- OWED `char__ss__salxor2__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
+- OWED `char__ss__salxor2__nominal_margin_v`: nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__ss__salxor2__nominal_margin_v not met, listed in UNMET.md (target >= 0 V, measured -0.07 V)
-    - fails at nominal (sweep, input, quarter period ns, bit): [['setup', 'A', 2.5, 1], ['setup', 'A', 2.5, 0], ['setup', 'B', 2.5, 1], ['setup', 'B', 2.5, 0], ['hold', 'A', 2.5, 1], ['hold', 'A', 2.5, 0]]
+    - fails at nominal (sweep, input, quarter period ns, load fF, bit): [['setup', 'A', 2.5, 10.0, 1], ['setup', 'A', 2.5, 10.0, 0], ['setup', 'B', 2.5, 10.0, 1], ['setup', 'B', 2.5, 10.0, 0], ['hold', 'A', 2.5, 10.0, 1], ['hold', 'A', 2.5, 10.0, 0]]
 - PASS `char__ff__salbuf__function`: OUT/OUTB hold samples of 30 cycles (4 input transitions) vs the Icarus model
 - PASS `char__ff__salbuf__swing_hi_frac`: high rail >= 0.9 VPC over the whole hold phase, every cycle
     - char__ff__salbuf__swing_hi_frac met (0.958112)
@@ -481,7 +825,7 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 - PASS `char__ff__salbuf__swing_lo_frac`: low rail <= 0.1 VPC over the whole hold phase, every cycle
     - char__ff__salbuf__swing_lo_frac met (0.000524)
     - worst: salbuf_e100m cycle 8 (inputs 1), low rail max 0.001 V
-- PASS `char__ff__salbuf__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
+- PASS `char__ff__salbuf__nominal_margin_v`: nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__ff__salbuf__nominal_margin_v met (0.113343)
 - PASS `char__ff__saland2__function`: OUT/OUTB hold samples of 90 cycles (16 input transitions) vs the Icarus model
 - PASS `char__ff__saland2__swing_hi_frac`: high rail >= 0.9 VPC over the whole hold phase, every cycle
@@ -490,7 +834,7 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 - PASS `char__ff__saland2__swing_lo_frac`: low rail <= 0.1 VPC over the whole hold phase, every cycle
     - char__ff__saland2__swing_lo_frac met (0.001463)
     - worst: saland2_e100m cycle 12 (inputs 11), low rail max 0.003 V
-- PASS `char__ff__saland2__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
+- PASS `char__ff__saland2__nominal_margin_v`: nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__ff__saland2__nominal_margin_v met (0.093689)
 - PASS `char__ff__salxor2__function`: OUT/OUTB hold samples of 90 cycles (16 input transitions) vs the Icarus model
 - PASS `char__ff__salxor2__swing_hi_frac`: high rail >= 0.9 VPC over the whole hold phase, every cycle
@@ -499,25 +843,25 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
 - PASS `char__ff__salxor2__swing_lo_frac`: low rail <= 0.1 VPC over the whole hold phase, every cycle
     - char__ff__salxor2__swing_lo_frac met (0.001546)
     - worst: salxor2_e100m cycle 8 (inputs 01), low rail max 0.003 V
-- PASS `char__ff__salxor2__nominal_margin_v`: nominal input timing, every ramp of the Liberty index at 10 fF: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
+- PASS `char__ff__salxor2__nominal_margin_v`: nominal input timing, every ramp and load of the Liberty index: the swing criteria hold in every cycle of the setup/hold sweeps (margin >= 0 V)
     - char__ff__salxor2__nominal_margin_v met (0.092274)
 - PASS `char__tt__sta_setup`: salha4 (salha4.v), 4 phases, T = 10.0 ns: setup slack >= 0
-    - char__tt__sta_wns_setup_ns met (0.508223)
+    - char__tt__sta_wns_setup_ns met (0.551287)
     - 44 checks reported
 - PASS `char__tt__sta_hold`: salha4 (salha4.v), 4 phases, T = 10.0 ns: hold slack >= 0
-    - char__tt__sta_wns_hold_ns met (7.26579)
+    - char__tt__sta_wns_hold_ns met (7.26738)
     - 44 checks reported
 - OWED `char__ss__sta_setup`: salha4 (salha4.v), 4 phases, T = 10.0 ns: setup slack >= 0
-    - char__ss__sta_wns_setup_ns not met, listed in UNMET.md (target >= 0 ns, measured -0.47 ns)
+    - char__ss__sta_wns_setup_ns not met, listed in UNMET.md (target >= 0 ns, measured -0.41 ns)
     - 44 checks reported
 - PASS `char__ss__sta_hold`: salha4 (salha4.v), 4 phases, T = 10.0 ns: hold slack >= 0
-    - char__ss__sta_wns_hold_ns met (5.28167)
+    - char__ss__sta_wns_hold_ns met (5.28392)
     - 44 checks reported
 - PASS `char__ff__sta_setup`: salha4 (salha4.v), 4 phases, T = 10.0 ns: setup slack >= 0
-    - char__ff__sta_wns_setup_ns met (0.877604)
+    - char__ff__sta_wns_setup_ns met (0.901985)
     - 44 checks reported
 - PASS `char__ff__sta_hold`: salha4 (salha4.v), 4 phases, T = 10.0 ns: hold slack >= 0
-    - char__ff__sta_wns_hold_ns met (7.4229)
+    - char__ff__sta_wns_hold_ns met (7.42229)
     - 44 checks reported
 - OWED `char__tt__salbuf__10MHz__ned_pct`: ideal-source bench, total energy (PC + VPWR/VPB), idle-start window: %NED <= 0.5
     - char__tt__salbuf__10MHz__ned_pct not met, listed in UNMET.md (target <= 0.5 %, measured 4.3 %)
