@@ -61,6 +61,10 @@ class Layer:
     offset: tuple[float, float] | None = None
     width: float | None = None
     source: str = ""
+    # the minimum spacing (um): the smallest plain `SPACING s ;` (no RANGE / other options), or a
+    # SPACINGTABLE's first WIDTH row's first value (narrow wires at the shortest parallel run); None
+    # when the layer states neither (read for `overrowlint access`)
+    spacing: float | None = None
 
 
 @dataclass
@@ -70,6 +74,7 @@ class Via:
     name: str
     rects: dict[str, list[Rect]] = field(default_factory=dict)
     source: str = ""
+    default: bool = False     # VIA name DEFAULT (a via the router may use)
 
 
 @dataclass
@@ -107,6 +112,7 @@ class Library:
     files: list[str] = field(default_factory=list)
     layers: dict[str, Layer] = field(default_factory=dict)    # in file order (bottom of the stack first)
     vias: dict[str, Via] = field(default_factory=dict)
+    manufacturing_grid: float | None = None                   # MANUFACTURINGGRID (um), when stated
 
 
 class _Tokens:
@@ -372,7 +378,7 @@ def _numbers(words: list[str]) -> list[float] | None:
 def _via(tk: _Tokens, name: str, path: str) -> Via:
     """A VIA block: RECTs per LAYER (MASK prefixes dropped), or a generated via's CUTSIZE on the
     middle layer of its LAYERS."""
-    via = Via(name, source=path)
+    via = Via(name, source=path, default=tk.peek() is not None and tk.peek().upper() == "DEFAULT")
     layer = None
     cutsize = cutlayer = None
     for key, line, words in _block_statements(tk, "VIA", name):
@@ -421,6 +427,19 @@ def _layer(tk: _Tokens, name: str, path: str) -> Layer:
                 ly.pitch = (vals[0], vals[-1])
             else:
                 ly.offset = (vals[0], vals[-1])
+        elif key == "SPACING":
+            vals = _numbers(words)
+            if vals is not None and len(vals) == 1:
+                ly.spacing = vals[0] if ly.spacing is None else min(ly.spacing, vals[0])
+        elif key == "SPACINGTABLE":
+            up = [w.upper() for w in words]
+            if "WIDTH" in up:
+                k = up.index("WIDTH")
+                vals = _numbers(words[k + 1:k + 3]) or []
+                if len(vals) != 2:
+                    raise InputError(f"{tk.path}:{line}: malformed LEF: SPACINGTABLE of {ctx}: WIDTH needs a width "
+                                     f"and a spacing, found '{' '.join(words[k + 1:k + 3])}'")
+                ly.spacing = vals[1] if ly.spacing is None else min(ly.spacing, vals[1])
     return ly
 
 
@@ -478,8 +497,15 @@ def parse_lef(text: str, path: str = "<lef>", lib: Library | None = None, requir
         elif u == "BEGINEXT":
             while tk.next("ENDEXT").upper() != "ENDEXT":
                 pass
+        elif u == "MANUFACTURINGGRID":
+            w = tk.statement("after MANUFACTURINGGRID")
+            vals = _numbers(w)
+            if vals is None or len(vals) != 1 or vals[0] <= 0:
+                tk.i -= 1
+                tk.fail("MANUFACTURINGGRID needs one positive number")
+            lib.manufacturing_grid = vals[0]
         elif u in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE", "NOWIREEXTENSIONATPIN",
-                   "MANUFACTURINGGRID", "CLEARANCEMEASURE", "USEMINSPACING", "FIXEDMASK",
+                   "CLEARANCEMEASURE", "USEMINSPACING", "FIXEDMASK",
                    "MAXVIASTACK", "ANTENNAINPUTGATEAREA", "ANTENNAINOUTDIFFAREA", "ANTENNAOUTPUTDIFFAREA",
                    "INPUTPINANTENNASIZE", "OUTPUTPINANTENNASIZE", "INOUTPINANTENNASIZE", "PROPERTY"):
             tk.statement(f"after {u}")

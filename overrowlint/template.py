@@ -161,6 +161,10 @@ TRACK_CUTS = {
     "mcon": ("li1", "met1", MCON),                     # ct.1
     "via": ("met1", "met2", VIA),                      # via.1a
 }
+# The routing layers the router may use (`overrowlint access`: a pin is reached planar on one of them or
+# through a via up to one of them): flows/block/pnr.tcl `set_routing_layers -signal met1-met4`, and the kit
+# platform's MIN_ROUTING_LAYER met1 ($FLOW_HOME/platforms/sky130hd/config.mk): li1 pins only through mcon.
+ACCESS_LAYERS = ("met1", "met4")
 # How the kit measures LU.2 / LU.3 (Magic sky130A.tech, cifoutput style drc, ptap_reach / ntap_reach,
 # checked in drc(full)): "15um minimum from tap LICON center": the tap contacts (licon under li1 on a
 # tap, psdm outside the nwell / nsdm inside it) are grown by 15.0 - licon/2 = 14.915 um in steps, each

@@ -78,13 +78,21 @@ def _args(**kw):
     return Namespace(**a)
 
 
+# The characterisation `make check` compares with the committed views: its make target, a fresh run
+# on the Magic extractions of the current sources (build/extract, written by the LVS step) into
+# build/char/regen, never into lib/. The tests read the same run (made here when missing or stale by
+# its make dependencies), so that `make test` and `make check` characterise once.
+REGEN = ROOT / "build" / "char" / "regen"
+
+
 @pytest.fixture(scope="module")
 def regen():
-    """One full characterisation of the extracted cells into build/char/test/regen (never into lib/)."""
+    """The full characterisation result (char_detail.json of the make target's run)."""
     _kit()
-    out = cmd.characterise(_args())
-    report.write(out, WORK / "regen", WORK / "regen" / "run")
-    return out
+    r = subprocess.run(["make", "--no-print-directory", str(REGEN.relative_to(ROOT) / "char.json")],
+                       cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, (r.stdout + r.stderr)[-3000:]
+    return json.loads((REGEN / "run" / "char_detail.json").read_text())
 
 
 def _check(out, name):
@@ -125,7 +133,7 @@ def test_swing_and_nominal_timing(regen, corner, cell):
 @pytest.mark.parametrize("corner", list(T.CORNERS))
 def test_regenerated_liberty_equals_committed(regen, corner):
     assert LIBS[corner].is_file(), f"committed {LIBS[corner]} missing"
-    new = libfile.lib_path(WORK / "regen", corner)
+    new = libfile.lib_path(REGEN, corner)
     assert libfile.cell_names(new) == LOGIC
     bad = libfile.compare(LIBS[corner], new)
     assert not bad, bad[:10]
@@ -133,10 +141,10 @@ def test_regenerated_liberty_equals_committed(regen, corner):
 
 def test_regenerated_report_equals_committed(regen):
     assert REPORT.is_file(), f"committed {REPORT} missing"
-    bad = report.compare(REPORT, WORK / "regen" / "char.json")
+    bad = report.compare(REPORT, REGEN / "char.json")
     assert not bad, bad[:10]
     r = subprocess.run([sys.executable, "-m", "overrowlint.cli", "charcompare", str(REPORT),
-                        str(WORK / "regen" / "char.json")], capture_output=True, text=True, cwd=ROOT)
+                        str(REGEN / "char.json")], capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 0, r.stdout[-2000:]
 
 
@@ -145,7 +153,7 @@ def test_energy_figures_reported(regen):
     and PC-only, both windows; chain bench; noise floor at least 10x below the %NED target; the figures
     to reach judged (PASS or OWED)."""
     res = regen["corners"][B.E_CORNER]["cells"]
-    js = json.loads((WORK / "regen" / "char.json").read_text())
+    js = json.loads((REGEN / "char.json").read_text())
     for cell in SAL:
         n = len(CL.get(cell).inputs)
         s = B.short(cell)
@@ -166,9 +174,9 @@ def test_energy_figures_reported(regen):
             for fig in ("ned_pct", "nsd_pct"):
                 name = f"char__tt__{s}__10MHz__{'pc_' if var == 'pc' else ''}{fig}"
                 assert _check(regen, name)["status"] in ("PASS", "OWED")
-    md = (WORK / "regen" / "char.md").read_text()
+    md = (REGEN / "char.md").read_text()
     assert "paper %NED" in md and "evaluate-start" in md and "%NSD pop" in md
-    png = (WORK / "regen" / "run" / "char_energy.png").read_bytes()
+    png = (REGEN / "run" / "char_energy.png").read_bytes()
     assert png.startswith(b"\x89PNG\r\n\x1a\n")
 
 
@@ -184,12 +192,12 @@ def test_sta_block(regen, corner):
 
 
 def test_verilog_model_from_liberty(regen):
-    txt = (WORK / "regen" / "orl12t.v").read_text()
+    txt = (REGEN / "orl12t.v").read_text()
     i, j = B.RAMPS_NS.index(B.NOM_RAMP_NS), B.LOADS_FF.index(B.NOM_LOAD_FF)
     for cell in SAL:
         body = txt[txt.index(f"module {cell} "):]
         body = body[:body.index("endmodule")]
-        _, _, vals = libfile.table(libfile.lib_path(WORK / "regen", B.E_CORNER), "OUT", "cell_rise", cell=cell)
+        _, _, vals = libfile.table(libfile.lib_path(REGEN, B.E_CORNER), "OUT", "cell_rise", cell=cell)
         m = re.search(r"t_out_rise = ([0-9.]+)", body)
         assert m and abs(float(m.group(1)) - vals[i][j]) < 1e-5
         assert CL.get(cell).expression in body
@@ -402,7 +410,7 @@ def test_liberty_states_bounds(regen):
     """A setup/hold value that is a bound of the sweep (or fails at nominal timing) is stated so in a
     comment of its timing group of the regenerated Liberty; a measured value is not."""
     for corner, cr in regen["corners"].items():
-        lib = libfile.lib_path(WORK / "regen", corner).read_text()
+        lib = libfile.lib_path(REGEN, corner).read_text()
         for cell, r in cr["cells"].items():
             c = CL.get(cell)
             tr, loads = r["delay"]["pc_transition_ns"], r["delay"]["load_pf"]

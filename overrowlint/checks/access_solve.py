@@ -1,0 +1,167 @@
+"""The joint choice of access points (the solver part of `overrowlint access`).
+
+A component: pins, each with its accesses (variables: one legal access of one candidate point, with a
+cost), and conflicts (pairs of variables of different pins that cannot both be chosen); the caller
+splits the pins into connected components of the conflict graph (a pin in no conflict takes its
+cheapest access: the optimum of its own component).
+  * Lower bound first: every pin at its cheapest access (ties: the first); when no two of those
+    conflict, that is an optimum (no choice costs less) and CP-SAT is not asked.
+  * Otherwise OR-Tools CP-SAT: exactly one variable per pin, no conflicting pair, minimum total cost
+    (on-track points first); one worker, a fixed seed, a limit by count (max_number_of_conflicts),
+    no time limit.
+  * When CP-SAT proves the component infeasible, z3 names why: one tracked Boolean per pin ("pin p
+    has an access point": p -> OR of its variables), the conflicts as hard clauses; z3's unsat core
+    is shrunk to a minimal one (dropping each pin in turn while the rest stays unsat), reported, its
+    pins released, and the search repeated until the rest is satisfiable: each core is a finding, its
+    pins inaccessible. An assignment is still chosen: CP-SAT maximises the pins served, then minimises
+    the cost (a pin of a core may get a point when another pin of its core gives way; it stays reported
+    inaccessible: not every pin of the core can have one).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+CPSAT_MAX_CONFLICTS = 10_000_000      # CP-SAT limit by count (search conflicts) per component
+Z3_RLIMIT = 50_000_000                # z3 resource limit (a count) per check
+SEED = 0
+
+
+@dataclass
+class Result:
+    status: str                                       # "lower-bound", "OPTIMAL", "FEASIBLE", "INFEASIBLE", "UNKNOWN"...
+    chosen: dict = field(default_factory=dict)        # pin index -> var key
+    cores: list = field(default_factory=list)         # [[pin index, ...]] minimal unsat cores
+    undecided: bool = False
+    cpsat_models: int = 0
+    z3_checks: int = 0
+
+
+def _index(pin_vars: list, conflicts) -> tuple[list, list, list]:
+    keys, pos, pv = [], {}, []
+    for vs in pin_vars:
+        row = []
+        for v in vs:
+            pos[v] = len(keys)
+            row.append(len(keys))
+            keys.append(v)
+        pv.append(row)
+    cs = sorted({(min(pos[a], pos[b]), max(pos[a], pos[b])) for a, b in conflicts if a in pos and b in pos})
+    return keys, pv, cs
+
+
+def _cpsat(pv: list, cost: list, cs: list, maximise_served: bool):
+    """(status name, {pin: var index})."""
+    from ortools.sat.python import cp_model
+    m = cp_model.CpModel()
+    x = [m.NewBoolVar(f"v{i}") for i in range(len(cost))]
+    served = []
+    for q, vs in enumerate(pv):
+        if maximise_served:
+            s = m.NewBoolVar(f"p{q}")
+            served.append(s)
+            m.Add(sum(x[v] for v in vs) == s)
+        else:
+            m.AddExactlyOne([x[v] for v in vs])
+    for a, b in cs:
+        m.AddBoolOr([x[a].Not(), x[b].Not()])
+    total = sum(cost[v] * x[v] for v in range(len(cost)))
+    if maximise_served:
+        big = 1 + sum(max((cost[v] for v in vs), default=0) for vs in pv)
+        m.Maximize(big * sum(served) - total)
+    else:
+        m.Minimize(total)
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_number_of_conflicts = CPSAT_MAX_CONFLICTS
+    st = solver.Solve(m)
+    chosen = {}
+    if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        for q, vs in enumerate(pv):
+            for v in vs:
+                if solver.Value(x[v]):
+                    chosen[q] = v
+                    break
+    return solver.StatusName(st), chosen
+
+
+def unsat_cores(names: list, pv: list, cs: list) -> tuple[list[list[int]], int, bool]:
+    """Minimal unsat cores over 'pin has an access point', until the rest is satisfiable.
+    Returns (cores, z3 checks, decided)."""
+    import z3
+    z3.set_param("smt.random_seed", SEED)
+    z3.set_param("sat.random_seed", SEED)
+    s = z3.Solver()
+    s.set("rlimit", Z3_RLIMIT)
+    nvars = sum(len(vs) for vs in pv)
+    b = [z3.Bool(f"v{i}") for i in range(nvars)]
+    for a, c in cs:
+        s.add(z3.Or(z3.Not(b[a]), z3.Not(b[c])))
+    track = []
+    for q, vs in enumerate(pv):
+        t = z3.Bool(f"pin {q} {names[q]}")
+        track.append(t)
+        s.add(z3.Implies(t, z3.Or([b[v] for v in vs]) if vs else z3.BoolVal(False)))
+    by_name = {str(t): q for q, t in enumerate(track)}
+    active = list(range(len(pv)))
+    cores, checks = [], 0
+    while True:
+        checks += 1
+        r = s.check(*[track[q] for q in active])
+        if r == z3.sat:
+            return cores, checks, True
+        if r != z3.unsat:
+            return cores, checks, False
+        core = sorted(by_name[str(t)] for t in s.unsat_core())
+        k = 0
+        while k < len(core):           # deletion: drop a pin while the rest stays unsat
+            trial = core[:k] + core[k + 1:]
+            checks += 1
+            rr = s.check(*[track[q] for q in trial])
+            if rr == z3.unsat:
+                new = sorted(by_name[str(t)] for t in s.unsat_core())
+                core = [q for q in new if q in trial]
+                k = 0 if len(core) < len(trial) else k
+                continue
+            if rr != z3.sat:
+                return cores, checks, False
+            k += 1
+        cores.append(core)
+        active = [q for q in active if q not in core]
+
+
+def solve_component(names: list, pin_vars: list, var_cost: dict, conflicts) -> Result:
+    """One component: names[q] / pin_vars[q] (var keys) per pin, var_cost[key], conflicts [(key, key)]."""
+    res = Result("")
+    if all(pin_vars):
+        pick = [min(vs, key=lambda v: (var_cost[v], v)) for vs in pin_vars]
+        chosen = set(pick)
+        if not any(a in chosen and b in chosen for a, b in conflicts):
+            res.status = "lower-bound"
+            res.chosen = dict(enumerate(pick))
+            return res
+    keys, pv, cs = _index(pin_vars, conflicts)
+    cost = [var_cost[k] for k in keys]
+    if all(pv):
+        res.cpsat_models += 1
+        status, chosen = _cpsat(pv, cost, cs, False)
+        res.status = status
+        if status in ("OPTIMAL", "FEASIBLE"):
+            res.chosen = {q: keys[v] for q, v in chosen.items()}
+            return res
+        if status != "INFEASIBLE":
+            res.undecided = True
+            return res
+    else:
+        res.status = "INFEASIBLE"
+    cores, checks, decided = unsat_cores(names, pv, cs)
+    res.z3_checks += checks
+    res.cores = cores
+    res.undecided = not decided
+    res.cpsat_models += 1
+    status, chosen = _cpsat(pv, cost, cs, True)
+    if status in ("OPTIMAL", "FEASIBLE"):
+        res.chosen = {q: keys[v] for q, v in chosen.items()}
+    else:
+        res.undecided = True
+    return res

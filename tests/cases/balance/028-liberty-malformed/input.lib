@@ -1,0 +1,1 @@
+library (x) { cell (y) { pin (A) { direction : ; } 

@@ -44,7 +44,12 @@ failing cell), exit 0 clean, 1 findings, 2 bad input; each is a target of `make 
   about the shared rail, by edge-profile classes, Magic and KLayout DRC;
 - `overrowlint wells`: n-well and implant bands flush at both cell edges, and the LU.2/LU.3 tap distance
   of a placed block (its DEF), counted as the kit's deck counts it;
-- `overrowlint lefgds`: the LEF against the GDS (SIZE, pins on their nets, labels, OBS, pin use/direction).
+- `overrowlint lefgds`: the LEF against the GDS (SIZE, pins on their nets, labels, OBS, pin use/direction);
+- `overrowlint access`: access points per pin as the router makes them, one per pin chosen by CP-SAT over
+  rows of neighbours, and a z3 unsat core naming the pins in conflict when no choice exists (`make
+  access-compare`, by hand: OpenROAD's pin access on the same rows, pin by pin, into reports/access.md);
+- `overrowlint balance`: the extracted OUT/OUTB (and internal-node pair) capacitance of every dual-rail
+  cell, gated at 1 % imbalance.
 
 On sky130_fd_sc_hd (findings expected; reports in build/reports/*-hd): `make checks-hd`, or one of
-`make grid-hd abut-hd wells-hd lefgds-hd`.
+`make grid-hd abut-hd wells-hd lefgds-hd access-hd balance-hd`.

@@ -23,3 +23,10 @@ No release is cut while a row remains.
 | `char__tt__salxor2__10MHz__ned_pct`: %NED of the post-layout salxor2, tt, 10 MHz, 10 fF per rail, all input transitions (16), ideal-source bench, total energy (PC + VPWR/VPB) over the idle-start window (reports/char.md; the evaluate-start window gives less) | <= 0.5 % | 9.29 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
 | `char__tt__salxor2__10MHz__nsd_pct`: %NSD (sigma as printed in the paper's (3)) of the same bench | <= 0.1 % | 0.84 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
 | `char__tt__salxor2__10MHz__pc_ned_pct`: %NED of the same bench, power-clock energy only | <= 0.5 % | 0.91 % | `make check` (build/char/charchecks.txt); tests/char/test_char.py::test_energy_figures_reported |
+| `balance__salbuf__out_outb_imbalance_pct`: OUT/OUTB extracted capacitance imbalance abs(C_OUT - C_OUTB) / mean of salbuf (Magic extraction with coupling, every capacitance kept: 1.29539 / 1.33955 fF, OUTB heavier; the coupling to VPWR is most of it, 0.024 against 0.124 fF) | <= 1 % | 3.35 % | `make check` (build/reports/balance/balance.json); tests/checks/test_balance.py::test_library_report |
+| `balance__saland2__out_outb_imbalance_pct`: the same for saland2 (3.12750 / 3.24272 fF; OUTB couples 0.58 fF to PC, OUT 0.09 fF) | <= 1 % | 3.62 % | `make check` (build/reports/balance/balance.json); tests/checks/test_balance.py::test_library_report |
+| `balance__saland2__n1_n2_imbalance_pct`: internal-node pair n1/n2 (the PC-side nodes of the two-level tree) of saland2 (0.82683 / 0.47761 fF) | <= 1 % | 53.54 % | `make check` (build/reports/balance/balance.json); tests/checks/test_balance.py::test_library_report |
+| `balance__saland2__g1_g2_imbalance_pct`: internal-node pair g1/g2 (the ground-side nodes) of saland2 (0.79764 / 0.47020 fF) | <= 1 % | 51.65 % | `make check` (build/reports/balance/balance.json); tests/checks/test_balance.py::test_library_report |
+| `balance__salxor2__out_outb_imbalance_pct`: OUT/OUTB imbalance of salxor2 (3.30299 / 3.25309 fF) | <= 1 % | 1.52 % | `make check` (build/reports/balance/balance.json); tests/checks/test_balance.py::test_library_report |
+| `balance__salxor2__n1_n2_imbalance_pct`: internal-node pair n1/n2 of salxor2 (0.59568 / 0.58339 fF) | <= 1 % | 2.08 % | `make check` (build/reports/balance/balance.json); tests/checks/test_balance.py::test_library_report |
+| `balance__salxor2__g1_g2_imbalance_pct`: internal-node pair g1/g2 of salxor2 (1.06378 / 1.05082 fF) | <= 1 % | 1.23 % | `make check` (build/reports/balance/balance.json); tests/checks/test_balance.py::test_library_report |

@@ -1,0 +1,64 @@
+# Pin access: `overrowlint access` against OpenROAD's detailed-route pin access
+
+Written by `make access-compare` (`overrowlint access-compare ... --md reports/access.md`); do not edit by hand. OpenROAD: 26Q2, pin_access (drt), after set_routing_layers -signal met1-met4, one thread, on the same DEF rows as ours; per pin: accessible = OpenROAD generated at least one access point for the pin's class and chose one in its row pattern (flows/access/pin_access.py). `ours not theirs` = we call the pin inaccessible and OpenROAD reaches it (a false finding of ours). Rows: for orl12t, `overrowlint access`'s own (every cell beside every other, plain and mirrored, and the routed block); for a kit library, every core cell once per orientation (`--kit-rows`): OpenROAD's pin access costs about a second per instance class, out of reach for the kit's every-pair rows.
+
+## orl12t
+
+Rows: `build/access-compare/orl12t/access_rows.def`, `build/block/salha4.def`; ours: `build/access-compare/orl12t/access.json`; LEF: `lib/orl12t/orl12t.lef` over `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`.
+
+- generated: 6 one-row cells x (R0, MY) = 12 items, 144 ordered pairs; every one side by side (an Euler circuit); 4 rows N / FS, 148 instances; 0 cells in no row (another height or class)
+- salha4: the rows of build/block/salha4.def (4 rows, 144 placed instances)
+
+| pins | agree (reached / not) | ours not theirs | theirs not ours | in one side only |
+|---:|---:|---:|---:|---:|
+| 566 | 566 (566 / 0) | 0 | 0 | 0 |
+
+Time: OpenROAD's pin-access step 21.331 s (2 pin_access run(s); whole OpenROAD process 22.501 s); ours 0.321 s; ratio ours / OpenROAD = 0.015.
+
+OpenROAD's points by the kind of x / y (OnGrid on a track, HalfGrid half way, Center the shape's centre, EncOpt the via flush with the pin's edge, NearbyGrid off the pin): all Center/OnGrid 26, EncOpt/OnGrid 26, HalfGrid/OnGrid 482, OnGrid/Center 52, OnGrid/HalfGrid 112, OnGrid/OnGrid 3650; chosen OnGrid/HalfGrid 52, OnGrid/OnGrid 514.
+
+| cell / pin | instances | reached: ours / OpenROAD | our legal points | OpenROAD's points |
+|---|---:|---:|---:|---:|
+| orl12t__inv_1 / A | 26 | 26 / 26 | 4 | 4 |
+| orl12t__inv_1 / Y | 26 | 26 / 26 | 18 | 10 |
+| orl12t__saland2_1 / A | 25 | 25 / 25 | 211 | 18 |
+| orl12t__saland2_1 / AB | 25 | 25 / 25 | 230 | 17 |
+| orl12t__saland2_1 / B | 25 | 25 / 25 | 5 | 4 |
+| orl12t__saland2_1 / BB | 25 | 25 / 25 | 8 | 3 |
+| orl12t__saland2_1 / OUT | 25 | 25 / 25 | 285 | 18 |
+| orl12t__saland2_1 / OUTB | 25 | 25 / 25 | 342 | 13 |
+| orl12t__saland2_1 / PC | 25 | 25 / 25 | 56 | 2 |
+| orl12t__salbuf_1 / A | 30 | 30 / 30 | 5 | 3 |
+| orl12t__salbuf_1 / AB | 30 | 30 / 30 | 5 | 4 |
+| orl12t__salbuf_1 / OUT | 30 | 30 / 30 | 90 | 3 |
+| orl12t__salbuf_1 / OUTB | 30 | 30 / 30 | 108 | 5 |
+| orl12t__salbuf_1 / PC | 30 | 30 / 30 | 70 | 4 |
+| orl12t__salxor2_1 / A | 27 | 27 / 27 | 168 | 12 |
+| orl12t__salxor2_1 / AB | 27 | 27 / 27 | 233 | 17 |
+| orl12t__salxor2_1 / B | 27 | 27 / 27 | 5 | 4 |
+| orl12t__salxor2_1 / BB | 27 | 27 / 27 | 5 | 4 |
+| orl12t__salxor2_1 / OUT | 27 | 27 / 27 | 285 | 5 |
+| orl12t__salxor2_1 / OUTB | 27 | 27 / 27 | 342 | 13 |
+| orl12t__salxor2_1 / PC | 27 | 27 / 27 | 56 | 2 |
+
+OpenROAD generates points until it has enough of the cheapest kind (on-track first), so its count is not our legal count; its fewest points exceed our fewest legal points on 0 of 21 cell pins.
+
+No disagreement.
+
+## sky130_fd_sc_hd
+
+Rows: `build/access-compare/hd/rows.def`; ours: `build/access-compare/hd/ours/access.json`; LEF: `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` over `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`.
+
+- rows: the rows of build/access-compare/hd/rows.def (54 rows, 1748 placed instances)
+
+| pins | agree (reached / not) | ours not theirs | theirs not ours | in one side only |
+|---:|---:|---:|---:|---:|
+| 7060 | 7060 (7060 / 0) | 0 | 0 | 0 |
+
+Time: OpenROAD's pin-access step 1410.124 s (1 pin_access run(s); whole OpenROAD process 1411.975 s); ours 13.282 s; ratio ours / OpenROAD = 0.0094.
+
+Pins `overrowlint grid` flags off the template's grid: 160; in these rows 160; OpenROAD reaches 160 of them in every instance, we reach 160.
+
+OpenROAD generates points until it has enough of the cheapest kind (on-track first), so its count is not our legal count; its fewest points exceed our fewest legal points on 271 of 1765 cell pins: sky130_fd_sc_hd__a2111oi_1/A1 (4 / 10), sky130_fd_sc_hd__a211o_1/A2 (4 / 16), sky130_fd_sc_hd__a211o_1/C1 (2 / 12), sky130_fd_sc_hd__a211o_2/A2 (4 / 12), sky130_fd_sc_hd__a211o_2/B1 (4 / 5), sky130_fd_sc_hd__a211o_2/C1 (4 / 12), sky130_fd_sc_hd__a211o_4/A1 (4 / 10), sky130_fd_sc_hd__a21boi_1/A2 (4 / 10), sky130_fd_sc_hd__a21boi_1/B1_N (8 / 10), sky130_fd_sc_hd__a21o_1/A2 (4 / 16), sky130_fd_sc_hd__a21o_2/B1 (4 / 5), sky130_fd_sc_hd__a21oi_1/A2 (4 / 16) ....
+
+No disagreement.
