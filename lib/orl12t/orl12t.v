@@ -30,10 +30,10 @@ module orl12t__salbuf_1 (A, AB, PC, OUT, OUTB
   buf (OUT, out_q);
   buf (OUTB, outb_q);
   specify
-    specparam t_out_rise = 0.26374, t_out_fall = 0.26411;
-    specparam t_outb_rise = 0.26411, t_outb_fall = 0.26374;
-    specparam t_setup_A = 1.55890, t_hold_A = 0.12500;
-    specparam t_setup_AB = 1.55890, t_hold_AB = 0.12500;
+    specparam t_out_rise = 0.26320, t_out_fall = 0.26329;
+    specparam t_outb_rise = 0.26329, t_outb_fall = 0.26320;
+    specparam t_setup_A = 1.56133, t_hold_A = 0.12500;
+    specparam t_setup_AB = 1.56133, t_hold_AB = 0.12500;
     (posedge PC => (OUT +: A)) = (t_out_rise, t_out_fall);
     (posedge PC => (OUTB -: A)) = (t_outb_rise, t_outb_fall);
     (negedge PC => (OUT +: 1'b0)) = (0, 0);
@@ -68,12 +68,12 @@ module orl12t__saland2_1 (A, AB, B, BB, PC, OUT, OUTB
   buf (OUT, out_q);
   buf (OUTB, outb_q);
   specify
-    specparam t_out_rise = 0.42740, t_out_fall = 0.42719;
-    specparam t_outb_rise = 0.42719, t_outb_fall = 0.42740;
-    specparam t_setup_A = 1.74021, t_hold_A = 0.12500;
-    specparam t_setup_AB = 1.74021, t_hold_AB = 0.12500;
-    specparam t_setup_B = 1.72181, t_hold_B = 0.23662;
-    specparam t_setup_BB = 1.72181, t_hold_BB = 0.23662;
+    specparam t_out_rise = 0.43220, t_out_fall = 0.43460;
+    specparam t_outb_rise = 0.43460, t_outb_fall = 0.43220;
+    specparam t_setup_A = 1.74972, t_hold_A = 0.12500;
+    specparam t_setup_AB = 1.74972, t_hold_AB = 0.12500;
+    specparam t_setup_B = 1.72958, t_hold_B = 0.38155;
+    specparam t_setup_BB = 1.72958, t_hold_BB = 0.38155;
     (posedge PC => (OUT +: A & B)) = (t_out_rise, t_out_fall);
     (posedge PC => (OUTB -: A & B)) = (t_outb_rise, t_outb_fall);
     (negedge PC => (OUT +: 1'b0)) = (0, 0);
@@ -110,12 +110,12 @@ module orl12t__salxor2_1 (A, AB, B, BB, PC, OUT, OUTB
   buf (OUT, out_q);
   buf (OUTB, outb_q);
   specify
-    specparam t_out_rise = 0.43499, t_out_fall = 0.43218;
-    specparam t_outb_rise = 0.43218, t_outb_fall = 0.43499;
-    specparam t_setup_A = 1.74508, t_hold_A = 0.12500;
-    specparam t_setup_AB = 1.74508, t_hold_AB = 0.12500;
-    specparam t_setup_B = 1.72885, t_hold_B = 0.35321;
-    specparam t_setup_BB = 1.72885, t_hold_BB = 0.35321;
+    specparam t_out_rise = 0.43880, t_out_fall = 0.43849;
+    specparam t_outb_rise = 0.43849, t_outb_fall = 0.43880;
+    specparam t_setup_A = 1.75193, t_hold_A = 0.12500;
+    specparam t_setup_AB = 1.75193, t_hold_AB = 0.12500;
+    specparam t_setup_B = 1.72963, t_hold_B = 0.42718;
+    specparam t_setup_BB = 1.72963, t_hold_BB = 0.42718;
     (posedge PC => (OUT +: A ^ B)) = (t_out_rise, t_out_fall);
     (posedge PC => (OUTB -: A ^ B)) = (t_outb_rise, t_outb_fall);
     (negedge PC => (OUT +: 1'b0)) = (0, 0);

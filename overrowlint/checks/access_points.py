@@ -19,7 +19,9 @@ The candidate rule (stated in the report header as RULE):
     pin edge   for each access, the coordinates that put its metal on the pin layer (the via's bottom
                enclosure, or the planar WIDTH square) flush with the strip's edge, inward to the
                manufacturing grid (OpenROAD's "EncOpt" points: found missing by comparing with its pin
-               access, reports/access.md: a pin whose only legal point is flush with its edge),
+               access, reports/access.md: a pin whose only legal point is flush with its edge); like the
+               centre, taken in the cell's own (LEF) coordinates, so that a mirrored cell's points are
+               the mirror images of its points,
   inside the strip; a point is each combination, cost 0 / 1 / 2 / 3 per axis (on / half / centre /
   pin edge; the lower cost when a coordinate is of two kinds), one point per (x, y, layer).
   A point is legal when one of its accesses is:

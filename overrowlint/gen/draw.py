@@ -88,11 +88,16 @@ class Canvas:
         h = m1_h if m1_h is not None else T.MCON + 2 * T.M1_MCON_ENC1
         self.centred(T.L_MET1, x, y, w, h)
 
-    def via(self, x: float, y: float):
-        """via1 with met1 and met2 pads: 0.055 sideways, 0.085 top/bottom (via.4a/5a, m2.4/5)."""
+    def via(self, x: float, y: float, horizontal: bool = False):
+        """via1 with met1 and met2 pads: 0.055 sideways, 0.085 top/bottom (via.4a/5a, m2.4/5);
+        horizontal: the 0.085 on the left/right sides instead (a pad along a horizontal line)."""
         self.centred(T.L_VIA, x, y, T.VIA, T.VIA)
-        self.centred(T.L_MET1, x, y, T.VIA + 2 * T.M1_VIA_ENC, T.VIA + 2 * T.M1_VIA_ENC1)
-        self.centred(T.L_MET2, x, y, T.VIA + 2 * T.M2_VIA_ENC, T.VIA + 2 * T.M2_VIA_ENC1)
+        m1 = (T.VIA + 2 * T.M1_VIA_ENC, T.VIA + 2 * T.M1_VIA_ENC1)
+        m2 = (T.VIA + 2 * T.M2_VIA_ENC, T.VIA + 2 * T.M2_VIA_ENC1)
+        if horizontal:
+            m1, m2 = m1[::-1], m2[::-1]
+        self.centred(T.L_MET1, x, y, *m1)
+        self.centred(T.L_MET2, x, y, *m2)
 
     def pin(self, layer_name: str, net: str, x1: float, y1: float, x2: float, y2: float):
         """A pin: drawing + pin datatype rectangle and a label at its centre."""

@@ -152,14 +152,15 @@ def test_pin_edge_coordinates():
 
 def test_mirrored_points_are_the_mirror_images():
     """An orientation's access points, computed in the LEF frame and mirrored, equal those computed in
-    the placed frame (every on- and half-track point; a centre is rounded in the LEF frame)."""
+    the placed frame (every on- and half-track point; a centre and a pin-edge coordinate are rounded to
+    the manufacturing grid in the LEF frame, as the rule states)."""
     lib = read_lef(_tlef(), LEF)
     r = AP.make_rules(lib)
     P = A.Preps(r, lib)
 
     def key(prep):
         return sorted((pn, p.x, p.y, p.layer, p.cost, tuple(sorted(v.shapes for v in p.vars)))
-                      for pn, pa in prep.access.pins.items() for p in pa.points if 2 not in p.kinds)
+                      for pn, pa in prep.access.pins.items() for p in pa.points if not {2, 3} & set(p.kinds))
 
     for n, m in lib.macros.items():
         for o in AP.ORIENTS:

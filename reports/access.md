@@ -13,9 +13,9 @@ Rows: `build/access-compare/orl12t/access_rows.def`, `build/block/salha4.def`; o
 |---:|---:|---:|---:|---:|
 | 566 | 566 (566 / 0) | 0 | 0 | 0 |
 
-Time: OpenROAD's pin-access step 21.331 s (2 pin_access run(s); whole OpenROAD process 22.501 s); ours 0.321 s; ratio ours / OpenROAD = 0.015.
+Time: OpenROAD's pin-access step 26.528 s (2 pin_access run(s); whole OpenROAD process 27.872 s); ours 0.506 s; ratio ours / OpenROAD = 0.0191.
 
-OpenROAD's points by the kind of x / y (OnGrid on a track, HalfGrid half way, Center the shape's centre, EncOpt the via flush with the pin's edge, NearbyGrid off the pin): all Center/OnGrid 26, EncOpt/OnGrid 26, HalfGrid/OnGrid 482, OnGrid/Center 52, OnGrid/HalfGrid 112, OnGrid/OnGrid 3650; chosen OnGrid/HalfGrid 52, OnGrid/OnGrid 514.
+OpenROAD's points by the kind of x / y (OnGrid on a track, HalfGrid half way, Center the shape's centre, EncOpt the via flush with the pin's edge, NearbyGrid off the pin): all Center/OnGrid 26, EncOpt/OnGrid 26, HalfGrid/HalfGrid 30, HalfGrid/OnGrid 452, OnGrid/Center 52, OnGrid/HalfGrid 142, OnGrid/OnGrid 3056; chosen OnGrid/HalfGrid 82, OnGrid/OnGrid 484.
 
 | cell / pin | instances | reached: ours / OpenROAD | our legal points | OpenROAD's points |
 |---|---:|---:|---:|---:|
@@ -25,21 +25,21 @@ OpenROAD's points by the kind of x / y (OnGrid on a track, HalfGrid half way, Ce
 | orl12t__saland2_1 / AB | 25 | 25 / 25 | 230 | 17 |
 | orl12t__saland2_1 / B | 25 | 25 / 25 | 5 | 4 |
 | orl12t__saland2_1 / BB | 25 | 25 / 25 | 8 | 3 |
-| orl12t__saland2_1 / OUT | 25 | 25 / 25 | 285 | 18 |
-| orl12t__saland2_1 / OUTB | 25 | 25 / 25 | 342 | 13 |
-| orl12t__saland2_1 / PC | 25 | 25 / 25 | 56 | 2 |
+| orl12t__saland2_1 / OUT | 25 | 25 / 25 | 572 | 21 |
+| orl12t__saland2_1 / OUTB | 25 | 25 / 25 | 290 | 4 |
+| orl12t__saland2_1 / PC | 25 | 25 / 25 | 42 | 2 |
 | orl12t__salbuf_1 / A | 30 | 30 / 30 | 5 | 3 |
-| orl12t__salbuf_1 / AB | 30 | 30 / 30 | 5 | 4 |
-| orl12t__salbuf_1 / OUT | 30 | 30 / 30 | 90 | 3 |
-| orl12t__salbuf_1 / OUTB | 30 | 30 / 30 | 108 | 5 |
-| orl12t__salbuf_1 / PC | 30 | 30 / 30 | 70 | 4 |
+| orl12t__salbuf_1 / AB | 30 | 30 / 30 | 5 | 3 |
+| orl12t__salbuf_1 / OUT | 30 | 30 / 30 | 234 | 5 |
+| orl12t__salbuf_1 / OUTB | 30 | 30 / 30 | 81 | 2 |
+| orl12t__salbuf_1 / PC | 30 | 30 / 30 | 54 | 3 |
 | orl12t__salxor2_1 / A | 27 | 27 / 27 | 168 | 12 |
 | orl12t__salxor2_1 / AB | 27 | 27 / 27 | 233 | 17 |
 | orl12t__salxor2_1 / B | 27 | 27 / 27 | 5 | 4 |
 | orl12t__salxor2_1 / BB | 27 | 27 / 27 | 5 | 4 |
-| orl12t__salxor2_1 / OUT | 27 | 27 / 27 | 285 | 5 |
-| orl12t__salxor2_1 / OUTB | 27 | 27 / 27 | 342 | 13 |
-| orl12t__salxor2_1 / PC | 27 | 27 / 27 | 56 | 2 |
+| orl12t__salxor2_1 / OUT | 27 | 27 / 27 | 247 | 3 |
+| orl12t__salxor2_1 / OUTB | 27 | 27 / 27 | 467 | 3 |
+| orl12t__salxor2_1 / PC | 27 | 27 / 27 | 42 | 2 |
 
 OpenROAD generates points until it has enough of the cheapest kind (on-track first), so its count is not our legal count; its fewest points exceed our fewest legal points on 0 of 21 cell pins.
 
@@ -55,10 +55,12 @@ Rows: `build/access-compare/hd/rows.def`; ours: `build/access-compare/hd/ours/ac
 |---:|---:|---:|---:|---:|
 | 7060 | 7060 (7060 / 0) | 0 | 0 | 0 |
 
-Time: OpenROAD's pin-access step 1410.124 s (1 pin_access run(s); whole OpenROAD process 1411.975 s); ours 13.282 s; ratio ours / OpenROAD = 0.0094.
+Time: OpenROAD's pin-access step 1525.327 s (1 pin_access run(s); whole OpenROAD process 1527.271 s); ours 25.889 s; ratio ours / OpenROAD = 0.017.
+
+OpenROAD's points by the kind of x / y (OnGrid on a track, HalfGrid half way, Center the shape's centre, EncOpt the via flush with the pin's edge, NearbyGrid off the pin): all Center/Center 539, Center/EncOpt 534, Center/HalfGrid 38, Center/OnGrid 5097, EncOpt/Center 1012, EncOpt/EncOpt 932, EncOpt/HalfGrid 28, EncOpt/OnGrid 5616, HalfGrid/Center 39, HalfGrid/EncOpt 40, HalfGrid/HalfGrid 32, HalfGrid/OnGrid 2665, OnGrid/Center 542, OnGrid/EncOpt 786, OnGrid/HalfGrid 314, OnGrid/OnGrid 23221; chosen Center/OnGrid 108, HalfGrid/OnGrid 288, OnGrid/Center 1, OnGrid/OnGrid 6663.
 
 Pins `overrowlint grid` flags off the template's grid: 160; in these rows 160; OpenROAD reaches 160 of them in every instance, we reach 160.
 
-OpenROAD generates points until it has enough of the cheapest kind (on-track first), so its count is not our legal count; its fewest points exceed our fewest legal points on 271 of 1765 cell pins: sky130_fd_sc_hd__a2111oi_1/A1 (4 / 10), sky130_fd_sc_hd__a211o_1/A2 (4 / 16), sky130_fd_sc_hd__a211o_1/C1 (2 / 12), sky130_fd_sc_hd__a211o_2/A2 (4 / 12), sky130_fd_sc_hd__a211o_2/B1 (4 / 5), sky130_fd_sc_hd__a211o_2/C1 (4 / 12), sky130_fd_sc_hd__a211o_4/A1 (4 / 10), sky130_fd_sc_hd__a21boi_1/A2 (4 / 10), sky130_fd_sc_hd__a21boi_1/B1_N (8 / 10), sky130_fd_sc_hd__a21o_1/A2 (4 / 16), sky130_fd_sc_hd__a21o_2/B1 (4 / 5), sky130_fd_sc_hd__a21oi_1/A2 (4 / 16) ....
+OpenROAD generates points until it has enough of the cheapest kind (on-track first), so its count is not our legal count; its fewest points exceed our fewest legal points on 6 of 1765 cell pins: sky130_fd_sc_hd__a221oi_1/A2 (12 / 14), sky130_fd_sc_hd__a31oi_1/B1 (16 / 20), sky130_fd_sc_hd__a32o_1/A3 (12 / 14), sky130_fd_sc_hd__o211a_2/A2 (12 / 14), sky130_fd_sc_hd__o21ai_1/A1 (12 / 14), sky130_fd_sc_hd__sdfxtp_1/D (9 / 11).
 
 No disagreement.
