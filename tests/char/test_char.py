@@ -260,8 +260,8 @@ def test_damaged_liberty_caught():
 def test_damaged_report_caught(tmp_path):
     """A committed-report figure moved beyond its tolerance, or a check status changed, is a difference."""
     js = json.loads(REPORT.read_text())
-    name = f"char__tt__{B.short(SAL[1])}__10MHz__ned_pct"
-    js["metrics"][name] *= 1.05
+    name = f"char__tt__{B.short(SAL[1])}__10MHz__eav_fj"
+    js["metrics"][name] *= 1.05     # 5 % against a tolerance of 1 % or the bench's noise floor
     js["checks"][0]["status"] = "FAIL" if js["checks"][0]["status"] != "FAIL" else "PASS"
     bad = tmp_path / "char.json"
     bad.write_text(json.dumps(js))
