@@ -2,11 +2,15 @@
 length: just past the 1 % gate on OUT, OUTB and each internal pair, just past the 0.1 point margin against
 a baseline, the issue's met1-stub fault, bad input), the live library (report, resolution, determinism,
 the fault on every SAL cell as generated now), the kit library, and the readers.
+The cases hold no GDS: each case's input is built here, in tmp_path, from the library generated now
+(overrowlint.gen.library) with the edits of its case.json; a cell that differs from the one
+make_cases.py measured fails, asking for the script to be re-run.
 A test needing the kit (Magic and its rc file) fails with 'nokit' when it is missing."""
 from __future__ import annotations
 
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -48,17 +52,25 @@ def _make_cases():
     return mod
 
 
+@pytest.fixture(scope="module")
+def generated():
+    """The library generated now from the working tree (a layout; each case edits a copy)."""
+    from overrowlint.gen import library
+    return library.build()
+
+
 def _pairs(row: dict) -> dict:
     return {f"{p['a']}/{p['b']}": p for p in row["pairs"]}
 
 
 @pytest.mark.parametrize("case", CASE_DIRS, ids=[d.name for d in CASE_DIRS])
-def test_case(case, tmp_path, capsys):
+def test_case(case, generated, tmp_path, capsys):
     exp = json.loads((case / "expected.json").read_text())
+    spec = json.loads((case / "case.json").read_text())
     if exp["exit"] != 2:
         _need_kit()
     out = tmp_path / "report"
-    gds = _sub(exp.get("gds", str(case / "input.gdsii")), case)
+    gds = _make_cases().build_input(spec, generated, tmp_path)
     args = [_sub(a, case) for a in exp.get("args", [])]
     if "--cells-dir" not in args:
         args += ["--cells-dir", ROOT / "cells"]
@@ -82,7 +94,9 @@ def test_case(case, tmp_path, capsys):
         for pair, verdict in e.get("pairs", {}).items():
             p = pairs[pair]
             assert ("FAIL" if p["imbalance_pct"] > B.LIMIT_PCT else "ok") == verdict, (pair, p["imbalance_pct"])
-            assert p["signed_pct"] == e["signed_pct"][pair], (pair, "the extraction changed")
+            assert p["signed_pct"] == e["signed_pct"][pair], (
+                f"{pair}: signed {p['signed_pct']} != {e['signed_pct'][pair]} expected: the extraction changed; "
+                "re-run tests/cases/balance/make_cases.py")
         for pair, (lo, hi) in e.get("window", {}).items():
             assert lo <= pairs[pair]["signed_pct"] <= hi, (pair, pairs[pair]["signed_pct"], lo, hi)
         for pair, least in e.get("min_change", {}).items():
@@ -102,6 +116,41 @@ def test_case(case, tmp_path, capsys):
 def test_cases_are_the_scripts_output():
     """make_cases.py names exactly the committed case folders (none stale, none missing)."""
     assert list(_make_cases().NAMES) == [d.name for d in CASE_DIRS]
+
+
+def test_cases_hold_no_gds():
+    """Small text only under tests/cases/balance: every file UTF-8 text of a known kind (no GDS in any
+    form: binary, KLayout's GDS2 text, copies), every case folder with its case.json and expected.json."""
+    kinds = {"case.json", "expected.json", "baseline.json", "input.lib"}
+    for f in sorted(p for p in CASES.rglob("*") if p.is_file() and "__pycache__" not in p.parts):
+        rel = f.relative_to(CASES)
+        data = f.read_bytes()
+        assert not data.startswith(b"\x00\x06\x00\x02"), f"{rel}: a GDS stream"
+        text = data.decode("utf-8")            # raises on binary
+        assert not re.search(r"^\s*(HEADER|BGNLIB|BGNSTR)\b", text, re.M), f"{rel}: GDS as text"
+        if len(rel.parts) == 1:
+            assert rel.name in ("make_cases.py", "UNMET-none.md"), rel
+        else:
+            assert len(rel.parts) == 2 and rel.name in kinds, rel
+    for d in CASE_DIRS:
+        assert (d / "case.json").is_file() and (d / "expected.json").is_file(), d.name
+
+
+def test_changed_layout_fails_loudly(generated, tmp_path):
+    """A case built on a cell that is not the one make_cases.py measured fails, naming the script; so does
+    a label edit whose label is gone. The unchanged cell builds."""
+    import klayout.db as db
+    mc = _make_cases()
+    spec = json.loads((CASES / "002-out-just-over" / "case.json").read_text())
+    assert mc.build_input(spec, generated, tmp_path).stat().st_size > 1000
+    moved = generated.dup()
+    moved.cell(spec["cell"]).shapes(moved.layer(*T.L_MET1)).insert(db.Box(0, 0, 5, 5))
+    with pytest.raises(AssertionError, match="re-run tests/cases/balance/make_cases.py"):
+        mc.build_input(spec, moved, tmp_path)
+    lab = json.loads((CASES / "016-out-label-missing" / "case.json").read_text())
+    once = mc.apply_edits(generated, {k: v for k, v in lab.items() if k != "fingerprint"})
+    with pytest.raises(AssertionError, match="no met1.label label OUT"):
+        mc.apply_edits(once, {k: v for k, v in lab.items() if k != "fingerprint"})
 
 
 def test_cases_cover_every_check():

@@ -1,7 +1,9 @@
-"""overrowlint lefgds: numbered cases in tests/cases/lefgds (one cell's LEF and GDS, one fault each), the
-whole library against its fresh GDS, the kit library, the schematic / Verilog / Liberty readers."""
+"""overrowlint lefgds: numbered cases in tests/cases/lefgds (one cell's LEF and GDS, one fault each, built
+in tmp_path from the committed LEF and the GDS generated now, as each case.json says), the whole library
+against its fresh GDS, the kit library, the schematic / Verilog / Liberty readers."""
 from __future__ import annotations
 
+import importlib.util
 import json
 import re
 from pathlib import Path
@@ -20,26 +22,36 @@ CASE_DIRS = sorted(d for d in CASES.iterdir() if d.is_dir())
 LIB_LEF = ROOT / "lib" / "orl12t" / "orl12t.lef"
 
 
+def _load_make_cases():
+    spec = importlib.util.spec_from_file_location("lefgds_make_cases", CASES / "make_cases.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+MC = _load_make_cases()
+
+
 def _run(argv, capsys):
     rc = main([str(a) for a in argv])
     cap = capsys.readouterr()
     return rc, cap.out, cap.err
 
 
-def _sub(v: str, case: Path) -> str:
-    return v.replace("{case}", str(case))
-
-
 @pytest.mark.parametrize("case", CASE_DIRS, ids=[d.name for d in CASE_DIRS])
 def test_case(case, tmp_path, capsys):
+    spec = json.loads((case / "case.json").read_text())
     exp = json.loads((case / "expected.json").read_text())
+    if "fingerprint" in spec:       # the edits were derived from this layout: it must not have changed
+        now = MC.fingerprint(spec["cell"])
+        assert now == spec["fingerprint"], (
+            f"{case.name}: the LEF or the GDS of {spec['cell']} changed since the case was made, so its "
+            f"edits may no longer mean what its note says: {MC.RERUN}")
+    inp = tmp_path / "in"
+    inp.mkdir()
+    files = MC.build_inputs(spec, inp)
     out = tmp_path / "report"
-    lef = _sub(exp.get("lef", str(case / "input.lef")), case)
-    gds = _sub(exp.get("gds", str(case / "input.gdsii")), case)
-    args = [_sub(a, case) for a in exp.get("args", [])]
-    if "--cells-dir" not in args:
-        args += ["--cells-dir", ROOT / "cells"]
-    rc, _o, err = _run(["lefgds", lef, "--gds", gds, "-o", out, *args], capsys)
+    rc, _o, err = _run(["lefgds", files["lef"], "--gds", files["gds"], "-o", out, *files["args"]], capsys)
     assert rc == exp["exit"], err
     if rc == 2:
         lines = [l for l in err.splitlines() if l.strip()]
@@ -76,13 +88,46 @@ def test_cases_cover_every_check():
     assert alone == set(lefgds.CHECKS)
 
 
-def test_cases_are_the_scripts_output(tmp_path):
-    """make_cases.py lists exactly the committed case folders (none stale, none missing)."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("lefgds_make_cases", CASES / "make_cases.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    assert sorted(c["name"] for c in mod.CASES) == [d.name for d in CASE_DIRS]
+def test_cases_are_the_scripts_output():
+    """The committed case folders are exactly what make_cases.py writes from the current LEF and the GDS
+    generated now (none stale, none missing, every derived coordinate as the layout gives it now)."""
+    files = MC.case_files()
+    assert sorted(files) == [d.name for d in CASE_DIRS], MC.RERUN
+    for d in CASE_DIRS:
+        for fn, text in files[d.name].items():
+            assert (d / fn).read_text() == text, f"{d.name}/{fn} is not the script's output: {MC.RERUN}"
+
+
+def test_fingerprint_sees_a_changed_layout():
+    """The guard of the layout-derived cases can fail: one label moved 0.005, or one LEF character
+    changed, gives another fingerprint (and test_case names make_cases.py)."""
+    import klayout.db as db
+    cell = T.cell_name("salbuf")
+    base = MC.fingerprint(cell)
+    assert MC.fingerprint(cell, ly=MC.gds_of(cell)) == base            # deterministic
+    ly = MC.gds_of(cell)
+    sh = ly.cell(cell).shapes(ly.layer(*T.L_LI_LABEL))
+    lab = [s for s in sh.each() if s.is_text() and s.text.string == "A"][0]
+    lab.text = lab.text.moved(db.Vector(5, 0))
+    assert MC.fingerprint(cell, ly=ly)["gds_cell_sha256"] != base["gds_cell_sha256"]
+    lef = MC.lef_of(cell).replace("SYMMETRY X Y ;", "SYMMETRY X ;")
+    assert MC.fingerprint(cell, lef_text=lef)["lef_macro_sha256"] != base["lef_macro_sha256"]
+    with pytest.raises(AssertionError, match="make_cases.py"):            # an edit that no longer matches
+        MC.apply_text(lef, [{"old": "SYMMETRY X Y ;", "new": "x"}], "LEF")
+
+
+def test_case_folders_hold_no_layout():
+    """Only small JSON in the case folders (and the script): no GDS, LEF copy or schematic copy."""
+    for p in CASES.rglob("*"):
+        if "__pycache__" in p.parts or p.is_dir():
+            continue
+        rel = p.relative_to(CASES)
+        assert (len(rel.parts) == 1 and p.name == "make_cases.py") or \
+               (len(rel.parts) == 2 and p.name in ("case.json", "expected.json")), rel
+        raw = p.read_bytes()
+        assert b"\0" not in raw, rel
+        if p.suffix == ".json":
+            assert len(raw) < 20000, rel
 
 
 def test_library_clean_against_fresh_gds(tmp_path, capsys):
@@ -222,11 +267,12 @@ def test_kit_missing_is_nokit(tmp_path, monkeypatch, capsys):
 
 
 def test_unwritable_report_folder(tmp_path, capsys):
-    case = CASES / "001-ok-salbuf"
+    inp = tmp_path / "in"
+    inp.mkdir()
+    files = MC.build_inputs(json.loads((CASES / "001-ok-salbuf" / "case.json").read_text()), inp)
     blocker = tmp_path / "file"
     blocker.write_text("x")
-    rc, _o, err = _run(["lefgds", case / "input.lef", "--gds", case / "input.gdsii", "--cells-dir", ROOT / "cells",
-                        "-o", blocker / "sub"], capsys)
+    rc, _o, err = _run(["lefgds", files["lef"], "--gds", files["gds"], *files["args"], "-o", blocker / "sub"], capsys)
     assert rc == 2 and len(err.strip().splitlines()) == 1 and "Traceback" not in err
 
 

@@ -1,8 +1,10 @@
-"""overrowlint wells: numbered cases in tests/cases/wells (written by its make_cases.py), the kit's LU
-rule as its Magic deck states it, the placed cases against Magic's own LU.2 / LU.3 markers, the kit
-library, bad input."""
+"""overrowlint wells: numbered cases in tests/cases/wells (written by its make_cases.py; each case's GDS
+built here in tmp_path from the library generated now, with the case's edits), the kit's LU rule as
+its Magic deck states it, the placed cases against Magic's own LU.2 / LU.3 markers, the kit library,
+bad input."""
 from __future__ import annotations
 
+import importlib.util
 import json
 import re
 from pathlib import Path
@@ -18,12 +20,59 @@ CASES = Path(__file__).resolve().parents[1] / "cases" / "wells"
 CASE_DIRS = sorted(d for d in CASES.iterdir() if d.is_dir() and re.match(r"\d{3}-", d.name))
 
 
+def _load_make_cases():
+    spec = importlib.util.spec_from_file_location("wells_make_cases", CASES / "make_cases.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+MC = _load_make_cases()
+
+
 def _expected(case: Path) -> dict:
     return json.loads((case / "expected.json").read_text())
 
 
-def _args(case: Path, exp: dict) -> list[str]:
-    return [a.replace("{case}", str(case)).replace("{lib}", str(CASES / "lib")) for a in exp["args"]]
+def _spec(case: Path) -> dict:
+    return json.loads((case / "case.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def library_gds(tmp_path_factory) -> Path:
+    """The orl12t library GDS generated now from the working tree (never a committed copy)."""
+    from overrowlint.gen import library
+    return library.write(tmp_path_factory.mktemp("wellslib") / "orl12t.gds")
+
+
+@pytest.fixture(scope="module")
+def library_layout(library_gds):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(library_gds))
+    return ly
+
+
+def _prepare(case: Path, library_gds: Path, library_layout, tmp: Path) -> list[str]:
+    """The case's arguments, its GDS (and DEF) built in tmp from the library generated now. A case
+    written for other geometry than the library's now fails here, naming what changed."""
+    spec = _spec(case)
+    diffs = MC.layout_differences(spec.get("layout", {}), library_layout)
+    assert not diffs, (f"{case.name}: the library's layout changed since its expectation was worked out -- "
+                       "re-run .venv/bin/python tests/cases/wells/make_cases.py and review the cases: "
+                       + "; ".join(diffs))
+    gds = MC.build_gds(spec["gds"], library_gds, tmp)
+    deff = MC.build_def(spec["def"], tmp) if "def" in spec else None
+    sub = {"{gds}": str(gds), "{lef}": str(MC.LIB_LEF), "{case}": str(case)}
+    if deff is not None:
+        sub["{def}"] = str(deff)
+    out = []
+    for a in _expected(case)["args"]:
+        for k, v in sub.items():
+            a = a.replace(k, v)
+        assert "{" not in a, (case.name, a)
+        out.append(a)
+    return out
 
 
 def _run(argv, capsys):
@@ -32,11 +81,32 @@ def _run(argv, capsys):
     return rc, cap.out, cap.err
 
 
+def test_no_case_input_is_gds():
+    """Nothing under tests/cases/wells is a GDS (binary or GDS2 text): the tests build them."""
+    for f in CASES.rglob("*"):
+        if f.is_file():
+            head = f.read_bytes()[:64]
+            assert not head.startswith(b"\x00\x06\x00\x02"), f      # a GDS HEADER record
+            assert b"HEADER" not in head and b"BGNLIB" not in f.read_bytes()[:4096], f
+            assert f.suffix.lower() not in (".gds", ".gdsii", ".gds2", ".bin"), f
+
+
+def test_layout_change_is_caught(library_layout):
+    """A case's recorded geometry that differs from the library's fails with the cell and layer named."""
+    spec = _spec(CASES / "001-salbuf-ok")
+    assert MC.layout_differences(spec["layout"], library_layout) == []
+    cell = next(iter(spec["layout"]))
+    bad = {cell: dict(spec["layout"][cell], nwell=spec["layout"][cell]["nwell"].replace("n=1", "n=2"))}
+    diffs = MC.layout_differences(bad, library_layout)
+    assert len(diffs) == 1 and diffs[0].startswith(f"{cell} nwell"), diffs
+
+
 @pytest.mark.parametrize("case", CASE_DIRS, ids=[d.name for d in CASE_DIRS])
-def test_case(case, tmp_path, capsys):
+def test_case(case, library_gds, library_layout, tmp_path, capsys):
     exp = _expected(case)
+    args = _prepare(case, library_gds, library_layout, tmp_path)
     out = tmp_path / "report"
-    rc, _o, err = _run(["wells", *_args(case, exp), "-o", str(out)], capsys)
+    rc, _o, err = _run(["wells", *args, "-o", str(out)], capsys)
     assert rc == exp["exit"], err
     if rc == 2:
         lines = [ln for ln in err.splitlines() if ln.strip()]
@@ -166,7 +236,7 @@ LU_CASES = [d for d in CASE_DIRS if _expected(d).get("lu") and _expected(d)["exi
 
 
 @pytest.mark.parametrize("case", LU_CASES, ids=[d.name for d in LU_CASES])
-def test_lu_regions_equal_magic_markers(case, tmp_path):
+def test_lu_regions_equal_magic_markers(case, library_gds, library_layout, tmp_path):
     """The kit's own engine agrees to the nanometre: Magic drc(full) on the placed case marks LU.2 /
     LU.3 exactly over the diffusion the check finds beyond the distance (XOR area 0)."""
     import klayout.db as db
@@ -175,7 +245,7 @@ def test_lu_regions_equal_magic_markers(case, tmp_path):
         require_kit()
     except NoKitError as exc:
         pytest.fail(str(exc), pytrace=False)
-    args = _args(case, _expected(case))
+    args = _prepare(case, library_gds, library_layout, tmp_path)
     gds = Path(args[0])
     lefs = [args[i + 1] for i, a in enumerate(args) if a == "--lef"]
     defs = [args[i + 1] for i, a in enumerate(args) if a == "--def"]
@@ -223,8 +293,9 @@ def test_kit_shortcut_missing_kit_is_nokit(tmp_path, monkeypatch, capsys):
     assert rc == 2 and err.startswith("overrowlint wells: nokit") and len(err.strip().splitlines()) == 1
 
 
-def test_report_folder_is_a_file(tmp_path, capsys):
+def test_report_folder_is_a_file(library_gds, library_layout, tmp_path, capsys):
     f = tmp_path / "file"
     f.write_text("x")
-    rc, _o, err = _run(["wells", str(CASES / "001-salbuf-ok" / "input_gds.txt"), "-o", str(f)], capsys)
+    args = _prepare(CASES / "001-salbuf-ok", library_gds, library_layout, tmp_path)
+    rc, _o, err = _run(["wells", *args, "-o", str(f)], capsys)
     assert rc == 2 and "not a folder" in err and len(err.strip().splitlines()) == 1

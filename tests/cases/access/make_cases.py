@@ -161,6 +161,12 @@ def synth(*macros: str) -> str:
     return HEAD + "\n" + "".join(macros) + "END LIBRARY\n"
 
 
+def placement_only(def_text: str) -> str:
+    """A DEF without its routing: the VIAS, SPECIALNETS and NETS sections removed (rows, tracks,
+    components and pins kept)."""
+    return re.sub(r"^(VIAS|SPECIALNETS|NETS) \d+ ;\n.*?^END \1\n", "", def_text, flags=re.S | re.M)
+
+
 def main() -> None:
     ap = argparse.ArgumentParser()
     ap.add_argument("--lef", default=str(ROOT / "lib" / "orl12t" / "orl12t.lef"))
@@ -301,12 +307,13 @@ def main() -> None:
         write(f"{n:03d}-notch-{'one-pin-edge-point' if ok else '0p005-narrower-none'}", exp, cells,
               {"input_def.txt": orc.def_text("obs", 8, [("u1", cell, 920, "N")])})
 
-    # -- the rows of the routed block (a copy of its DEF)
-    dtext = Path(a.def_).read_text()
+    # -- the rows of the routed block: its placement only (a routed result is never committed: the DEF's
+    #    VIAS, SPECIALNETS and NETS sections, the routing, are left out)
+    dtext = placement_only(Path(a.def_).read_text())
     ncomp = int(re.search(r"COMPONENTS (\d+) ;", dtext).group(1))
     write("014-salha4-def-rows", {
         "args": ["--def", "{case}/input_def.txt"], "exit": 0,
-        "note": "the routed block's rows (a copy of build/block/salha4.def) with the library",
+        "note": "the routed block's rows (the placement of build/block/salha4.def, without its routing) with the library",
         "metrics": {"access__findings": 0, "access__inaccessible_pins": 0, "access__instances": ncomp}},
         lib, {"input_def.txt": dtext})
 

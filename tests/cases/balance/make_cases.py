@@ -1,16 +1,16 @@
-"""Write the numbered `overrowlint balance` cases in this folder.
+"""Write the numbered `overrowlint balance` cases in this folder (small text only: no GDS).
 
-Each case is one SAL cell cut out of the library GDS (default: overrowlint.gen.library as generated now;
---gds: another library GDS, e.g. the one the committed cases were made from: the generated library of
-commit 49007a8, the issue 8 start) with stubs added: rectangles of one net's own layer, drawn from an
-edge of that net's shape into free space (met1 stubs on OUT / OUTB, li1 stubs on an internal node),
-at least the layer's spacing (m1.2 / li.3) from every other shape of the layer and inside the cell
-outline, so that they add capacitance to that net only and short nothing. A stub's length is computed:
-the script measures the cell with the check's own code (overrowlint.checks.balance: Magic) and
-bisects the length in 5 nm steps until the measured signed imbalance lies in the case's window; the
-window, not the check's verdict, decides the expected exit.
+Each case is one SAL cell of the library as generated now (overrowlint.gen.library.build, the current
+sources) with edits: stubs (rectangles of one net's own layer, drawn from an edge of that net's shape into
+free space: met1 stubs on OUT / OUTB, li1 stubs on an internal node), at least the layer's spacing (m1.2 /
+li.3) from every other shape of the layer and inside the cell outline, so that they add capacitance to
+that net only and short nothing; or a removed label. A stub's length is computed: the script measures the
+cell with the check's own code (overrowlint.checks.balance: Magic) and bisects the length in 5 nm steps
+until the measured signed imbalance lies in the case's window; the window, not the check's verdict,
+decides the expected exit.
 
   balanced base (salbuf, salxor2): stubs on the lighter side of each pair until |signed| < BALANCED
+              (salbuf as generated is already balanced: no stub)
   gate cases: just over LIMIT (LIMIT, LIMIT + GATE_W] fails, just under [LIMIT - GATE_W, LIMIT) passes,
               on OUT and on OUTB (salbuf), on an internal pair each way (salxor2 n1/n2, g1/g2)
   margin cases (--baseline = the balanced base's report): the signed imbalance moved by
@@ -22,17 +22,22 @@ window, not the check's verdict, decides the expected exit.
   Liberty mode: a Liberty naming salbuf dual-rail (measured), and one with only a Q/Q_N flip-flop
               (not dual-rail: nothing measured, exit 0)
 
-Files: NNN-what/input.gdsii (GDSII; *.gds is hidden by .gitignore), NNN-what/expected.json,
-NNN-what/baseline.json (a balance report cut down to what --baseline reads), NNN-what/input.lib.
+Files per case: NNN-what/case.json (how the test builds the input GDS in its tmp_path: "gds" = "cell"
+(one cell cut out of the generated library, edited), "library" (the whole generated library), "missing",
+"directory" or "truncated" (the cell's GDS cut to half its bytes); "cell"; "edits" (add_box: layer name,
+box in um, the stub's net and length in nm; remove_label: label layer name and text); "fingerprint": the
+sha256 of the cell's geometry the script measured -- the test fails, asking for this script to be re-run,
+when the generated cell differs), NNN-what/expected.json, NNN-what/baseline.json (a balance report cut
+down to what --baseline reads), NNN-what/input.lib.
 expected.json: exit, cells {cell: {"pairs": {"X/Y": "ok" | "FAIL"}, "window": {"X/Y": [lo, hi]},
-counts {metric: n}}}, stderr (bad input: text of the one error line), args, gds (path instead of
-input.gdsii, "{case}" = the case folder), note.
+counts {metric: n}}}, stderr (bad input: text of the one error line), args, note.
 
-Run from the repository root: .venv/bin/python tests/cases/balance/make_cases.py [--gds LIB.gds]
+Run from the repository root: .venv/bin/python tests/cases/balance/make_cases.py
 """
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import shutil
 import sys
@@ -59,6 +64,79 @@ FAULT_NM = 1000     # the fault: a 1 um met1 stub on OUT
 LAYERS = {"met1": (T.L_MET1, int(round(T.M1_W / T.DBU)), int(round(T.M1_SPACE / T.DBU))),
           "li1": (T.L_LI, int(round(T.LI_W / T.DBU)), int(round(T.LI_SPACE / T.DBU)))}
 CELLS_DIR = ROOT / "cells"
+# the layers a case's edits name (case.json names a layer, the template gives its GDS layer/datatype)
+EDIT_LAYERS = {"met1": T.L_MET1, "li1": T.L_LI, "met1.label": T.L_MET1_LABEL, "li1.label": T.L_LI_LABEL}
+RERUN = "re-run tests/cases/balance/make_cases.py (its stubs were computed on the layout it measured)"
+
+
+# ------------------------------------------------------------------------------------ the case's GDS
+def fingerprint(ly: db.Layout, cell: str) -> str:
+    """sha256 of one cell's geometry (every shape and label of it and its children, per layer, in dbu):
+    equal exactly when the generated cell is the one the script measured."""
+    c = ly.cell(cell)
+    rows = []
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        it = c.begin_shapes_rec(li)
+        while not it.at_end():
+            sh, tr = it.shape(), it.trans()
+            if sh.is_text():
+                t = sh.text.transformed(tr)
+                rows.append(f"{info.layer}/{info.datatype} T {t.string} {t.trans}")
+            elif sh.is_box() or sh.is_polygon() or sh.is_path():
+                rows.append(f"{info.layer}/{info.datatype} P {sh.polygon.transformed(tr)}")
+            it.next()
+    rows.sort()
+    return hashlib.sha256("\n".join(rows).encode()).hexdigest()
+
+
+def apply_edits(base: db.Layout, case: dict) -> db.Layout:
+    """A copy of the generated library with the case's edits on its cell (checked: the cell must be the
+    one the script measured, a label to remove must be there)."""
+    cell = case["cell"]
+    assert base.has_cell(cell), f"{cell}: not in the generated library; {RERUN}"
+    if "fingerprint" in case:
+        got = fingerprint(base, cell)
+        assert got == case["fingerprint"], (
+            f"{cell}: the generated layout differs from the one make_cases.py measured "
+            f"(fingerprint {got[:12]} != {case['fingerprint'][:12]}); {RERUN}")
+    ly = base.dup()
+    c = ly.cell(cell)
+    for e in case.get("edits", []):
+        layer = ly.layer(*EDIT_LAYERS[e["layer"]])
+        if e["op"] == "add_box":
+            c.shapes(layer).insert(db.DBox(*e["box"]).to_itype(ly.dbu))
+        elif e["op"] == "remove_label":
+            gone = [s for s in c.shapes(layer).each() if s.is_text() and s.text_string == e["text"]]
+            assert gone, f"{cell}: no {e['layer']} label {e['text']} to remove; {RERUN}"
+            for s in gone:
+                c.shapes(layer).erase(s)
+        else:
+            raise AssertionError(f"unknown edit {e['op']!r}")
+    return ly
+
+
+def build_input(case: dict, base: db.Layout, tmp: Path) -> Path:
+    """The case's input GDS in `tmp` (never in the case folder), from the library generated now."""
+    kind = case["gds"]
+    if kind == "missing":
+        return tmp / "nothing.gds"
+    if kind == "directory":
+        (tmp / "adir.gds").mkdir()
+        return tmp / "adir.gds"
+    p = tmp / "input.gds"
+    if kind == "library":
+        opts = db.SaveLayoutOptions()
+        opts.format = "GDS2"
+        opts.gds2_write_timestamps = False
+        base.write(str(p), opts)
+        return p
+    assert kind in ("cell", "truncated"), kind
+    write_gds(apply_edits(base, case), case["cell"], p)
+    if kind == "truncated":
+        data = p.read_bytes()
+        p.write_bytes(data[: len(data) // 2])
+    return p
 
 
 # ------------------------------------------------------------------------------------ geometry
@@ -175,6 +253,16 @@ class Variant:
                 ld, w, _s = LAYERS[layer]
                 c.shapes(ly.layer(*ld)).insert(stub_box(anchor, length, w))
         return ly
+
+    def edits(self) -> list[dict]:
+        """The stubs as case.json edits (boxes in um, as the layout draws them)."""
+        out = []
+        for name, (anchor, layer, length) in sorted(self.stubs.items()):
+            if length > 0:
+                b = stub_box(anchor, length, LAYERS[layer][1]).to_dtype(self.base.dbu)
+                out.append({"op": "add_box", "layer": layer, "stub": name, "length_nm": length,
+                            "box": [round(b.left, 4), round(b.bottom, 4), round(b.right, 4), round(b.top, 4)]})
+        return out
 
     def with_stub(self, name, anchor, layer, length) -> "Variant":
         v = Variant(self.base, self.cell, self.stubs)
@@ -341,7 +429,8 @@ LIB_FF = """library (ff_test) {
 def build_cases(base: db.Layout, workdir: Path) -> None:
     # -- salbuf: balanced base, gate cases on OUT and OUTB, margin cases, the fault
     buf, res0 = balance_all(Variant(base, BUF), workdir)
-    case("001-salbuf-balanced", "salbuf with a met1 stub on its lighter output: |signed| < 0.1 point",
+    what = (", ".join(f"a met1 stub on {k[4:]}" for k in sorted(buf.stubs)) or "as generated, no stub")
+    case("001-salbuf-balanced", f"salbuf {what}: |signed| {abs(signed(res0, 'OUT/OUTB')):.4f} < {BALANCED:g} point",
          v=buf, res=res0, exit=0)
     start = buf.stubs.get("bal_OUT", (None, None, 0))[2]
     s0 = signed(res0, "OUT/OUTB")
@@ -381,8 +470,10 @@ def build_cases(base: db.Layout, workdir: Path) -> None:
          counts={"balance__change__findings": 1, "balance__outputs__findings": 1 if abs(signed(r, "OUT/OUTB")) > LIMIT else 0})
     # -- salxor2: balanced base (outputs and both internal pairs), gate cases on each internal pair
     xor, rx = balance_all(Variant(base, XOR), workdir)
-    case("011-salxor2-balanced", "salxor2 with stubs on the lighter net of OUT/OUTB (met1), n1/n2 and g1/g2 (li1): "
-         "every pair within 0.1 point", v=xor, res=rx, exit=0)
+    case("011-salxor2-balanced", "salxor2 with stubs on the lighter net of each pair that was not within "
+         f"{BALANCED:g} point (met1 on OUT/OUTB, li1 on internal nodes: "
+         + ", ".join(f"{k[4:]} {s[2]} nm" for k, s in sorted(xor.stubs.items())) + f"): every pair within {BALANCED:g} point",
+         v=xor, res=rx, exit=0)
     n = 12
     for net, pair, sgn in (("n2", "n1/n2", -1), ("g1", "g1/g2", 1)):
         name = f"bal_{net}"
@@ -397,14 +488,10 @@ def build_cases(base: db.Layout, workdir: Path) -> None:
                  window={pair: w}, counts={"balance__pairs__findings": 1} if over else {})
             n += 1
     # -- a lost output label is a finding, not bad input
-    lab = base.dup()
-    c = lab.cell(BUF)
-    li = lab.find_layer(*T.L_MET1_LABEL)
-    for s in list(c.shapes(li).each()):
-        if s.is_text() and s.text_string == "OUT":
-            c.shapes(li).erase(s)
+    rm = [{"op": "remove_label", "layer": "met1.label", "text": "OUT"}]
+    apply_edits(base, {"cell": BUF, "edits": rm})         # the label is there to remove
     case("016-out-label-missing", "salbuf without its OUT label: OUT is no net of the extraction (a finding)",
-         v=Variant(lab, BUF), res=None, exit=1, counts={"balance__outputs__findings": 1})
+         v=Variant(base, BUF), res=None, exit=1, counts={"balance__outputs__findings": 1}, edits=rm)
     # -- Liberty mode
     case("017-liberty-dual-rail", "--liberty naming salbuf dual-rail (OUT = A, OUTB = !A, inputs A/AB, PC a clock): "
          "the balanced salbuf measured through the Liberty route", v=buf, res=res0, exit=0,
@@ -414,12 +501,13 @@ def build_cases(base: db.Layout, workdir: Path) -> None:
          args=["--liberty", "{case}/input.lib"], cells={})
     # -- bad input
     bad = [
-        ("020-missing-gds", "a GDS that does not exist", {"gds": "{case}/nothing.gdsii"}, "no such GDS file"),
-        ("021-truncated-gds", "the GDS cut to half its bytes", {"truncate": True}, "unreadable GDS"),
-        ("022-directory-as-gds", "a folder given as the GDS", {"gds": "{case}"}, "is a directory"),
+        ("020-missing-gds", "a GDS that does not exist", {"kind": "missing"}, "no such GDS file"),
+        ("021-truncated-gds", "salbuf's GDS as generated now, cut to half its bytes (at test time)",
+         {"kind": "truncated"}, "unreadable GDS"),
+        ("022-directory-as-gds", "a folder given as the GDS", {"kind": "directory"}, "is a directory"),
         ("023-unknown-cell", "--cell of a cell that is not in the GDS", {"args": ["--cell", "orl12t__nosuch_1"]},
          "unknown cell orl12t__nosuch_1"),
-        ("024-not-dual-rail", "--cell of the CMOS inverter", {"args": ["--cell", T.cell_name("inv")], "full": True},
+        ("024-not-dual-rail", "--cell of the CMOS inverter", {"args": ["--cell", T.cell_name("inv")], "kind": "library"},
          "is not a dual-rail cell"),
         ("025-baseline-malformed", "--baseline of a file that is not JSON",
          {"args": ["--baseline", "{case}/baseline.json"], "raw_baseline": "{\"check\": \"balance\", \"cells\": {\n"},
@@ -440,23 +528,23 @@ def build_cases(base: db.Layout, workdir: Path) -> None:
         case(name, note, v=Variant(base, BUF), res=None, exit=2, stderr=err, **kw)
 
 
-def write_case(c: dict, full_lib: Path) -> None:
+def write_case(c: dict) -> None:
     d = HERE / c["name"]
     if d.exists():
         shutil.rmtree(d)
     d.mkdir()
     exp = {"exit": c["exit"], "note": c["note"]}
-    gds = d / "input.gdsii"
-    if c.get("full"):
-        shutil.copy(full_lib, gds)
-    else:
-        write_gds(c["v"].layout(), c["v"].cell, gds)
-    if c.get("truncate"):
-        data = gds.read_bytes()
-        gds.write_bytes(data[: len(data) // 2])
-    if "gds" in c:
-        exp["gds"] = c["gds"]
-        gds.unlink()
+    v = c["v"]
+    spec = {"gds": c.get("kind", "cell"), "cell": v.cell}
+    if spec["gds"] not in ("missing", "directory", "library"):
+        edits = v.edits() + c.get("edits", [])
+        if edits:
+            spec["edits"] = edits
+        if c["exit"] != 2:            # the expectation depends on the layout: pin the cell measured
+            spec["fingerprint"] = fingerprint(v.base, v.cell)
+    if spec["gds"] in ("missing", "directory", "library"):
+        del spec["cell"]
+    spec["note"] = "the input GDS, built by tests/checks/test_balance.py in its tmp_path from the library generated now"
     args = list(c.get("args", []))
     if "baseline" in c:
         (d / "baseline.json").write_text(json.dumps(c["baseline"], indent=1, sort_keys=True) + "\n")
@@ -469,7 +557,7 @@ def write_case(c: dict, full_lib: Path) -> None:
     if c["exit"] == 2:
         exp["stderr"] = c["stderr"]
     else:
-        cell = c["v"].cell
+        cell = v.cell
         if "cells" in c:
             exp["cells"] = c["cells"]
         else:
@@ -484,35 +572,25 @@ def write_case(c: dict, full_lib: Path) -> None:
                 row["window"] = c["window"]
             if "min_change" in c:
                 row["min_change"] = c["min_change"]
-            row["stubs_nm"] = {k: v[2] for k, v in sorted(c["v"].stubs.items())}
+            row["stubs_nm"] = {k: s[2] for k, s in sorted(v.stubs.items())}
             exp["cells"] = {cell: row}
+    (d / "case.json").write_text(json.dumps(spec, indent=1, sort_keys=True) + "\n")
     (d / "expected.json").write_text(json.dumps(exp, indent=1, sort_keys=True) + "\n")
 
 
 def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--gds", help="library GDS to cut the cells from (default: generated now)")
-    args = ap.parse_args()
-    from overrowlint.gdsio import read_gds
-    if args.gds:
-        base = read_gds(args.gds, T.DBU)
-    else:
-        from overrowlint.gen import library
-        base = library.build()
+    ap.parse_args()
+    from overrowlint.gen import library
+    base = library.build()
     with tempfile.TemporaryDirectory(prefix="balance_cases_") as tmp:
-        tmp = Path(tmp)
-        full = tmp / "full.gdsii"
-        opts = db.SaveLayoutOptions()
-        opts.format = "GDS2"
-        opts.gds2_write_timestamps = False
-        base.write(str(full), opts)
-        build_cases(base, tmp)
+        build_cases(base, Path(tmp))
         assert tuple(c["name"] for c in CASES) == NAMES, [c["name"] for c in CASES]
         for old in HERE.iterdir():
             if old.is_dir() and old.name[:3].isdigit():
                 shutil.rmtree(old)
         for c in CASES:
-            write_case(c, full)
+            write_case(c)
             print(f"{c['name']}: exit {c['exit']}", file=sys.stderr)
 
 
