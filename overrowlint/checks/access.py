@@ -55,7 +55,7 @@ from ..lefread import Library, read_lef, to_nm
 from . import access_points as AP
 from . import access_rows as AR
 from . import access_solve as AS
-from .grid import TrackGrid, _outdir, kit_inputs as grid_kit_inputs, resolve_sites
+from .grid import TrackGrid, lef_inputs, report_dir, resolve_sites
 
 SUBCHECKS = ("no_access", "conflict", "undecided")
 COST_KIND = AP.COST_NAMES
@@ -814,17 +814,7 @@ def add_arguments(p):
 
 
 def _inputs(args):
-    lefs = [Path(x) for x in args.lef]
-    tech = [Path(x) for x in (args.tech or [])]
-    site, tracks_file = args.site, args.tracks
-    if args.kit:
-        klefs, ktech, ksite, ktracks = grid_kit_inputs(args.kit)
-        lefs = lefs or klefs
-        tech = tech or [ktech]
-        site = site or ksite
-        tracks_file = tracks_file or ktracks
-    if not lefs:
-        raise InputError("no LEF given")
+    lefs, tech, site, tracks_file = lef_inputs(args)
     for p in lefs + tech:
         if p.is_dir():
             raise InputError(f"{p}: is a directory, not a LEF file")
@@ -861,7 +851,7 @@ def run(args) -> int:
             raise InputError(f"{d}: is a directory, not a DEF file")
         if not d.is_file():
             raise InputError(f"{d}: no such DEF file")
-    out = _outdir(Path(args.outdir))
+    out = report_dir(Path(args.outdir))
     if args.cell:
         for c in args.cell:
             if c not in lib.macros:

@@ -59,7 +59,7 @@ from pathlib import Path
 from .. import template as T
 from ..errors import InputError, NoKitError
 from ..lefread import read_lef
-from .grid import kit_inputs as grid_kit_inputs
+from .grid import kit_inputs as grid_kit_inputs, report_dir
 from .wells import read_def
 
 REPO = Path(__file__).resolve().parents[2]
@@ -655,28 +655,11 @@ def add_arguments(p):
 
 
 def _ours_inputs(doc: dict) -> tuple[list, list, str | None]:
-    """DEF(s), LEF(s), tech LEF named by our per-pin JSON (any of the usual header keys)."""
-    inp = doc.get("inputs") or doc.get("header", {}).get("inputs") or {}
-    defs = list(_set_defs(doc).values()) or doc.get("defs") or ([doc["def"]] if doc.get("def") else [])
-    if not defs:
-        defs = sorted({p["def"] for p in doc.get("pins", []) if isinstance(p, dict) and p.get("def")})
-    lefs = inp.get("lef") or inp.get("lefs") or []
-    tech = inp.get("tech") or inp.get("tech_lef")
-    if isinstance(tech, list):
-        tech = tech[0] if tech else None
-    return list(defs), list(lefs if isinstance(lefs, list) else [lefs]), tech
-
-
-def _outdir(path: Path) -> Path:
-    try:
-        path.mkdir(parents=True, exist_ok=True)
-    except (FileExistsError, NotADirectoryError):
-        raise InputError(f"-o {path}: cannot create the report folder: a file is in the way") from None
-    except OSError as exc:
-        raise InputError(f"-o {path}: cannot create the report folder: {exc.strerror or exc}") from None
-    if not os.access(path, os.W_OK | os.X_OK):
-        raise InputError(f"-o {path}: the report folder is not writable")
-    return path
+    """DEF(s) (one per row set), LEF(s) and tech LEF named by our per-pin JSON (`overrowlint access`'s
+    access.json: "sets", "inputs")."""
+    inp = doc.get("inputs") or {}
+    tech = inp.get("tech") or []
+    return list(_set_defs(doc).values()), list(inp.get("lef") or []), (tech[0] if tech else None)
 
 
 def _reused(path, def_path) -> dict:
@@ -713,7 +696,7 @@ def _kit_rows(args) -> int:
     out = Path(args.kit_rows)
     if out.is_dir():
         raise InputError(f"--kit-rows {out}: is a directory, not a DEF file")
-    plan = write_kit_rows(tech, lefs, site, tracks, out, _outdir(Path(args.outdir)) / "kit_rows")
+    plan = write_kit_rows(tech, lefs, site, tracks, out, report_dir(Path(args.outdir)) / "kit_rows")
     print(f"overrowlint access-compare: {out}: {plan['text']}")
     return 0
 
@@ -749,7 +732,7 @@ def run(args) -> int:
     if not lefs:
         raise InputError(f"{ours_src}: names no library LEF; give it with --lef")
     withs = _withs(args.with_)
-    out = _outdir(Path(args.outdir))
+    out = report_dir(Path(args.outdir))
     runs = []
     reuse = args.openroad_json or []
     if reuse and len(reuse) != len(defs):

@@ -672,7 +672,7 @@ def add_arguments(p):
     p.add_argument("--max-png", type=int, default=50, help="draw at most this many failing cells (default 50)")
 
 
-def _outdir(path: Path) -> Path:
+def report_dir(path: Path) -> Path:
     """Create the report folder, or a one-line InputError saying why it cannot be written."""
     try:
         path.mkdir(parents=True, exist_ok=True)
@@ -687,8 +687,10 @@ def _outdir(path: Path) -> Path:
     return path
 
 
-def run(args) -> int:
-    lefs = [Path(x) for x in args.lef]
+def lef_inputs(args) -> tuple[list[Path], list[Path], str | None, Path | None]:
+    """(library LEFs, tech LEFs, site, make_tracks.tcl) of a command's --lef/--tech/--site/--tracks, the
+    kit's (--kit) filling what is not given; InputError when no LEF is given."""
+    lefs = [Path(x) for x in (args.lef or [])]
     tech = [Path(x) for x in (args.tech or [])]
     site, tracks_file = args.site, args.tracks
     if args.kit:
@@ -699,7 +701,12 @@ def run(args) -> int:
         tracks_file = tracks_file or ktracks
     if not lefs:
         raise InputError("no LEF given")
-    out = _outdir(Path(args.outdir))
+    return lefs, tech, site, tracks_file
+
+
+def run(args) -> int:
+    lefs, tech, site, tracks_file = lef_inputs(args)
+    out = report_dir(Path(args.outdir))
     lib = read_lef(*tech, *lefs)
     if not lib.macros:
         raise InputError(f"no MACRO in {', '.join(map(str, lefs))}")

@@ -70,20 +70,7 @@ def read_report(path: Path) -> list[dict]:
 
 
 def run_arrangement(arr: Arrangement, workdir: Path) -> list[dict]:
-    deck = kit_file(T.KLAYOUT_DRC)
-    klayout = tool("klayout")
-    wd = workdir / arr.top
-    wd.mkdir(parents=True, exist_ok=True)
-    report = (wd / "klayout_drc.lyrdb").resolve()
-    report.unlink(missing_ok=True)
-    cmd = [klayout, "-b", "-r", str(deck), "-rd", f"input={arr.gds.resolve()}",
-           "-rd", f"top_cell={arr.top}", "-rd", f"report={report}"]
-    for k, v in DECK_OPTIONS.items():
-        cmd += ["-rd", f"{k}={v}"]
-    rc = run_tool(cmd, cwd=wd, log=wd / "klayout_drc.log", env={"OMP_NUM_THREADS": "1"})
-    if rc != 0:
-        raise InputError(f"klayout DRC failed (exit {rc}); see {wd / 'klayout_drc.log'}")
-    markers = read_report(report)
+    markers = run_top(arr.gds, arr.top, workdir / arr.top)
     placed = {p["cell"] for p in arr.placements}
     for m in markers:
         m["arrangement"] = arr.name
