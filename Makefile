@@ -6,6 +6,11 @@ PY_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 ORL := $(VENV)/bin/overrowlint
+# `$(ORL) CHECK ... -o DIR; $(ACCEPT_OWED) DIR/CHECK.json $$?`: the verdict of a recipe on a run of a check
+# or of the kit (overrowlint/unmet.py accept_owed): exit 0 clean, or exit 1 with every finding owed (a
+# figure UNMET.md lists with the value measured now) passes; a finding not owed, a failed check, a stopped
+# run or a report without its counts fails.
+ACCEPT_OWED = $(PY) -c 'import sys; from overrowlint.unmet import accept_owed; sys.exit(accept_owed(*sys.argv[1:]))'
 BUILD := build
 LIBDIR := lib/orl12t
 GDS := $(BUILD)/gds/orl12t.gds

@@ -7,7 +7,8 @@
 # the report's figures within report.py's tolerances -- and re-simulate one arc of each cell alone
 # (5 % or 2 ps) at every corner. One full run (tt, ss, ff; SAL cells with the refining
 # setup/hold decks per PC ramp and output load, the delay benches at a 0.01 ns step, and the CMOS
-# inverter): about 12 minutes on 2 cores, two processes side by side.
+# inverter): one ngspice process per usable core, side by side; on 2 cores 995 s (the charchecks step of
+# `taskset -c 0,1 make check` on a fresh clone of 6822a4f, issue 24's run).
 SAL_CELLS ?= orl12t__salbuf_1 orl12t__saland2_1 orl12t__salxor2_1
 CMOS_CELLS ?= orl12t__inv_1
 LOGIC_CELLS ?= $(SAL_CELLS) $(CMOS_CELLS)

@@ -8,7 +8,7 @@
 #   check   the short simulation from the extraction (overrowlint gf16-check: its own bench) over the
 #           first GF16_CHECK_PAIRS pairs, against the committed reports/gf16.json.
 #   sta     OpenSTA on gf16 at every corner (overrowlint gf16-sta).
-# By hand: `make gf16-energy` (the whole sequence at 1, 10 and 100 MHz, and the CMOS sky130_fd_sc_hd
+# On demand: `make gf16-energy` (the whole sequence at 1, 10 and 100 MHz, and the CMOS sky130_fd_sc_hd
 # version, `make gf16-cmos`) regenerates reports/gf16.md, gf16.json and gf16_energy.png.
 # Each report is written as <file>.fail and renamed only when its check passes.
 GF16_ROWS := 14

@@ -6,8 +6,9 @@
 # (PC transition x related output load) at (fastest ramp, top load) and (second ramp, smallest load),
 # their top load = the related output's max_capacitance; max_capacitance: top table load and the swing
 # spec at that load, judged with UNMET.md; the OUT - OUTB cell_rise difference within 0.2 ps where the
-# Liberty's two differ most). One deck per cell and corner, two
-# ngspice processes at a time, one thread each: about 2.5 minutes for 4 cells x 3 corners on 2 cores.
+# Liberty's two differ most). One deck per cell and corner, one
+# ngspice process per usable core at a time, one thread each: 192 s on 2 cores (taskset -c 0,1 make
+# check on a fresh clone of 6822a4f, issue 24's run).
 LIBCHECK_LIBS := $(sort $(wildcard $(LIBDIR)/*.lib))
 LIBCHECK_SRC := $(wildcard overrowlint/libcheck/*.py) overrowlint/cells.py overrowlint/unmet.py UNMET.md
 LIBCHECK_DUTS := $(foreach c,$(LOGIC_CELLS),$(BUILD)/extract/$(c)_pex.spice)

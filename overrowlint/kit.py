@@ -12,9 +12,11 @@ on stderr: `kit: [n/N] <check> started / done` and each check's own lines, prefi
 
 What each check gets from the inputs (`overrowlint <check> --help` says the rest):
   grid     LEF (the tech LEFs first), --site, --tracks
-  abut     GDS, --tap (the tap cell every pair is closed with)
+  abut     GDS, --tap (the tap cell every pair is closed with; not given: the LEF's CLASS CORE WELLTAP
+           macro, the smallest and first by name of several (find_tap; kit.md says which); none: exit 2)
   wells    GDS, LEF; --def: the LU.2 / LU.3 tap distance of the placed block too
-  lefgds   LEF, GDS, --netlists (DIR/<cell>/<cell>.spice: pin USE/DIRECTION)
+  lefgds   LEF, GDS, --netlists (DIR/<cell>/<cell>.spice: pin USE/DIRECTION; not given: that
+           sub-check is not run, and lefgds' report says so -- orl12t's own cells/ excepted)
   access   LEF with the tech LEFs, --site, --tracks; generated rows, and --def's rows
   balance  GDS with --netlists (the dual-rail cells by their ports) or --liberty (by their
            functions): the Magic-extracted OUT/OUTB capacitance of every dual-rail cell; a library
@@ -23,11 +25,16 @@ With --kit the kit library's own files fill what is not given, and every check g
 
 Report (written when the run starts, rewritten as each check ends, so a run stopped part-way says so in
 its header): REPORT_DIR/kit.md -- the inputs used, one row per cell with one column per check (the
-findings of that check on that cell; `-` where the check does not cover the cell; `owed` where every
-finding is a figure UNMET.md lists), totals per check -- and kit.json (metrics kit__<check>__findings,
-kit__<check>__exit, kit__findings, and the same per cell). Exit 0 when every check is clean, 1 when a
-check has findings (a finding in one check never stops the others), 2 on bad input (one line, checked
-before any check runs) or when a check itself failed on its input.
+findings of that check on that cell; `-` where the check does not cover the cell; `N (k owed)` where k
+of them are figures UNMET.md lists with the value measured now), totals per check -- and kit.json
+(metrics kit__<check>__findings, kit__<check>__owed, kit__<check>__exit, kit__findings, kit__owed,
+kit__not_owed, kit__exit, and the same per cell). A check's findings are what its own report counts
+over its limits, <check>__findings in OUT/<check>/<check>.json (overrowlint/unmet.py counts: owed ones
+included -- `owed` is a label beside a finding, not a pass); a check line says clean only at 0. A check
+whose report has no such count, a garbled one, or one its exit status contradicts has failed (never a
+0). Exit 0 when every check is clean, 1 when a check has findings, owed or not (a finding in one check
+never stops the others; `make check` accepts a run whose every finding is owed: unmet.accept_owed), 2
+on bad input (one line, checked before any check runs) or when a check itself failed.
 """
 from __future__ import annotations
 
@@ -42,6 +49,7 @@ import time
 from pathlib import Path
 
 from . import template as T
+from . import unmet
 from .checks.grid import kit_inputs, report_dir
 from .errors import InputError
 
@@ -68,6 +76,22 @@ def check_liberty(path: Path) -> None:
     body = re.sub(r'"(?:\\.|[^"\\])*"', "", re.sub(r"/\*.*?\*/", "", text, flags=re.S))
     if body.count("{") != body.count("}") or body.rstrip()[-1:] != "}":
         raise InputError(f"{path}: malformed Liberty: truncated (unbalanced braces)")
+
+
+def find_tap(lib, lefs: list) -> tuple[str, str]:
+    """The library's tap cell from its LEF, for abut when --tap is not given: the macros of CLASS CORE
+    WELLTAP; of several, the smallest (SIZE area), the first by name among equal ones. (cell, how it was
+    chosen); InputError naming --tap when the LEF has none."""
+    taps = sorted((m.width * m.height if m.width and m.height else float("inf"), n)
+                  for n, m in lib.macros.items() if m.cls.split() == ["CORE", "WELLTAP"])
+    if not taps:
+        raise InputError(f"no --tap given and no CLASS CORE WELLTAP macro in {', '.join(map(str, lefs))}: "
+                         "name the library's tap cell with --tap")
+    tap = taps[0][1]
+    how = (f"the LEF's only CLASS CORE WELLTAP macro" if len(taps) == 1 else
+           f"of the LEF's {len(taps)} CLASS CORE WELLTAP macros ({', '.join(n for _a, n in taps)}) the smallest, "
+           "the first by name among equal ones")
+    return tap, how + " (--tap names another)"
 
 
 def inputs(args) -> dict:
@@ -109,9 +133,13 @@ def inputs(args) -> dict:
         raise InputError(f"--netlists {netlists}: not a directory")
     if args.def_file:
         _file(args.def_file, "DEF file")
+    tap, tap_from = args.tap, None
+    checks = [c.strip() for c in (getattr(args, "checks", None) or ",".join(CHECKS)).split(",")]
+    if tap is None and not kit and "abut" in checks:      # abut closes every pair with the library's own tap
+        tap, tap_from = find_tap(lib, lefs)
     return {"kit": kit, "lef": lefs, "tech": tech, "gds": gds, "liberty": libs, "site": site, "tracks": tracks,
-            "netlists": netlists, "def": Path(args.def_file) if args.def_file else None, "tap": args.tap,
-            "cells": len(lib.macros)}
+            "netlists": netlists, "def": Path(args.def_file) if args.def_file else None, "tap": tap,
+            "tap_from": tap_from, "cells": len(lib.macros)}
 
 
 def commands(inp: dict, out: Path, jobs: int, checks=CHECKS) -> dict[str, list[str]]:
@@ -140,27 +168,62 @@ def commands(inp: dict, out: Path, jobs: int, checks=CHECKS) -> dict[str, list[s
 
 # ---- the report -----------------------------------------------------------------------------------
 def per_cell(docs: dict[str, dict | None]) -> dict[str, dict[str, str]]:
-    """cell -> check -> its findings on that cell ('-': not covered; 'owed': findings UNMET.md lists)."""
+    """cell -> check -> its findings on that cell ('-': not covered; 'N (k owed)': k of the N are figures
+    UNMET.md lists with the value measured now)."""
     cells: dict[str, dict[str, str]] = {}
     for check, doc in docs.items():
         for cell, r in ((doc or {}).get("cells") or {}).items():
             n = r.get(f"{check}__findings") if isinstance(r, dict) else None
             if n is None:
                 continue
-            cells.setdefault(cell, {})[check] = "owed" if not n and r.get("owed") else str(n)
+            owed = r.get(f"{check}__owed") or 0
+            cells.setdefault(cell, {})[check] = f"{n} ({owed} owed)" if owed else str(n)
     return dict(sorted(cells.items()))
 
 
+def check_counts(check: str, st: dict, doc: dict | None) -> tuple[int | None, int | None, str | None]:
+    """What one check found, as its own report states it (overrowlint/unmet.py counts: every item over its
+    limit, owed or not): (findings, owed, None); (None, None, why) when the check failed -- an exit other
+    than 0/1, no readable report, a count missing or garbled, or an exit that disagrees with the count
+    (never a 0 in its place); (None, None, None) while it runs."""
+    ex = st.get("exit")
+    if ex is None:
+        return None, None, None
+    if ex not in (0, 1):
+        return None, None, st.get("error") or f"exit {ex}"
+    if not isinstance(doc, dict):
+        return None, None, f"no readable report {check}/{check}.json"
+    try:
+        n, owed = unmet.read_counts(doc.get("metrics"), check)
+    except InputError as exc:
+        return None, None, f"{check}/{check}.json: {str(exc).removeprefix(check + ': ')}"
+    if (ex == 1) != (n > 0):
+        return None, None, f"exit {ex} disagrees with its report's {n} findings"
+    return n, owed, None
+
+
 def summary(docs: dict, status: dict, inp: dict, started: float, complete: bool) -> dict:
-    m = {}
+    """The kit's verdict: kit__<check>__findings as each check's report counts them (owed ones included;
+    kit__<check>__owed those UNMET.md lists), kit__findings their sum (None when a check failed),
+    kit__owed / kit__not_owed, kit__exit (0 clean, 1 findings, 2 a check failed; None until complete)."""
+    m, status = {}, {c: dict(st) for c, st in status.items()}
     for c, st in status.items():
-        doc = docs.get(c) or {}
+        n, owed, err = check_counts(c, st, docs.get(c))
+        if err:
+            st.update(failed=True, error=err)
         m[f"kit__{c}__exit"] = st.get("exit")
-        m[f"kit__{c}__findings"] = (doc.get("metrics") or {}).get(f"{c}__findings")
+        m[f"kit__{c}__findings"] = n
+        m[f"kit__{c}__owed"] = owed
         m[f"kit__{c}__seconds"] = st.get("seconds")
     done = [c for c, st in status.items() if st.get("exit") is not None]
-    m["kit__findings"] = sum(m[f"kit__{c}__findings"] or 0 for c in done)
-    m["kit__checks_failed"] = sum(1 for c in done if status[c]["exit"] not in (0, 1))
+    failed = [c for c in done if status[c].get("failed")]
+    m["kit__checks_failed"] = len(failed)
+    if failed:
+        m.update({"kit__findings": None, "kit__owed": None, "kit__not_owed": None})
+    else:
+        m.update(unmet.counts("kit", sum(m[f"kit__{c}__findings"] for c in done),
+                              sum(m[f"kit__{c}__owed"] for c in done)))
+    m["kit__exit"] = None if not complete else 2 if failed else 1 if m["kit__findings"] else 0
     return {"check": "kit", "complete": complete, "seconds": round(time.monotonic() - started, 1),
             "jobs": inp.get("jobs"),
             "inputs": {k: ([str(x) for x in v] if isinstance(v, list) else (str(v) if v is not None else None))
@@ -173,22 +236,29 @@ def markdown(rep: dict) -> str:
     head = ("complete" if rep["complete"] else
             "STOPPED PART-WAY: checks not finished: "
             + ", ".join(c for c, s in st.items() if s.get("exit") is None))
+    failed = [c for c, s in st.items() if s.get("failed")]
+    found = (f"findings not counted: {', '.join(failed)} failed" if failed else
+             f"{m['kit__findings']} findings" + (f" ({m['kit__owed']} owed: figures UNMET.md lists with the value "
+                                                 f"measured now; {m['kit__not_owed']} not owed)"
+                                                 if m.get("kit__owed") else ""))
     lines = [f"# overrowlint kit: {head}", "",
-             f"{len(rep['cells'])} cells; {m['kit__findings']} findings; {rep['seconds']} s with -j "
+             f"{len(rep['cells'])} cells; {found}; {rep['seconds']} s with -j "
              f"{rep.get('jobs')} ({os.cpu_count()} cores on this machine).", "", "Inputs:", ""]
     lines += [f"- {k}: {', '.join(v) if isinstance(v, list) else v}" for k, v in inp.items()
               if v not in (None, []) and k != "jobs"]
     lines += ["", "| check | exit | findings | seconds | report |", "|---|---|---|---|---|"]
     for c, s in st.items():
-        ex = s.get("exit")
-        what = {0: "clean", 1: "findings", None: "not finished"}.get(ex, "failed on its input")
-        lines.append(f"| {c} | {ex if ex is not None else '-'} ({what}) | {m.get(f'kit__{c}__findings')} | "
+        ex, n, owed = s.get("exit"), m.get(f"kit__{c}__findings"), m.get(f"kit__{c}__owed")
+        what = ("not finished" if ex is None else "failed" if s.get("failed") or n is None else
+                "clean" if n == 0 else "findings")
+        lines.append(f"| {c} | {ex if ex is not None else '-'} ({what}) | "
+                     f"{'-' if n is None else n}{f' ({owed} owed: UNMET.md)' if owed else ''} | "
                      f"{s.get('seconds', '-')} | {c}/{c}.txt |")
         if s.get("error"):
             lines.append(f"|  | {s['error']} | | | |")
     checks = list(st)
-    lines += ["", "Per cell: the findings of each check on the cell (`-`: the check does not cover it; `owed`: "
-              "its findings are figures UNMET.md lists).", "",
+    lines += ["", "Per cell: the findings of each check on the cell (`-`: the check does not cover it; "
+              "`N (k owed)`: k of its N findings are figures UNMET.md lists with the value measured now).", "",
               "| cell | " + " | ".join(checks) + " |", "|---" * (len(checks) + 1) + "|"]
     for cell, r in rep["cells"].items():
         lines.append(f"| {cell} | " + " | ".join(r.get(c, "-") for c in checks) + " |")
@@ -312,13 +382,12 @@ def run(args) -> int:
     cmds = commands(inp, out, args.jobs, checks)
     print(f"kit: {inp['cells']} cells, {len(checks)} checks on {args.jobs} cores -> {out}", file=sys.stderr, flush=True)
     rep = run_checks(cmds, out, inp, args.jobs)
-    st = rep["status"]
+    st, m = rep["status"], rep["metrics"]
     for c in checks:
-        print(f"{c:8s} exit {st[c]['exit']}  findings {rep['metrics'][f'kit__{c}__findings']}  {out / c}")
-    print(f"kit: {'complete' if rep['complete'] else 'STOPPED part-way'}, {rep['metrics']['kit__findings']} findings, "
-          f"{rep['seconds']} s; report {out / 'kit.md'}")
-    if not rep["complete"]:
-        return 130
-    if any(s["exit"] not in (0, 1) for s in st.values()):
-        return 2
-    return 1 if any(s["exit"] == 1 for s in st.values()) else 0
+        owed = m[f"kit__{c}__owed"]
+        print(f"{c:8s} exit {st[c]['exit']}  findings {m[f'kit__{c}__findings']}"
+              + (f" ({owed} owed)" if owed else "") + ("  FAILED" if st[c].get("failed") else "") + f"  {out / c}")
+    print(f"kit: {'complete' if rep['complete'] else 'STOPPED part-way'}, {m['kit__findings']} findings"
+          + (f" ({m['kit__owed']} owed: UNMET.md)" if m.get("kit__owed") else "")
+          + f", {rep['seconds']} s; report {out / 'kit.md'}")
+    return 130 if not rep["complete"] else m["kit__exit"]

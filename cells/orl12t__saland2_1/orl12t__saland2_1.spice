@@ -1,6 +1,6 @@
 * orl12t__saland2_1 -- secure adiabatic logic (SAL) AND/NAND, hand-written schematic (LVS truth).
 * OUT = A AND B, OUTB = NOT (A AND B). Section III / Fig. 5(a) of "A Novel Power Analysis Attack
-* Resilient Adiabatic Logic without Charge Sharing" (../shared/refs/000_*): a dual evaluation network
+* Resilient Adiabatic Logic without Charge Sharing": a dual evaluation network
 * (one tree from the power-clock PC to the outputs, one from the outputs to ground) with the
 * cross-coupled PMOS pair on PC and the cross-coupled NMOS pair to ground, as in salbuf.
 *

@@ -1,6 +1,7 @@
 # Magic extraction of one cell, one netlist per Magic process.
-# Inputs (environment): ORL_GDS, ORL_TOP, ORL_SCHEM (schematic, gives the port order; may be
-# empty), ORL_MODE (lvs: devices and connectivity; pex: with parasitic capacitance), ORL_OUT.
+# Inputs (environment): ORL_GDS, ORL_TOP, ORL_SCHEM (a SPICE file whose .subckt line gives the port
+# order -- `overrowlint lvs` passes the cell's interface from overrowlint/cells.py, not the schematic
+# under test, whose order readspice would copy; may be empty: Magic's own label order), ORL_MODE (lvs: devices and connectivity; pex: with parasitic capacitance), ORL_OUT.
 # Run in a scratch folder: the .ext files land in the current directory.
 # Pitfall: a second `extract all` with capacitance in the same session as an LVS extraction wrote
 # couplings about 100x too large (tens of fF in a 15 um^2 cell); a fresh process gives sane values.

@@ -82,7 +82,7 @@ VARIANTS = {
                  "subckt": "orl12t__salxor2_1", "func": "xor",
                  "desc": "library tree, 14 NMOS + 2 PMOS"},
 }
-# paper, Table I, pre-layout "Proposed" (TSMC 180 nm): beside ours, never a pass mark
+# paper, Table I, pre-layout "Proposed" (the paper's own process, not on this machine): beside ours, never a pass mark
 PAPER = {"and": {1e6: (5.837, 0.562, 0.167), 10e6: (6.438, 0.186, 0.047), 100e6: (10.674, 0.187, 0.076)},
          "xor": {1e6: (5.840, 0.545, 0.183), 10e6: (6.440, 0.047, 0.019), 100e6: (10.676, 0.187, 0.068)}}
 
@@ -490,7 +490,7 @@ def write_report(results: list[dict], md: Path, js: Path, meta: dict) -> None:
     for r in results:
         fg = r["figures"]
         lines.append(fmt_row(r["variant"], r["freq_hz"], fg["idle__total"], fg["idle__pc"]))
-    lines += ["", "Paper, Table I, pre-layout, proposed logic (TSMC 180 nm; for comparison, not a pass mark): "
+    lines += ["", "Paper, Table I, pre-layout, proposed logic (the paper's own process; for comparison, not a pass mark): "
               + "; ".join(f"{k.upper()} {f / 1e6:g} MHz Eav {v[0]} fJ, %NED {v[1]}, %NSD {v[2]}"
                           for k, d in PAPER.items() for f, v in d.items()) + ".", ""]
     bad = [(r["variant"], r["freq_hz"], r["func_fail_cycles"]) for r in results if r["func_fail_cycles"]]

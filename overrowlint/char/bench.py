@@ -2,8 +2,8 @@
 
 Every measurement is a separate instance of a device under test (DUT) in a netlist, with its own
 sources, so that all input transitions and all table points of one bench group are simulated in ONE
-transient of ONE ngspice process. Groups (one deck, one process each; at most two processes run side by
-side, one thread each) are listed by `groups()`: per corner the Liberty benches (every cell), and per
+transient of ONE ngspice process. Groups (one deck, one process each; at most one process per usable core runs side
+by side, one thread each: spice.JOBS) are listed by `groups()`: per corner the Liberty benches (every cell), and per
 cell the 16-transition sequence benches at 1, 10 and 100 MHz and the chain benches.
 (A second deck `source`d into a running ngspice session costs about 24 s here -- the kit library is
 parsed again, slowly -- while a new process loads it in about 6 s: hence one process per deck.)

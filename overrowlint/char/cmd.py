@@ -8,6 +8,7 @@ the kit or a tool is missing).
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from .. import cells as CL
@@ -15,14 +16,18 @@ from .. import template as T
 from .. import unmet
 from ..errors import InputError
 from . import bench as B
-from . import cmos, libfile, measure, report, sta, verilog
+from . import cmos, libfile, measure, report, spice, sta, verilog
 from . import run as charrun
 
-# Figures to reach (issue 5): post-layout, tt, 10 MHz, every SAL cell, total and PC-only energy.
+# Figures to reach (issue 5; docs/template.md "Dual-rail balance of the SAL layouts"): post-layout, tt,
+# 10 MHz, every SAL cell, in every bench and window the report gives (issue 23): the ideal-source bench in
+# both windows (idle-start, evaluate-start), total and PC-only energy, and the chain bench in its one
+# window, total and PC-only (measure.bench_variants). Each is its own figure: the worst window decides.
 TARGET_FREQ = 10e6
 TARGET_NED_PCT = 0.5
 TARGET_NSD_PCT = 0.1          # printed form (3)
-TARGET_VARIANTS = ("total", "pc")
+TARGET_FIGS = (("ned_pct", TARGET_NED_PCT), ("nsd_pct", TARGET_NSD_PCT))
+TARGET_BENCHES = (("seq", "energy"), ("chain", "chain"))   # (bench, key of run.cell_results)
 
 
 def add_arguments(p) -> None:
@@ -44,7 +49,8 @@ def add_arguments(p) -> None:
                    help="function/swing benches only (coarse step): no energy, Liberty, Verilog or STA")
     p.add_argument("--model", type=Path, default=None,
                    help="Verilog model for --function-only (default: LIBDIR/orl12t.v)")
-    p.add_argument("--jobs", type=int, default=2, help="ngspice processes side by side (default 2)")
+    p.add_argument("--jobs", type=int, default=spice.JOBS,
+                   help="ngspice processes side by side (default: one per usable core)")
 
 
 def parse_duts(items: list[str]) -> dict[str, Path]:
@@ -250,22 +256,48 @@ def characterise(args) -> dict:
     return out
 
 
-def energy_checks(res: dict, cells: list[str]) -> list[dict]:
-    """The figures to reach: %NED and %NSD (printed form) at TARGET_FREQ, total and PC-only energy of
-    the ideal-source bench (idle-start window), each judged by unmet.judge."""
-    out = []
+def _figure(d, *keys) -> float | None:
+    """d[k0][k1]... as a finite float; None when a level is missing or not a mapping, or the figure is
+    not a finite number."""
+    for k in keys:
+        if not isinstance(d, dict):
+            return None
+        d = d.get(k)
+    try:
+        v = float(d)
+    except (TypeError, ValueError):
+        return None
+    return v if math.isfinite(v) else None
+
+
+def target_figures(res: dict, cells: list[str], benches=TARGET_BENCHES) -> list[tuple[str, str, float | None, float]]:
+    """The figures to reach of every cell: (figure name, criterion, value, target) for %NED and %NSD at
+    TARGET_FREQ of each bench of `benches` (default: both) and each of its variants
+    (measure.bench_variants); value None when the results lack it (or it is not a finite number)."""
     tag = B.ftag(TARGET_FREQ)
+    out = []
     for cell in cells:
-        e = res["cells"][cell].get("energy", {}).get(tag)
-        if e is None:
+        for bench, key in benches:
+            for var in measure.bench_variants(bench):
+                text = report.VARIANT_TEXT[var] if bench == "seq" else report.CHAIN_TEXT[var]
+                for fig, target in TARGET_FIGS:
+                    out.append((report.metric(res["corner"], cell, tag, var, fig, bench),
+                                f"{text}: %{fig[:3].upper()} <= {target}",
+                                _figure(res["cells"], cell, key, tag, var, fig), target))
+    return out
+
+
+def energy_checks(res: dict, cells: list[str], unmet_path: Path = unmet.UNMET,
+                  benches=TARGET_BENCHES) -> list[dict]:
+    """The figures to reach (target_figures), each judged by unmet.judge against UNMET.md; a figure
+    missing from the results fails."""
+    out = []
+    for name, crit, val, target in target_figures(res, cells, benches):
+        if val is None:
+            out.append(_check(name, False, crit, [f"{name}: not in the results (not measured)"]))
             continue
-        for var in TARGET_VARIANTS:
-            for fig, target in (("ned_pct", TARGET_NED_PCT), ("nsd_pct", TARGET_NSD_PCT)):
-                name = report.metric(res["corner"], cell, tag, var, fig)
-                val = e[var][fig]
-                status, msg = unmet.judge(name, val <= target, round(val, 6))
-                out.append(_check(name, status != "FAIL",
-                                  f"{report.VARIANT_TEXT[var]}: %{fig[:3].upper()} <= {target}", [msg], status))
+        status, msg = unmet.judge(name, val <= target, round(val, 6), unmet_path)
+        out.append(_check(name, status != "FAIL", crit, [msg], status))
     return out
 
 

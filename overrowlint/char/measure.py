@@ -40,6 +40,12 @@ VARIANTS = {"total": ("idle", True), "eval": ("evaluate", True), "pc": ("idle", 
             "pc_eval": ("evaluate", False)}
 
 
+def bench_variants(kind: str) -> dict[str, tuple[str, bool]]:
+    """The energy variants measured on a bench of this kind (seq | chain): every one of VARIANTS on the
+    sequence bench, the idle-start ones on a chain bench (module docstring)."""
+    return {k: v for k, v in VARIANTS.items() if kind != "chain" or v[0] == "idle"}
+
+
 def _trapz(y, x):
     return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
 
@@ -133,7 +139,7 @@ class Part:
         ppc, psup = self.power(it)
         ptot = ppc + psup
         rows = []
-        variants = {k: v for k, v in VARIANTS.items() if it.kind != "chain" or v[0] == "idle"}
+        variants = bench_variants(it.kind)
         for k in range(1, len(it.seq) - 1):   # cycle 0 warms up, the last one is the tail
             te, q = it.te(k), it.q
             row = {"k": k, "transition": f"{B.label(it.seq[k - 1])}->{B.label(it.seq[k])}"}

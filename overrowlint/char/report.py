@@ -42,6 +42,10 @@ VARIANT_TEXT = {"total": "ideal-source bench, total energy (PC + VPWR/VPB), idle
                 "eval": "ideal-source bench, total energy (PC + VPWR/VPB), evaluate-start window",
                 "pc": "ideal-source bench, power-clock energy only, idle-start window",
                 "pc_eval": "ideal-source bench, power-clock energy only, evaluate-start window"}
+CHAIN_TEXT = {"total": f"chain bench (inputs driven by {B.short(B.DRIVER)} stages), total energy of both stages "
+                       "(PC + VPWR/VPB), the DUT's idle-start window",
+              "pc": f"chain bench (inputs driven by {B.short(B.DRIVER)} stages), power-clock energy of both stages "
+                    "only, the DUT's idle-start window"}
 PREFIX = {"total": "", "eval": "eval_", "pc": "pc_", "pc_eval": "pc_eval_"}
 FIGS = ("eav_fj", "ned_pct", "nsd_pct", "nsd_pop_pct")
 

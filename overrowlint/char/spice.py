@@ -56,7 +56,9 @@ def finish(proc: subprocess.Popen, deck: Path, raw: Path) -> None:
         raise InputError(f"ngspice failed on {deck}: {first.strip()} (log {log})")
 
 
-JOBS = 2   # ngspice processes side by side (one thread each): the CI machine has 2 cores
+# ngspice processes side by side (one thread each): one per core this process may use (2 on the
+# 2-core CI machine; more where there are more, so the run is not held to 2 on a larger machine)
+JOBS = len(os.sched_getaffinity(0)) or 2
 
 
 def run(decks: list[Path], raws: list[Path], jobs: int = JOBS) -> None:

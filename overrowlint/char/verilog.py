@@ -25,6 +25,9 @@ from ..errors import InputError, NoKitError
 from . import bench as B
 from . import libfile
 
+# Decimals of every specparam (ns): the precision overrowlint/char/modelcheck.py compares them to.
+SPEC_DIGITS = 5
+
 
 def _nominal(libpath, pin, group, timing_type="rising_edge", cell=None):
     i1, i2, vals = libfile.table(libpath, pin, group, timing_type, cell)
@@ -59,12 +62,12 @@ def module(libpath: Path, cell: str) -> str:
           "    else begin out_q = 1'bx; outb_q = 1'bx; end",
           "  always @(negedge PC) begin out_q = 1'b0; outb_q = 1'b0; end",
           "  buf (OUT, out_q);", "  buf (OUTB, outb_q);", "  specify",
-          f"    specparam t_out_rise = {d['OUT'][0]:.5f}, t_out_fall = {d['OUT'][1]:.5f};",
-          f"    specparam t_outb_rise = {d['OUTB'][0]:.5f}, t_outb_fall = {d['OUTB'][1]:.5f};"]
+          f"    specparam t_out_rise = {d['OUT'][0]:.{SPEC_DIGITS}f}, t_out_fall = {d['OUT'][1]:.{SPEC_DIGITS}f};",
+          f"    specparam t_outb_rise = {d['OUTB'][0]:.{SPEC_DIGITS}f}, t_outb_fall = {d['OUTB'][1]:.{SPEC_DIGITS}f};"]
     for p in ins:
         su = max(_nominal(libpath, p, g, "setup_rising", cell) for g in ("rise_constraint", "fall_constraint"))
         ho = max(_nominal(libpath, p, g, "hold_rising", cell) for g in ("rise_constraint", "fall_constraint"))
-        L.append(f"    specparam t_setup_{p} = {su:.5f}, t_hold_{p} = {ho:.5f};")
+        L.append(f"    specparam t_setup_{p} = {su:.{SPEC_DIGITS}f}, t_hold_{p} = {ho:.{SPEC_DIGITS}f};")
     L += [f"    (posedge PC => (OUT +: {f})) = (t_out_rise, t_out_fall);",
           f"    (posedge PC => (OUTB -: {f})) = (t_outb_rise, t_outb_fall);",
           "    (negedge PC => (OUT +: 1'b0)) = (0, 0);",
@@ -92,7 +95,7 @@ def cmos_module(libpath: Path, cell: str) -> str:
         f"  inout {', '.join(CL.SUPPLY_PORTS)};", "`endif", f"  // {c.what}",
         f"  assign Y = {c.expression};", "  specify",
         f"    // Liberty cell_rise / cell_fall at {i1[i]:g} ns, {i2[j]:g} pF ({libpath.name})",
-        f"    specparam t_rise = {rise:.5f}, t_fall = {fall:.5f};",
+        f"    specparam t_rise = {rise:.{SPEC_DIGITS}f}, t_fall = {fall:.{SPEC_DIGITS}f};",
         f"    (A {sense}=> Y) = (t_rise, t_fall);", "  endspecify", "endmodule", "`endcelldefine", ""])
 
 

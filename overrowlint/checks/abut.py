@@ -6,17 +6,18 @@ shared rails (MX over R0), meets as one edge of L and one edge of R (abut_profil
 shows its other edge). Edges are classed by their edge profile (abut_profile: the shapes within the
 kit's rule distance of what any cell of the library can put across the edge, per layer, in nm); one
 representative pair per unordered pair of classes (a pair and its mirror image are the same
-geometry) stands for all the ordered, oriented pairs of those classes. All representative pairs
-stand in one GDS (abut_layout: blocks of three rows R0 / MX / R0 holding groups tap | L R | tap
-apart from each other, and each representative cell alone); each engine runs once on it (or once
-per chunk of it with --jobs > 2).
+geometry) stands for all the ordered, oriented pairs of those classes. Edge classes stand for the
+pairs only: a cell's own errors need the cell itself, so every cell of the library is placed too,
+between two tap cells. All of it stands in one GDS (abut_layout: blocks of three rows R0 / MX / R0
+holding groups tap | L R | tap and tap | C | tap apart from each other, and every cell alone); each
+engine runs once on it (or once per chunk of it with --jobs > 2).
 
-A marker maps back to an abutment edge: the pair's own edge (L | R) when it lies within the
-attribution distance (the deepest profile: largest rule distance plus the largest overhang of the
-library), else the nearest tap edge within it; it is then a finding of that edge's class pair --
-unless the same rule marks the same spot of that cell standing alone (then it is the cell's own).
-A marker near no edge, or at the open end of a group, is the cell's own as well (reported as
-such, per cell).
+A marker maps back by its location to the placement under it and to an abutment edge: the pair's
+own edge (L | R) when it lies within the attribution distance (the deepest profile: largest rule
+distance plus the largest overhang of the library), else the nearest tap edge within it; it is then
+a finding of that edge's class pair -- unless the same rule marks the same spot of that cell
+standing alone (then it is the cell's own). A marker near no edge, or at the open end of a group,
+is the cell's own as well (reported as such, per cell, in that cell's own column).
 
 Report (-o DIR): DIR/abut.txt (per cell: its edge classes, the failing pairs it is in per engine,
 its own markers; then every failing class pair with rule, layer, location and the pairs it stands
@@ -38,6 +39,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import template as T
+from .. import unmet
 from ..errors import InputError, NoKitError
 from ..signoff import drc_plot, klayout_drc, magic_drc
 from ..signoff.arrays import Arrangement
@@ -336,15 +338,18 @@ def check(gds: str | Path, tap: str, cells: list[str] | None, workdir: Path,
             ra, rb = classes[a].rep, classes[b].rep
             groups.append({"id": [a, b], "left": (ra[0], AP.facing_orient(ra[1], True)),
                            "right": (rb[0], AP.facing_orient(rb[1], False))})
-    lone = sorted({c.rep[0] for c in classes} | {lib.tap})
+    # every cell between two taps (its own DRC: the classes stand for pairs, not for a cell's inside)
+    # and every cell alone (the reference that tells a cell's own marker near an edge from a pair's)
+    single = [c for c in lib.cells if c != lib.tap]
+    lone = sorted(lib.cells)
     gap = int(2 * attr + round(2.0 / layout.dbu))
     n_chunks = max(1, jobs // len(engines)) if engines else 1
     plan = AL.plan(layout, lib.outlines, lib.height, lib.tap, groups, lone, gap,
-                   int(round(ROW_LIMIT_UM / layout.dbu)), n_chunks)
+                   int(round(ROW_LIMIT_UM / layout.dbu)), n_chunks, single)
     workdir.mkdir(parents=True, exist_ok=True)
     top_gds = AL.write(layout, plan, workdir / "abut.gds")
-    log(f"abut: {top_gds}: {len(groups)} pairs, {len(lone)} cells alone, {len(plan.blocks)} blocks, "
-        f"{len(plan.chunks)} chunk(s)")
+    log(f"abut: {top_gds}: {len(groups)} pairs, {len(single)} cells between taps, {len(lone)} cells alone, "
+        f"{len(plan.blocks)} blocks, {len(plan.chunks)} chunk(s)")
     t0 = time.time()
     raw, secs = _run_engines(top_gds, plan.chunks, workdir, engines, jobs, log)
     t_drc = time.time() - t0
@@ -431,7 +436,7 @@ def report(gds, lib, rules, prof, classes, plan, pairs, own, engines, attr, raw)
         "abut__own__findings": own_total,
         "abut__markers": {e: len(raw.get(e, [])) for e in engines},
     }
-    metrics["abut__findings"] = metrics["abut__pairs_failing"] + own_total
+    metrics.update(unmet.counts("abut", metrics["abut__pairs_failing"] + own_total))  # none owed here
     header = {
         "gds": str(gds), "tap": lib.tap, "row_height_um": _um(lib.height, dbu),
         "outline": "prBoundary 235/4, else areaid.sc 81/4 (the kit's cells)",
@@ -452,8 +457,9 @@ def report(gds, lib, rules, prof, classes, plan, pairs, own, engines, attr, raw)
                     "across the edge; every shape beyond the edge; the cell's width when those distances reach "
                     "its far edge"),
         "representative": "per class the narrowest cell at least 2 x attribution_um wide, else the widest",
-        "arrangement": ("blocks of rows R0 / MX / R0 of groups tap | L R | tap, gap_um apart; "
-                        "each representative cell also alone (rows R0 / MX / R0 of itself)"),
+        "arrangement": ("blocks of rows R0 / MX / R0 of groups tap | L R | tap (a representative pair per "
+                        "class pair) and tap | C | tap (every cell but the tap: its own DRC), gap_um apart; "
+                        "every cell also alone (rows R0 / MX / R0 of itself: the reference for own markers)"),
     }
     return {"check": "abut", "inputs": header, "metrics": metrics,
             "classes": [{"name": c.name, "edges": [f"{a}/{s}" for a, s in c.edges], "rep": f"{c.rep[0]}/{c.rep[1]}",

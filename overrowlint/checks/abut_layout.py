@@ -1,4 +1,5 @@
-"""The one GDS of `overrowlint abut`: every representative pair, and every representative cell alone.
+"""The one GDS of `overrowlint abut`: every representative pair, every cell of the library between two
+tap cells, and every cell alone.
 
 Pairs stand in blocks of three rows, R0 / MX / R0 (the middle row flipped about the shared VPWR rail,
 the top row sharing the VGND rail with it), each row
@@ -8,8 +9,13 @@ the top row sharing the VGND rail with it), each row
 with the same pairs at the same x in all three rows (so a pair meets its own mirror image across both
 rails, and every cell has a tap beside it: the well-tap and latch-up rules stay quiet). Groups and
 blocks are separated by `gap` (more than twice the largest rule distance plus overhang), so nothing
-acts from one group on another. Each representative cell also stands alone (three rows R0 / MX / R0 of itself, no
-neighbour, `gap` from anything): a marker there is the cell's own.
+acts from one group on another. Every cell of the library also stands between two tap cells
+
+    tap | C | tap    <gap>    tap | D | tap    <gap>    ...
+
+in blocks of the same three rows (so every cell is checked, not only the representatives: a cell's own
+errors need the cell itself), and alone (three rows R0 / MX / R0 of itself, no neighbour, `gap` from
+anything): a marker there is the reference for the cell's own (alone, no tap biases its wells).
 
 Blocks are grouped into chunks (cells abut_chunk<k> of the top cell abut, all at the origin); each
 DRC engine runs once per chunk. Every placement and every abutment edge is recorded, so a marker
@@ -37,7 +43,7 @@ class Placement:
     row: int
     trans: kdb.Trans          # DBU, into the top cell
     box: kdb.Box              # transformed outline (DBU)
-    role: str                 # tap / left / right / lone
+    role: str                 # tap / left / right (a pair) / cell (between two taps) / lone
     group: int | None = None  # index into Plan.groups
 
 
@@ -53,7 +59,7 @@ class Edge:
 
 @dataclass
 class Block:
-    kind: str                 # pairs / lone
+    kind: str                 # pairs / cells / lone
     y0: int
     y1: int
     x1: int
@@ -97,8 +103,10 @@ def _trans(src: kdb.Layout, outlines: dict, name: str, orient: str, x: int, y: i
 
 
 def plan(src: kdb.Layout, outlines: dict[str, kdb.Box], height: int, tap: str,
-         groups: list[dict], lone: list[str], gap: int, row_limit: int, n_chunks: int) -> Plan:
-    """Positions of every placement. `groups`: [{left: (cell, orient), right: (cell, orient), ...}]."""
+         groups: list[dict], lone: list[str], gap: int, row_limit: int, n_chunks: int,
+         single: list[str] = ()) -> Plan:
+    """Positions of every placement. `groups`: [{left: (cell, orient), right: (cell, orient), ...}];
+    `single`: cells each placed tap | C | tap; `lone`: cells each placed alone."""
     p = Plan(src.dbu, height, gap, groups=list(groups))
     y = 0
 
@@ -110,40 +118,47 @@ def plan(src: kdb.Layout, outlines: dict[str, kdb.Box], height: int, tap: str,
         p.blocks[block].placements.append(len(p.placements) - 1)
         return pl
 
-    # pair blocks: groups tap | L R | tap, `gap` apart
-    gi = 0
-    while gi < len(groups):
-        b = Block("pairs", y, y + 3 * height, 0)
-        p.blocks.append(b)
-        bi = len(p.blocks) - 1
-        x = 0
-        first = True
-        while gi < len(groups):
-            g = groups[gi]
-            w = sum(outlines[c].width() for c, _o in (g["left"], g["right"])) + 2 * outlines[tap].width()
-            if not first and x + w > row_limit:
-                break
-            first = False
-            row0: list[int] = []
-            for role, (c, o) in (("tap", (tap, "R0")), ("left", g["left"]), ("right", g["right"]),
-                                 ("tap", (tap, "R0"))):
-                for r in range(3):
-                    pl = put(bi, c, o, r, x, role, gi)
-                    if r == 0:
-                        row0.append(len(p.placements) - 1)
-                x = pl.box.right
-            first_pl, last_pl = p.placements[row0[0]], p.placements[row0[-1]]
-            p.edges.append(Edge(bi, first_pl.box.left, None, row0[0], b.y0, b.y1))      # open end
-            b.edges.append(len(p.edges) - 1)
-            for a, c in zip(row0, row0[1:]):
-                p.edges.append(Edge(bi, p.placements[a].box.right, a, c, b.y0, b.y1))
+    def tapped(kind: str, seqs: list) -> None:
+        """Blocks of groups tap | ... | tap, `gap` apart; seqs: [(group index or None, [(role, (cell, orient))])]."""
+        nonlocal y
+        k = 0
+        while k < len(seqs):
+            b = Block(kind, y, y + 3 * height, 0)
+            p.blocks.append(b)
+            bi = len(p.blocks) - 1
+            x = 0
+            first = True
+            while k < len(seqs):
+                gi, mid = seqs[k]
+                seq = [("tap", (tap, "R0")), *mid, ("tap", (tap, "R0"))]
+                w = sum(outlines[c].width() for _r, (c, _o) in seq)
+                if not first and x + w > row_limit:
+                    break
+                first = False
+                row0: list[int] = []
+                for role, (c, o) in seq:
+                    for r in range(3):
+                        pl = put(bi, c, o, r, x, role, gi)
+                        if r == 0:
+                            row0.append(len(p.placements) - 1)
+                    x = pl.box.right
+                first_pl, last_pl = p.placements[row0[0]], p.placements[row0[-1]]
+                p.edges.append(Edge(bi, first_pl.box.left, None, row0[0], b.y0, b.y1))      # open end
                 b.edges.append(len(p.edges) - 1)
-            p.edges.append(Edge(bi, last_pl.box.right, row0[-1], None, b.y0, b.y1))      # open end
-            b.edges.append(len(p.edges) - 1)
-            x += gap
-            gi += 1
-        b.x1 = x - gap
-        y = b.y1 + gap
+                for a, c in zip(row0, row0[1:]):
+                    p.edges.append(Edge(bi, p.placements[a].box.right, a, c, b.y0, b.y1))
+                    b.edges.append(len(p.edges) - 1)
+                p.edges.append(Edge(bi, last_pl.box.right, row0[-1], None, b.y0, b.y1))      # open end
+                b.edges.append(len(p.edges) - 1)
+                x += gap
+                k += 1
+            b.x1 = x - gap
+            y = b.y1 + gap
+
+    # pair blocks: groups tap | L R | tap
+    tapped("pairs", [(gi, [("left", g["left"]), ("right", g["right"])]) for gi, g in enumerate(groups)])
+    # cell blocks: every cell between two taps
+    tapped("cells", [(None, [("cell", (c, "R0"))]) for c in single])
     # lone blocks: each cell alone, `gap` apart
     i = 0
     while i < len(lone):

@@ -21,12 +21,15 @@ Conflicts: accesses of different pins (same cell or across a cell boundary, or a
 on one layer closer than its spacing: cut to cut, metal to metal (access_points.CONFLICT_RULE).
 Choice (access_solve): per connected component of the conflict graph (pins of one cell joined by their
 conflicts, cells joined by conflicts across their boundary; a component of one cell alone is solved once
-per cell, orientation and track phase): when the cheapest access of every pin conflicts with none, that is
-the optimum; otherwise CP-SAT, exactly one access per pin, no conflicting pair, minimum cost (on-track
-first); one worker, fixed seed, limits by count. Infeasible: z3 minimal unsat cores over "pin p has an
-access point" (one tracked Boolean per pin): each core is a finding naming its pins (set, instance, cell,
-pin), with a PNG of the row around them (pins, OBS, every candidate point of the core's pins, legal or
-not, and the chosen points of their neighbours).
+per cell, orientation and track phase): when every pin has an access and the cheapest access of each
+conflicts with none, that is the optimum (a proof of feasibility: the solvers are not asked); otherwise
+CP-SAT, exactly one access per pin, no conflicting pair, minimum cost (on-track first); one worker, fixed
+seed, limits by count. A pin with no legal access is no exception: its component goes to CP-SAT, which
+reports it INFEASIBLE. Infeasible: z3 minimal unsat cores over "pin p has an access point" (one tracked
+Boolean per pin, named "<inst> <cell> pin <pin>"): each core is a finding naming its pins (set, instance,
+cell, pin) and the solvers that decided it (CP-SAT's status, z3's core), with a PNG of the row around
+them (pins, OBS, every candidate point of the core's pins, legal or not, and the chosen points of their
+neighbours). CP-SAT UNKNOWN, z3 unknown, or the two disagreeing: an undecided finding, never a pass.
 Timing: access__seconds is the wall time from the first access point to the last choice over all sets
 (the generated rows' planning included; reading the LEF and writing the report not); each set's stats
 give its own seconds (points and conflicts, solve).
@@ -35,9 +38,10 @@ Output (-o DIR): DIR/access.txt (header naming the inputs, rule and grid; one ro
 sub-check columns; the findings), DIR/access.json (header; metrics access__findings,
 access__<sub>__findings, access__pins, access__inaccessible_pins, access__seconds; per set its rows and
 DEF path; per pin {set, inst, cell, pin, layer, layers, candidates, legal, chosen [x, y, layer] or null,
-access, cost, accessible}; per cell rows; the cores), DIR/access_rows.def (the generated rows),
-DIR/png/core<k>_<set>.png per core. Sub-checks: no_access (a pin with no legal access point in its row),
-conflict (pins that cannot all have one: a core of two or more pins), undecided (a limit reached).
+access, cost, accessible}; per cell rows; the findings, each core with decided_by {cpsat, z3, z3_core}),
+DIR/access_rows.def (the generated rows), DIR/png/core<k>_<set>.png per z3 core. Sub-checks: no_access
+(a pin with no legal access point in its row), conflict (pins that cannot all have one: a core of two or
+more pins), undecided (CP-SAT or z3 undecided at its limit, or the two disagree).
 Exit 0 clean, 1 on any finding, 2 on bad input (missing / truncated LEF or DEF, a directory given as
 a file, unknown cell or site, a DEF instance of a cell not in the LEF, an unwritable report folder).
 """
@@ -50,6 +54,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import template as T
+from .. import unmet
 from ..errors import InputError, NoKitError
 from ..lefread import Library, read_lef, to_nm
 from . import access_points as AP
@@ -460,29 +465,27 @@ def analyse(name: str, placed, lib: Library, rules: AP.Rules, preps: Preps, prog
     t1 = time.time()
     cache: dict = {}
     chosen: dict = {}                 # (inst, pin) -> (inst, var)
-    cores_out, undecided = [], []
-    n_models = n_z3 = n_lb = hits = 0
+    cores_out, undecided = [], []     # [{"refs", "cpsat", "z3_core"}], [(refs, why)]
+    n_models = n_z3 = n_lb = hits = n_inf = n_cores = 0
     for root, units in comps.items():
         solo = len(units) == 1 and root not in dirty
         if solo:
             ii, g = units[0]
             key = (id(insts[ii].prep), g)
-            if key in cache:
+            if key in cache:          # the same cell, orientation, track phase and pin group, alone
                 hits += 1
-                res, pins = cache[key]
+                res, pins, at = cache[key]
                 for q, v in res.chosen.items():
                     chosen[(ii, pins[q])] = (ii, v[1])
-                for core in res.cores:
-                    cores_out.append([(ii, pins[q]) for q in core])
                 if res.undecided:
-                    undecided.append([(ii, p) for p in pins])
+                    undecided.append(([(ii, p) for p in pins], f"{res.why} (as on {at}: the same cell, orientation and track phase)"))
                 continue
         names, pvars, cost, refs = [], [], {}, []
         conf = []
         for ii, g in units:
             p = insts[ii].prep
             for pn in p.groups[g]:
-                names.append(f"{insts[ii].name}/{pn}")
+                names.append(f"{insts[ii].name} {insts[ii].master} pin {pn}")    # z3's name of the pin
                 refs.append((ii, pn))
                 vs = [(ii, k) for k in p.pin_vars[pn] if (ii, k) not in killed]
                 for v in vs:
@@ -490,30 +493,28 @@ def analyse(name: str, placed, lib: Library, rules: AP.Rules, preps: Preps, prog
                 pvars.append(vs)
             conf += [((ii, a), (ii, b)) for a, b in p.group_intra[g]]
         conf += cross_by.get(root, [])
-        if len(names) == 1 and not conf:
-            vs = pvars[0]
-            res = AS.Result("lower-bound", {0: min(vs, key=lambda v: (cost[v], v))}) if vs else \
-                AS.Result("INFEASIBLE", {}, [[0]])
-        else:
-            res = AS.solve_component(names, pvars, cost, conf)
+        res = AS.solve_component(names, pvars, cost, conf)
         n_models += res.cpsat_models
         n_z3 += res.z3_checks
         n_lb += res.status == "lower-bound"
-        if solo:
-            cache[(id(insts[units[0][0]].prep), units[0][1])] = (res, [pn for _ii, pn in refs])
+        n_inf += res.status == "INFEASIBLE"
+        n_cores += len(res.cores)
+        if solo and not res.cores:    # a core is solved, and named by z3, on each instance of its own
+            cache[(id(insts[units[0][0]].prep), units[0][1])] = (res, [pn for _ii, pn in refs],
+                                                                insts[units[0][0]].name)
         for q, v in res.chosen.items():
             chosen[refs[q]] = v
-        for core in res.cores:
-            cores_out.append([refs[q] for q in core])
+        for core, zc in zip(res.cores, res.z3_cores):
+            cores_out.append({"refs": [refs[q] for q in core], "cpsat": res.status, "z3_core": zc})
         if res.undecided:
-            undecided.append(refs)
+            undecided.append((refs, res.why))
     t2 = time.time()
     # per pin
     in_core = {}
     for ci, core in enumerate(cores_out):
-        for ref in core:
+        for ref in core["refs"]:
             in_core[ref] = ci
-    und = {ref for c in undecided for ref in c}
+    und = {ref for c, _why in undecided for ref in c}
     pins = []
     for ii, inst in enumerate(insts):
         p = inst.prep
@@ -540,31 +541,35 @@ def analyse(name: str, placed, lib: Library, rules: AP.Rules, preps: Preps, prog
     cores = []
     for ci, core in enumerate(cores_out):
         members = []
-        for ii, pn in core:
+        for ii, pn in core["refs"]:
             r = index[(insts[ii].name, pn)]
             members.append({"inst": r["inst"], "cell": r["cell"], "pin": pn, "row": r["row"],
                             "legal": r["legal"], "candidates": r["candidates"]})
-        kind = "no_access" if len(core) == 1 and members[0]["legal"] == 0 else "conflict"
+        kind = "no_access" if len(core["refs"]) == 1 and members[0]["legal"] == 0 else "conflict"
         if kind == "no_access":
             m = members[0]
             msg = f"{m['inst']} ({m['cell']}) pin {m['pin']}: no legal access point ({m['candidates']} candidates)"
         else:
             msg = ("no joint choice: " + ", ".join(f"{m['inst']} ({m['cell']}) pin {m['pin']}" for m in members)
                    + " cannot all have an access point (each has one alone)")
-        cores.append({"id": ci, "set": name, "check": kind, "pins": members, "message": msg})
+        msg += f"; decided by CP-SAT ({core['cpsat']}) and z3 (unsat core: {', '.join(core['z3_core'])})"
+        cores.append({"id": ci, "set": name, "check": kind, "pins": members, "message": msg,
+                      "decided_by": {"cpsat": core["cpsat"], "z3": "unsat", "z3_core": core["z3_core"]}})
     und_out = []
-    for c in undecided:
+    for c, why in undecided:
         nm = [f"{insts[ii].name}/{pn}" for ii, pn in c]
         und_out.append({"set": name, "check": "undecided",
                         "pins": [{"inst": insts[ii].name, "cell": insts[ii].master, "pin": pn, "row": insts[ii].row}
                                  for ii, pn in c],
-                        "message": f"a limit by count was reached on {len(c)} pins ({', '.join(nm[:6])}"
-                                   f"{', ...' if len(nm) > 6 else ''})"})
+                        "message": f"undecided on {len(c)} pins ({', '.join(nm[:6])}{', ...' if len(nm) > 6 else ''})"
+                                   f": {why}",
+                        "decided_by": None, "why": why})
     nconf = sum(len(i.prep.intra) for i in insts) + len(cross)
     stats = {"instances": len(insts), "pins": len(pins), "candidates": sum(r["candidates"] for r in pins),
              "accesses": sum(len(i.prep.vars) for i in insts), "accesses_lost_to_neighbours": len(killed),
              "conflicts": nconf, "conflicts_across_cells": len(cross), "components": len(comps),
-             "components_solved": len(comps) - hits, "lower_bound_optimal": n_lb, "cpsat_models": n_models, "z3_checks": n_z3,
+             "components_solved": len(comps) - hits, "lower_bound_optimal": n_lb, "cpsat_models": n_models,
+             "cpsat_infeasible": n_inf, "z3_checks": n_z3, "z3_cores": n_cores,
              "seconds_points": round(t1 - t0, 3), "seconds_solve": round(t2 - t1, 3), "seconds": round(t2 - t0, 3)}
     return {"name": name, "pins": pins, "cores": cores, "undecided": und_out, "stats": stats,
             "_insts": insts, "_killed": killed, "zones": {"x": zx, "y": zy}}
@@ -615,8 +620,9 @@ def header(lib, lefs, tech, tracks_file, site, rules: AP.Rules, sets: list, plan
                 "cpsat": f"OR-Tools CP-SAT, num_workers 1, random_seed {AS.SEED}, max_number_of_conflicts "
                          f"{AS.CPSAT_MAX_CONFLICTS} per component, no time limit; objective: total cost "
                          f"(per axis 0 on-track, 1 half-track, 2 centre)",
-                "z3": f"z3 {_z3_version()}: one tracked Boolean per pin, conflicts as hard clauses, rlimit "
-                      f"{AS.Z3_RLIMIT}; cores shrunk to minimal by deletion"},
+                "z3": f"z3 {_z3_version()}, on every component CP-SAT reports INFEASIBLE: one tracked Boolean "
+                      f"per pin ('<inst> <cell> pin <pin>'), conflicts as hard clauses, rlimit {AS.Z3_RLIMIT}; "
+                      f"cores shrunk to minimal by deletion; CP-SAT UNKNOWN or z3 unknown: an undecided finding"},
             "rules": rules.describe(), "rows": plan_info}
 
 
@@ -651,8 +657,8 @@ def header_text(h: dict) -> str:
     lines.append(f"# rule: {h['rule']}")
     lines.append(f"# {h['conflict_rule']}")
     lines.append(f"# solver: {h['solver']['cpsat']}; {h['solver']['z3']}")
-    lines.append("# pictures (png/core<k>_<set>.png, one per core): the instances of the core's pins and their "
-                 "neighbours; green: the cut of a legal point, dark green outline: its landing metal (each legal "
+    lines.append("# pictures (png/core<k>_<set>.png, one per z3 unsat core): the instances of the core's pins and "
+                 "their neighbours; green: the cut of a legal point, dark green outline: its landing metal (each legal "
                  "via); red +: a candidate with no legal access; blue: the chosen points of the other pins; grey: "
                  "OBS; solid: the core's pins")
     for s in h["rows"]:
@@ -674,9 +680,7 @@ def summarise(results: list[dict], seconds: float) -> tuple[dict, dict]:
             c["legal"] += rec["legal"]
             c["inaccessible"] += 0 if rec["accessible"] else 1
         for f in res["cores"] + res["undecided"]:
-            cells = {m["cell"] for m in f["pins"]} if f["check"] != "undecided" else \
-                {next(r["cell"] for r in res["pins"] if f"{r['inst']}/{r['pin']}" == p) for p in f["pins"]}
-            for cell in cells:
+            for cell in {m["cell"] for m in f["pins"]}:
                 per_cell[cell][f"access__{f['check']}__findings"] += 1
     for c in per_cell.values():
         c["instances"] = len(c["instances"])
@@ -690,6 +694,7 @@ def summarise(results: list[dict], seconds: float) -> tuple[dict, dict]:
          "access__candidates": sum(r["candidates"] for r in allpins)}
     for s in SUBCHECKS:
         m[f"access__{s}__findings"] = sum(1 for res in results for f in res["cores"] + res["undecided"] if f["check"] == s)
+    m.update(unmet.counts("access", m["access__findings"]))     # the verdict every check states (none owed here)
     return m, dict(sorted(per_cell.items()))
 
 
@@ -708,7 +713,8 @@ def table(per_cell: dict, results: list[dict]) -> str:
                      f"points, {s['accesses']} legal accesses ({s['accesses_lost_to_neighbours']} lost to neighbours), "
                      f"{s['conflicts']} conflicts ({s['conflicts_across_cells']} across cells), {s['components']} "
                      f"components ({s['components_solved']} distinct solved: {s['lower_bound_optimal']} at their lower "
-                     f"bound, {s['cpsat_models']} CP-SAT models, {s['z3_checks']} z3 checks), {s['seconds']:.2f} s")
+                     f"bound, {s['cpsat_models']} CP-SAT models ({s['cpsat_infeasible']} INFEASIBLE), "
+                     f"{s['z3_checks']} z3 checks ({s['z3_cores']} unsat cores)), {s['seconds']:.2f} s")
         for f in res["cores"] + res["undecided"]:
             png = f" [{f['png']}]" if f.get("png") else ""
             lines.append(f"FINDING {res['name']}: {f['check']}: {f['message']}{png}")
@@ -786,7 +792,8 @@ def draw_core_png(res: dict, core: dict, rules: AP.Rules, path: Path, size: int 
             x, y = to_nm(rec["chosen"][0]), to_nm(rec["chosen"][1])
             cv.add("chosen", db.Box(x - 40, y - 40, x + 40, y + 40))
     frame = frame.enlarged(300, 300)
-    cv.add("label", db.Text(f"{core['check']}: " + ", ".join(f"{m['inst']}/{m['pin']}" for m in core["pins"]),
+    cv.add("label", db.Text(f"{core['check']} (CP-SAT {core['decided_by']['cpsat']}, z3 unsat core): "
+                            + ", ".join(f"{m['inst']}/{m['pin']}" for m in core["pins"]),
                             db.Trans(frame.left + 40, frame.top - 120)))
     frame = frame.enlarged(0, 200)
     fw, fh = frame.width(), frame.height()

@@ -611,8 +611,8 @@ def _rel(p) -> str:
 
 def md_report(docs: list[dict]) -> str:
     lines = ["# Pin access: `overrowlint access` against OpenROAD's detailed-route pin access", "",
-             "Written by `make access-compare` (`overrowlint access-compare ... --md reports/access.md`); do not "
-             "edit by hand. OpenROAD: " + (docs[0]["header"]["openroad"]["version"] or "?") + ", "
+             "Written by `make access-compare` (`overrowlint access-compare ... --md reports/access.md`); do not edit it: "
+             "rerun that command to change it. OpenROAD: " + (docs[0]["header"]["openroad"]["version"] or "?") + ", "
              + docs[0]["header"]["openroad"]["command"] + ", one thread, on the same DEF rows as ours; per pin: "
              "accessible = OpenROAD generated at least one access point for the pin's class and chose one in "
              "its row pattern (flows/access/pin_access.py). `ours not theirs` = we call the pin inaccessible "

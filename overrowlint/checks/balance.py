@@ -22,8 +22,11 @@ their capacitance is in the device model, not in the extraction.
 
 Gates (sub-checks; a finding names the cell and the pair). An imbalance over the limit that the list of
 figures owed (UNMET.md; --unmet, default the repository's for orl12t) names as
-balance__<cell>__<a>_<b>_imbalance_pct with the value measured now (0.01 point) is OWED, not a finding,
-as every figure of the project (overrowlint/unmet.py); one met but still listed is a finding:
+balance__<cell>__<a>_<b>_imbalance_pct with the value measured now (0.01 point) is a finding labelled
+owed (status OWED, "owed": true): it counts in balance__findings and the exit status like any other,
+balance__owed counts the owed ones (overrowlint/unmet.py counts; `make balance` and `make check` accept
+a run whose every finding is owed); one over the limit and not listed, listed with another value, or
+met but still listed is a finding not owed:
   outputs  the OUT/OUTB imbalance <= LIMIT_PCT = 1 % (issue 8's goal).
   pairs    each internal-node pair the schematic pairs: imbalance <= LIMIT_PCT as well ("matched"; the
            same number: no other one is stated), every node of a pair found in the extraction.
@@ -76,6 +79,7 @@ from pathlib import Path
 
 from .. import cells as C
 from .. import template as T
+from .. import unmet as U
 from ..errors import InputError, NoKitError
 
 LIMIT_PCT = 1.0        # issue 8: OUT/OUTB capacitance within 1 % (and internal-node pairs matched)
@@ -411,8 +415,7 @@ def check_cell(ly, cell: str, outputs: list[tuple[str, str]], node_pairs, schema
         sch = subs[cell]
         mapping = match_nodes(sch, nl, [n for p in node_pairs for n in p])
         names = {net: node for node, (net, _how) in mapping.items() if net and net != node}
-    res = {"cell": cell, "netlist": str(netfile), "substrate_node": sub, "pairs": [], "findings": findings,
-           "owed": []}
+    res = {"cell": cell, "netlist": str(netfile), "substrate_node": sub, "pairs": [], "findings": findings}
     for kind, pairs in (("outputs", outputs), ("pairs", node_pairs or ())):
         for x, y in pairs:
             if kind == "outputs":
@@ -434,14 +437,14 @@ def check_cell(ly, cell: str, outputs: list[tuple[str, str]], node_pairs, schema
             res["pairs"].append(row)
             row["figure"] = figure(cell, x, y)
             row["status"], why = judge(row["figure"], m["imbalance_pct"], unmet_path)
-            if row["status"] == "OWED":
-                res["owed"].append(why)
-            elif row["status"] == "FAIL":
+            if row["status"] in ("OWED", "FAIL"):      # an owed figure is a finding too, labelled owed
                 heavy = x if m["signed_pct"] > 0 else y
                 over = m["imbalance_pct"] > LIMIT_PCT
+                owed = row["status"] == "OWED"
                 add(kind, f"{x}/{y}: {m['c_a_ff']:.5f} / {m['c_b_ff']:.5f} fF, imbalance {m['imbalance_pct']:.3f} % "
                           + (f"> {LIMIT_PCT:g} % ({heavy} heavier by {abs(m['delta_ff']):.5f} fF)" if over else
-                             f"<= {LIMIT_PCT:g} %") + (f"; {why}" if why else ""), pair=f"{x}/{y}")
+                             f"<= {LIMIT_PCT:g} %") + (f"; {'owed: ' if owed else ''}{why}" if why else ""),
+                    pair=f"{x}/{y}", **({"owed": True} if owed else {}))
             if baseline is not None:
                 key = f"{x}/{y}"
                 base = baseline.get(key)
@@ -459,6 +462,7 @@ def check_cell(ly, cell: str, outputs: list[tuple[str, str]], node_pairs, schema
     for c in CHECKS:
         res[f"balance__{c}__findings"] = sum(1 for f in findings if f["check"] == c)
     res["balance__findings"] = len(findings)
+    res["balance__owed"] = sum(1 for f in findings if f.get("owed"))
     outs = [p for p in res["pairs"] if p["kind"] == "outputs"]
     ints = [p for p in res["pairs"] if p["kind"] == "pairs"]
     res["balance__outputs__imbalance_pct"] = max((p["imbalance_pct"] for p in outs), default=None)
@@ -688,8 +692,8 @@ def summary(results: dict[str, dict]) -> dict:
         return max(vals) if vals else None
     m = {"balance__cells": len(results),
          "balance__cells_failing": sum(1 for r in results.values() if r["balance__findings"]),
-         "balance__findings": sum(r["balance__findings"] for r in results.values()),
-         "balance__owed": sum(len(r.get("owed", [])) for r in results.values()),
+         **U.counts("balance", sum(r["balance__findings"] for r in results.values()),
+                    sum(r["balance__owed"] for r in results.values())),
          "balance__outputs__max_imbalance_pct": mx("balance__outputs__imbalance_pct"),
          "balance__pairs__max_imbalance_pct": mx("balance__pairs__imbalance_pct")}
     for c in CHECKS:
@@ -730,9 +734,7 @@ def table(results: dict[str, dict]) -> str:
                          f"{jb['area_um2']:.4f} um2 {jb['perimeter_um']:.3f} um")
     for n, r in results.items():
         for f in r["findings"]:
-            lines.append(f"FINDING {n}: {f['check']}: {f['message']}")
-        for w in r.get("owed", []):
-            lines.append(f"OWED {n}: {w}")
+            lines.append(f"FINDING {n}: {f['check']}{' (owed: UNMET.md)' if f.get('owed') else ''}: {f['message']}")
     return "\n".join(lines) + "\n"
 
 
@@ -791,8 +793,8 @@ def add_arguments(p):
                                       f"{MARGIN_PCT:g} point")
     p.add_argument("--unmet", default=None,
                    help="the list of figures owed (default: the repository's UNMET.md for orl12t, none for another "
-                        "library): an imbalance over the limit that it lists with the value measured now is OWED, not "
-                        "a finding")
+                        "library): an imbalance over the limit that it lists with the value measured now is a finding "
+                        "labelled owed (balance__owed)")
     p.add_argument("-o", "--outdir", default="build/reports/balance", help="report folder (balance.txt, .json, PNGs)")
 
 
@@ -882,7 +884,6 @@ def run(args) -> int:
         if not unmet_path.is_file():
             raise InputError(f"{unmet_path}: no such UNMET list")
     else:
-        from .. import unmet as U
         unmet_path = U.UNMET if library == T.LIBRARY else None
     results = check(ly, spec, out / "magic", baseline, progress, unmet_path)
     for n, r in results.items():
@@ -930,6 +931,7 @@ def run(args) -> int:
     body = table(results) if results else "no dual-rail cell: nothing to measure\n"
     (out / "balance.txt").write_text("\n".join(head) + "\n" + body + "".join(f"{k} {v}\n" for k, v in summ.items()))
     print(f"overrowlint balance: {summ['balance__cells']} dual-rail cell(s), {summ['balance__cells_failing']} failing, "
-          f"{summ['balance__findings']} findings (" + ", ".join(f"{c} {summ[f'balance__{c}__findings']}" for c in CHECKS)
+          f"{summ['balance__findings']} findings ({summ['balance__owed']} owed: UNMET.md; "
+          + ", ".join(f"{c} {summ[f'balance__{c}__findings']}" for c in CHECKS)
           + f"); max OUT/OUTB imbalance {summ['balance__outputs__max_imbalance_pct']} %; report {out / 'balance.json'}")
     return 1 if summ["balance__findings"] else 0

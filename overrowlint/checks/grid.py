@@ -49,6 +49,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import template as T
+from .. import unmet
 from ..errors import InputError, NoKitError
 from ..lefread import Library, Macro, Site, read_lef, to_nm
 
@@ -259,9 +260,11 @@ def _cut_size(lib: Library, layer) -> int | None:
     return min(sizes) if sizes else None
 
 
-def is_template_library(lib: Library) -> bool:
-    """orl12t: every macro carries the library's name prefix (template.cell_name)."""
-    return bool(lib.macros) and all(n.startswith(f"{T.LIBRARY}__") for n in lib.macros)
+def is_template_library(lib: "Library | list[str]") -> bool:
+    """orl12t: every macro (of a Library, or every cell of a list of names) carries the library's name
+    prefix (template.cell_name)."""
+    names = lib.macros if isinstance(lib, Library) else lib
+    return bool(names) and all(n.startswith(f"{T.LIBRARY}__") for n in names)
 
 
 def resolve_grid(lib: Library, tracks_file: str | Path | None = None) -> TrackGrid:
@@ -509,6 +512,7 @@ def summary(results: dict[str, dict]) -> dict:
          "grid__findings": sum(r["grid__findings"] for r in results.values())}
     for c in CHECKS:
         m[f"grid__{c}__findings"] = sum(r[f"grid__{c}__findings"] for r in results.values())
+    m.update(unmet.counts("grid", m["grid__findings"]))     # the verdict every check states (none owed here)
     return m
 
 

@@ -3,7 +3,9 @@
 Per LEF macro, all exact in integer nm (template.DBU), no tolerance:
   lefgds__size    the macro's box (SIZE, shifted by -ORIGIN) equals the GDS outline: one rectangle on
                   the library's outline layer (orl12t: prBoundary template.L_PRBOUNDARY 235/4;
-                  sky130_fd_sc_hd: template.L_HD_OUTLINE 236/0). A macro without a GDS cell of its
+                  sky130_fd_sc_hd: template.L_HD_OUTLINE 236/0; another library given by its own
+                  files: its own, the first of OUTLINE_LAYERS 235/4, 236/0, 81/4 (areaid.standardc)
+                  that any of its cells draws -- library_profile; the report names it). A macro without a GDS cell of its
                   name, or a cell without (or with a non-rectangular) outline, is a size finding.
   lefgds__pins    every LEF pin shape (PORT RECT / POLYGON, per layer) lies inside the GDS shapes of
                   that net on that layer. The net is found by its labels: every text of the pin's name
@@ -39,6 +41,9 @@ Expected DIRECTION / USE:
     declares VPWR/VPB supply1 and VGND/VNB supply0), every other port OUTPUT SIGNAL. The schematic
     must agree: an INPUT SIGNAL port reaches only transistor gates, an OUTPUT port at least one
     drain or source. cells.py's port list must equal the .subckt's.
+  another library given by its own files: with --cells-dir, the .subckt ports only (DIRECTION / USE
+    not checked: no port roles are known for it); without --cells-dir the types sub-check is NOT RUN,
+    the report says so and its counts are None (never 0).
   sky130_fd_sc_hd (--kit): ports from the .subckt of libs.ref/.../spice/sky130_fd_sc_hd.spice
     (template.HD_SPICE); DIRECTION from the module of verilog/sky130_fd_sc_hd__blackbox.v
     (template.HD_VERILOG: input / output / inout -> INPUT / OUTPUT / INOUT, USE SIGNAL, or USE CLOCK
@@ -62,6 +67,7 @@ from pathlib import Path
 
 from .. import cells as C
 from .. import template as T
+from .. import unmet
 from ..errors import InputError, NoKitError
 from ..gdsio import read_gds
 from ..lefread import Library, Macro, read_lef, to_nm
@@ -81,6 +87,7 @@ class Profile:
     """What the check needs to know about a library: its outline layer and its layer table."""
     name: str
     outline: tuple[int, int]
+    outline_source: str = ""
     layers: dict = field(default_factory=lambda: T.SKY130_LEF_LAYERS)
     routing: tuple = T.SKY130_ROUTING
     cuts: tuple = T.SKY130_CUTS
@@ -90,9 +97,37 @@ class Profile:
 
 
 PROFILES = {
-    T.LIBRARY: Profile(T.LIBRARY, T.L_PRBOUNDARY),
-    "sky130_fd_sc_hd": Profile("sky130_fd_sc_hd", T.L_HD_OUTLINE),
+    T.LIBRARY: Profile(T.LIBRARY, T.L_PRBOUNDARY, "orl12t's prBoundary (template.L_PRBOUNDARY)"),
+    "sky130_fd_sc_hd": Profile("sky130_fd_sc_hd", T.L_HD_OUTLINE, "the kit's prBoundary.boundary (template.L_HD_OUTLINE)"),
 }
+# The outline layers a SKY130 library may draw its cells' frame on, in the order they are taken for a
+# library given by its own files (library_profile)
+OUTLINE_LAYERS = ((T.L_PRBOUNDARY, "prBoundary"), (T.L_HD_OUTLINE, "prBoundary.boundary"),
+                  (T.L_AREAID_SC, "areaid.standardc"))
+
+
+def library_profile(library: Library, ly) -> Profile:
+    """The profile of a library given by its own files (no --kit): orl12t's (grid's is_template_library:
+    every macro named orl12t__*); any other library's outline layer is its own: the first of
+    OUTLINE_LAYERS that the GDS cell of any of its macros draws (a library-wide choice, so a cell
+    without it is still a finding), never orl12t's 235/4 for a library that does not draw it."""
+    from .grid import is_template_library
+    if is_template_library(library):
+        return PROFILES[T.LIBRARY]
+    prefixes = {n.split("__")[0] for n in library.macros if "__" in n}
+    name = prefixes.pop() if len(prefixes) == 1 and all("__" in n for n in library.macros) else \
+        "the library of " + ", ".join(Path(f).name for f in library.files)
+    cells = [c for c in (ly.cell(n) for n in sorted(library.macros)) if c is not None]
+    for ld, what in OUTLINE_LAYERS:
+        li = ly.find_layer(*ld)
+        drawn = 0 if li is None else sum(1 for c in cells if not c.bbox_per_layer(li).empty())
+        if drawn:
+            return Profile(name, ld, f"the library's own: {what} {_ld(ld)}, drawn in {drawn} of the "
+                                     f"{len(cells)} GDS cells of its macros (the first of "
+                                     f"{', '.join(_ld(x) for x, _w in OUTLINE_LAYERS)} it draws)")
+    ld = OUTLINE_LAYERS[0][0]
+    return Profile(name, ld, f"none of {', '.join(_ld(x) for x, _w in OUTLINE_LAYERS)} is drawn in any GDS "
+                             f"cell of the library's macros: {_ld(ld)} named")
 
 
 def _ld(layer: tuple[int, int]) -> str:
@@ -178,10 +213,14 @@ def parse_subckts(text: str, path: str) -> dict[str, dict]:
     return out
 
 
-def orl12t_types(cells_dir: Path, names: list[str]) -> PortTypes:
-    """Expected pin types of orl12t cells: cells/<cell>/<cell>.spice ports, roles from cells.py."""
+def orl12t_types(cells_dir: Path, names: list[str], roles: bool = True) -> PortTypes:
+    """Expected pin types of orl12t cells: cells/<cell>/<cell>.spice ports, roles from cells.py.
+    roles False (another library given by its own files: cells.py knows no roles of its cells): the
+    .subckt ports only (each LEF pin a port, each port a LEF pin); DIRECTION / USE are not checked."""
     pt = PortTypes(f"{cells_dir}/<cell>/<cell>.spice (.subckt ports, devices) + overrowlint/cells.py "
-                   f"(inputs, SAL power-clock {POWER_CLOCK}, supplies) + SUPPLY_USE")
+                   f"(inputs, SAL power-clock {POWER_CLOCK}, supplies) + SUPPLY_USE" if roles else
+                   f"{cells_dir}/<cell>/<cell>.spice (.subckt ports only: DIRECTION / USE NOT CHECKED, no port "
+                   "roles are known for this library)")
     if not cells_dir.is_dir():
         raise InputError(f"{cells_dir}: no such schematic folder")
     for name in names:
@@ -196,6 +235,8 @@ def orl12t_types(cells_dir: Path, names: list[str]) -> PortTypes:
             continue
         ports = subs[name]["ports"]
         pt.ports[name] = ports
+        if not roles:
+            continue
         cell = C.CELLS.get(name)
         if cell is None:
             probs.append(f"cell {name} is not in overrowlint/cells.py: no port roles")
@@ -412,7 +453,7 @@ def _lef_region(rects, polys, ox=0, oy=0):
 
 
 # ------------------------------------------------------------------------------------ the check
-def check_macro(m: Macro, g: GdsCell | None, prof: Profile, types: PortTypes) -> dict:
+def check_macro(m: Macro, g: GdsCell | None, prof: Profile, types: PortTypes | None) -> dict:
     import klayout.db as db
     findings: list[dict] = []
     res = {"cell": m.name, "width": m.width, "height": m.height, "pins": len(m.pins),
@@ -493,37 +534,41 @@ def check_macro(m: Macro, g: GdsCell | None, prof: Profile, types: PortTypes) ->
                 add("obs", f"{ln} ({'+'.join(_ld(x) for x in d + p)}): {out.count()} GDS piece(s), "
                            f"{out.area() / 1e6:.6f} um2, under no LEF pin or OBS, within {_box_txt(b)}",
                     b, layer=ln)
-    # -- types: pins are the schematic's ports, DIRECTION / USE as the schematic
-    for prob in types.problems.get(m.name, []):
-        add("types", f"schematic: {prob}")
+    # -- types: pins are the schematic's ports, DIRECTION / USE as the schematic (types None: not run,
+    #    no schematics given; the report says so and its count is None, never a zero)
     res["typed_pins"] = 0
-    if m.name in types.ports:
-        ports = types.ports[m.name]
-        exp = types.types.get(m.name, {})
-        for p in ports:
-            if p not in m.pins:
-                add("types", f"schematic port {p} is no LEF pin", pin=p)
-        for pname in sorted(m.pins):
-            pin = m.pins[pname]
-            if pname not in ports:
-                add("types", f"LEF pin {pname} is no port of the schematic", pin=pname)
-                continue
-            if pname not in exp:
-                continue
-            d, u = exp[pname]
-            res["typed_pins"] += 1
-            have = (pin.direction or "-", pin.use or "-")
-            if have != (d, u):
-                add("types", f"pin {pname}: LEF DIRECTION {have[0]} USE {have[1]}, schematic {d} {u}", pin=pname)
+    if types is not None:
+        for prob in types.problems.get(m.name, []):
+            add("types", f"schematic: {prob}")
+        if m.name in types.ports:
+            ports = types.ports[m.name]
+            exp = types.types.get(m.name, {})
+            for p in ports:
+                if p not in m.pins:
+                    add("types", f"schematic port {p} is no LEF pin", pin=p)
+            for pname in sorted(m.pins):
+                pin = m.pins[pname]
+                if pname not in ports:
+                    add("types", f"LEF pin {pname} is no port of the schematic", pin=pname)
+                    continue
+                if pname not in exp:
+                    continue
+                d, u = exp[pname]
+                res["typed_pins"] += 1
+                have = (pin.direction or "-", pin.use or "-")
+                if have != (d, u):
+                    add("types", f"pin {pname}: LEF DIRECTION {have[0]} USE {have[1]}, schematic {d} {u}", pin=pname)
     for c in CHECKS:
-        res[f"lefgds__{c}__findings"] = sum(1 for f in findings if f["check"] == c)
+        res[f"lefgds__{c}__findings"] = (None if c == "types" and types is None
+                                         else sum(1 for f in findings if f["check"] == c))
     res["lefgds__findings"] = len(findings)
     return res
 
 
-def check(library: Library, ly, prof: Profile, types: PortTypes, cells: list[str] | None = None,
+def check(library: Library, ly, prof: Profile, types: PortTypes | None, cells: list[str] | None = None,
           progress=None) -> dict[str, dict]:
-    """Pure check: per-cell results (see module doc) for the macros of `library` against layout `ly`."""
+    """Pure check: per-cell results (see module doc) for the macros of `library` against layout `ly`;
+    types None: the types sub-check is not run (its counts None)."""
     names = sorted(library.macros)
     if cells:
         for c in cells:
@@ -553,7 +598,9 @@ def summary(results: dict[str, dict]) -> dict:
          "lefgds__cells_failing": sum(1 for r in results.values() if r["lefgds__findings"]),
          "lefgds__findings": sum(r["lefgds__findings"] for r in results.values())}
     for c in CHECKS:
-        m[f"lefgds__{c}__findings"] = sum(r[f"lefgds__{c}__findings"] for r in results.values())
+        vals = [r[f"lefgds__{c}__findings"] for r in results.values()]
+        m[f"lefgds__{c}__findings"] = None if any(v is None for v in vals) else sum(vals)   # None: not run
+    m.update(unmet.counts("lefgds", m["lefgds__findings"]))     # the verdict every check states (none owed here)
     return m
 
 
@@ -563,7 +610,8 @@ def table(results: dict[str, dict]) -> str:
     for n, r in results.items():
         rows.append((n, "-" if r["width"] is None else f"{r['width']:.3f}",
                      "-" if r["height"] is None else f"{r['height']:.3f}", str(r["pins"]),
-                     *(str(r[f"lefgds__{c}__findings"]) for c in CHECKS), str(r["lefgds__findings"])))
+                     *("not run" if r[f"lefgds__{c}__findings"] is None else str(r[f"lefgds__{c}__findings"])
+                       for c in CHECKS), str(r["lefgds__findings"])))
     wid = [max(len(row[k]) for row in rows) for k in range(len(hdr))]
     lines = ["  ".join(v.ljust(wid[k]) if k == 0 else v.rjust(wid[k]) for k, v in enumerate(row)).rstrip()
              for row in rows]
@@ -647,7 +695,9 @@ def add_arguments(p):
     p.add_argument("lef", nargs="*", help="the library's LEF file(s) (macros); default with --kit: the kit's")
     p.add_argument("--gds", help="the library's GDS (default with --kit: the kit's)")
     p.add_argument("--kit", help="check a kit library instead: sky130_fd_sc_hd (its LEF, GDS, SPICE, Verilog, Liberty)")
-    p.add_argument("--cells-dir", default="cells", help="orl12t schematics: DIR/<cell>/<cell>.spice (default cells)")
+    p.add_argument("--cells-dir", default=None,
+                   help="schematics: DIR/<cell>/<cell>.spice (orl12t default: cells; another library: the "
+                        "pin-type check is not run without it, and checks the ports only with it)")
     p.add_argument("--cell", action="append", default=None, help="only this cell (repeatable)")
     p.add_argument("-o", "--outdir", default="build/reports/lefgds", help="report folder (lefgds.txt, lefgds.json, PNGs)")
     p.add_argument("--max-png", type=int, default=500, help="draw at most this many failing cells (default 500)")
@@ -661,8 +711,6 @@ def run(args) -> int:
         lefs = lefs or [kf["lef"]]
         gds = gds or kf["gds"]
         prof = PROFILES[args.kit]
-    else:
-        prof = PROFILES[T.LIBRARY]
     if not lefs:
         raise InputError("no LEF given")
     if gds is None:
@@ -674,6 +722,8 @@ def run(args) -> int:
     if not lib.macros:
         raise InputError(f"no MACRO in {', '.join(map(str, lefs))}")
     ly = load_gds(gds)
+    if not args.kit:
+        prof = library_profile(lib, ly)
     names = sorted(set(args.cell)) if args.cell else sorted(lib.macros)
     for c in names:
         if c not in lib.macros:
@@ -681,7 +731,12 @@ def run(args) -> int:
     if args.kit:
         types = kit_types(kf["spice"], kf["verilog"], kf["liberty"], names)
     else:
-        types = orl12t_types(Path(args.cells_dir), names)
+        # orl12t: its schematics (default cells/); another library: only those given, else not run
+        cells_dir = args.cells_dir or ("cells" if prof.name == T.LIBRARY else None)
+        types = orl12t_types(Path(cells_dir), names, roles=prof.name == T.LIBRARY) if cells_dir else None
+    types_source = (types.source if types is not None else
+                    "NOT RUN: no schematics given (--cells-dir DIR; `overrowlint kit --netlists DIR`): the LEF "
+                    "pins' USE / DIRECTION are not checked against a schematic")
     out = Path(args.outdir)
     try:
         out.mkdir(parents=True, exist_ok=True)
@@ -706,7 +761,8 @@ def run(args) -> int:
         results[n]["png"] = png.name
     summ = summary(results)
     doc = {"check": "lefgds", "library": prof.name, "lef": [str(p) for p in lefs], "gds": str(gds),
-           "outline_layer": _ld(prof.outline),
+           "outline_layer": _ld(prof.outline), "outline_source": prof.outline_source,
+           "types_run": types is not None,
            "layers": {n: {"drawing": [_ld(x) for x in d], "label": [_ld(x) for x in lab], "pin": [_ld(x) for x in p]}
                       for n, (d, lab, p) in prof.layers.items()},
            "routing_layers": list(prof.routing),
@@ -723,17 +779,19 @@ def run(args) -> int:
                      "labels": "every GDS label on a label/pin datatype names a LEF pin",
                      "obs": "GDS routing shapes - (LEF pins + OBS) == empty per layer, exact nm",
                      "types": "LEF pins == schematic ports; DIRECTION/USE as the schematic"},
-           "types_source": types.source,
+           "types_source": types_source,
            "metrics": summ, "cells": results}
     (out / "lefgds.json").write_text(json.dumps(doc, indent=1, sort_keys=True) + "\n")
-    head = (f"# lefgds: LEF {', '.join(map(str, lefs))} against GDS {gds} ({prof.name}; outline {_ld(prof.outline)})\n"
-            f"# pin types from {types.source}\n")
+    head = (f"# lefgds: LEF {', '.join(map(str, lefs))} against GDS {gds} ({prof.name}; outline {_ld(prof.outline)}: "
+            f"{prof.outline_source})\n"
+            + (f"# pin types from {types_source}\n" if types is not None else f"# types: {types_source}\n"))
     if gds_only:
         head += f"# GDS top cells without a LEF MACRO (not checked): {' '.join(gds_only)}\n"
     (out / "lefgds.txt").write_text(head + table(results) + "".join(f"{k} {v}\n" for k, v in summ.items()))
     print(f"overrowlint lefgds: {summ['lefgds__cells']} cells, {summ['lefgds__cells_failing']} failing, "
           f"{summ['lefgds__findings']} findings ("
-          + ", ".join(f"{c} {summ[f'lefgds__{c}__findings']}" for c in CHECKS)
+          + ", ".join(f"{c} {'not run' if summ[f'lefgds__{c}__findings'] is None else summ[f'lefgds__{c}__findings']}"
+                      for c in CHECKS)
           + f"); report {out / 'lefgds.json'}")
     return 1 if summ["lefgds__findings"] else 0
 

@@ -12,9 +12,11 @@ two cells abut into one straight band:
   step   the layer drawn outside its band within d of the edge (inside the cell or beyond its edge)
 A notch of one grid square (0.005) is seen; a notch whose nearest side lies exactly d from the edge
 is not a finding (it is the cell's own DRC's business, not the abutment's).
-Expected bands: orl12t (--profile template): nwell NWELL_Y..NWELL_TOP, nsdm NSDM_Y, psdm PSDM_Y.
-A kit library (--profile common, the default with --kit): per layer, the most common edge profile of
-the kit's own cells (stated in the report with its count). Tap cells (tap shapes, no diffusion) carry
+Expected bands, by the library (library_profile; --profile overrides):
+  orl12t (every cell named orl12t__*: --profile template): nwell NWELL_Y..NWELL_TOP, nsdm NSDM_Y, psdm PSDM_Y;
+  any other library -- the kit's (--kit), or one given by its own GDS / LEF (--profile common): per
+  layer, the most common edge profile of the library's own cells (stated in the report with its
+  count), so a band is where that library draws it, never where orl12t's 12-track template does. Tap cells (tap shapes, no diffusion) carry
 their taps' implants instead of the implant bands: their implants are held to their own profile at
 the cell's centre line (flush at both edges) and must abut the bands without a same-layer step: an
 interval either equal to a band interval or at least nsd.2 / psd.2 (0.38) away from it.
@@ -52,6 +54,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import template as T
+from .. import unmet
 from ..errors import InputError, NoKitError
 from ..gdsio import read_gds
 
@@ -582,10 +585,19 @@ def check_placement(placed: Placed, geoms: dict[str, CellGeom], progress=None) -
 
 
 # ------------------------------------------------------------------------------------------ library
+def library_profile(names: list[str]) -> str:
+    """The expected bands of a library by its cells: orl12t's template for orl12t (grid's
+    is_template_library: every cell named orl12t__*), else the library's own most common edge profile
+    (as for a kit library), never orl12t's template for another library."""
+    from .grid import is_template_library
+    return "template" if is_template_library(names) else "common"
+
+
 def check(gds: str | Path, lef_files: list | None = None, placed_def: str | Path | None = None,
-          rows: list[str] | None = None, cells: list[str] | None = None, profile: str = "template",
+          rows: list[str] | None = None, cells: list[str] | None = None, profile: str | None = None,
           progress=None) -> dict:
-    """Pure check of a library (and optionally a placement): the whole result document."""
+    """Pure check of a library (and optionally a placement): the whole result document. profile None:
+    the library's own (library_profile)."""
     from ..lefread import read_lef
     ly = read_gds(gds)
     lib = read_lef(*lef_files) if lef_files else None
@@ -612,6 +624,7 @@ def check(gds: str | Path, lef_files: list | None = None, placed_def: str | Path
     geoms = {}
     for n in names:
         geoms[n] = cell_geom(ly, n, lib.macros[n] if lib else None)
+    profile = profile or library_profile(names)
     if profile == "template":
         expected = template_profile()
         prof_src = {layer: "overrowlint/template.py (NWELL_Y, NWELL_TOP, NSDM_Y, PSDM_Y)" for layer in LAYERS}
@@ -630,7 +643,7 @@ def check(gds: str | Path, lef_files: list | None = None, placed_def: str | Path
     doc = {"profile": {layer: {"intervals": [[um(a), um(b)] for a, b in expected[layer]],
                                "source": prof_src[layer], "rule_distance_um": um(RULES[layer][0]),
                                "rule": RULES[layer][1]} for layer in LAYERS},
-           "cells": results, "instances": {}, "placement": None, "_geoms": geoms}
+           "profile_kind": profile, "cells": results, "instances": {}, "placement": None, "_geoms": geoms}
     if placed_def is not None or rows:
         if lib is None:
             raise InputError("a placement (--def / --row) needs the library LEF (--lef)")
@@ -662,7 +675,7 @@ def summary(doc: dict) -> dict:
             vals = [r[f"{c}_{key}"] for r in insts.values() if r[f"{c}_diff"]]
             m[f"wells__{c}__max_{key}"] = (None if not vals or any(v is None for v in vals)
                                            else max(vals))
-    m["wells__findings"] = sum(m[f"wells__{c}__findings"] for c in CHECKS)
+    m.update(unmet.counts("wells", sum(m[f"wells__{c}__findings"] for c in CHECKS)))   # none owed here
     return m
 
 
@@ -817,7 +830,8 @@ def add_arguments(p):
                    help="a generated row of abutting cells CELL,CELL,... (repeatable: rows stack, N / FS)")
     p.add_argument("--kit", help="check a kit library instead: sky130_fd_sc_hd (its GDS and LEF, common profile)")
     p.add_argument("--profile", choices=("template", "common"), default=None,
-                   help="expected edge bands: template (orl12t, default) or common (most common in the library)")
+                   help="expected edge bands: template (orl12t's) or common (most common in the library); default: "
+                        "template for orl12t (every cell orl12t__*), common for any other library")
     p.add_argument("--cell", action="append", default=None, help="only this cell (repeatable)")
     p.add_argument("-o", "--outdir", default="build/reports/wells", help="report folder (wells.txt, wells.json, PNGs)")
     p.add_argument("--max-png", type=int, default=50, help="draw at most this many failing cells / instances")
@@ -832,7 +846,6 @@ def run(args) -> int:
         profile = profile or "common"
     if gds is None:
         raise InputError("no GDS given")
-    profile = profile or "template"
 
     def progress(what, i, n, name):
         if n > 20 and (i == 1 or i % 50 == 0 or i == n):
@@ -864,7 +877,7 @@ def run(args) -> int:
     header = {
         "check": "wells",
         "inputs": {"gds": str(gds), "lef": [str(p) for p in lefs], "def": args.def_file, "row": args.row,
-                   "profile": profile, "cells": args.cell},
+                   "profile": doc["profile_kind"], "cells": args.cell},
         "rules": {
             "edge_distance_um": {layer: um(RULES[layer][0]) for layer in LAYERS},
             "edge_rules": {layer: RULES[layer][1] for layer in LAYERS},

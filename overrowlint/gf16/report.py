@@ -1,6 +1,6 @@
 """`overrowlint gf16-energy`: the energy run of the routed gf16 block and reports/gf16.md + .json.
 
-By hand (`make gf16-energy`), after `make check` has routed and signed off the block: Magic extracts
+On demand (`make gf16-energy`), after `make check` has routed and signed off the block: Magic extracts
 the merged GDS with parasitic capacitance (sim.extract), ngspice simulates the whole stated sequence
 (field.sequence(): the corner pairs and RANDOM_COUNT random pairs) at each frequency (10 MHz, the
 paper's headline, and 1 and 100 MHz), two processes side by side, one thread each; the CMOS
@@ -22,6 +22,7 @@ from pathlib import Path
 
 from .. import spec as S
 from .. import unmet
+from ..char import spice
 from ..char.png import energy_chart
 from ..errors import InputError
 from . import field as F
@@ -174,7 +175,11 @@ def markdown(rep: dict) -> str:
     rp = o.get("rail_pairs")
     if rp:
         lines += ["", "## Why %NED is far above the cells' own", "",
-                  f"Every cell is balanced to within 0.34 %NED post-layout at 10 MHz (reports/char.md), but the router "
+                  "Every cell alone is balanced to within 0.34 %NED post-layout at 10 MHz on the characterisation's "
+                  "ideal-source bench in its idle-start window, to within 1.19 %NED in its evaluate-start window (a "
+                  "period from evaluate, as here) and 3.22 on its chain bench (salbuf stages driving the inputs), the "
+                  "last two over the cells' 0.5 goal and owed in UNMET.md (reports/char.md, as committed at 6822a4f); "
+                  "but the router "
                   f"lays the two rails of a dual-rail signal apart: over the {rp['pairs']} rail pairs of the "
                   f"routed block the wire capacitance (OpenRCX, spec.BLOCK_RC) is {rp['mean_ff']:.2f} fF per rail "
                   f"on average and the two rails of a pair differ by {rp['mean_diff_ff']:.2f} fF on average, "
@@ -202,7 +207,8 @@ def add_arguments(p):
     p.add_argument("--freqs", type=float, nargs="+", default=[f / 1e6 for f in FREQS], help="MHz (10 first)")
     p.add_argument("--work", default="build/gf16/energy", help="run folder")
     p.add_argument("--report-dir", default="reports", help="where gf16.md, gf16.json and gf16_energy.png go")
-    p.add_argument("--jobs", type=int, default=2, help="ngspice processes side by side, one thread each (default 2)")
+    p.add_argument("--jobs", type=int, default=spice.JOBS,
+                   help="ngspice processes side by side, one thread each (default: one per usable core)")
     p.add_argument("--report-only", action="store_true",
                    help="no simulation: rewrite the report from the runs already in --work (run_<f>.json)")
 

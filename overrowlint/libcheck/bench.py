@@ -41,7 +41,7 @@ NS = 1e-9
 PS = 1e-12
 T0 = 1.0 * NS             # quiet time before the first input ramp
 STEP_PER_Q = 200          # largest transient step: smallest Q in the deck / STEP_PER_Q
-JOBS = 2
+JOBS = len(os.sched_getaffinity(0)) or 2   # one ngspice process per usable core
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = ".options reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 

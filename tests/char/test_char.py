@@ -22,7 +22,7 @@ from overrowlint import cells as CL
 from overrowlint import template as T
 from overrowlint.errors import InputError, NoKitError
 from overrowlint.char import bench as B
-from overrowlint.char import cmd, compare_cmd, libfile, report, verilog
+from overrowlint.char import cmd, compare_cmd, libfile, modelcheck, report, verilog
 from overrowlint.char import run as charrun
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -151,12 +151,11 @@ def test_regenerated_report_equals_committed(regen):
 def test_energy_figures_reported(regen):
     """Table I: per-transition energy of all 16 transitions (4 for NOT/BUF) at 1, 10 and 100 MHz, total
     and PC-only, both windows; chain bench; noise floor at least 10x below the %NED target; the figures
-    to reach judged (PASS or OWED)."""
+    to reach judged in every bench and window (PASS or OWED)."""
     res = regen["corners"][B.E_CORNER]["cells"]
     js = json.loads((REGEN / "char.json").read_text())
     for cell in SAL:
         n = len(CL.get(cell).inputs)
-        s = B.short(cell)
         assert set(res[cell]["energy"]) == {B.ftag(f) for f in B.E_FREQS}
         assert set(res[cell]["chain"]) == {B.ftag(f) for f in B.CHAIN_FREQS}
         for ftag, e in res[cell]["energy"].items():
@@ -170,10 +169,12 @@ def test_energy_figures_reported(regen):
                 for fig in ("eav_fj", "ned_pct", "nsd_pct", "nsd_pop_pct", "noise_fj"):
                     assert report.metric(B.E_CORNER, cell, ftag, var, fig) in js["metrics"]
                     assert report.metric(B.E_CORNER, cell, ftag, var, fig, "chain") in js["metrics"]
-        for var in cmd.TARGET_VARIANTS:
-            for fig in ("ned_pct", "nsd_pct"):
-                name = f"char__tt__{s}__10MHz__{'pc_' if var == 'pc' else ''}{fig}"
-                assert _check(regen, name)["status"] in ("PASS", "OWED")
+    # the figures to reach, judged in every bench and window (issue 23; tests/char/test_energy_goal.py)
+    figs = cmd.target_figures(regen["corners"][B.E_CORNER], SAL)
+    assert len(figs) == len(SAL) * 12
+    for name, _crit, val, _target in figs:
+        assert val is not None, name
+        assert _check(regen, name)["status"] in ("PASS", "OWED")
     md = (REGEN / "char.md").read_text()
     assert "paper %NED" in md and "evaluate-start" in md and "%NSD pop" in md
     png = (REGEN / "run" / "char_energy.png").read_bytes()
@@ -192,15 +193,18 @@ def test_sta_block(regen, corner):
 
 
 def test_verilog_model_from_liberty(regen):
+    """The regenerated model: every specparam (delays, setup, hold; SAL and CMOS cells) equals its entry
+    of the regenerated typical-corner Liberty (modelcheck.py; the committed pair: test_modelcheck.py)."""
     txt = (REGEN / "orl12t.v").read_text()
-    i, j = B.RAMPS_NS.index(B.NOM_RAMP_NS), B.LOADS_FF.index(B.NOM_LOAD_FF)
+    rows = modelcheck.compare(REGEN / "orl12t.v", libfile.lib_path(REGEN, B.E_CORNER))
+    assert not modelcheck.findings(rows), "\n".join(modelcheck.findings(rows))
+    assert {r.cell for r in rows} == set(LOGIC)
     for cell in SAL:
+        names = {r.name for r in rows if r.cell == cell}
+        assert {"t_out_rise", "t_out_fall", "t_outb_rise", "t_outb_fall"} <= names
+        assert {f"t_{k}_{p}" for k in ("setup", "hold") for pair in CL.get(cell).pairs for p in pair} <= names
         body = txt[txt.index(f"module {cell} "):]
-        body = body[:body.index("endmodule")]
-        _, _, vals = libfile.table(libfile.lib_path(REGEN, B.E_CORNER), "OUT", "cell_rise", cell=cell)
-        m = re.search(r"t_out_rise = ([0-9.]+)", body)
-        assert m and abs(float(m.group(1)) - vals[i][j]) < 1e-5
-        assert CL.get(cell).expression in body
+        assert CL.get(cell).expression in body[:body.index("endmodule")]
 
 
 @pytest.mark.parametrize("corner", list(T.CORNERS))

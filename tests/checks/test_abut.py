@@ -1,5 +1,6 @@
 """overrowlint abut: numbered cases in tests/cases/abut (library copies with edits, bad input, class
-thresholds), the marker attribution threshold, the kit library (a subset with a known kit finding).
+thresholds, own errors inside cells that represent no class), the marker attribution threshold, the kit
+library (a subset with a known kit finding); every case's DRC layout holds every cell between two taps.
 A case needing the kit (Magic, KLayout, the deck) fails with 'nokit' when it is missing."""
 from __future__ import annotations
 
@@ -139,6 +140,23 @@ def test_case(case_dir, library_gds, tmp_path, capsys):
         assert got == set(rules), (eng, got)
     for cell, rules in exp.get("own_rules", {}).items():
         assert {o["rule"] for o in doc["cells"][cell]["own"]} >= set(rules)
+    for cell, engines in exp.get("own_engines", {}).items():
+        assert {o["engine"] for o in doc["cells"][cell]["own"]} == set(engines), cell
+    reps = {c["rep"].split("/")[0] for c in doc["classes"]}
+    for cell in exp.get("not_representative", []):
+        assert cell in doc["cells"] and cell not in reps, cell
+    # every paired cell stands in the DRC layout between two tap cells (its own DRC), and alone
+    placed = json.loads(Path(doc["work"]["gds"]).with_suffix(".json").read_text())["placements"]
+    tapped = {p["cell"] for p in placed if p["role"] == "cell"}
+    alone = {p["cell"] for p in placed if p["role"] == "lone"}
+    paired = {c for c, r in doc["cells"].items() if "skipped" not in r}
+    assert tapped == paired - {doc["inputs"]["tap"]} and alone == paired
+    tap_left = {(p["block"], p["row"], p["box"][0]) for p in placed if p["cell"] == doc["inputs"]["tap"]}
+    tap_right = {(p["block"], p["row"], p["box"][2]) for p in placed if p["cell"] == doc["inputs"]["tap"]}
+    for p in placed:
+        if p["role"] == "cell":     # a tap abuts it on either side, in its row
+            assert (p["block"], p["row"], p["box"][0]) in tap_right, p
+            assert (p["block"], p["row"], p["box"][2]) in tap_left, p
     if "skipped" in exp:
         assert sorted(doc["skipped"]) == sorted(exp["skipped"])
         for c in exp["skipped"]:
@@ -236,7 +254,7 @@ def test_kit_library_subset(tmp_path, capsys):
 
 
 def test_missing_kit_is_nokit(library_gds, tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     rc, _o, err = _run(["abut", str(library_gds), "-o", str(tmp_path / "r")], capsys)
     lines = err.strip().splitlines()
     assert rc == 2 and len(lines) == 1 and lines[0].startswith("overrowlint abut: nokit"), err

@@ -2,7 +2,8 @@
 over the last access point and its just-past cases, the cut inside the pin on each side, a conflict
 across a cell boundary at and past the spacing, the routed block's rows, the OpenROAD notch case whose
 one point is a pin-edge one and its just-past twin, bad input), the pin-edge coordinates, the rows DEF
-writer, the generated rows, the solver's lower bound / CP-SAT / z3 cores on hand-made problems, the
+writer, the generated rows, the solver's lower bound / CP-SAT / z3 cores on hand-made problems (a pin
+without access decided by both solvers, a true conflict, CP-SAT UNKNOWN and z3 unknown as findings), the
 mirrored access points, and the kit library (sky130_fd_sc_hd)."""
 from __future__ import annotations
 
@@ -83,7 +84,22 @@ def test_case(case, tmp_path, capsys):
         assert f["message"] in txt
         names = " ".join(f"{m['inst']} ({m['cell']}) pin {m['pin']}" for m in f["pins"])
         assert all(f"{m['inst']} ({m['cell']}) pin {m['pin']}" in f["message"] for m in f["pins"]), names
+        # every core is decided by the solvers, never before them: CP-SAT INFEASIBLE, then a z3 unsat core
+        # naming each of its pins; the finding says so; its picture is a PNG of that core
+        assert f["decided_by"]["cpsat"] == "INFEASIBLE" and f["decided_by"]["z3"] == "unsat", f
+        z3_names = [f"{m['inst']} {m['cell']} pin {m['pin']}" for m in f["pins"]]
+        assert sorted(f["decided_by"]["z3_core"]) == sorted(z3_names), f
+        assert "decided by CP-SAT (INFEASIBLE) and z3 (unsat core: " in f["message"]
+        assert f["png"] == f"png/core{f['id']}_{f['set']}.png"
+        assert (out / f["png"]).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert (out / f["png"]).stat().st_size > 1000           # the row around the core
+    if "solvers" in exp:        # the solvers ran: report stats and the SET line of access.txt
+        sets = re.findall(r"^SET .*? (\d+) CP-SAT models \((\d+) INFEASIBLE\), (\d+) z3 checks \((\d+) unsat cores\)",
+                          txt, re.M)
+        assert len(sets) == len(doc["sets"]), txt
+        for k, key in enumerate(("cpsat_models", "cpsat_infeasible", "z3_checks", "z3_cores")):
+            assert sum(s["stats"][key] for s in doc["sets"]) >= exp["solvers"][key], key
+            assert sum(int(t[k]) for t in sets) >= exp["solvers"][key], key
     if rc == 0:
         assert not findings and not list((out / "png").glob("*.png")) if (out / "png").exists() else True
     for p in doc["pins"]:          # the per-pin record the OpenROAD comparison reads
@@ -204,6 +220,70 @@ def test_lower_bound_cpsat_and_z3_cores():
     r = AS.solve_component(["a", "b", "c", "d", "e"], pv, {k: 0 for vs in pv for k in vs}, sorted(same))
     assert sorted(sorted(c) for c in r.cores) == [[0, 1, 2], [3]]
     assert r.chosen.get(4) == "e" and len([q for q in (0, 1, 2) if q in r.chosen]) == 2
+    assert r.status == "INFEASIBLE" and not r.undecided
+    assert sorted(sorted(c) for c in r.z3_cores) == [["a", "b", "c"], ["d"]]
+
+
+def test_no_access_goes_to_cpsat_and_z3():
+    """A pin without any legal access is decided by the solvers, never before them: CP-SAT INFEASIBLE,
+    then a z3 core naming the pin (alone, and beside a pin that has its choice)."""
+    r = AS.solve_component(["i salbuf pin A"], [[]], {}, [])
+    assert (r.status, r.cores, r.z3_cores, r.undecided) == ("INFEASIBLE", [[0]], [["i salbuf pin A"]], False)
+    assert r.cpsat_models >= 1 and r.z3_checks >= 1 and r.chosen == {}
+    r = AS.solve_component(["p", "q"], [["p0"], []], {"p0": 0}, [])
+    assert (r.status, r.cores, r.z3_cores, r.chosen) == ("INFEASIBLE", [[1]], [["q"]], {0: "p0"})
+    # repeated names are told apart in z3 (" #q"); a name equal to a variable's is not confused with it
+    r = AS.solve_component(["x", "x"], [["v0"], []], {"v0": 0}, [])
+    assert r.z3_cores == [["x #1"]]
+    r = AS.solve_component(["access!0", "b"], [[], ["b0"]], {"b0": 0}, [])
+    assert r.cores == [[0]] and r.chosen == {1: "b0"}
+
+
+def test_true_conflict_core_names_both_pins():
+    """Two pins, each with an access of its own, that conflict: a core of both (z3), in either order."""
+    for names, pv in ((["p", "q"], [["p0"], ["q0"]]), (["q", "p"], [["q0"], ["p0"]])):
+        r = AS.solve_component(names, pv, {"p0": 0, "q0": 0}, [("p0", "q0")])
+        assert r.status == "INFEASIBLE" and r.cores == [[0, 1]] and sorted(r.z3_cores[0]) == ["p", "q"]
+        assert len(r.chosen) == 1 and not r.undecided
+
+
+def _groetzsch(colours: int):
+    """Colouring the Groetzsch graph (Mycielski of C5: 11 vertices, triangle-free, 4-chromatic) as pins
+    (vertices) with one access per colour (cost = colour), same colours of neighbours in conflict."""
+    c5 = [(i, (i + 1) % 5) for i in range(5)]
+    edges = c5 + [(a, b + 5) for a, b in c5] + [(b, a + 5) for a, b in c5] + [(v + 5, 10) for v in range(5)]
+    pv = [[f"x{v}c{c}" for c in range(colours)] for v in range(11)]
+    cost = {k: int(k.split("c")[1]) for vs in pv for k in vs}
+    conflicts = [(f"x{a}c{c}", f"x{b}c{c}") for a, b in edges for c in range(colours)]
+    return [f"x{v}" for v in range(11)], pv, cost, conflicts
+
+
+def test_undecided_solvers_are_findings(monkeypatch):
+    """CP-SAT UNKNOWN (a limit of 0 search conflicts: on the joint model, and on the assignment after the
+    cores) and z3 unknown (rlimit 1) leave the component undecided with the reason, never a pass."""
+    r = AS.solve_component(*_groetzsch(4))                  # 4-colourable: CP-SAT finds the choice
+    assert r.status == "OPTIMAL" and len(r.chosen) == 11 and not r.undecided
+    r = AS.solve_component(*_groetzsch(3))                  # not 3-colourable: one core, all 11 pins
+    assert r.status == "INFEASIBLE" and r.cores == [list(range(11))] and not r.undecided
+    monkeypatch.setattr(AS, "CPSAT_MAX_CONFLICTS", 0)
+    r = AS.solve_component(*_groetzsch(4))
+    assert r.undecided and r.status == "UNKNOWN" and "CP-SAT UNKNOWN" in r.why and not r.cores
+    r = AS.solve_component(*_groetzsch(3))
+    assert r.undecided and "CP-SAT UNKNOWN on the pins outside the z3 cores" in r.why
+    monkeypatch.setattr(AS, "CPSAT_MAX_CONFLICTS", 10_000_000)
+    monkeypatch.setattr(AS, "Z3_RLIMIT", 1)
+    r = AS.solve_component(*_groetzsch(3))
+    assert r.undecided and r.status == "INFEASIBLE" and "z3 unknown" in r.why and not r.chosen
+    r = AS.solve_component(["a"], [[]], {}, [])
+    assert r.undecided and "z3 unknown" in r.why
+
+
+def test_solvers_disagreeing_is_undecided(monkeypatch):
+    """A CP-SAT answer of INFEASIBLE on a component z3 finds satisfiable (a stand-in for CP-SAT, set by
+    this test) is undecided, not a pass and not a core."""
+    monkeypatch.setattr(AS, "_cpsat", lambda *a, **k: ("INFEASIBLE", {}))
+    r = AS.solve_component(["p", "q"], [["p0", "p1"], ["q0"]], {"p0": 0, "p1": 1, "q0": 0}, [("p0", "q0")])
+    assert r.undecided and not r.cores and "disagree" in r.why
 
 
 def test_plan_rows_small_library_is_exhaustive():

@@ -230,17 +230,26 @@ def test_library_report(live):
             assert abs(sum(x["pct_of_mean"] for x in p["per_net"]) - p["signed_pct"]) < 1e-2
             assert p["imbalance_pct"] == abs(p["signed_pct"])
             fails = p["imbalance_pct"] > B.LIMIT_PCT
-            # judged with the repository's UNMET.md: over the limit -> OWED (listed with the value measured
-            # now) or a finding; within it -> PASS, or a finding when a stale row still lists it
+            # judged with the repository's UNMET.md: over the limit -> a finding, labelled owed when listed
+            # with the value measured now (issue 22: owed is a label, not a pass); within it -> PASS, or a
+            # finding when a stale row still lists it
             assert p["figure"] == B.figure(cell, *key.split("/"))
             assert p["status"] in (("OWED", "FAIL") if fails else ("PASS", "FAIL"))
-            assert (p["status"] == "FAIL") == any(f.get("pair") == key and f["check"] != "change"
-                                                  for f in row["findings"])
+            mine = [f for f in row["findings"] if f.get("pair") == key and f["check"] != "change"]
+            assert (p["status"] in ("OWED", "FAIL")) == bool(mine) and len(mine) <= 1, (key, mine)
+            assert all(bool(f.get("owed")) == (p["status"] == "OWED") for f in mine), (key, mine)
             # the library as committed owes nothing it does not list
             assert p["status"] != "FAIL", (cell, key, row["findings"])
         for n, node in row.get("nodes", {}).items():
             assert node["layout_net"], (cell, n, node["found"])
     assert (rc == 1) == any(r["balance__findings"] for r in doc["cells"].values())
+    # the counts every check states (overrowlint/unmet.py counts): every pair over the limit, owed or not
+    over = sum(1 for r in doc["cells"].values() for p in r["pairs"] if p["imbalance_pct"] > B.LIMIT_PCT)
+    owed = sum(1 for r in doc["cells"].values() for p in r["pairs"] if p["status"] == "OWED")
+    m = doc["metrics"]
+    assert m["balance__findings"] >= over and m["balance__owed"] == owed
+    assert m["balance__not_owed"] == m["balance__findings"] - owed == 0      # the library owes only what it lists
+    assert (rc == 1) == (over > 0)
     txt = (live["dir"] / "r2" / "balance.txt").read_text()
     assert "per other net" in txt and "junctions" in txt
 
@@ -293,7 +302,7 @@ def test_fault_on_every_sal_cell(live, capsys):
 
 
 def test_missing_kit_is_nokit(live, tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     rc, _o, err = _run(["balance", live["gds"], "-o", tmp_path / "r"], capsys)
     lines = err.strip().splitlines()
     assert rc == 2 and len(lines) == 1 and lines[0].startswith("overrowlint balance: nokit"), err

@@ -269,7 +269,7 @@ def test_another_kit_library(tmp_path, capsys):
 
 
 def test_kit_shortcut_missing_kit_is_nokit(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     rc, _o, err = _run(["grid", "--kit", "sky130_fd_sc_hd", "-o", tmp_path / "r"], capsys)
     assert rc == 2 and "nokit" in err and len(err.strip().splitlines()) == 1
 

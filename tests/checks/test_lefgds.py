@@ -261,7 +261,7 @@ def test_kit_fault_is_flagged(hd_lef, hd_gds):
 
 
 def test_kit_missing_is_nokit(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     rc, _o, err = _run(["lefgds", "--kit", "sky130_fd_sc_hd", "-o", tmp_path / "r"], capsys)
     assert rc == 2 and "nokit" in err and len(err.strip().splitlines()) == 1
 

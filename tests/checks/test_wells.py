@@ -115,6 +115,10 @@ def test_case(case, library_gds, library_layout, tmp_path, capsys):
     doc = json.loads((out / "wells.json").read_text())
     for k, v in exp.get("metrics", {}).items():
         assert doc["metrics"][k] == v, k
+    if "profile" in exp:     # the expected bands the case was worked out for, and where they come from
+        for layer, iv in exp["profile"]["intervals"].items():
+            assert doc["profile"][layer]["intervals"] == iv, layer
+            assert exp["profile"]["source"] in doc["profile"][layer]["source"], layer
     for cell, want in exp.get("cells", {}).items():
         r = doc["cells"][cell]
         for k, v in want.items():
@@ -288,7 +292,7 @@ def test_kit_library_report(hd_gds, hd_lef, tmp_path, capsys):
 
 
 def test_kit_shortcut_missing_kit_is_nokit(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     rc, _o, err = _run(["wells", "--kit", "sky130_fd_sc_hd", "-o", str(tmp_path / "r")], capsys)
     assert rc == 2 and err.startswith("overrowlint wells: nokit") and len(err.strip().splitlines()) == 1
 

@@ -10,9 +10,12 @@ characterisation (overrowlint.signoff.extract, Magic with coupling capacitance),
   - salbuf: OUT and OUTB couple alike to each group of nets, within what the group's energy weight
     allows (below);
   - every SAL cell: the 10 MHz tt sequence bench of the characteriser (overrowlint.char: the same
-    deck, step and measurement as `make char`) gives %NED <= 0.5 and %NSD <= 0.1 (printed sigma of
-    the paper's (3)), total energy (PC + VPWR/VPB) and PC-only: issue 8's goal, the UNMET.md rows
-    char__tt__<cell>__10MHz__{ned,nsd,pc_ned,pc_nsd}_pct.
+    deck, step and measurement as `make char`) judged by the characteriser's own gate
+    (cmd.energy_checks, ideal-source bench): %NED <= 0.5 and %NSD <= 0.1 (printed sigma of the paper's
+    (3)), total energy (PC + VPWR/VPB) and PC-only, in the idle-start and the evaluate-start window
+    (issue 8's goal; issue 23: every window); a figure over the goal passes only as OWED, listed in
+    UNMET.md with the value measured now (char__tt__<cell>__10MHz__<window>_{ned,nsd}_pct). The chain
+    bench is judged by `make check` (build/char/charchecks.txt).
 """
 from __future__ import annotations
 
@@ -22,6 +25,7 @@ import pytest
 from overrowlint import cells as CL
 from overrowlint import template as T
 from overrowlint.char import bench as B
+from overrowlint.char import cmd
 from overrowlint.char import run as R
 from overrowlint.char import spice
 from overrowlint.errors import NoKitError
@@ -30,9 +34,7 @@ from overrowlint.signoff.common import kit_file, tool
 from overrowlint.signoff.extract import extract_cell, farads, write_cell_gds
 
 BUF = T.cell_name("salbuf", 1)
-NED_MAX = 0.5          # %NED, issue 8
-NSD_MAX = 0.1          # %NSD (printed sigma), issue 8
-GOAL_FREQ = 10e6
+GOAL_FREQ = cmd.TARGET_FREQ   # %NED <= cmd.TARGET_NED_PCT, %NSD <= cmd.TARGET_NSD_PCT (issue 8)
 # salbuf, OUT against OUTB per group of nets, aF. The energy each aF of difference costs (post-layout
 # salbuf, 10 MHz tt, measured by adding 10-50 aF to one side of the extracted netlist): the rail's own
 # input (A for OUT, AB for OUTB; it falls in the hold phase with the rail high, PC pays C*V^2) 3.7 aJ;
@@ -128,12 +130,12 @@ def test_sal_energy_balanced_at_10mhz(extracted):
               if all(it.meta.get("freq") == GOAL_FREQ for it in g.insts)]
     assert sorted(it.cell for g in groups for it in g.insts) == sorted(cells)
     parts = R.simulate(groups, {c: extracted[c] for c in cells}, extracted["work"] / "sim")
-    bad = []
+    res = {"corner": B.E_CORNER, "cells": {}}
     for p in parts[B.E_CORNER]:
         for it in p.byk["seq"]:
-            e = p.energy(it)
-            for variant in ("total", "pc"):
-                st = e[variant]
-                if st["ned_pct"] > NED_MAX or st["nsd_pct"] > NSD_MAX:
-                    bad.append(f"{B.short(it.cell)} {variant}: %NED {st['ned_pct']:.3f}, %NSD {st['nsd_pct']:.4f}")
-    assert not bad, f"10 MHz tt energy not balanced (goal %NED <= {NED_MAX}, %NSD <= {NSD_MAX}):\n" + "\n".join(bad)
+            res["cells"].setdefault(it.cell, {"energy": {}})["energy"][B.ftag(GOAL_FREQ)] = p.energy(it)
+    checks = cmd.energy_checks(res, cells, benches=(("seq", "energy"),))
+    assert len(checks) == len(cells) * 8     # 2 windows x (total, PC-only) x (%NED, %NSD) per cell
+    bad = [f"{c['status']} {c['name']}: {c['detail'][0]}" for c in checks if not c["ok"]]
+    assert not bad, (f"10 MHz tt energy not balanced (goal %NED <= {cmd.TARGET_NED_PCT}, %NSD <= "
+                     f"{cmd.TARGET_NSD_PCT}) and not owed in UNMET.md:\n" + "\n".join(bad))

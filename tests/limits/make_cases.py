@@ -145,8 +145,9 @@ for side, hi, lo, at, exp in (("below", 1.61, 0.0, "evaluate", "fail"), ("above"
 for gate, fig, target, vals in (("energy_ned", "ned_pct", 0.5, (("above", 0.501, "fail"), ("inside", 0.499, "pass"))),
                                 ("energy_nsd", "nsd_pct", 0.1, (("above", 0.1001, "fail"), ("inside", 0.0999, "pass")))):
     for side, val, exp in vals:
-        case(gate, side, exp, f"%{fig[:3].upper()} <= {target} at 10 MHz (total and PC-only energy)",
-             f"total %{fig[:3].upper()} {val}, PC-only {val}", figure=fig, value_pct=val)
+        case(gate, side, exp, f"%{fig[:3].upper()} <= {target} at 10 MHz (every bench and window: ideal-source "
+             "idle-start and evaluate-start, chain; total and PC-only energy)",
+             f"%{fig[:3].upper()} {val} in every bench, window and energy", figure=fig, value_pct=val)
 
 
 # ---- DRC count (magic_drc.parse_result / klayout_drc.read_report -> summarise -> drc.total_errors == 0) ----

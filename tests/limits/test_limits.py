@@ -117,10 +117,13 @@ def _energy(d: Path, exp: dict) -> bool:
     x = json.loads((d / "input.json").read_text())
     cell, tag = "orl12t__salbuf_1", B.ftag(cmd.TARGET_FREQ)
     other = "nsd_pct" if x["figure"] == "ned_pct" else "ned_pct"
-    e = {var: {x["figure"]: x["value_pct"], other: 0.0} for var in cmd.TARGET_VARIANTS}
-    checks = cmd.energy_checks({"corner": "limits", "cells": {cell: {"energy": {tag: e}}}}, [cell])
+    # the figure in every bench and window the gate judges (both windows of the ideal-source bench, the chain)
+    r = {key: {tag: {var: {x["figure"]: x["value_pct"], other: 0.0} for var in measure.bench_variants(bench)}}
+         for bench, key in cmd.TARGET_BENCHES}
+    checks = cmd.energy_checks({"corner": "limits", "cells": {cell: r}}, [cell])
     mine = [c for c in checks if c["name"].endswith(x["figure"])]
-    assert len(mine) == len(cmd.TARGET_VARIANTS)
+    assert len(mine) == sum(len(measure.bench_variants(b)) for b, _ in cmd.TARGET_BENCHES) == 6
+    assert all(c["ok"] for c in checks if c not in mine)
     return all(c["ok"] for c in mine)
 
 

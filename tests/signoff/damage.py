@@ -109,6 +109,17 @@ def swap_labels(layout: kdb.Layout, cell: str, a: str, b: str) -> dict:
     return {"cell": cell, "swapped": [a, b]}
 
 
+def remove_labels(layout: kdb.Layout, cell: str, name: str) -> dict:
+    """Every text `name` of the cell deleted (the shapes under it stay)."""
+    c = layout.cell(cell)
+    gone = [s for li in layout.layer_indexes() for s in c.shapes(li).each()
+            if s.is_text() and s.text_string == name]
+    assert gone, f"no label {name} in {cell}"
+    for s in gone:
+        s.delete()
+    return {"cell": cell, "removed": name, "labels": len(gone)}
+
+
 def write(layout: kdb.Layout, path: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

@@ -38,8 +38,8 @@ def test_drc_library_clean(library_gds, library_cells, logic_cells, scratch):
 def test_lvs_library_match(library_gds, library_cells, scratch):
     lvs_kit()
     rep = lvs.check_library(library_gds, library_cells, scratch / "lvs", scratch / "extract")
-    bad = [f"{r['cell']}: {r['summary']} / pex: {r['pex_summary']}" for r in rep["cells"]
-           if not (r[lvs.METRIC] and r[lvs.METRIC_PEX])]
+    bad = [f"{r['cell']}: {r['summary']} / pex: {r['pex_summary']} / {r['port_order']}" for r in rep["cells"]
+           if not lvs.passed(r)]
     assert not bad, "LVS failures:\n" + "\n".join(bad)
     _pex_capacitance_is_physical(scratch / "extract", rep, load_gds(library_gds))
 
@@ -222,7 +222,7 @@ def test_cli_bad_input(name, library_gds, scratch):
 
 
 def test_missing_kit_is_nokit(library_gds, scratch, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(scratch / "no_kit_here"))
+    monkeypatch.setenv("PDK_ROOT", str(scratch / "nokit"))
     for fn in (lambda: drc.check_library(library_gds, None, scratch / "nokit"),
                lambda: lvs.check_library(library_gds, None, scratch / "nokit", scratch / "nokit")):
         with pytest.raises(NoKitError) as ei:

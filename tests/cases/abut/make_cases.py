@@ -3,7 +3,7 @@
 Each case folder holds case.json (the input: which library GDS, which cells kept, the edits made to
 copies of cells -- applied by the test to the library generated afresh -- and the command's extra
 arguments) and expected.json (exit status, metrics, the failing ordered pairs and rules, classes).
-The expectations are worked out by hand below from orl12t__inv_1's geometry (um, its outline
+The expectations are derived below from orl12t__inv_1's geometry (um, its outline
 0..1.84 x 0..4.08):
   li1 stubs: left (0.145..0.835, 2.125..2.295) -- u = 0.145 from the left edge; right
   (1.215..1.695, 2.465..2.635) -- u = 0.145 from the right edge; li.3 = 0.17, so half-spacing 0.085.
@@ -17,6 +17,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 INV, TAP, FILL = "orl12t__inv_1", "orl12t__tap_1", "orl12t__fill_1"
+XOR2 = "orl12t__salxor2_1"
+OTHERS = ["orl12t__fill_1", "orl12t__inv_1", "orl12t__saland2_1", "orl12t__salbuf_1", "orl12t__tap_1"]
 SMALL = [TAP, FILL, INV]
 LI1, MET1 = [67, 20], [68, 20]
 
@@ -127,6 +129,36 @@ CASES = {
         {"gds": "library", "keep": SMALL, "classes_only": True,
          "ops": copy(INV, "orl12t__invq_1", (LI1, [1.410, 2.125, 1.760, 2.295]))},
         {"distinct": [["orl12t__invq_1/R", "orl12t__inv_1/R"]]}),
+    # a cell's own DRC, in cells that represent no edge class (salbuf stands for the class of inv_1,
+    # saland2 and salxor2; each cell is laid out between two taps all the same): salxor2's li1 at
+    # (5.09..5.26, 1.515..2.65) widened to the right, toward its li1 at x 5.78 (y 1.515..2.165), 5.26 um
+    # from the left edge and 6.8 um from the right one (the attribution distance is 1.46 um); inv_1's li1
+    # at (1.295..1.465, 1.515..1.845) widened to the left, toward its bar at x 0.835..1.005, 0.55 um from
+    # the right edge (within the attribution distance: told from a pair's marker by inv_1 alone)
+    "023-own-li1-0p165-far-inside-salxor2": (
+        {"gds": "library", "ops": [{"op": "add_box", "cell": XOR2, "layer": LI1, "box": [5.26, 1.515, 5.615, 1.845]}],
+         "note": "salxor2 (no class representative): li1 0.165 from li1 (li.3 0.17) far from both edges: its "
+                 "own error; every other cell clean, no pair fails"},
+        {"exit": 1, "not_representative": [XOR2],
+         "metrics": {"abut__pairs_failing": 0, "abut__class_pairs_failing": 0},
+         "cells": {XOR2: {"abut__own__findings": ">=1", "abut__magic__findings": 0, "abut__klayout__findings": 0},
+                   **{c: {"abut__own__findings": 0, "abut__findings": 0} for c in OTHERS}},
+         "own_rules": {XOR2: ["li.3"]}, "own_engines": {XOR2: ["klayout", "magic"]}}),
+    "024-own-li1-0p170-far-inside-salxor2": (
+        {"gds": "library", "ops": [{"op": "add_box", "cell": XOR2, "layer": LI1, "box": [5.26, 1.515, 5.61, 1.845]}],
+         "note": "as 023 with the li1 gap at li.3 exactly (0.170): clean"},
+        {"exit": 0, "not_representative": [XOR2],
+         "metrics": {"abut__findings": 0, "abut__own__findings": 0}}),
+    "025-own-li1-0p165-near-edge-inv_1": (
+        {"gds": "library", "ops": [{"op": "add_box", "cell": INV, "layer": LI1, "box": [1.17, 1.515, 1.295, 1.845]}],
+         "note": "inv_1 (no class representative): li1 0.165 from its bar (li.3 0.17), 0.55 um from the right "
+                 "edge: its own error (marked on inv_1 alone too), not a pair's; every other cell clean"},
+        {"exit": 1, "not_representative": [INV],
+         "metrics": {"abut__pairs_failing": 0, "abut__class_pairs_failing": 0},
+         "cells": {INV: {"abut__own__findings": ">=1", "abut__magic__findings": 0, "abut__klayout__findings": 0},
+                   **{c: {"abut__own__findings": 0, "abut__findings": 0} for c in
+                      ["orl12t__fill_1", "orl12t__saland2_1", "orl12t__salbuf_1", XOR2, "orl12t__tap_1"]}},
+         "own_rules": {INV: ["li.3"]}, "own_engines": {INV: ["klayout", "magic"]}}),
 }
 
 

@@ -13,6 +13,10 @@ expected.json:
   core_insts the cores as sorted lists of "inst/pin" (explicit rows: instances r<row>_<k>)
   pins       "inst/pin" -> {key: value} of its per-pin record
   kinds      "inst/pin" -> the chosen access (via name / planar)
+  solvers    least counts over the sets' solver runs {cpsat_models, cpsat_infeasible, z3_checks, z3_cores}
+             (report stats and the SET line of access.txt): a case with a core states that the solvers
+             decided it. In every case each core is a finding decided by CP-SAT (INFEASIBLE) and z3 (its
+             unsat core names each of the finding's pins as "<inst> <cell> pin <pin>"), never before them.
 The expectations are written from the geometry each case is built with (the numbers in the notes),
 not by running the check. The kit's tech LEF is read first (orl12t's LEF is read after it): L1M1_PR
 pads 0.29 x 0.23, L1M1_PR_R 0.23 x 0.29, mcon 0.17 (the vias' li1 metal 0.17 x 0.17 too), met1
@@ -184,7 +188,11 @@ def main() -> None:
 
     # -- the fault: an OBS over the last access point of salbuf_1 A (a LEF copy), and its just-past cases
     every = (1.300, 0.300, 2.400, 0.700)
-    fail = {"metrics": {"access__findings": 2, "access__no_access__findings": 2, "access__conflict__findings": 0,
+    # two components with no choice (r0_1 A, r0_2 A: pins in no conflict), each at least one CP-SAT model
+    # (INFEASIBLE) and one z3 check (its core)
+    solvers = {"cpsat_models": 2, "cpsat_infeasible": 2, "z3_checks": 2, "z3_cores": 2}
+    fail = {"solvers": solvers,
+            "metrics": {"access__findings": 2, "access__no_access__findings": 2, "access__conflict__findings": 0,
                         "access__inaccessible_pins": 2},
             "cores": [[f"{SALBUF}/A"], [f"{SALBUF}/A"]], "core_insts": [["r0_1/A"], ["r0_2/A"]],
             "pins": {"r0_1/A": {"legal": 0, "accessible": False}, "r0_2/A": {"legal": 0, "accessible": False},
@@ -271,6 +279,7 @@ def main() -> None:
             exp["kinds"] = {"r0_0/A": "L1M1_PR_R", "r0_1/A": "L1M1_PR_R"}
         else:
             exp["metrics"] = {"access__findings": 1, "access__conflict__findings": 1, "access__inaccessible_pins": 2}
+            exp["solvers"] = {"cpsat_models": 1, "cpsat_infeasible": 1, "z3_checks": 1, "z3_cores": 1}
             exp["core_insts"] = [["r0_0/A", "r0_1/A"]]
             exp["cores"] = [["orl12t__pb_1/A", "orl12t__pb_1/A"]]
         write(f"{n:03d}-neighbours-pads-{'at-spacing' if ok else '0p005-closer'}", exp,
@@ -302,6 +311,7 @@ def main() -> None:
         else:
             exp["metrics"] = {"access__findings": 1, "access__no_access__findings": 1,
                               "access__inaccessible_pins": 1, "access__pins": 2}
+            exp["solvers"] = {"cpsat_models": 1, "cpsat_infeasible": 1, "z3_checks": 1, "z3_cores": 1}
             exp["cores"] = [[f"{cell}/A"]]
             exp["core_insts"] = [["u1/A"]]
         write(f"{n:03d}-notch-{'one-pin-edge-point' if ok else '0p005-narrower-none'}", exp, cells,

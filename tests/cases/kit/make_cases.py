@@ -4,7 +4,8 @@ Each case folder holds case.json -- the inputs, as edits to the library generate
 (no GDS is committed): "gds" library | missing | truncated | directory, "lef" library | truncated |
 edit (a text replacement in salbuf's macro), "liberty" committed | truncated, extra arguments, a stop
 after some seconds -- and expected.json: the exit status, a message of a one-line error, the checks'
-exit statuses, per-cell findings, the report's header.
+exit statuses, per-cell findings, the report's header, findings not owed, and whether the make recipe's
+verdict (overrowlint/unmet.py accept_owed: every finding owed) accepts the run.
 Run: .venv/bin/python tests/cases/kit/make_cases.py (rewrites every case folder it names).
 """
 from __future__ import annotations
@@ -20,17 +21,21 @@ ALL = {"grid": 0, "abut": 0, "wells": 0, "lefgds": 0, "access": 0, "balance": 0}
 PIN_OFF = ["RECT 0.985 0.765 1.525 0.935 ;\n        RECT 1.525 0.425 1.695 0.935 ;", "RECT 1.245 0.425 1.415 0.935 ;"]
 
 CASES = {
-    "001-orl12t-clean": (
-        {"note": "the library as generated now, its committed Liberty and schematics: every check clean"},
-        {"exit": 0, "checks": ALL, "header": "complete", "cells": 6,
+    "001-orl12t-as-generated": (
+        {"note": "the library as generated now, its committed Liberty and schematics: every check clean but "
+                 "balance, whose findings (pairs over 1 %) are each a figure UNMET.md lists with the value measured "
+                 "now: counted, labelled owed, exit 1 (issue 22)"},
+        {"exit": 1, "checks": {**ALL, "balance": 1}, "header": "complete", "cells": 6, "not_owed": 0, "accepted": True,
          "per_cell": {"orl12t__salbuf_1": {"grid": "0", "abut": "0", "wells": "0", "lefgds": "0", "access": "0",
                                            "balance": "0"},
-                      "orl12t__tap_1": {"access": "-", "balance": "-"}}}),
+                      "orl12t__tap_1": {"access": "-", "balance": "-"}},
+         "findings_on": {"orl12t__saland2_1": ["balance"]}}),
     "002-pin-off-grid": (
         {"lef": "edit", "edit": PIN_OFF,
-         "note": "salbuf's A pin between two tracks in the LEF: grid and lefgds find it on salbuf; the "
-                 "checks of the GDS run to the end and stay clean"},
-        {"exit": 1, "checks": {"grid": 1, "abut": 0, "wells": 0, "lefgds": 1, "balance": 0}, "header": "complete",
+         "note": "salbuf's A pin between two tracks in the LEF: grid and lefgds find it on salbuf (findings not "
+                 "owed); the checks of the GDS run to the end, clean on salbuf"},
+        {"exit": 1, "checks": {"grid": 1, "abut": 0, "wells": 0, "lefgds": 1, "balance": 1}, "header": "complete",
+         "accepted": False,
          "per_cell": {"orl12t__salbuf_1": {"abut": "0", "wells": "0", "balance": "0"}},
          "findings_on": {"orl12t__salbuf_1": ["grid", "lefgds"]}}),
     "010-missing-gds": ({"gds": "missing"}, {"exit": 2, "message": "no such GDS file"}),
@@ -39,7 +44,7 @@ CASES = {
     "013-truncated-lef": ({"lef": "truncated"}, {"exit": 2, "message": "orl12t.lef"}),
     "014-truncated-liberty": ({"liberty": "truncated"}, {"exit": 2, "message": "truncated"}),
     "015-unknown-site": ({"args": ["--site", "nosuch"]}, {"exit": 2, "message": "unknown site nosuch"}),
-    "016-unknown-kit": ({"args": ["--kit", "sky90"]}, {"exit": 2, "message": "unknown kit library sky90"}),
+    "016-unknown-kit": ({"args": ["--kit", "nokit"]}, {"exit": 2, "message": "unknown kit library nokit"}),
     "017-unknown-check": ({"args": ["--checks", "grid,drc"]}, {"exit": 2, "message": "unknown check drc"}),
     "018-outdir-is-a-file": ({"outdir": "file"}, {"exit": 2, "message": "a file is in the way"}),
     "019-bad-input-keeps-the-earlier-report": (

@@ -55,6 +55,7 @@ LIB_LEF = ROOT / "lib" / "orl12t" / "orl12t.lef"
 SALHA4_DEF = HERE / "lib" / "salha4_def.txt"
 D_NWELL = 1270           # nwell.2a, the rule distance of the n-well band (nm)
 D_IMPL = 380             # nsd.2 / psd.2
+RULE_NM = {"nwell": D_NWELL, "nsdm": D_IMPL, "psdm": D_IMPL}
 LAYERS = {"prboundary": T.L_PRBOUNDARY, "nwell": T.L_NWELL, "nsdm": T.L_NSDM, "psdm": T.L_PSDM,
           "diff": T.L_DIFF, "tap": T.L_TAP, "poly": T.L_POLY, "licon": T.L_LICON, "li": T.L_LI,
           "diode": T.L_AREAID_DIODE, "dnwell": T.L_DNWELL}
@@ -142,6 +143,15 @@ def copy_cell(src: db.Layout, name: str) -> db.Layout:
     return ly
 
 
+def copy_cells(src: db.Layout, names: dict[str, str]) -> db.Layout:
+    """Copies of library cells under other names (source name -> new name), in one layout."""
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    for name, new in names.items():
+        ly.create_cell(new).copy_tree(src.cell(name))
+    return ly
+
+
 LU_W = 33 * nm(T.SITE_W)     # 15.18 um: the synthetic diffusion / filler cells
 
 
@@ -197,6 +207,13 @@ def build_gds(spec: dict, library: Path, tmp: Path, tag: str = "input") -> Path:
         return write_layout(ly, out, fmt)
     if kind == "lu":
         return write_layout(lu_layout(lib, spec["ndiff"], spec["pdiff"]), out, fmt)
+    if kind == "cells":
+        ly = copy_cells(lib, {src: c["as"] for src, c in spec["cells"].items()})
+        for src, c in spec["cells"].items():
+            for e in c.get("edits", []):
+                edit(ly, c["as"], tuple(e["layer"]), minus=e.get("minus", ()), plus=e.get("plus", ()),
+                     replace=e.get("replace"))
+        return write_layout(ly, out, fmt)
     raise AssertionError(f"unknown gds spec {spec}")
 
 
@@ -351,6 +368,70 @@ def profile_cases(lib: db.Layout) -> None:
 
 
 # ------------------------------------------------------------------------------------------ (b) LU
+def derived_profile_cases(lib: db.Layout) -> None:
+    """Another library (made-up name nokit: copies of three orl12t cells, renamed nokit__*) whose bands are
+    not orl12t's template: the n-well / psdm band starts SHIFT lower (the nsdm band ends there) in every
+    cell. The check derives the expected profile from the library itself (its most common edge profile),
+    so the clean library passes and one cell that breaks that profile is the only finding; the same
+    input judged by orl12t's template (--profile template) fails every cell."""
+    cells = [SALBUF, T.cell_name("inv"), T.cell_name("saland2")]
+    fp = layout_of(lib, {c: PROFILE_LAYERS for c in cells})
+    width = {c: _region(lib, c, T.L_PRBOUNDARY).bbox().width() for c in cells}
+    shift = 2 * nm(T.TRACK_Y)                      # 0.68 um: two met1 tracks lower
+    y0 = nm(T.NWELL_Y) - shift                     # the library's band boundary (1.70 um)
+    nw, ns, ps = T.L_NWELL, T.L_NSDM, T.L_PSDM
+    new = {c: c.replace(f"{T.LIBRARY}__", "nokit__") for c in cells}
+
+    def moved(c):
+        box = [0, y0, width[c], nm(T.NWELL_Y)]
+        return [{"layer": list(nw), "plus": [box]}, {"layer": list(ps), "plus": [box]},
+                {"layer": list(ns), "minus": [box]}]
+
+    def write(name, note, extra, exp_cells, exit_, args=("{gds}",), profile=True):
+        spec = {"gds": {"from": "cells", "format": "binary",
+                        "cells": {c: {"as": new[c], "edits": moved(c) + extra.get(c, [])} for c in cells}},
+                "layout": fp}
+        exp = {"note": note, "args": list(args), "exit": exit_,
+               "metrics": {"wells__cells": 3, "wells__cells_failing": sum(1 for v in exp_cells.values()
+                                                                          if v["wells__findings"])},
+               "cells": {new[c]: v for c, v in exp_cells.items()}}
+        if profile:
+            exp["profile"] = {"source": "most common edge profile of the library's cells",
+                              "intervals": {"nwell": [[y0 * T.DBU, T.NWELL_TOP]], "nsdm": [[0.0, y0 * T.DBU]],
+                                            "psdm": [[y0 * T.DBU, T.ROW_H]]}}
+        case(name, spec, exp)
+
+    ok = {"wells__findings": 0, "kinds": []}
+    sb, sa = SALBUF, T.cell_name("saland2")
+    write("080-derived-profile-ok", "library nokit (three cells, bands 0.68 um lower than orl12t's template): "
+          "its own profile is derived, every cell is flush with it", {}, {c: ok for c in cells}, 0)
+    write("081-derived-profile-nwell-notch-one-cell", "library nokit: nokit__salbuf_1 has an n-well notch "
+          "0.5 x 0.3 um at its left edge, in the library's own band; the two other cells pass",
+          {sb: [{"layer": list(nw), "minus": [[0, y0, 500, y0 + 300]]}]},
+          {sb: {"wells__nwell__findings": 1, "wells__findings": 1, "kinds": ["nwell notch left"]},
+           T.cell_name("inv"): ok, sa: ok}, 1)
+    w = width[sa]
+    write("082-derived-profile-implant-step-one-cell", "library nokit: nokit__saland2_1 keeps orl12t's implant "
+          "boundary (2.38) within psd.2 of its right edge, 0.68 above the library's own (1.70): psdm and nsdm "
+          "steps there; the two other cells pass",
+          {sa: [{"layer": list(ps), "minus": [[w - 380, y0, w, nm(T.NWELL_Y)]]},
+                {"layer": list(ns), "plus": [[w - 380, y0, w, nm(T.NWELL_Y)]]}]},
+          {sa: {"wells__nsdm__findings": 1, "wells__psdm__findings": 1, "wells__findings": 2,
+                "kinds": ["nsdm step right", "psdm step right"]}, sb: ok, T.cell_name("inv"): ok}, 1)
+    tmpl = {"wells__nwell__findings": 2, "wells__nsdm__findings": 2, "wells__psdm__findings": 2,
+            "wells__findings": 6, "kinds": ["nsdm step left", "nsdm step right", "nwell step left",
+                                            "nwell step right", "psdm step left", "psdm step right"]}
+    # inv_1 (1.84 wide) is narrower than twice nwell.2a (2 x 1.27): its two n-well strips are one piece
+    # of n-well outside the band, one finding (placed right: its centre is the cell's centre)
+    assert width[T.cell_name("inv")] < 2 * RULE_NM["nwell"] <= min(width[sb], width[sa])
+    narrow = dict(tmpl, wells__nwell__findings=1, wells__findings=5,
+                  kinds=[k for k in tmpl["kinds"] if k != "nwell step left"])
+    write("083-derived-library-judged-by-template", "080's clean library nokit judged by orl12t's template "
+          "(--profile template): its bands are not orl12t's, every cell fails at both edges (the profile "
+          "must come from the library)", {}, {sb: tmpl, sa: tmpl, T.cell_name("inv"): narrow}, 1,
+          args=("{gds}", "--profile", "template"), profile=False)
+
+
 def tap_contacts(lib: db.Layout) -> tuple[int, int, int]:
     """tap_1's contact centres (nm): x, ptap y (outside the n-well), ntap y (inside)."""
     lic = _region(lib, TAP, T.L_LICON) & _region(lib, TAP, T.L_TAP)
@@ -600,6 +681,7 @@ def main() -> None:
                                      Path(a.def_file).read_text(), flags=re.S | re.M))
     lib = library.build()
     profile_cases(lib)
+    derived_profile_cases(lib)
     lu_cases(lib)
     block_cases(lib)
     bad_cases()

@@ -27,8 +27,14 @@ CI (`.ci/run`, on a clean clone) installs what it needs besides the kit (make, a
 then runs both commands above in three stages, in the user's order, each stage its tests
 (`make test-stageN`) and then its checks (`make check-stageN`):
 1. the central cells (salbuf, saland2, salxor2, inv_1, tap) through every sign-off step (DRC, LVS,
-   LEF, XOR against the kit), the routed blocks (salha4; gf16 mapped, routed, signed off and simulated
-   from its extraction) and the kit's checks on the library (`overrowlint kit`);
+   LEF, XOR against the kit; LVS is netgen's match plus the port order of each schematic's .subckt line
+   against the cell's interface in overrowlint/cells.py, which the LEF, the Verilog model and the block
+   netlists follow: netgen pairs a cell's pins by name), the routed blocks (salha4; gf16 mapped, routed,
+   signed off and simulated from its extraction), the kit's checks on the library (`overrowlint kit`)
+   and the committed Verilog model against the committed tt Liberty: every specparam of
+   lib/orl12t/orl12t.v (delays, setup, hold; SAL and CMOS cells) must print, to its 5 decimals, as the
+   Liberty entry it is generated from (overrowlint/char/modelcheck.py, tests/char/test_modelcheck.py;
+   a finding names cell, specparam, its value and the Liberty value);
 2. the power-clocked cells with their Liberty arcs (characterisation, STA, the arc re-simulation, the
    independent Liberty comparison, the spec test against overrowlint/spec.py);
 3. every other cell and the rest of the tests.
@@ -41,7 +47,16 @@ before and after.
 
 Figures the project does not meet yet are listed in [UNMET.md](UNMET.md), and nowhere else.
 
-By hand, not part of `make check`: `make gf16-energy` regenerates reports/gf16.md, gf16.json and
+What a run costs: `make check` on a fresh clone, confined to 2 cores (`time taskset -c 0,1 make check`,
+empty HOME) took 1653 s on 6822a4f (the characterisation 995 s, the gf16 check 215 s, libcheck 192 s, DRC
+79 s, the venv 46 s, the rest under 45 s each; 46.5 min of CPU time), where issue 1 asks for 15 minutes
+(900 s) for a full run on the core cells: not met, a row of UNMET.md (`check__2cores_wall_s`). Its CPU
+time alone is more than 2 x 900 s, so running the steps side by side cannot meet it on 2 cores; the
+characterisation (three corners, refining setup/hold sweeps, 0.01 ns delay steps) is most of it. The
+ngspice runs (characterisation, libcheck) take one process per usable core, so a larger machine runs
+them wider. `make test` and CI (`.ci/run`: both commands) take longer than `make check` alone.
+
+Run on demand, not part of `make check`: `make gf16-energy` regenerates reports/gf16.md, gf16.json and
 gf16_energy.png (the routed gf16 simulated from its extraction over the whole input sequence at 1, 10 and
 100 MHz, and the CMOS sky130_fd_sc_hd version, `make gf16-cmos`, beside it: about an hour); `make char` regenerates the committed views and report
 (lib/orl12t/*.lib, orl12t.v, reports/char.md and .json) after a layout change; `make char-pre` gives the
@@ -59,9 +74,36 @@ one report. With this repository set up (`make venv`), for a library with its ow
 
 (`--netlists DIR`: the cells' schematics as DIR/<cell>/<cell>.spice, for the pin directions and the
 dual-rail cells; `--def`: a placed block of the library, for the tap distance and the access of its rows;
-`-j N`: cores, default all.) Progress (check, cell n of N) goes to stderr. REPORT_DIR/kit.md holds the
-inputs used, one line per check (its exit: 0 clean, 1 findings, other: it failed on its input; its
-findings; its time; its report), and a table with one row per cell and one column per check:
+`-j N`: cores, default all.)
+
+A library given by its own files (any library whose cells are not all named `orl12t__*`) is judged by
+its own geometry, never by orl12t's template. What it must give, and what is taken from it:
+- the tap cell: `--tap TAPCELL`, or a LEF that marks its tap `CLASS CORE WELLTAP`; of several such
+  macros the kit takes the smallest (SIZE area), the first by name among equal ones, and kit.md's inputs
+  name the one taken and why (sky130_fd_sc_hdll: `sky130_fd_sc_hdll__tap_1` of its 4). With neither, the
+  kit stops before any check runs (exit 2, one line naming `--tap`).
+- the schematics for the pin-type check (lefgds: LEF pins against the schematic's ports): `--netlists
+  DIR`. Without it that sub-check is not run -- lefgds.txt says `types: NOT RUN` with the reason and
+  its count is `None`, never 0 -- while lefgds' other sub-checks run. With it, for a library other than
+  orl12t, the check compares the pins with the `.subckt` ports only: no port roles (USE / DIRECTION) are
+  known for it (orl12t's come from overrowlint/cells.py, sky130_fd_sc_hd's from the kit's Verilog and
+  Liberty with `--kit`).
+- the outline (lefgds' SIZE check) is taken from the library's GDS: the first of prBoundary 235/4,
+  prBoundary.boundary 236/0 and areaid.standardc 81/4 that any of its cells draws (one layer for the
+  whole library, so a cell without it is still a finding; lefgds.txt names the layer and how many cells
+  draw it).
+- the expected n-well / nsdm / psdm edge profile (wells) is the library's most common edge profile per
+  layer, as for `--kit sky130_fd_sc_hd` (wells.txt states it with its count); a cell whose band differs
+  from it at an edge is a finding. The profile is one row's: a multi-row cell's bands beyond its first
+  row are judged against that row's profile, not mended yet (sky130_fd_sc_hdll: muxb8to1_4 and
+  muxb16to1_1/2/4 draw their second row's bands as the first row's mirrored, and still get 24 findings: `overrowlint
+  wells` on its merged LEF and GDS, run at 6822a4f with this change).
+
+Progress (check, cell n of N) goes to stderr. REPORT_DIR/kit.md holds the
+inputs used, one line per check (its exit; `clean` only when it found nothing; its findings as its own
+JSON report counts them, owed ones included, e.g. `4 (4 owed: UNMET.md)`; `failed` when it failed on its
+input or its report states no count; its time; its report), and a table with one row per cell and one
+column per check:
 
 | column | a number there is the count of findings of ... |
 |---|---|
@@ -73,27 +115,39 @@ findings; its time; its report), and a table with one row per cell and one colum
 | balance | `overrowlint balance`: dual-rail output (and internal) pairs whose extracted capacitances differ by more than 1 % |
 
 `-` marks a cell the check does not cover (a tap or filler has no signal pin; a cell that is not
-dual-rail has no pair), `owed` a cell whose findings are figures UNMET.md lists. REPORT_DIR/kit.json has
-the same as metrics (`kit__<check>__findings`, `kit__findings`); each check's own text and JSON report and
-its PNGs (a picture per failing cell or pair) lie in REPORT_DIR/<check>/. Exit 0 when every check is
-clean, 1 on findings (a finding in one check never stops the others), 2 on bad input (a missing or
-truncated GDS, LEF or Liberty, an unknown site: one line, before anything runs). A run stopped part-way
-(Ctrl-C) says so in the report's first line. `make check` runs the kit on orl12t (0 findings);
+dual-rail has no pair), `N (k owed)` a cell with N findings of which k are figures UNMET.md lists with
+the value measured now (`owed` is a label beside a finding, never a pass). REPORT_DIR/kit.json has the
+same as metrics (`kit__<check>__findings`, `kit__<check>__owed`, `kit__findings` their sum, `kit__owed`,
+`kit__not_owed`, `kit__exit`); each check's own text and JSON report and its PNGs (a picture per failing
+cell or pair) lie in REPORT_DIR/<check>/. Exit 0 when every check is clean, 1 on findings, owed or not
+(a finding in one check never stops the others), 2 on bad input (a missing or truncated GDS, LEF or
+Liberty, an unknown site: one line, before anything runs) or when a check failed (its report without
+its count, or with a garbled one). A run stopped part-way (Ctrl-C) says so in the report's first line.
+`make check` runs the kit on orl12t: on the library of 6822a4f it finds 4 (balance: saland2 OUT/OUTB,
+n1/n2, g1/g2 and salxor2 n1/n2 over 1 %), each a figure UNMET.md lists with the value measured now, so
+the kit exits 1 and the make target passes; a finding not owed, or a failed check, fails it;
 `make kit-hd` on sky130_fd_sc_hd (reports/kit-hd.md judges its findings); `make bench` times both
 (reports/bench.md).
 
 The kit's checks, each also one command with a per-cell text and JSON report (and a PNG per failing
-cell), exit 0 clean, 1 findings, 2 bad input:
+cell), exit 0 clean, 1 findings (owed ones included), 2 bad input; each JSON report states
+`<check>__findings` (every item over its limit), `<check>__owed` (those UNMET.md lists with the value
+measured now) and `<check>__not_owed`:
 - `overrowlint grid`: outlines on whole sites of the tech LEF, row height, signal pins on track crossings
   of the library's own grid (docs/grid.md; an off-grid pin is not a routability claim);
 - `overrowlint abut`: every ordered pair of cells side by side (plain and mirrored) and in rows flipped
-  about the shared rail, by edge-profile classes, Magic and KLayout DRC;
+  about the shared rail, by edge-profile classes, and every cell itself between two tap cells (its own
+  errors), Magic and KLayout DRC;
 - `overrowlint wells`: n-well and implant bands flush at both cell edges, and the LU.2/LU.3 tap distance
   of a placed block (its DEF), counted as the kit's deck counts it;
 - `overrowlint lefgds`: the LEF against the GDS (SIZE, pins on their nets, labels, OBS, pin use/direction);
-- `overrowlint access`: access points per pin as the router makes them, one per pin chosen by CP-SAT over
-  rows of neighbours, and a z3 unsat core naming the pins in conflict when no choice exists (`make
-  access-compare`, by hand: OpenROAD's pin access on the same rows, pin by pin, into reports/access.md);
+- `overrowlint access`: access points per pin as the router makes them, one per pin chosen jointly over
+  rows of neighbours (each pin's cheapest point where none of those conflict, which is the optimum;
+  otherwise OR-Tools CP-SAT), and when CP-SAT reports no choice (INFEASIBLE, a pin with no legal point
+  included) a z3 unsat core naming the pins in conflict; the report states per finding which solver
+  decided it and counts the CP-SAT models and z3 checks; a solver left undecided (CP-SAT UNKNOWN, z3
+  unknown) is a finding (`make access-compare`, run on demand and not by `make check`: OpenROAD's pin
+  access on the same rows, pin by pin, into reports/access.md);
 - `overrowlint balance`: the extracted OUT/OUTB (and internal-node pair) capacitance of every dual-rail
   cell, gated at 1 % imbalance.
 

@@ -49,7 +49,12 @@ checked against the hand-written schematic by `tests/gen/test_library.py`.
 
 The power-clock energy per cycle of a SAL cell must not depend on its data: post-layout %NED <= 0.5
 and %NSD <= 0.1 at 10 MHz tt (`make char`; the fast check is `tests/gen/test_sal_balance.py`, the
-characteriser's own 10 MHz tt bench on a fresh Magic extraction). What the layout must give, in the
+characteriser's own 10 MHz tt ideal-source bench, both windows, on a fresh Magic extraction). The goal
+is judged in every bench and window the characterisation reports (reports/char.md; `energy_checks` of
+overrowlint/char/cmd.py): the ideal-source bench in its idle-start window [te-Q, te+3Q] and its
+evaluate-start window [te, te+4Q], total (PC + VPWR/VPB) and PC-only energy, and the chain bench
+(inputs driven by salbuf stages), total and PC-only; a figure over the goal is a row of UNMET.md.
+What the layout must give, in the
 order of what each aF of difference costs (salbuf, 10 MHz tt, measured on the extracted netlist):
 
 | coupling of a rail to | cost per aF of OUT/OUTB difference | why |
@@ -66,15 +71,21 @@ order of what each aF of difference costs (salbuf, 10 MHz tt, measured on the ex
   across the centre must cross on it: OUT steps up in met1 left of the centre, OUTB goes over it in met2
   (`_crossing`); Magic gives the met2 bridge ~80 aF more to the substrate and OUT's met1 ~30 aF more to
   PC, restored by an OUT plate over the p-substrate and a PC tab over OUTB's outer line.
-  Result: OUT and OUTB within 3 aF per group, 0.07 % in total; 10 MHz tt %NED 0.007 / %NSD 0.001 (was
-  4.3 / 0.81 total, 1.3 / 0.32 PC-only).
+  Result: OUT and OUTB within 3 aF per group, 0.07 % in total; 10 MHz tt, ideal-source bench,
+  idle-start window: total %NED 0.007 / %NSD 0.001 (was 4.3 / 0.81 total, 1.3 / 0.32 PC-only);
+  evaluate-start window 0.006 / 0.001; chain bench 0.26 / 0.06: met in every window and bench
+  (reports/char.md, `make char`, as committed at 6822a4f).
 - saland2 / salxor2 (27 sites, strip unchanged): the outputs swap tracks at the crossings of the plan,
   so each spends part of the cell on the upper track (next to the PC line and VPWR) and each internal
   node's link part of its length under each output. salxor2 is its own mirror image (OUT<->OUTB,
   B<->BB, n1<->n2, g1<->g2) except the input buses and the centre crossing (balanced by an OUTB plate).
   saland2 has no such symmetry (its tree is not symmetric); its plan and balance shapes were chosen with
-  the fast bench. 10 MHz tt (total / PC-only %NED, %NSD): saland2 0.34 / 0.03, 0.26 / 0.02 (was 10.0 /
-  0.80, 1.40 / 0.14), salxor2 0.32 / 0.02, 0.26 / 0.02 (was 9.29 / 0.84, 0.91 / 0.09). saland2's OUT
+  the fast bench. 10 MHz tt, ideal-source bench, idle-start window (total / PC-only %NED, %NSD):
+  saland2 0.34 / 0.03, 0.26 / 0.02 (was 10.0 / 0.80, 1.40 / 0.14), salxor2 0.32 / 0.02, 0.26 / 0.02
+  (was 9.29 / 0.84, 0.91 / 0.09): the goal is met in that window. It is NOT met in the evaluate-start
+  window (total %NED saland2 1.05, salxor2 1.19; PC-only 0.26 in both windows; %NSD 0.075, 0.098 met) nor on
+  the chain bench (total %NED 3.22 and 1.45, %NSD 0.26 and 0.11; PC-only alike): owed, rows of
+  UNMET.md (reports/char.md, `make char`, as committed at 6822a4f). saland2's OUT
   and OUTB do not carry equal capacitance (OUTB 6 % heavier, mostly to PC and ground), nor n1/n2,
   g1/g2 (the plan pairs n1 with g1): equal totals do not balance its energy, its inputs and internal
   nodes differ by function.

@@ -1,6 +1,6 @@
 # Pin access: `overrowlint access` against OpenROAD's detailed-route pin access
 
-Written by `make access-compare` (`overrowlint access-compare ... --md reports/access.md`); do not edit by hand. OpenROAD: 26Q2, pin_access (drt), after set_routing_layers -signal met1-met4, one thread, on the same DEF rows as ours; per pin: accessible = OpenROAD generated at least one access point for the pin's class and chose one in its row pattern (flows/access/pin_access.py). `ours not theirs` = we call the pin inaccessible and OpenROAD reaches it (a false finding of ours). Rows: for orl12t, `overrowlint access`'s own (every cell beside every other, plain and mirrored, and the routed block); for a kit library, every core cell once per orientation (`--kit-rows`): OpenROAD's pin access costs about a second per instance class, out of reach for the kit's every-pair rows.
+Written by `make access-compare` (`overrowlint access-compare ... --md reports/access.md`); do not edit it: rerun that command to change it. OpenROAD: 26Q2, pin_access (drt), after set_routing_layers -signal met1-met4, one thread, on the same DEF rows as ours; per pin: accessible = OpenROAD generated at least one access point for the pin's class and chose one in its row pattern (flows/access/pin_access.py). `ours not theirs` = we call the pin inaccessible and OpenROAD reaches it (a false finding of ours). Rows: for orl12t, `overrowlint access`'s own (every cell beside every other, plain and mirrored, and the routed block); for a kit library, every core cell once per orientation (`--kit-rows`): OpenROAD's pin access costs about a second per instance class, out of reach for the kit's every-pair rows.
 
 ## orl12t
 

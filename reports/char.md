@@ -867,23 +867,71 @@ Both cells simulated by the same bench (same input ramp, load, measurement code)
     - char__tt__salbuf__10MHz__ned_pct met (0.006969)
 - PASS `char__tt__salbuf__10MHz__nsd_pct`: ideal-source bench, total energy (PC + VPWR/VPB), idle-start window: %NSD <= 0.1
     - char__tt__salbuf__10MHz__nsd_pct met (0.001347)
+- PASS `char__tt__salbuf__10MHz__eval_ned_pct`: ideal-source bench, total energy (PC + VPWR/VPB), evaluate-start window: %NED <= 0.5
+    - char__tt__salbuf__10MHz__eval_ned_pct met (0.005828)
+- PASS `char__tt__salbuf__10MHz__eval_nsd_pct`: ideal-source bench, total energy (PC + VPWR/VPB), evaluate-start window: %NSD <= 0.1
+    - char__tt__salbuf__10MHz__eval_nsd_pct met (0.001118)
 - PASS `char__tt__salbuf__10MHz__pc_ned_pct`: ideal-source bench, power-clock energy only, idle-start window: %NED <= 0.5
     - char__tt__salbuf__10MHz__pc_ned_pct met (0.006694)
 - PASS `char__tt__salbuf__10MHz__pc_nsd_pct`: ideal-source bench, power-clock energy only, idle-start window: %NSD <= 0.1
     - char__tt__salbuf__10MHz__pc_nsd_pct met (0.00137)
+- PASS `char__tt__salbuf__10MHz__pc_eval_ned_pct`: ideal-source bench, power-clock energy only, evaluate-start window: %NED <= 0.5
+    - char__tt__salbuf__10MHz__pc_eval_ned_pct met (0.006694)
+- PASS `char__tt__salbuf__10MHz__pc_eval_nsd_pct`: ideal-source bench, power-clock energy only, evaluate-start window: %NSD <= 0.1
+    - char__tt__salbuf__10MHz__pc_eval_nsd_pct met (0.00137)
+- PASS `char__tt__salbuf__10MHz__chain_ned_pct`: chain bench (inputs driven by salbuf stages), total energy of both stages (PC + VPWR/VPB), the DUT's idle-start window: %NED <= 0.5
+    - char__tt__salbuf__10MHz__chain_ned_pct met (0.261502)
+- PASS `char__tt__salbuf__10MHz__chain_nsd_pct`: chain bench (inputs driven by salbuf stages), total energy of both stages (PC + VPWR/VPB), the DUT's idle-start window: %NSD <= 0.1
+    - char__tt__salbuf__10MHz__chain_nsd_pct met (0.062503)
+- PASS `char__tt__salbuf__10MHz__chain_pc_ned_pct`: chain bench (inputs driven by salbuf stages), power-clock energy of both stages only, the DUT's idle-start window: %NED <= 0.5
+    - char__tt__salbuf__10MHz__chain_pc_ned_pct met (0.259167)
+- PASS `char__tt__salbuf__10MHz__chain_pc_nsd_pct`: chain bench (inputs driven by salbuf stages), power-clock energy of both stages only, the DUT's idle-start window: %NSD <= 0.1
+    - char__tt__salbuf__10MHz__chain_pc_nsd_pct met (0.06294)
 - PASS `char__tt__saland2__10MHz__ned_pct`: ideal-source bench, total energy (PC + VPWR/VPB), idle-start window: %NED <= 0.5
     - char__tt__saland2__10MHz__ned_pct met (0.334583)
 - PASS `char__tt__saland2__10MHz__nsd_pct`: ideal-source bench, total energy (PC + VPWR/VPB), idle-start window: %NSD <= 0.1
     - char__tt__saland2__10MHz__nsd_pct met (0.028227)
+- OWED `char__tt__saland2__10MHz__eval_ned_pct`: ideal-source bench, total energy (PC + VPWR/VPB), evaluate-start window: %NED <= 0.5
+    - char__tt__saland2__10MHz__eval_ned_pct not met, listed in UNMET.md (target <= 0.5, measured 1.046)
+- PASS `char__tt__saland2__10MHz__eval_nsd_pct`: ideal-source bench, total energy (PC + VPWR/VPB), evaluate-start window: %NSD <= 0.1
+    - char__tt__saland2__10MHz__eval_nsd_pct met (0.075474)
 - PASS `char__tt__saland2__10MHz__pc_ned_pct`: ideal-source bench, power-clock energy only, idle-start window: %NED <= 0.5
     - char__tt__saland2__10MHz__pc_ned_pct met (0.258987)
 - PASS `char__tt__saland2__10MHz__pc_nsd_pct`: ideal-source bench, power-clock energy only, idle-start window: %NSD <= 0.1
     - char__tt__saland2__10MHz__pc_nsd_pct met (0.024557)
+- PASS `char__tt__saland2__10MHz__pc_eval_ned_pct`: ideal-source bench, power-clock energy only, evaluate-start window: %NED <= 0.5
+    - char__tt__saland2__10MHz__pc_eval_ned_pct met (0.258987)
+- PASS `char__tt__saland2__10MHz__pc_eval_nsd_pct`: ideal-source bench, power-clock energy only, evaluate-start window: %NSD <= 0.1
+    - char__tt__saland2__10MHz__pc_eval_nsd_pct met (0.024557)
+- OWED `char__tt__saland2__10MHz__chain_ned_pct`: chain bench (inputs driven by salbuf stages), total energy of both stages (PC + VPWR/VPB), the DUT's idle-start window: %NED <= 0.5
+    - char__tt__saland2__10MHz__chain_ned_pct not met, listed in UNMET.md (target <= 0.5, measured 3.220)
+- OWED `char__tt__saland2__10MHz__chain_nsd_pct`: chain bench (inputs driven by salbuf stages), total energy of both stages (PC + VPWR/VPB), the DUT's idle-start window: %NSD <= 0.1
+    - char__tt__saland2__10MHz__chain_nsd_pct not met, listed in UNMET.md (target <= 0.1, measured 0.261)
+- OWED `char__tt__saland2__10MHz__chain_pc_ned_pct`: chain bench (inputs driven by salbuf stages), power-clock energy of both stages only, the DUT's idle-start window: %NED <= 0.5
+    - char__tt__saland2__10MHz__chain_pc_ned_pct not met, listed in UNMET.md (target <= 0.5, measured 3.234)
+- OWED `char__tt__saland2__10MHz__chain_pc_nsd_pct`: chain bench (inputs driven by salbuf stages), power-clock energy of both stages only, the DUT's idle-start window: %NSD <= 0.1
+    - char__tt__saland2__10MHz__chain_pc_nsd_pct not met, listed in UNMET.md (target <= 0.1, measured 0.265)
 - PASS `char__tt__salxor2__10MHz__ned_pct`: ideal-source bench, total energy (PC + VPWR/VPB), idle-start window: %NED <= 0.5
     - char__tt__salxor2__10MHz__ned_pct met (0.323997)
 - PASS `char__tt__salxor2__10MHz__nsd_pct`: ideal-source bench, total energy (PC + VPWR/VPB), idle-start window: %NSD <= 0.1
     - char__tt__salxor2__10MHz__nsd_pct met (0.024687)
+- OWED `char__tt__salxor2__10MHz__eval_ned_pct`: ideal-source bench, total energy (PC + VPWR/VPB), evaluate-start window: %NED <= 0.5
+    - char__tt__salxor2__10MHz__eval_ned_pct not met, listed in UNMET.md (target <= 0.5, measured 1.192)
+- PASS `char__tt__salxor2__10MHz__eval_nsd_pct`: ideal-source bench, total energy (PC + VPWR/VPB), evaluate-start window: %NSD <= 0.1
+    - char__tt__salxor2__10MHz__eval_nsd_pct met (0.098461)
 - PASS `char__tt__salxor2__10MHz__pc_ned_pct`: ideal-source bench, power-clock energy only, idle-start window: %NED <= 0.5
     - char__tt__salxor2__10MHz__pc_ned_pct met (0.261751)
 - PASS `char__tt__salxor2__10MHz__pc_nsd_pct`: ideal-source bench, power-clock energy only, idle-start window: %NSD <= 0.1
     - char__tt__salxor2__10MHz__pc_nsd_pct met (0.02374)
+- PASS `char__tt__salxor2__10MHz__pc_eval_ned_pct`: ideal-source bench, power-clock energy only, evaluate-start window: %NED <= 0.5
+    - char__tt__salxor2__10MHz__pc_eval_ned_pct met (0.261751)
+- PASS `char__tt__salxor2__10MHz__pc_eval_nsd_pct`: ideal-source bench, power-clock energy only, evaluate-start window: %NSD <= 0.1
+    - char__tt__salxor2__10MHz__pc_eval_nsd_pct met (0.02374)
+- OWED `char__tt__salxor2__10MHz__chain_ned_pct`: chain bench (inputs driven by salbuf stages), total energy of both stages (PC + VPWR/VPB), the DUT's idle-start window: %NED <= 0.5
+    - char__tt__salxor2__10MHz__chain_ned_pct not met, listed in UNMET.md (target <= 0.5, measured 1.446)
+- OWED `char__tt__salxor2__10MHz__chain_nsd_pct`: chain bench (inputs driven by salbuf stages), total energy of both stages (PC + VPWR/VPB), the DUT's idle-start window: %NSD <= 0.1
+    - char__tt__salxor2__10MHz__chain_nsd_pct not met, listed in UNMET.md (target <= 0.1, measured 0.106)
+- OWED `char__tt__salxor2__10MHz__chain_pc_ned_pct`: chain bench (inputs driven by salbuf stages), power-clock energy of both stages only, the DUT's idle-start window: %NED <= 0.5
+    - char__tt__salxor2__10MHz__chain_pc_ned_pct not met, listed in UNMET.md (target <= 0.5, measured 1.413)
+- OWED `char__tt__salxor2__10MHz__chain_pc_nsd_pct`: chain bench (inputs driven by salbuf stages), power-clock energy of both stages only, the DUT's idle-start window: %NSD <= 0.1
+    - char__tt__salxor2__10MHz__chain_pc_nsd_pct not met, listed in UNMET.md (target <= 0.1, measured 0.103)

@@ -38,7 +38,7 @@ CMOS version (`overrowlint gf16-cmos`): 27 sky130_fd_sc_hd cells, 211.4528 um^2 
 
 ## Why %NED is far above the cells' own
 
-Every cell is balanced to within 0.34 %NED post-layout at 10 MHz (reports/char.md), but the router lays the two rails of a dual-rail signal apart: over the 65 rail pairs of the routed block the wire capacitance (OpenRCX, spec.BLOCK_RC) is 3.61 fF per rail on average and the two rails of a pair differ by 1.14 fF on average, 4.26 fF at most (A1: 5.32 / 9.58 fF): which rail a gate charges, so the data, sets how much charge moves. Matched (differential) routing of each rail pair is the next step.
+Every cell alone is balanced to within 0.34 %NED post-layout at 10 MHz on the characterisation's ideal-source bench in its idle-start window, to within 1.19 %NED in its evaluate-start window (a period from evaluate, as here) and 3.22 on its chain bench (salbuf stages driving the inputs), the last two over the cells' 0.5 goal and owed in UNMET.md (reports/char.md, as committed at 6822a4f); but the router lays the two rails of a dual-rail signal apart: over the 65 rail pairs of the routed block the wire capacitance (OpenRCX, spec.BLOCK_RC) is 3.61 fF per rail on average and the two rails of a pair differ by 1.14 fF on average, 4.26 fF at most (A1: 5.32 / 9.58 fF): which rail a gate charges, so the data, sets how much charge moves. Matched (differential) routing of each rail pair is the next step.
 
 ## Goals (issue 9)
 

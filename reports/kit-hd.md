@@ -3,7 +3,7 @@
 `make kit-hd` (`overrowlint kit --kit sky130_fd_sc_hd`: the kit's LEF, GDS, nom tech LEF, tt Liberty, site
 unithd, the platform's make_tracks.tcl) on 2026-12-17, 8 cores: complete in 589.7 s, 437 LEF macros (446
 GDS cells), 800 findings. The full report is build/reports/kit-hd/kit.md with each check's own report and
-PNGs beside it; this page keeps the counts and judges a sample of the findings by hand, with the evidence.
+PNGs beside it; this page keeps the counts and judges a sample of the findings, each by reading the geometry it names (LEF, GDS), with the evidence.
 
 | check | exit | findings | of which | seconds |
 |---|---|---|---|---|

@@ -21,7 +21,7 @@ Cycle window: **idle-start**, [te-Q, te+3Q] (the idle phase before evaluate, eva
 | tree_xor | 10 | 6.690 | 0.001 | 0.0001 | 0.000 | 6.689 | 0.001 | 0.0001 | 0.001 | 0.000 |
 | tree_xor | 100 | 11.874 | 0.000 | 0.0000 | 0.000 | 11.874 | 0.000 | 0.0000 | 0.000 | 0.000 |
 
-Paper, Table I, pre-layout, proposed logic (TSMC 180 nm; for comparison, not a pass mark): AND 1 MHz Eav 5.837 fJ, %NED 0.562, %NSD 0.167; AND 10 MHz Eav 6.438 fJ, %NED 0.186, %NSD 0.047; AND 100 MHz Eav 10.674 fJ, %NED 0.187, %NSD 0.076; XOR 1 MHz Eav 5.84 fJ, %NED 0.545, %NSD 0.183; XOR 10 MHz Eav 6.44 fJ, %NED 0.047, %NSD 0.019; XOR 100 MHz Eav 10.676 fJ, %NED 0.187, %NSD 0.068.
+Paper, Table I, pre-layout, proposed logic (the paper's own process; for comparison, not a pass mark): AND 1 MHz Eav 5.837 fJ, %NED 0.562, %NSD 0.167; AND 10 MHz Eav 6.438 fJ, %NED 0.186, %NSD 0.047; AND 100 MHz Eav 10.674 fJ, %NED 0.187, %NSD 0.076; XOR 1 MHz Eav 5.84 fJ, %NED 0.545, %NSD 0.183; XOR 10 MHz Eav 6.44 fJ, %NED 0.047, %NSD 0.019; XOR 100 MHz Eav 10.676 fJ, %NED 0.187, %NSD 0.068.
 
 Function (every measured cycle, whole hold phase, 1 >= 0.9 VDD, 0 <= 0.1 VDD, OUT/OUTB = AND/NAND or XOR/XNOR of that cycle): all pass.
 
