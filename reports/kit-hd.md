@@ -1,18 +1,20 @@
 # overrowlint kit on sky130_fd_sc_hd: the findings, judged
 
-`make kit-hd` (`overrowlint kit --kit sky130_fd_sc_hd`: the kit's LEF, GDS, nom tech LEF, tt Liberty, site
-unithd, the platform's make_tracks.tcl) on 2026-12-17, 8 cores: complete in 589.7 s, 437 LEF macros (446
-GDS cells), 800 findings. The full report is build/reports/kit-hd/kit.md with each check's own report and
-PNGs beside it; this page keeps the counts and judges a sample of the findings, each by reading the geometry it names (LEF, GDS), with the evidence.
+`overrowlint kit --kit sky130_fd_sc_hd -j 8` (the kit's LEF, GDS, nom tech LEF, tt Liberty, site unithd, the
+platform's make_tracks.tcl), the run `make bench` makes of it (build/bench/sky130_fd_sc_hd-8cores, the
+command `make kit-hd` runs, confined to 8 cores by taskset) on 0ac49ec, 2026-12-17: complete in 415.9 s,
+437 LEF macros (446 GDS cells), 808 findings. The full report is that folder's kit.md with each check's own
+report and PNGs beside it; this page keeps the counts and judges a sample of the findings, each by reading
+the geometry it names (LEF, GDS), with the evidence.
 
 | check | exit | findings | of which | seconds |
 |---|---|---|---|---|
-| grid | 1 | 164 | 160 pin off the track grid, 3 row height, 1 pin outside its cell | 8.6 |
-| abut | 1 | 426 | 184 failing ordered pairs (29 class pairs: 183 KLayout, 8 Magic), 242 DRC errors of cells' own (2 probe cells) | 103.1 |
-| wells | 1 | 191 | 129 psdm, 39 nsdm, 23 nwell band edges (93 cells); LU.2/LU.3: no block given | 8.0 |
-| lefgds | 1 | 19 | 17 SIZE / outline, 2 OBS | 11.9 |
-| access | 0 | 0 | 238 729 pins in 57 406 instances of the generated rows: every pin reachable | 586.8 |
-| balance | 0 | 0 | no dual-rail cell (the 29 Q/Q_N flip-flops are not complementary rails of one gate) | 4.2 |
+| grid | 1 | 164 | 160 pin off the track grid, 3 row height, 1 pin outside its cell | 4.9 |
+| abut | 1 | 434 | 184 failing ordered pairs (29 class pairs: 183 KLayout, 8 Magic), 250 DRC errors of cells' own (probe_p_8 70, probec_p_8 172, tapvgnd_1 4, tapvgnd2_1 4) | 136.6 |
+| wells | 1 | 191 | 129 psdm, 39 nsdm, 23 nwell band edges (93 cells); LU.2/LU.3: no block given | 3.6 |
+| lefgds | 1 | 19 | 17 SIZE / outline, 2 OBS | 8.7 |
+| access | 0 | 0 | 238 729 pins in 57 406 instances of the generated rows: every pin reachable | 412.5 |
+| balance | 0 | 0 | no dual-rail cell (the 29 Q/Q_N flip-flops are not complementary rails of one gate) | 1.8 |
 
 ## Judged (a sample per kind; every one of these is true)
 
@@ -32,6 +34,12 @@ PNGs beside it; this page keeps the counts and judges a sample of the findings, 
   the kit's KLayout deck marks npc.2 (npc spacing < 0.27 um) at the shared edge, box (0.0, 1.345)-(0.16,
   1.692) from the edge: each cell's npc ends close to its own edge, together they are closer than 0.27.
   True: the deck flags it on that abutment (and on none of the two cells alone).
+- **abut, own errors of a cell that stands for no edge class** -- sky130_fd_sc_hd__tapvgnd_1 and
+  tapvgnd2_1: Magic (met1.6) and the KLayout deck (m1.6, met1 area < 0.083 um2) mark a met1 island of
+  0.29 x 0.23 um (0.0667 um2), tapvgnd_1's at (0.085, 2.095)-(0.375, 2.325), tapvgnd2_1's at (0.085, 1.755)-
+  (0.375, 1.985), touching
+  neither rail (they end at y 0.24 and start at 2.48). True: the cells break m1.6 by themselves. Before every
+  cell was placed in abut's DRC layout (issue 21) neither was checked, as neither stands for an edge class.
 - **abut, own errors** -- sky130_fd_sc_hd__probe_p_8: Magic marks met5.2 (met5 spacing < 1.6 um) inside the
   cell, at (1.25, 0.56)-(4.27, 0.68), also on the cell alone. True: the cell breaks met5.2 by itself.
 - **wells, psdm step** -- sky130_fd_sc_hd__a21bo_1: its psdm at the left edge starts at y 1.725 where 748 of
