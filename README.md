@@ -48,13 +48,14 @@ before and after.
 Figures the project does not meet yet are listed in [UNMET.md](UNMET.md), and nowhere else.
 
 What a run costs: `make check` on a fresh clone, confined to 2 cores (`time taskset -c 0,1 make check`,
-empty HOME) took 1653 s on 6822a4f (the characterisation 995 s, the gf16 check 215 s, libcheck 192 s, DRC
-79 s, the venv 46 s, the rest under 45 s each; 46.5 min of CPU time), where issue 1 asks for 15 minutes
-(900 s) for a full run on the core cells: not met, a row of UNMET.md (`check__2cores_wall_s`). Its CPU
-time alone is more than 2 x 900 s, so running the steps side by side cannot meet it on 2 cores; the
-characterisation (three corners, refining setup/hold sweeps, 0.01 ns delay steps) is most of it. The
-ngspice runs (characterisation, libcheck) take one process per usable core, so a larger machine runs
-them wider. `make test` and CI (`.ci/run`: both commands) take longer than `make check` alone.
+empty HOME, the machine's other 6 cores running `.ci/run` at the same time) took 1844 s on b214315 (the
+characterisation 1073 s, libcheck 272 s, the gf16 check 216 s, DRC 85 s, the venv 47 s, the rest under 45 s
+each; 52.1 min of CPU time), where issue 1 asks for 15 minutes (900 s) for a full run on the core cells:
+not met, a row of UNMET.md (`check__2cores_wall_s`). Its CPU time alone is more than 2 x 900 s, so
+running the steps side by side cannot meet it on 2 cores; the characterisation (three corners, refining
+setup/hold sweeps, 0.01 ns delay steps) is most of it. The ngspice runs (characterisation, libcheck) take
+one process per usable core, so a larger machine runs them wider: `.ci/run` (both commands) on a fresh
+clone of b214315 confined to 6 cores (`taskset -c 2-7`, empty HOME) took 1908 s.
 
 Run on demand, not part of `make check`: `make gf16-energy` regenerates reports/gf16.md, gf16.json and
 gf16_energy.png (the routed gf16 simulated from its extraction over the whole input sequence at 1, 10 and

@@ -29,5 +29,5 @@ No release is cut while a row remains.
 | `gf16__ss__sta_wns_setup_ns`: setup slack of the routed proof block gf16 (flows/block/gf16.v, the GF(2^4) multiplier; OpenSTA with the committed ss Liberty, the spec's SDC at 100 MHz and the routed wires of its SPEF, OpenRCX) at ss 1.60 V 100 C. The worst paths end at salxor2 inputs whose own output drives more than the 10 fF the setup tables are characterised to (routed wire included), where the tables extrapolate past the quarter period: the same ss/100 MHz/10 fF shortfall of saland2/salxor2 as the rows below | >= 0 ns | -1.351 ns | `make check` (build/reports/gf16/sta.json); tests/gf16/test_block.py::test_sta_every_corner |
 | `gf16__sta_maxcap_violations`: pins of gf16 over their Liberty max_capacitance (10 fF) with the routed loads (SPEF), the most at any corner. The mapping (overrowlint gf16-map) budgets 1.5 fF of wire per sink; routed, a net carries up to about 7.7 fF of wire (in_b0_1: 14.1 fF, its two input pins 6.4 fF), and every output salbuf drives the spec's 10 fF port load plus its wire to the die edge (u_out_c3/OUTB: 14.6 fF). orl12t has one drive strength (no _2 SAL cell yet) | 0 | 21 | `make check` (build/reports/gf16/sta.json); tests/gf16/test_block.py::test_sta_every_corner |
 | `gf16__tt__10MHz_ned_pct`: %NED of the energy per multiplication of the routed gf16 (reports/gf16.md: post-layout, Magic extraction of the merged GDS with parasitic capacitance; tt, 10 MHz, 10 fF per output rail; PC0..PC3 + VPWR over one period per input pair; the 15 random pairs, seed 20261217). Every cell alone is balanced to within 0.34 %NED on the characterisation's ideal-source bench in its idle-start window (reports/char.md at 6822a4f; in the evaluate-start window (a period that starts at evaluate, as this figure's starts at PC0's evaluate) saland2 reaches 1.046 and salxor2 1.192, and on the chain bench 3.220 and 1.446: rows above), but the router lays the two rails of each dual-rail signal apart: over the 65 rail pairs the wires (OpenRCX) carry 3.61 fF per rail on average and the two rails of a pair differ by 1.14 fF on average, 4.26 fF at most (input A1). Needs matched (differential) routing of the rail pairs | <= 1.0 | 15.908 | `make gf16-energy` (reports/gf16.json, compared by `make check`: build/reports/gf16/check.json); tests/gf16/test_block.py |
-| `check__2cores_wall_s`: wall time of `make check` (the README's main command: venv, library, every sign-off check, the routed gf16, the kit, the characterisation at three corners, libcheck) on a fresh clone confined to 2 cores, empty HOME. Issue 1 asks for a full run on the core cells within 15 minutes. The run's own CPU time (46.5 min) is more than twice the goal, so no arrangement of its steps meets it on 2 cores; the characterisation is 995 s of it | <= 900 s | 1653 s | `time taskset -c 0,1 make check` on a fresh clone of 6822a4f (build/check/summary.txt: each step's time); not a CI gate (CI limits by count, never seconds) |
+| `check__2cores_wall_s`: wall time of `make check` (the README's main command: venv, library, every sign-off check, the routed gf16, the kit, the characterisation at three corners, libcheck) on a fresh clone confined to 2 cores, empty HOME. Issue 1 asks for a full run on the core cells within 15 minutes. The run's own CPU time (52.1 min user) is more than twice the goal, so no arrangement of its steps meets it on 2 cores; the characterisation is 1073 s of it, libcheck 272 s, the gf16 check 216 s (at 6822a4f the same command gave 1653 s) | <= 900 s | 1844 s | `time taskset -c 0,1 make check` on a fresh clone of b214315, the machine's other 6 cores running `.ci/run` at the same time (build/check/summary.txt: each step's time); not a CI gate (CI limits by count, never seconds) |
 | `wells__two_row_cells_findings`: findings of `overrowlint wells` on cells two rows tall in a library given by its own files: their bands are judged against the library's one-row edge profile, so the second row (the first mirrored) is reported as steps. On sky130_fd_sc_hdll: 24 findings in muxb8to1_4 and muxb16to1_1/2/4, none a fault (README, "Checking your own library") | 0 | 24 | `overrowlint wells` on the sky130_fd_sc_hdll GDS as the kit runs it (tests/checks/test_case_c_kit_other_lib.py runs it; the count read from its wells.json) |
