@@ -54,8 +54,10 @@ each; 52.1 min of CPU time), where issue 1 asks for 15 minutes (900 s) for a ful
 not met, a row of UNMET.md (`check__2cores_wall_s`). Its CPU time alone is more than 2 x 900 s, so
 running the steps side by side cannot meet it on 2 cores; the characterisation (three corners, refining
 setup/hold sweeps, 0.01 ns delay steps) is most of it. The ngspice runs (characterisation, libcheck) take
-one process per usable core, so a larger machine runs them wider: `.ci/run` (both commands) on a fresh
-clone of b214315 confined to 6 cores (`taskset -c 2-7`, empty HOME) took 1908 s.
+one process per usable core, so a larger machine runs them wider. `.ci/run` (both commands, every test and
+check once) on a fresh clone of df13634, empty HOME: 2516 s confined to 2 cores (`taskset -c 0,1`: stage
+1's tests 920 s, stage 2's tests with the characterisation 1196 s), 1686 s confined to the other 6 at the
+same time.
 
 Run on demand, not part of `make check`: `make gf16-energy` regenerates reports/gf16.md, gf16.json and
 gf16_energy.png (the routed gf16 simulated from its extraction over the whole input sequence at 1, 10 and
