@@ -45,26 +45,28 @@ def _cmd(argv) -> int:
     return main([str(a) for a in argv])
 
 
+def _kit_part(hdll, tmp_path_factory, check: str, absent: tuple[str, ...]) -> Path:
+    """Run one check as `overrowlint kit` runs it for a library given by its own files (the kit's command
+    for it, holding none of `absent`); it must exit 1 (findings remain). Its report folder."""
+    out = tmp_path_factory.mktemp(check)
+    cmd = K.commands(K.inputs(_args(hdll, checks=check)), out, 1, [check])[check]
+    assert not any(a in cmd for a in absent), cmd
+    assert _cmd(cmd) == 1
+    return out / check
+
+
 @pytest.fixture(scope="module")
 def wells_doc(hdll, tmp_path_factory) -> dict:
-    """`overrowlint wells GDS --lef LEF` as the kit runs it for a library given by its own files."""
-    out = tmp_path_factory.mktemp("wells")
-    inp = K.inputs(_args(hdll, checks="wells"))
-    cmd = K.commands(inp, out, 1, ["wells"])["wells"]
-    assert "--kit" not in cmd and "--profile" not in cmd, cmd
-    assert _cmd(cmd) == 1
-    return json.loads((out / "wells" / "wells.json").read_text())
+    """`overrowlint wells GDS --lef LEF` as the kit runs it (no --kit, no --profile)."""
+    d = _kit_part(hdll, tmp_path_factory, "wells", ("--kit", "--profile"))
+    return json.loads((d / "wells.json").read_text())
 
 
 @pytest.fixture(scope="module")
 def lefgds_out(hdll, tmp_path_factory) -> Path:
-    """`overrowlint lefgds LEF --gds GDS` as the kit runs it (no --netlists: no --cells-dir)."""
-    out = tmp_path_factory.mktemp("lefgds")
-    inp = K.inputs(_args(hdll, checks="lefgds"))
-    cmd = K.commands(inp, out, 1, ["lefgds"])["lefgds"]
-    assert "--cells-dir" not in cmd and "--kit" not in cmd, cmd
-    assert _cmd(cmd) == 1          # findings remain (labels, obs): judged in the issue's report
-    return out / "lefgds"
+    """`overrowlint lefgds LEF --gds GDS` as the kit runs it (no --netlists: no --cells-dir; findings remain:
+    labels, obs, judged in the issue's report)."""
+    return _kit_part(hdll, tmp_path_factory, "lefgds", ("--cells-dir", "--kit"))
 
 
 def _args(hdll: dict, checks: str = ",".join(K.CHECKS), tap=None, lef=None) -> argparse.Namespace:
